@@ -1,0 +1,195 @@
+"""Fabric rule table for sky130A, in um, each value with the kit rule it comes from."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    source: str
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+# kit rules
+TABLE = {
+    "gate_length": Rule(0.15, "poly.1a, device L"),
+    "poly_space": Rule(0.21, "poly.2"),
+    "poly_diff_space": Rule(0.075, "poly.4"),
+    "diff_past_gate": Rule(0.25, "poly.7"),
+    "poly_endcap": Rule(0.13, "poly.8"),
+    "licon": Rule(0.17, "licon.1"),
+    "licon_space": Rule(0.17, "licon.2"),
+    "diff_enclose_licon": Rule(0.04, "licon.5a"),
+    "diff_enclose_licon_dir": Rule(0.06, "licon.5c"),
+    "poly_enclose_licon": Rule(0.05, "licon.8"),
+    "poly_enclose_licon_dir": Rule(0.08, "licon.8a"),
+    "licon_gate_space": Rule(0.055, "licon.11"),
+    "pcon_ndiff_space": Rule(0.19, "licon.14"),
+    "pcon_pdiff_space": Rule(0.235, "licon.9 + psdm.5a"),
+    "npc_enclose_pcon": Rule(0.1, "npc, grown by Magic around poly contacts"),
+    "li_width": Rule(0.17, "li.1"),
+    "li_space": Rule(0.17, "li.3"),
+    "li_enclose_licon_dir": Rule(0.08, "li.5"),
+    "mcon": Rule(0.17, "ct.1"),
+    "mcon_space": Rule(0.19, "ct.2"),
+    "m1_width": Rule(0.14, "m1.1"),
+    "m1_space": Rule(0.14, "m1.2"),
+    "m1_enclose_mcon": Rule(0.03, "m1.4"),
+    "m1_enclose_mcon_dir": Rule(0.06, "m1.5"),
+    "m1_area": Rule(0.083, "m1.6"),
+    "diff_space": Rule(0.27, "difftap.3"),
+    "nwell_enclose_pdiff": Rule(0.18, "difftap.8"),
+    "ndiff_nwell_space": Rule(0.34, "difftap.9"),
+    "implant_enclose_diff": Rule(0.125, "nsd.5a, psd.5a"),
+    "nfet_width_min": Rule(0.36, "difftap.2 under areaid.standardc"),
+    "pfet_width_min": Rule(0.42, "pfet_01v8 model bins"),
+    "special_nfet_below": Rule(0.42, "Magic extraction of scnfet, special_nfet_01v8 for w < 0.42"),
+}
+
+# sky130_fd_sc_hd row, read from the kit's GDS and LEF
+FRAME = {
+    "site_width": Rule(0.46, "unithd SITE"),
+    "row_height": Rule(2.72, "unithd SITE"),
+    "rail_width": Rule(0.48, "hd met1 rails"),
+    "track_pitch": Rule(0.34, "hd met1 tracks"),
+    "track_offset": Rule(0.17, "hd met1 tracks"),
+    "diff_from_rail": Rule(0.235, "hd diffusion edge from the rail centre"),
+    "poly_from_rail": Rule(0.105, "hd poly end from the rail centre"),
+    "nwell_from_vgnd": Rule(1.305, "hd nwell edge, R0 row"),
+    "well_overhang": Rule(0.19, "hd nwell and implants past the cell edge"),
+    "nsdm_top": Rule(1.015, "hd nsdm edge, 0.38 from the tap cell's nsdm (nsdm.1)"),
+    "psdm_bottom": Rule(1.355, "hd psdm edge, 0.38 from the tap cell's psdm (psdm.1)"),
+    "rail_mcon_half": Rule(0.085, "hd rail mcons at x = 0.23 + 0.46 k, y within 0.085 of the rail"),
+    "rail_li_half": Rule(0.085, "hd li1 rail"),
+}
+
+
+def v(key):
+    if key in TABLE:
+        return TABLE[key].value
+    return FRAME[key].value
+
+
+# derived fabric quantities
+GATE = v("gate_length")
+PITCH = v("site_width")
+HALF = v("row_height")
+HEIGHT = 2 * HALF
+LICON = v("licon")
+MCON = v("mcon")
+LI = v("li_width")
+
+# the contacted pitch must fit the site
+CONTACTED_PITCH = GATE + LICON + 2 * v("licon_gate_space")
+assert CONTACTED_PITCH <= PITCH + 1e-9
+
+# diffusion end past its last column: licon enclosure, and poly.7 past the last gate
+DIFF_END = max(LICON / 2 + v("diff_enclose_licon"), v("diff_past_gate") - (PITCH / 2 - GATE / 2))
+
+# poly pad around a poly contact: 0.08 along the line, 0.05 across it
+PAD_W = LICON + 2 * v("poly_enclose_licon")
+PAD_H = LICON + 2 * v("poly_enclose_licon_dir")
+
+# li1 over a contact, and the window that keeps two li1 shapes apart
+LI_OVER = v("li_enclose_licon_dir")
+
+# met1 strap carrying mcons
+STRAP_H = MCON + 2 * v("m1_enclose_mcon")
+STRAP_END = MCON / 2 + v("m1_enclose_mcon_dir")
+
+# lowest li1 and mcon next to an hd rail above or below the cell
+LI_FLOOR = v("rail_li_half") + v("li_space")
+MCON_FLOOR = v("rail_mcon_half") + v("mcon_space")
+
+# VGND rail skirt, so that source mcons clear hd rail mcons
+SKIRT_TOP = MCON_FLOOR + MCON + v("m1_enclose_mcon")
+SKIRT_INSET = PITCH - STRAP_END
+
+# straps: one level in the nfet row, one at the pad, one in the pfet row
+STRAP_N = SKIRT_TOP + v("m1_space") + STRAP_H / 2
+STRAP_P = HALF - v("rail_width") / 2 - v("m1_space") - STRAP_H / 2
+
+# pad row on an hd met1 track
+PAD_TRACK = 3
+PAD_Y = v("track_offset") + PAD_TRACK * v("track_pitch")
+
+DIFF_N_BOTTOM = v("diff_from_rail")
+DIFF_P_TOP = HALF - v("diff_from_rail")
+NWELL_Y = v("nwell_from_vgnd")
+
+
+def track_y(k):
+    return v("track_offset") + k * v("track_pitch")
+
+
+def _floor_grid(value, grid=0.01):
+    return round(int(round(value * 1000)) // int(round(grid * 1000)) * grid, 3)
+
+
+def _ceil_grid(value, grid=0.01):
+    steps = -(-int(round(value * 1000)) // int(round(grid * 1000)))
+    return round(steps * grid, 3)
+
+
+@dataclass(frozen=True)
+class Limits:
+    variant: str
+    ndiff_top: float
+    pdiff_bottom: float
+    nfet_max: float
+    pfet_max: float
+    nfet_min: float
+    pfet_min: float
+
+
+def limits(variant):
+    """Widest nfet and pfet finger of one half, from the pad row and the wells."""
+    pad_low = PAD_Y - LICON / 2
+    pad_high = PAD_Y + LICON / 2
+    ndiff_top = min(NWELL_Y - v("ndiff_nwell_space"), pad_low - v("pcon_ndiff_space"),
+                    v("nsdm_top") - v("implant_enclose_diff"))
+    pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"), pad_high + v("pcon_pdiff_space"),
+                       v("psdm_bottom") + v("implant_enclose_diff"))
+    if variant == "strict":
+        # no diffusion under the pad's track or its two neighbours
+        band_low = track_y(PAD_TRACK - 1) - v("m1_width") / 2
+        band_high = track_y(PAD_TRACK + 1) + v("m1_width") / 2
+        ndiff_top = min(ndiff_top, band_low)
+        pdiff_bottom = max(pdiff_bottom, band_high)
+    elif variant != "relaxed":
+        raise ValueError(f"unknown variant '{variant}' (strict or relaxed)")
+    return Limits(
+        variant=variant,
+        ndiff_top=round(ndiff_top, 4),
+        pdiff_bottom=round(pdiff_bottom, 4),
+        nfet_max=_floor_grid(ndiff_top - DIFF_N_BOTTOM),
+        pfet_max=_floor_grid(DIFF_P_TOP - pdiff_bottom),
+        nfet_min=v("nfet_width_min"),
+        pfet_min=v("pfet_width_min"),
+    )
+
+
+VARIANTS = ("strict", "relaxed")
+
+
+def check_width(variant, kind, width):
+    """Refuse a finger width outside the variant's range or off the 0.01 um grid."""
+    lim = limits(variant)
+    low, high = (lim.nfet_min, lim.nfet_max) if kind == "n" else (lim.pfet_min, lim.pfet_max)
+    if abs(width * 100 - round(width * 100)) > 1e-6:
+        raise ValueError(f"{kind}fet width {width} um is off the 0.01 um grid")
+    if width < low - 1e-9 or width > high + 1e-9:
+        raise ValueError(f"{kind}fet width {width} um is outside {low} to {high} um for {variant}")
+    return width
+
+
+def nfet_model(width):
+    if width < v("special_nfet_below") - 1e-9:
+        return "sky130_fd_pr__special_nfet_01v8"
+    return "sky130_fd_pr__nfet_01v8"
+
+
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"

@@ -1,0 +1,589 @@
+"""One cell's layout from its placement and sizes, in one variant."""
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from odrel import source
+from odrel.fabric import rules
+from odrel.fabric.rules import nm
+
+H = nm(rules.HEIGHT)
+HALF = nm(rules.HALF)
+P = nm(rules.PITCH)
+
+
+class PlacementError(ValueError):
+    pass
+
+
+def col_x(column):
+    return column * P
+
+
+def line_x(line):
+    return line * P + P // 2
+
+
+def place_x(place):
+    kind, number = place[0], int(place[1:])
+    return col_x(number) if kind == "c" else line_x(number)
+
+
+def flip(y, half):
+    return y if half == "lower" else H - y
+
+
+def span(a, b):
+    return (min(a, b), max(a, b))
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    gate: str
+    left: str
+    right: str
+    width: float
+    region: str
+    half: str
+    line: int
+
+
+@dataclass
+class Contact:
+    net: str
+    half: str
+    row: str
+    column: int
+    bottom: int
+    top: int
+    licons: list = field(default_factory=list)
+
+
+@dataclass
+class Geometry:
+    name: str
+    variant: str
+    width: int
+    shapes: dict
+    labels: list
+    devices: list
+    pins: dict
+
+
+class Builder:
+    def __init__(self, cell, variant, placement=None, sizes=None):
+        self.cell = cell
+        self.variant = variant
+        folder = source.CELLS / cell
+        self.placement = placement or source.read_placement(folder / "placement.toml")
+        self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
+        self.limits = rules.limits(variant)
+        self.sites = self.placement.sites
+        self.shapes = defaultdict(list)
+        self.labels = []
+
+    # geometry of one region's diffusion in its half, in lower-half y
+    def diff_span(self, region):
+        width = nm(self.sizes[region.name].width)
+        if region.row == "n":
+            bottom = nm(rules.DIFF_N_BOTTOM)
+            return bottom, bottom + width
+        top = nm(rules.DIFF_P_TOP)
+        return top - width, top
+
+    def expand(self):
+        """Gates and columns of every region."""
+        self.gates = {}
+        self.columns = {}
+        self.devices = []
+        occupied = {}
+        for region in self.placement.regions:
+            size = self.sizes[region.name]
+            if size.fingers != 1:
+                raise PlacementError(
+                    f"region {region.name}: {size.fingers} fingers per device is not built yet, "
+                    f"only 1 is")
+            last_line = region.column + len(region.gates) - 1
+            if region.column < 2 or last_line > self.sites - 3:
+                raise PlacementError(
+                    f"region {region.name} needs an empty position and a dummy line on each side "
+                    f"inside {self.sites} sites")
+            for index, gate in enumerate(region.gates):
+                line = region.column + index
+                key = (region.half, region.row, line)
+                if key in occupied:
+                    raise PlacementError(
+                        f"regions {occupied[key]} and {region.name} overlap at line {line}")
+                occupied[key] = region.name
+                self.gates[key] = (gate, region)
+                left, right = region.nodes[index], region.nodes[index + 1]
+                self.devices.append(Device(
+                    name=f"{region.name}_{index}", kind=region.row, gate=gate, left=left,
+                    right=right, width=size.width, region=region.name, half=region.half, line=line))
+            for index, node in enumerate(region.nodes):
+                self.columns[(region.half, region.row, region.column + index)] = (node, region)
+
+    def check_rows(self):
+        """Empty positions beside each region and no overlap of diffusion."""
+        for region in self.placement.regions:
+            first, last = region.column, region.column + len(region.gates) - 1
+            for other in self.placement.regions:
+                if other is region or other.half != region.half or other.row != region.row:
+                    continue
+                other_first = other.column
+                other_last = other.column + len(other.gates) - 1
+                if other_first <= last + 3 and other_last >= first - 3:
+                    raise PlacementError(
+                        f"regions {region.name} and {other.name} are closer than an empty "
+                        f"position, a dummy and an empty position")
+
+    def lines(self):
+        """Net, pad and extent of every poly line, per half."""
+        self.line_net = {}
+        self.pads = {}
+        for pad in self.placement.pads:
+            key = (pad.half, pad.line)
+            if key in self.pads:
+                raise PlacementError(f"line {pad.line} has two pads in the {pad.half} half")
+            self.pads[key] = pad.net
+        for (half, line), net in self.pads.items():
+            for neighbour in (line - 1, line + 1):
+                if (half, neighbour) in self.pads:
+                    raise PlacementError(
+                        f"pads of {net} and {self.pads[(half, neighbour)]} sit on adjacent lines "
+                        f"{min(line, neighbour)} and {max(line, neighbour)} in the {half} half; "
+                        f"send one to the other half on a full-height line")
+
+        for half in ("lower", "upper"):
+            for line in range(self.sites):
+                nets = set()
+                for row in ("n", "p"):
+                    if (half, row, line) in self.gates:
+                        nets.add(self.gates[(half, row, line)][0])
+                if (half, line) in self.pads:
+                    nets.add(self.pads[(half, line)])
+                if len(nets) > 1:
+                    raise PlacementError(
+                        f"line {line} in the {half} half carries {' and '.join(sorted(nets))}; "
+                        f"a line is cut only between halves")
+                if nets:
+                    self.line_net[(half, line)] = nets.pop()
+
+        # dummies and empty positions
+        self.dummies = set()
+        for half in ("lower", "upper"):
+            self.dummies.add((half, 0))
+            self.dummies.add((half, self.sites - 1))
+        empties = set()
+        for region in self.placement.regions:
+            first, last = region.column, region.column + len(region.gates) - 1
+            empties.add((region.half, first - 1))
+            empties.add((region.half, last + 1))
+            self.dummies.add((region.half, first - 2))
+            self.dummies.add((region.half, last + 2))
+        for key in sorted(empties):
+            if key in self.line_net:
+                raise PlacementError(
+                    f"line {key[1]} in the {key[0]} half carries {self.line_net[key]} but must be "
+                    f"empty next to a region's end")
+        for key in self.dummies:
+            if key in self.line_net:
+                raise PlacementError(
+                    f"line {key[1]} in the {key[0]} half carries {self.line_net[key]} where a "
+                    f"dummy line belongs")
+        self.empties = empties
+
+    def poly(self):
+        """Poly lines and pads, and the pad contacts."""
+        pad_y = nm(rules.PAD_Y)
+        pad_half_h = nm(rules.PAD_H) // 2
+        pad_half_w = nm(rules.PAD_W) // 2
+        endcap = nm(rules.v("poly_endcap"))
+        poly_edge = nm(rules.v("poly_from_rail"))
+        top_of_half = HALF - poly_edge
+        segments = {}
+        for (half, line), net in self.line_net.items():
+            low, high = None, None
+            for row in ("n", "p"):
+                if (half, row, line) in self.gates:
+                    _, region = self.gates[(half, row, line)]
+                    bottom, top = self.diff_span(region)
+                    a, b = bottom - endcap, top + endcap
+                    low = a if low is None else min(low, a)
+                    high = b if high is None else max(high, b)
+            if (half, line) in self.pads:
+                a, b = pad_y - pad_half_h, pad_y + pad_half_h
+                low = a if low is None else min(low, a)
+                high = b if high is None else max(high, b)
+            segments[(half, line)] = [low, high, net]
+
+        # a line with the same net in both halves runs through the middle
+        for line in range(self.sites):
+            lower, upper = segments.get(("lower", line)), segments.get(("upper", line))
+            if lower and upper and lower[2] == upper[2]:
+                lower[1] = HALF
+                upper[1] = HALF
+        for (half, line) in self.dummies:
+            if (half, line) in segments:
+                continue
+            segments[(half, line)] = [poly_edge, top_of_half, None]
+        for line in range(self.sites):
+            lower, upper = segments.get(("lower", line)), segments.get(("upper", line))
+            if lower and upper and lower[2] is None and upper[2] is None:
+                lower[1] = HALF
+                upper[1] = HALF
+
+        half_gate = nm(rules.GATE) // 2
+        self.poly_segments = []
+        for (half, line), (low, high, net) in sorted(segments.items()):
+            x = line_x(line)
+            y0, y1 = span(flip(low, half), flip(high, half))
+            self.add("poly", x - half_gate, y0, x + half_gate, y1)
+            self.poly_segments.append((half, line, net, y0, y1))
+
+        licon = nm(rules.LICON) // 2
+        npc = licon + nm(rules.v("npc_enclose_pcon"))
+        for (half, line), net in self.pads.items():
+            x, y = line_x(line), flip(pad_y, half)
+            self.add("poly", x - pad_half_w, y - pad_half_h, x + pad_half_w, y + pad_half_h)
+            self.add("licon", x - licon, y - licon, x + licon, y + licon)
+            self.add("npc", x - npc, y - npc, x + npc, y + npc)
+
+    def mcons(self):
+        """Mcons of rails and straps, and the met1 straps."""
+        self.mcon = []
+        licon_half = nm(rules.MCON) // 2
+        strap_half = nm(rules.STRAP_H) // 2
+        strap_end = nm(rules.STRAP_END)
+        vgnd_mcon = nm(rules.MCON_FLOOR) + licon_half
+        for (half, row, column), (net, region) in self.columns.items():
+            if net == "VGND":
+                if row != "n":
+                    raise PlacementError(f"VGND on a pfet column {column} of region {region.name}")
+                self.mcon.append((col_x(column), flip(vgnd_mcon, half), net))
+            elif net == "VPWR":
+                if row != "p":
+                    raise PlacementError(f"VPWR on an nfet column {column} of region {region.name}")
+                self.mcon.append((col_x(column), HALF, net))
+
+        levels = {"n": nm(rules.STRAP_N), "pad": nm(rules.PAD_Y), "p": nm(rules.STRAP_P)}
+        self.straps = []
+        for strap in self.placement.straps:
+            y = flip(levels[strap.level], strap.half)
+            xs = sorted(place_x(place) for place in strap.at)
+            for place in strap.at:
+                self.mcon.append((place_x(place), y, strap.net))
+            box = (xs[0] - strap_end, y - strap_half, xs[-1] + strap_end, y + strap_half)
+            for other_box, other_net in self.straps:
+                if other_box[1] == box[1] and box[0] < other_box[2] + nm(rules.v("m1_space")) \
+                        and other_box[0] < box[2] + nm(rules.v("m1_space")):
+                    raise PlacementError(
+                        f"straps of {strap.net} and {other_net} collide at level {strap.level} "
+                        f"in the {strap.half} half")
+            self.straps.append((box, strap.net))
+
+        space = nm(rules.v("mcon_space")) + nm(rules.MCON)
+        for index, (x, y, net) in enumerate(self.mcon):
+            for x2, y2, net2 in self.mcon[index + 1:]:
+                if (x, y) == (x2, y2):
+                    if net != net2:
+                        raise PlacementError(f"nets {net} and {net2} share an mcon at x = {x / 1000}")
+                    continue
+                if abs(x - x2) < space and abs(y - y2) < space:
+                    raise PlacementError(
+                        f"mcons of {net} and {net2} are closer than ct.2 at x = {x / 1000}, "
+                        f"{x2 / 1000}")
+
+    def li1(self):
+        """Contacts on columns, li1 on columns and lines, with the li.3 windows."""
+        li_over = nm(rules.LI_OVER)
+        li_space = nm(rules.v("li_space"))
+        licon = nm(rules.LICON)
+        mcon_half = nm(rules.MCON) // 2
+        pad_y = nm(rules.PAD_Y)
+        pad_li = licon // 2 + li_over
+
+        # fixed li1: pads and mcons, by x and net
+        fixed = defaultdict(list)
+        for (half, line), net in self.pads.items():
+            y = flip(pad_y, half)
+            fixed[(line_x(line), net)].append((y - pad_li, y + pad_li))
+        for x, y, net in self.mcon:
+            fixed[(x, net)].append((y - mcon_half, y + mcon_half))
+
+        # nets that need a contact on each column
+        uses = defaultdict(int)
+        for (_, _, _), (net, _) in self.columns.items():
+            uses[net] += 1
+        for net in list(self.line_net.values()) + [s.net for s in self.placement.straps]:
+            uses[net] += 1
+        for port in self.placement.pins:
+            uses[port] += 1
+
+        def blocked(x, net, low, high):
+            """True if li1 of net at x over [low, high] comes too close to other li1."""
+            for (fx, fnet), spans in fixed.items():
+                if fnet == net and fx == x:
+                    continue
+                if abs(fx - x) >= P:
+                    continue
+                for a, b in spans:
+                    if low < b + li_space and a < high + li_space:
+                        return True
+            return False
+
+        floor = nm(rules.LI_FLOOR)
+        self.contacts = []
+        step = licon + nm(rules.v("licon_space"))
+        enclose = nm(rules.v("diff_enclose_licon_dir"))
+        for (half, row, column), (net, region) in sorted(self.columns.items()):
+            if net not in source.RAILS and uses[net] < 2:
+                continue
+            bottom, top = self.diff_span(region)
+            low = bottom + enclose
+            high = top - enclose
+            if row == "n":
+                low = max(low, floor + li_over)
+            x = col_x(column)
+            contact = Contact(net=net, half=half, row=row, column=column, bottom=low, top=high)
+            y = low
+            while y + licon <= high:
+                y0, y1 = span(flip(y, half), flip(y + licon, half))
+                if not blocked(x, net, y0 - li_over, y1 + li_over):
+                    contact.licons.append((y0, y1))
+                    y += step
+                else:
+                    y += 10
+            if not contact.licons:
+                raise PlacementError(
+                    f"net {net} has no room for a contact on column {column} of region "
+                    f"{region.name}: li1 there would meet a pad on the next line")
+            for y0, y1 in contact.licons:
+                fixed[(x, net)].append((y0 - li_over, y1 + li_over))
+            self.contacts.append(contact)
+
+        # one li1 span per x and net
+        self.li_spans = []
+        for (x, net), spans in fixed.items():
+            low = min(a for a, _ in spans)
+            high = max(b for _, b in spans)
+            self.li_spans.append((x, net, low, high))
+        for index, (x, net, low, high) in enumerate(self.li_spans):
+            for x2, net2, low2, high2 in self.li_spans[index + 1:]:
+                if abs(x - x2) >= P or (net == net2 and x == x2):
+                    continue
+                if low < high2 + li_space and low2 < high + li_space:
+                    raise PlacementError(
+                        f"li1 of {net} at x = {x / 1000} and of {net2} at x = {x2 / 1000} are "
+                        f"closer than li.3; net {net} cannot be wired this way")
+            floor_upper = H - floor
+            if low < floor or high > floor_upper:
+                raise PlacementError(f"li1 of {net} at x = {x / 1000} reaches the hd rail li1")
+
+    def connect(self):
+        """Every net in one piece, and every gate reached from a pad."""
+        parent = {}
+
+        def find(item):
+            parent.setdefault(item, item)
+            while parent[item] != item:
+                parent[item] = parent[parent[item]]
+                item = parent[item]
+            return item
+
+        def join(a, b):
+            parent[find(a)] = find(b)
+
+        def inside(y, low, high):
+            return low <= y <= high
+
+        terminals = defaultdict(list)
+        for contact in self.contacts:
+            node = ("contact", contact.half, contact.row, contact.column)
+            terminals[contact.net].append(node)
+            x = col_x(contact.column)
+            for index, (lx, net, low, high) in enumerate(self.li_spans):
+                if lx == x and net == contact.net and inside(contact.licons[0][0], low, high):
+                    join(node, ("li", index))
+        for index, (x, y, net) in enumerate(self.mcon):
+            for li_index, (lx, lnet, low, high) in enumerate(self.li_spans):
+                if lx == x and lnet == net and inside(y, low, high):
+                    join(("mcon", index), ("li", li_index))
+            if net in source.RAILS:
+                join(("mcon", index), ("rail", net, "top" if y > H - HALF // 2 else
+                                       "bottom" if y < HALF // 2 else "middle"))
+        for strap_index, (box, net) in enumerate(self.straps):
+            for index, (x, y, mnet) in enumerate(self.mcon):
+                if mnet == net and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+                    join(("mcon", index), ("strap", strap_index))
+        pad_y = nm(rules.PAD_Y)
+        for (half, line), net in self.pads.items():
+            y = flip(pad_y, half)
+            for li_index, (lx, lnet, low, high) in enumerate(self.li_spans):
+                if lx == line_x(line) and lnet == net and inside(y, low, high):
+                    join(("pad", half, line), ("li", li_index))
+            for seg_index, (shalf, sline, snet, y0, y1) in enumerate(self.poly_segments):
+                if sline == line and snet == net and y0 <= y <= y1:
+                    join(("pad", half, line), ("poly", seg_index))
+        for seg_index, (half, line, net, y0, y1) in enumerate(self.poly_segments):
+            if net is None:
+                continue
+            for other_index, (half2, line2, net2, a, b) in enumerate(self.poly_segments):
+                if other_index != seg_index and line2 == line and net2 == net \
+                        and a <= y1 and y0 <= b:
+                    join(("poly", seg_index), ("poly", other_index))
+        for key, (net, region) in self.gates.items():
+            half, row, line = key
+            node = ("gate",) + key
+            terminals[net].append(node)
+            for seg_index, (shalf, sline, snet, y0, y1) in enumerate(self.poly_segments):
+                if shalf == half and sline == line and snet == net:
+                    join(node, ("poly", seg_index))
+            if not any(find(node) == find(("pad",) + pad_key) for pad_key in self.pads
+                       if self.pads[pad_key] == net):
+                raise PlacementError(f"gate of {net} on line {line} in the {half} half reaches no pad")
+        for rail in source.RAILS:
+            if rail == "VGND":
+                for side in ("bottom", "top"):
+                    if any(n == "VGND" for n, _ in [(c.net, 0) for c in self.contacts]):
+                        terminals[rail].append(("rail", rail, side))
+        for port, place in self.placement.pins.items():
+            x = place_x(place)
+            hits = [index for index, (lx, net, _, _) in enumerate(self.li_spans)
+                    if lx == x and net == port]
+            if not hits:
+                raise PlacementError(f"pin {port} has no li1 at {place}")
+            terminals[port].append(("li", hits[0]))
+
+        for net, nodes in sorted(terminals.items()):
+            if net == "VGND":
+                nodes = [n for n in nodes if n[0] != "rail"]
+            roots = {find(node) for node in nodes}
+            if net in source.RAILS:
+                for node in nodes:
+                    root = find(node)
+                    if not any(find(("rail", net, side)) == root
+                               for side in ("bottom", "top", "middle")):
+                        raise PlacementError(f"net {net} at {node} reaches no rail")
+                continue
+            if len(roots) > 1:
+                raise PlacementError(f"net {net} is in {len(roots)} pieces; add a strap")
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.shapes[layer].append((x0, y0, x1, y1))
+
+    def draw(self):
+        width = self.sites * P
+        overhang = nm(rules.v("well_overhang"))
+        rail = nm(rules.v("rail_width")) // 2
+        pad_y = nm(rules.PAD_Y)
+        self.add("boundary", 0, 0, width, H)
+        self.add("areaid_sc", 0, 0, width, H)
+
+        # wells and implants, as an hd R0 row under an MX row
+        nwell = nm(rules.NWELL_Y)
+        self.add("nwell", -overhang, nwell, width + overhang, H - nwell)
+        nsdm, psdm = nm(rules.v("nsdm_top")), nm(rules.v("psdm_bottom"))
+        self.add("nsdm", 0, -overhang, width, nsdm)
+        self.add("nsdm", 0, H - nsdm, width, H + overhang)
+        self.add("psdm", 0, psdm, width, H - psdm)
+
+        # rails and VGND skirts
+        inset = nm(rules.SKIRT_INSET)
+        skirt = nm(rules.SKIRT_TOP)
+        for y in (0, HALF, H):
+            self.add("met1", 0, y - rail, width, y + rail)
+        self.add("met1", inset, rail, width - inset, skirt)
+        self.add("met1", inset, H - skirt, width - inset, H - rail)
+
+        # diffusion
+        end = nm(rules.DIFF_END)
+        for region in self.placement.regions:
+            bottom, top = self.diff_span(region)
+            y0, y1 = span(flip(bottom, region.half), flip(top, region.half))
+            x0 = col_x(region.column) - end
+            x1 = col_x(region.column + len(region.gates)) + end
+            self.add("diff", x0, y0, x1, y1)
+
+        # contacts, li1, mcons, straps
+        licon = nm(rules.LICON) // 2
+        for contact in self.contacts:
+            x = col_x(contact.column)
+            for y0, y1 in contact.licons:
+                self.add("licon", x - licon, y0, x + licon, y1)
+        li_half = nm(rules.LI) // 2
+        for x, net, low, high in self.li_spans:
+            self.add("li1", x - li_half, low, x + li_half, high)
+        mcon = nm(rules.MCON) // 2
+        for x, y, net in self.mcon:
+            self.add("mcon", x - mcon, y - mcon, x + mcon, y + mcon)
+        for box, net in self.straps:
+            self.add("met1", *box)
+
+        # pins and labels
+        self.pin_shapes = {}
+        for port, place in self.placement.pins.items():
+            x = place_x(place)
+            for lx, net, low, high in self.li_spans:
+                if lx == x and net == port:
+                    box = (x - li_half, low, x + li_half, high)
+                    self.add("li1_pin", *box)
+                    self.labels.append(("li1_label", port, x, (low + high) // 2))
+                    self.pin_shapes[port] = box
+        for y, port in ((0, "VGND"), (HALF, "VPWR"), (H, "VGND")):
+            self.add("met1_pin", 0, y - rail, width, y + rail)
+            self.labels.append(("met1_label", port, width // 2, y))
+        self.labels.append(("nwell_label", "VPB", width // 2, HALF))
+        self.labels.append(("pwell_label", "VNB", width // 2, 0))
+        return width
+
+    def build(self):
+        self.expand()
+        self.check_rows()
+        self.lines()
+        self.poly()
+        self.mcons()
+        self.li1()
+        self.connect()
+        width = self.draw()
+        return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
+                        width=width, shapes=dict(self.shapes), labels=self.labels,
+                        devices=self.devices, pins=self.pin_shapes)
+
+
+def build(cell, variant, placement=None, sizes=None):
+    return Builder(cell, variant, placement, sizes).build()
+
+
+def write_gds(geometry, path):
+    import klayout.db as db
+    from odrel.fabric import layers
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(geometry.name)
+    layer_of = {
+        "boundary": layers.BOUNDARY, "areaid_sc": layers.AREAID_SC, "nwell": layers.NWELL,
+        "nsdm": layers.NSDM, "psdm": layers.PSDM, "diff": layers.DIFF, "poly": layers.POLY,
+        "licon": layers.LICON, "npc": layers.NPC, "li1": layers.LI1, "li1_pin": layers.LI1_PIN,
+        "mcon": layers.MCON, "met1": layers.MET1, "met1_pin": layers.MET1_PIN,
+        "li1_label": layers.LI1_LABEL, "met1_label": layers.MET1_LABEL,
+        "nwell_label": layers.NWELL_LABEL, "pwell_label": layers.PWELL_LABEL,
+    }
+    for name, boxes in geometry.shapes.items():
+        index = layout.layer(*layer_of[name])
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*box))
+        if name not in ("li1_pin", "met1_pin"):
+            region.merge()
+        top.shapes(index).insert(region)
+    for layer, text, x, y in geometry.labels:
+        index = layout.layer(*layer_of[layer])
+        top.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path

@@ -1,0 +1,228 @@
+"""Reading a cell's source folder: placement.toml, sizes.toml and the schematic template."""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from odrel.fabric import rules
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+RAILS = {"VGND": "n", "VPWR": "p"}
+
+
+class SourceError(ValueError):
+    pass
+
+
+@dataclass
+class Region:
+    name: str
+    half: str
+    row: str
+    column: int
+    chain: list
+
+    @property
+    def gates(self):
+        return self.chain[1::2]
+
+    @property
+    def nodes(self):
+        return self.chain[0::2]
+
+
+@dataclass
+class Pad:
+    net: str
+    line: int
+    half: str
+
+
+@dataclass
+class Strap:
+    net: str
+    half: str
+    level: str
+    at: list
+
+
+@dataclass
+class Placement:
+    path: Path
+    sites: int
+    regions: list
+    pads: list
+    straps: list
+    pins: dict
+    function: str = ""
+    ports: list = field(default_factory=list)
+
+
+@dataclass
+class Size:
+    width: float
+    fingers: int
+
+
+def _line_of(text, needle, start=0):
+    """1-based line of the first occurrence of needle at or after line start."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines[start:], start=start + 1):
+        if needle in line:
+            return number
+    return 0
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: file not found")
+    text = path.read_text()
+    try:
+        return tomllib.loads(text), text
+    except tomllib.TOMLDecodeError as error:
+        match = re.search(r"line (\d+)", str(error))
+        where = f"line {match.group(1)}" if match else "unknown line"
+        raise SourceError(f"{path}:{where.split()[-1]}: cannot parse TOML ({error})") from None
+
+
+def _require(table, key, kind, path, text, anchor):
+    if key not in table:
+        line = _line_of(text, anchor)
+        raise SourceError(f"{path}:{line}: '{key}' missing in {anchor}")
+    value = table[key]
+    if not isinstance(value, kind):
+        line = _line_of(text, f"{key}")
+        raise SourceError(f"{path}:{line}: '{key}' must be {kind.__name__}, not {type(value).__name__}")
+    return value
+
+
+def _slot(text, index, header):
+    """Line of the index-th [[header]] table."""
+    count = -1
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.strip() == f"[[{header}]]":
+            count += 1
+            if count == index:
+                return number
+    return 0
+
+
+def read_placement(path):
+    data, text = _load(path)
+    path = Path(path)
+    sites = _require(data, "sites", int, path, text, "placement")
+    if sites < 3:
+        raise SourceError(f"{path}:{_line_of(text, 'sites')}: a cell needs at least 3 sites")
+
+    regions = []
+    for index, entry in enumerate(data.get("region", [])):
+        line = _slot(text, index, "region")
+        where = f"{path}:{line}"
+        try:
+            region = Region(
+                name=entry["name"], half=entry["half"], row=entry["row"],
+                column=entry["column"], chain=list(entry["chain"]))
+        except KeyError as missing:
+            raise SourceError(f"{where}: region has no {missing}") from None
+        if region.half not in ("lower", "upper"):
+            raise SourceError(f"{where}: half must be lower or upper, not '{region.half}'")
+        if region.row not in ("n", "p"):
+            raise SourceError(f"{where}: row must be n or p, not '{region.row}'")
+        if not isinstance(region.column, int) or region.column < 1:
+            raise SourceError(f"{where}: column must be a whole number of at least 1")
+        if len(region.chain) < 3 or len(region.chain) % 2 == 0:
+            raise SourceError(f"{where}: chain must alternate nodes and gates, node first and last")
+        if any(not isinstance(net, str) or not net for net in region.chain):
+            raise SourceError(f"{where}: chain holds a net that is not a name")
+        regions.append(region)
+    if not regions:
+        raise SourceError(f"{path}: no [[region]]")
+    names = [region.name for region in regions]
+    for name in names:
+        if names.count(name) > 1:
+            raise SourceError(f"{path}:{_line_of(text, name)}: region '{name}' is given twice")
+
+    pads = []
+    for index, entry in enumerate(data.get("pad", [])):
+        where = f"{path}:{_slot(text, index, 'pad')}"
+        try:
+            pad = Pad(net=entry["net"], line=entry["line"], half=entry["half"])
+        except KeyError as missing:
+            raise SourceError(f"{where}: pad has no {missing}") from None
+        if pad.half not in ("lower", "upper"):
+            raise SourceError(f"{where}: half must be lower or upper")
+        if not isinstance(pad.line, int) or not 0 < pad.line < sites - 1:
+            raise SourceError(f"{where}: pad line must lie inside the boundary dummies")
+        pads.append(pad)
+
+    straps = []
+    for index, entry in enumerate(data.get("strap", [])):
+        where = f"{path}:{_slot(text, index, 'strap')}"
+        try:
+            strap = Strap(net=entry["net"], half=entry["half"], level=entry["level"], at=list(entry["at"]))
+        except KeyError as missing:
+            raise SourceError(f"{where}: strap has no {missing}") from None
+        if strap.level not in ("n", "pad", "p"):
+            raise SourceError(f"{where}: level must be n, pad or p")
+        if strap.half not in ("lower", "upper"):
+            raise SourceError(f"{where}: half must be lower or upper")
+        if len(strap.at) < 2:
+            raise SourceError(f"{where}: a strap joins at least two places")
+        for place in strap.at:
+            if not re.fullmatch(r"[cl]\d+", str(place)):
+                raise SourceError(f"{where}: place '{place}' is not cN (column) or lN (line)")
+        straps.append(strap)
+
+    pins = data.get("pins", {})
+    for port, place in pins.items():
+        if not re.fullmatch(r"[cl]\d+", str(place)):
+            raise SourceError(f"{path}:{_line_of(text, port)}: pin place '{place}' is not cN or lN")
+    return Placement(path=path, sites=sites, regions=regions, pads=pads, straps=straps, pins=pins,
+                     function=data.get("function", ""), ports=list(data.get("ports", [])))
+
+
+def read_sizes(path, variant, placement):
+    data, text = _load(path)
+    path = Path(path)
+    if variant not in data:
+        raise SourceError(f"{path}: no [{variant}] table")
+    table = data[variant]
+    start = _line_of(text, f"[{variant}]")
+    sizes = {}
+    for region in placement.regions:
+        line = _line_of(text, region.name, start)
+        where = f"{path}:{line or start}"
+        if region.name not in table:
+            raise SourceError(f"{where}: region '{region.name}' has no size in [{variant}]")
+        entry = table[region.name]
+        if not isinstance(entry, dict) or "width" not in entry or "fingers" not in entry:
+            raise SourceError(f"{where}: size of '{region.name}' needs width and fingers")
+        width, fingers = entry["width"], entry["fingers"]
+        if not isinstance(width, (int, float)) or not isinstance(fingers, int):
+            raise SourceError(f"{where}: width must be a number and fingers a whole number")
+        try:
+            rules.check_width(variant, region.row, float(width))
+        except ValueError as error:
+            raise SourceError(f"{where}: {region.name}: {error}") from None
+        if not 1 <= fingers <= 4:
+            raise SourceError(f"{where}: {region.name}: fingers must be 1 to 4")
+        sizes[region.name] = Size(width=round(float(width), 3), fingers=fingers)
+    extra = set(table) - {region.name for region in placement.regions}
+    if extra:
+        name = sorted(extra)[0]
+        raise SourceError(f"{path}:{_line_of(text, name, start)}: '{name}' is no region of the placement")
+    return sizes
+
+
+def cell_dir(cell):
+    folder = CELLS / cell
+    if not folder.is_dir():
+        raise SourceError(f"{folder}: no such cell source")
+    return folder
+
+
+def full_name(variant, cell):
+    return f"odrel_{variant}__{cell}"
