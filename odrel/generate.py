@@ -67,8 +67,7 @@ class Geometry:
     name: str
     variant: str
     width: int
-    shapes: dict
-    labels: list
+    elements: list
     devices: list
     pins: dict
 
@@ -82,8 +81,7 @@ class Builder:
         self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
         self.limits = rules.limits(variant)
         self.sites = self.placement.sites
-        self.shapes = defaultdict(list)
-        self.labels = []
+        self.elements = []
 
     # geometry of one region's diffusion in its half, in lower-half y
     def diff_span(self, region):
@@ -236,21 +234,15 @@ class Builder:
                 lower[1] = HALF
                 upper[1] = HALF
 
-        half_gate = nm(rules.GATE) // 2
         self.poly_segments = []
         for (half, line), (low, high, net) in sorted(segments.items()):
             x = line_x(line)
             y0, y1 = span(flip(low, half), flip(high, half))
-            self.add("poly", x - half_gate, y0, x + half_gate, y1)
+            self.place("Line", x, 0, bottom=y0 / 1000, top=y1 / 1000)
             self.poly_segments.append((half, line, net, y0, y1))
 
-        licon = nm(rules.LICON) // 2
-        npc = licon + nm(rules.v("npc_enclose_pcon"))
         for (half, line), net in self.pads.items():
-            x, y = line_x(line), flip(pad_y, half)
-            self.add("poly", x - pad_half_w, y - pad_half_h, x + pad_half_w, y + pad_half_h)
-            self.add("licon", x - licon, y - licon, x + licon, y + licon)
-            self.add("npc", x - npc, y - npc, x + npc, y + npc)
+            self.place("Pad", line_x(line), flip(pad_y, half))
 
     def mcons(self):
         """Mcons of rails and straps, and the met1 straps."""
@@ -366,6 +358,8 @@ class Builder:
             self.contacts.append(contact)
 
         # one li1 span per x and net
+        pad_only = {(line_x(line), net) for (half, line), net in self.pads.items()
+                    if len(fixed[(line_x(line), net)]) == 1}
         self.li_spans = []
         for (x, net), spans in fixed.items():
             low = min(a for a, _ in spans)
@@ -376,6 +370,9 @@ class Builder:
                 if abs(x - x2) >= P or (net == net2 and x == x2):
                     continue
                 if low < high2 + li_space and low2 < high + li_space:
+                    # blame the net that brought wiring, not a bare pad
+                    if (x, net) in pad_only:
+                        x, net, x2, net2 = x2, net2, x, net
                     raise PlacementError(
                         f"li1 of {net} at x = {x / 1000} and of {net2} at x = {x2 / 1000} are "
                         f"closer than li.3; net {net} cannot be wired this way")
@@ -472,73 +469,35 @@ class Builder:
             if len(roots) > 1:
                 raise PlacementError(f"net {net} is in {len(roots)} pieces; add a strap")
 
-    def add(self, layer, x0, y0, x1, y1):
-        self.shapes[layer].append((x0, y0, x1, y1))
+    def place(self, pcell, x, y, **parameters):
+        self.elements.append((pcell, parameters, x, y))
 
     def draw(self):
-        width = self.sites * P
-        overhang = nm(rules.v("well_overhang"))
-        rail = nm(rules.v("rail_width")) // 2
-        pad_y = nm(rules.PAD_Y)
-        self.add("boundary", 0, 0, width, H)
-        self.add("areaid_sc", 0, 0, width, H)
-
-        # wells and implants, as an hd R0 row under an MX row
-        nwell = nm(rules.NWELL_Y)
-        self.add("nwell", -overhang, nwell, width + overhang, H - nwell)
-        nsdm, psdm = nm(rules.v("nsdm_top")), nm(rules.v("psdm_bottom"))
-        self.add("nsdm", 0, -overhang, width, nsdm)
-        self.add("nsdm", 0, H - nsdm, width, H + overhang)
-        self.add("psdm", 0, psdm, width, H - psdm)
-
-        # rails and VGND skirts
-        inset = nm(rules.SKIRT_INSET)
-        skirt = nm(rules.SKIRT_TOP)
-        for y in (0, HALF, H):
-            self.add("met1", 0, y - rail, width, y + rail)
-        self.add("met1", inset, rail, width - inset, skirt)
-        self.add("met1", inset, H - skirt, width - inset, H - rail)
-
-        # diffusion
-        end = nm(rules.DIFF_END)
+        self.place("Frame", 0, 0, sites=self.sites)
         for region in self.placement.regions:
             bottom, top = self.diff_span(region)
-            y0, y1 = span(flip(bottom, region.half), flip(top, region.half))
-            x0 = col_x(region.column) - end
-            x1 = col_x(region.column + len(region.gates)) + end
-            self.add("diff", x0, y0, x1, y1)
-
-        # contacts, li1, mcons, straps
-        licon = nm(rules.LICON) // 2
+            y0, _ = span(flip(bottom, region.half), flip(top, region.half))
+            self.place("Row", col_x(region.column), y0, gates=len(region.gates),
+                       width=self.sizes[region.name].width)
         for contact in self.contacts:
-            x = col_x(contact.column)
-            for y0, y1 in contact.licons:
-                self.add("licon", x - licon, y0, x + licon, y1)
-        li_half = nm(rules.LI) // 2
-        for x, net, low, high in self.li_spans:
-            self.add("li1", x - li_half, low, x + li_half, high)
-        mcon = nm(rules.MCON) // 2
-        for x, y, net in self.mcon:
-            self.add("mcon", x - mcon, y - mcon, x + mcon, y + mcon)
-        for box, net in self.straps:
-            self.add("met1", *box)
-
-        # pins and labels
+            self.place("Contacts", col_x(contact.column), 0,
+                       bottoms=[f"{y0 / 1000:.3f}" for y0, _ in contact.licons])
+        pins = {place_x(place): port for port, place in self.placement.pins.items()}
         self.pin_shapes = {}
-        for port, place in self.placement.pins.items():
-            x = place_x(place)
-            for lx, net, low, high in self.li_spans:
-                if lx == x and net == port:
-                    box = (x - li_half, low, x + li_half, high)
-                    self.add("li1_pin", *box)
-                    self.labels.append(("li1_label", port, x, (low + high) // 2))
-                    self.pin_shapes[port] = box
-        for y, port in ((0, "VGND"), (HALF, "VPWR"), (H, "VGND")):
-            self.add("met1_pin", 0, y - rail, width, y + rail)
-            self.labels.append(("met1_label", port, width // 2, y))
-        self.labels.append(("nwell_label", "VPB", width // 2, HALF))
-        self.labels.append(("pwell_label", "VNB", width // 2, 0))
-        return width
+        half_li = nm(rules.LI) // 2
+        for x, net, low, high in self.li_spans:
+            port = net if pins.get(x) == net else ""
+            self.place("Strip", x, 0, bottom=low / 1000, top=high / 1000, pin=port)
+            if port:
+                self.pin_shapes[port] = (x - half_li, low, x + half_li, high)
+        for x, y, net in self.mcon:
+            self.place("Mcon", x, y)
+        strap_end = nm(rules.STRAP_END)
+        for box, net in self.straps:
+            left = box[0] + strap_end
+            self.place("Strap", left, (box[1] + box[3]) // 2,
+                       length=(box[2] - strap_end - left) / 1000)
+        return self.sites * P
 
     def build(self):
         self.expand()
@@ -550,7 +509,7 @@ class Builder:
         self.connect()
         width = self.draw()
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
-                        width=width, shapes=dict(self.shapes), labels=self.labels,
+                        width=width, elements=self.elements,
                         devices=self.devices, pins=self.pin_shapes)
 
 
@@ -559,31 +518,33 @@ def build(cell, variant, placement=None, sizes=None):
 
 
 def write_gds(geometry, path):
+    """Instantiate the fabric PCells, then flatten and merge each layer."""
     import klayout.db as db
-    from odrel.fabric import layers
+    from odrel.fabric import pcells
 
+    pcells.library()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(geometry.name)
-    layer_of = {
-        "boundary": layers.BOUNDARY, "areaid_sc": layers.AREAID_SC, "nwell": layers.NWELL,
-        "nsdm": layers.NSDM, "psdm": layers.PSDM, "diff": layers.DIFF, "poly": layers.POLY,
-        "licon": layers.LICON, "npc": layers.NPC, "li1": layers.LI1, "li1_pin": layers.LI1_PIN,
-        "mcon": layers.MCON, "met1": layers.MET1, "met1_pin": layers.MET1_PIN,
-        "li1_label": layers.LI1_LABEL, "met1_label": layers.MET1_LABEL,
-        "nwell_label": layers.NWELL_LABEL, "pwell_label": layers.PWELL_LABEL,
-    }
-    for name, boxes in geometry.shapes.items():
-        index = layout.layer(*layer_of[name])
-        region = db.Region()
-        for box in boxes:
-            region.insert(db.Box(*box))
-        if name not in ("li1_pin", "met1_pin"):
-            region.merge()
-        top.shapes(index).insert(region)
-    for layer, text, x, y in geometry.labels:
-        index = layout.layer(*layer_of[layer])
-        top.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+    variants = {}
+    for pcell, parameters, x, y in geometry.elements:
+        key = (pcell, tuple(sorted((k, str(v)) for k, v in parameters.items())))
+        if key not in variants:
+            variants[key] = layout.create_cell(pcell, pcells.LIBRARY, parameters)
+            if variants[key] is None:
+                raise RuntimeError(f"PCell {pcell} is not in the {pcells.LIBRARY} library")
+        top.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(db.Point(x, y))))
+    top.flatten(-1, True)
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        region = db.Region(shapes)
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        if region.is_empty():
+            continue
+        shapes.clear()
+        shapes.insert(region if layout.get_info(index).datatype == 16 else region.merged())
+        for text in texts:
+            shapes.insert(text)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path

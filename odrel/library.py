@@ -9,7 +9,7 @@ BUILD = source.ROOT / "build"
 
 # cell -> variants drawn so far
 CELLS = {
-    "xor2_1": ("strict",),
+    "xor2_1": ("strict", "relaxed"),
 }
 
 

@@ -110,8 +110,7 @@ def macro_lef(gds_path, ports):
     for port, point in texts(layers.PWELL_LABEL):
         # the substrate has no drawn shape: the cell area outside the n-well stands for it
         pwell = db.Region(box) - nwell
-        shapes = pwell.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        pins.setdefault(port, {}).setdefault("pwell", db.Region()).insert(shapes)
+        pins.setdefault(port, {}).setdefault("pwell", db.Region()).insert(pwell)
 
     missing = [port for port in ports if port not in pins]
     if missing:

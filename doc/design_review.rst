@@ -1,0 +1,143 @@
+Design review
+=============
+
+Before any cell was drawn, the plan in *Odrel architecture* was read by people
+who had no part in writing it. They tried to break it with worked cases from
+normal operation, from the limits of the fabric and from the time budgets.
+Every row below is a case that held when it was checked against the kit, and
+the row gives the fix (or the reason there is none yet) and what covers it now.
+
+In the last column, "signoff" is the machine's sign-off command and the word
+after it names one of its checks (drc, lvs, abutment, lef, pex, original,
+routed, logic, liberty, arcs). Our own tests are the pytest files under
+``tests/``. Cases without a fix yet stand as rows in ``signoff/pending``.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A boundary dummy centred on the cell edge reaches 0.075 um into the next cell. Beside hd dfxtp_1 it comes 0.035 um from hd poly (poly.2 needs 0.21 um) and 0.06 um from hd diffusion (poly.4 needs 0.075 um).
+     - serious
+     - Lines sit on site centres, which puts the boundary dummies 0.155 um inside the edge.
+     - signoff abutment with inv_1, buf_1, dfxtp_1, decap_4, tapvpwrvgnd_1 and fill_1 of sky130_fd_sc_hd (``library.abuts``) passes on odrel_strict__xor2_1. Routed block DRC comes with the routed block, which is not built yet.
+   * - R2
+     - A 0.48 um li1 rail that ends at the cell side is 0.127 um from the li1 of hd xor2_1, and li.3 needs 0.17 um.
+     - serious
+     - The rails are drawn in met1 only.
+     - The same abutment run as R1.
+   * - R3
+     - With an li1 rail across the middle, vertical li1 and horizontal met1, only poly could take a net from one half to the other. The NOR2 output of xor2_1 could not reach the AOI21 in the other half.
+     - serious
+     - There is no li1 rail, so li1 crosses the middle and lines may run the full height. The generator refuses a placement it cannot wire and names the net.
+     - signoff lvs of xor2_1, where net n runs from the lower half to a pad in the upper half. ``tests/test_generate.py``.
+   * - R4
+     - Pads on adjacent lines at 0.46 um pitch are 0.19 um apart, against 0.21 um for poly.2. The A and B gates of the xor2 NOR2 stack are on adjacent lines.
+     - serious
+     - Strict has one pad row per half, and the generator refuses pads on adjacent lines in one half.
+     - signoff drc of odrel_strict__xor2_1 and ``tests/test_generate.py``. The staggered second pad row of the relaxed variant is not built yet.
+   * - R5
+     - The height budget was counted from the rail edge. The strict band as first written never bound, because licon.14 already kept diffusion off the nearest track, and both variants gave the same limits.
+     - serious
+     - Heights are counted from the cell edge. The strict band is the pad's met1 track together with the track on each side of it.
+     - ``tests/test_rules.py`` checks the maxima (strict nfet 0.54 um and pfet 0.88 um, relaxed 0.65 and 0.97 um) and refuses a width 0.01 um past each. The regularity check of the band comes with the regularity checker, which is not built yet.
+   * - R6
+     - Source and drain li1 on site edges and pad li1 on lines are only 0.06 um apart (li.3 needs 0.17 um). A drain net from nfet to pfet then cannot pass a padded line in li1.
+     - serious
+     - The generator keeps li1 of a neighbouring column and line 0.17 um apart (li.3) and refuses a placement that does not.
+     - signoff drc and ``tests/test_generate.py``.
+   * - R7
+     - An nfet finger under 0.42 um in areaid.standardc extracts as special_nfet_01v8, the only model with a bin there. A schematic that writes nfet_01v8 fails LVS and simulation.
+     - serious
+     - The CDL writer changes the model name at 0.42 um.
+     - ``tests/test_rules.py`` and ``tests/test_views.py`` at 0.41 and 0.42 um. The LVS of the twins and the tuning-loop cases come later.
+   * - R8
+     - With corners merged before the sigma comparison, a candidate at 3.9 and 3.0 % beats a twin at 3.5 and 4.0 % on the worse corner but misses at tt. Relative sigma also reports false misses when the tuned cell is faster.
+     - serious
+     - Absolute sigma is compared corner by corner, and the worst corner for delay and energy is a max. The rule is in the plan.
+     - Not built yet (tuning loop).
+   * - R9
+     - A sigma from 16 draws has a standard error of about 18 %. In a resampling probe, a cell with no real gain passed at both corners one time in four.
+     - serious
+     - A one-sided F-test at 5 % decides the target, on 64 copies per corner in CI and 500 from ``make mismatch``.
+     - Not built yet (study bench).
+   * - R10
+     - The finger-width fault on a region tuned to one finger has no second finger to differ from. Regularity passes and only LVS fails.
+     - serious
+     - The patch aims at a region of two or more fingers, and a guard test fails if that region ever holds fewer.
+     - Not built yet (regularity checker and its faults).
+   * - R11
+     - Every hd pfet is pfet_01v8_hvt. Changing only that model in hd xor2_1 moved an ss rise delay from 289 to 212 ps and tt leakage from 8.4 to 144 pA, so the comparison would measure the device rather than the fabric.
+     - serious
+     - A second hd reference uses pfet_01v8 at the same sizes, and our overheads are given against both.
+     - Not built yet (comparison report).
+   * - R12
+     - Liberty on a 7 x 7 grid with every side state needs about 13,300 transients and an 8 s model load per session. That is about 46 min on two cores where the plan allowed 15.
+     - serious
+     - A 5 x 5 grid, one session per cell and corner, and one edge train per input. The budget is measured again on the first characterised cell.
+     - Not built yet (characterisation).
+   * - R13
+     - Every tuning candidate loads tt_mm and ss_mm (16 s) before its first transient. 80 candidates took 31 to 51 min per cell on two cores, and the 8 candidates of CI did not finish a first generation.
+     - serious
+     - 16 mismatch copies share one netlist, popsize is set and 120 candidates run from ``make tune`` only. CI runs a reduced-grid loop, and the optimizer is tested on a synthetic objective.
+     - Not built yet (tuning loop).
+   * - R14
+     - The loop extracts RC, while signoff extraction writes C only by default and comes out 9 to 14 % faster. The loop and Liberty would disagree.
+     - minor
+     - ``parasitics = "rc"`` in the signoff configuration.
+     - signoff pex passes on xor2_1. The arcs check comes with Liberty.
+   * - R15
+     - On our own site, signoff pairs no kit cell with ours in the abutment check and tries 500 junctions in CI.
+     - minor
+     - ``library.abuts`` names the six kit cells of R1.
+     - signoff abutment passes. The release run with 5,000 junctions has not been run yet.
+
+Second reading
+--------------
+
+The changed plan was read a second time, and five more cases held. S1 is
+fixed and S4 waits for the study bench. The other three are still open, and
+the fix column gives the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - Source mcons to the VGND rail come 0.06 um from the mcons on an hd rail in the row above or below, and ct.2 needs 0.19 um.
+     - serious
+     - The VGND rail has a met1 skirt up to 0.475 um from the cell edge. Source mcons start 0.275 um from the edge, which is 0.19 um past the hd mcons (they end at 0.085 um). Our li1 stays 0.255 um from the outer edges, 0.17 um past the hd li1 rail.
+     - signoff abutment, with hd cells and taps in the rows above and below, and signoff drc. The routed block will show it again.
+   * - S2
+     - Input pads sit in the middle of their lines, while the requirement asks for them at the line ends.
+     - serious
+     - Open. Cutting every line in the gap and joining its nfet and pfet pads in li1 takes two stacked pads per line (about 0.87 um). Pads on adjacent lines would then have to be staggered, and a 2.72 um half has no room left for the diffusion of a complementary gate. The first cells keep one pad on a line through both rows, placed between the rows and not over a channel.
+     - Listed in ``signoff/pending`` as ``fabric:pad-at-line-end`` until the frame is redrawn.
+   * - S3
+     - Because of the empty position at each region edge, an end gate has its nearest neighbour at 0.92 um while a middle gate has one at 0.46 um.
+     - moderate
+     - Open. A tied-off gate over extended diffusion beside each end gate would even out the spacing, but it costs a device and a pad at every region edge.
+     - Listed in ``signoff/pending`` as ``fabric:end-gate-spacing``.
+   * - S4
+     - The study bench needs about 62 min of CI instead of the 8 min in the budget.
+     - serious
+     - The bench will find the worst arc on one nominal copy and run the 64 copies on the edges of that arc only. Its budget will be taken from measured times.
+     - Not built yet. Listed in ``signoff/pending`` with the study.
+   * - S5
+     - Fixed line positions conflict with a finger count that the tuning loop varies.
+     - serious
+     - Open. ``placement.toml`` now gives each active region as an ordered chain of nodes and gates, and the positions follow from that order. The generator refuses a count above one per device, with a message, until folding is built.
+     - Listed in ``signoff/pending`` as ``fabric:finger-folding``.

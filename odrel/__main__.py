@@ -1,0 +1,5 @@
+import sys
+
+from odrel.cli import main
+
+sys.exit(main())

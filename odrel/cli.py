@@ -1,0 +1,73 @@
+"""Command line: python -m odrel VERB."""
+
+import argparse
+import sys
+
+from odrel import kit, library
+from odrel.fabric import rules
+from odrel.generate import PlacementError
+from odrel.source import SourceError
+from odrel.views.lef import LefError
+
+ERRORS = (SourceError, PlacementError, kit.KitError, LefError)
+
+
+def targets(cells, variant):
+    pairs = []
+    for cell in cells or library.CELLS:
+        if variant:
+            pairs.append((cell, variant))
+        elif cell in library.CELLS:
+            pairs.extend((cell, each) for each in library.CELLS[cell])
+        else:
+            raise SourceError(f"{cell} has no variant in the library yet; name one with --variant")
+    return pairs
+
+
+def build(args):
+    kit.root()
+    for cell, variant in targets(args.cells, args.variant):
+        print(library.build_cell(cell, variant))
+
+
+def views(args):
+    for cell, variant in targets(args.cells, args.variant):
+        for path in library.build_views(cell, variant, args.out):
+            print(path)
+    print(library.build_site(args.out))
+
+
+def show(args):
+    for name in library.names():
+        print(name)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="odrel", description="Odrel double-height SKY130 cells.")
+    verbs = top.add_subparsers(dest="verb", required=True, metavar="VERB")
+
+    verb = verbs.add_parser("build", help="draw each cell's GDS into build/gds")
+    verb.add_argument("cells", nargs="*", metavar="CELL")
+    verb.add_argument("--variant", choices=rules.VARIANTS)
+    verb.set_defaults(run=build)
+
+    verb = verbs.add_parser("views", help="write LEF, CDL and Verilog from the built GDS")
+    verb.add_argument("cells", nargs="*", metavar="CELL")
+    verb.add_argument("--variant", choices=rules.VARIANTS)
+    verb.add_argument("--out", default=library.BUILD, metavar="DIR",
+                      help="folder that receives lef/, cdl/ and verilog/ (default build/)")
+    verb.set_defaults(run=views)
+
+    verb = verbs.add_parser("list", help="print the full name of every cell built so far")
+    verb.set_defaults(run=show)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except ERRORS as error:
+        print(f"odrel: {error}", file=sys.stderr)
+        return 2
+    return 0

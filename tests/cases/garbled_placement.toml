@@ -1,0 +1,8 @@
+sites = 7
+
+[[region]]
+name = "inv_n"
+half = lower
+row = "n"
+column = 2
+chain = ["VGND", "A", "Y"]

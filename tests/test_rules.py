@@ -1,0 +1,68 @@
+import pytest
+
+from odrel.fabric import rules
+
+BOUNDS = [
+    (variant, kind, side)
+    for variant in rules.VARIANTS
+    for kind in ("n", "p")
+    for side in ("max", "min")
+]
+
+
+def bound(variant, kind, side):
+    return getattr(rules.limits(variant), f"{kind}fet_{side}")
+
+
+@pytest.mark.parametrize("variant, kind, side", BOUNDS)
+def test_width_at_limit_is_accepted(variant, kind, side):
+    width = bound(variant, kind, side)
+    assert rules.check_width(variant, kind, width) == width
+
+
+@pytest.mark.parametrize("variant, kind, side", BOUNDS)
+def test_width_one_step_past_limit_is_refused(variant, kind, side):
+    step = 0.01 if side == "max" else -0.01
+    width = round(bound(variant, kind, side) + step, 2)
+    with pytest.raises(ValueError, match="outside"):
+        rules.check_width(variant, kind, width)
+
+
+@pytest.mark.parametrize("variant", rules.VARIANTS)
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_off_grid_is_refused(variant, kind):
+    with pytest.raises(ValueError, match="grid"):
+        rules.check_width(variant, kind, 0.425)
+
+
+def test_strict_limits():
+    strict = rules.limits("strict")
+    assert (strict.nfet_max, strict.pfet_max) == (0.54, 0.88)
+    assert (strict.nfet_min, strict.pfet_min) == (0.36, 0.42)
+
+
+def test_relaxed_limits():
+    relaxed = rules.limits("relaxed")
+    assert (relaxed.nfet_max, relaxed.pfet_max) == (0.65, 0.97)
+    assert (relaxed.nfet_min, relaxed.pfet_min) == (0.36, 0.42)
+
+
+def test_relaxed_is_wider_than_strict():
+    strict, relaxed = rules.limits("strict"), rules.limits("relaxed")
+    assert relaxed.nfet_max > strict.nfet_max
+    assert relaxed.pfet_max > strict.pfet_max
+
+
+def test_unknown_variant_is_refused():
+    with pytest.raises(ValueError, match="loose"):
+        rules.limits("loose")
+    with pytest.raises(ValueError):
+        rules.check_width("loose", "n", 0.42)
+
+
+@pytest.mark.parametrize("width, model", [
+    (0.41, "sky130_fd_pr__special_nfet_01v8"),
+    (0.42, "sky130_fd_pr__nfet_01v8"),
+])
+def test_nfet_model_switches_at_042(width, model):
+    assert rules.nfet_model(width) == model

@@ -1,0 +1,63 @@
+# Odrel
+
+Odrel is a library of regular, one-directional parity and compare cells for SKY130. Every cell is double height, 5.44 um on a 0.46 um site, with poly lines on the site centres, li1 running vertically and met1 horizontally. Each cell comes in a strict and a relaxed variant of these fabric rules, and its sizes are tuned against post-layout delay, energy, area and delay spread.
+
+The strict xor2_1 is the first cell built. The other cells and variants, and the steps that are not built yet, are rows in `signoff/pending`.
+
+## Fresh machine
+
+We install the package and its test extra once.
+
+```sh
+python3 -m pip install -e ".[test]"
+```
+
+Then two commands cover the normal flow.
+
+```sh
+make
+make check
+```
+
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, then runs the tests and `signoff run signoff/odrel.toml`, which takes a few minutes.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which installs the package, checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
+
+## Tools
+
+| Tool | Version | Where |
+|---|---|---|
+| Python | 3.11 with klayout 0.30, numpy, scipy, pytest | installed by pip from `pyproject.toml` |
+| Magic | 8.3 | on PATH |
+| Netgen | 1.5 | on PATH |
+| ngspice | 45 | on PATH |
+| KLayout | 0.30 | on PATH |
+| sky130A | process kit | `$PDK_ROOT`, with `PDK=sky130A` |
+| `signoff` | the machine's sign-off command | on PATH; we need it and do not ship it |
+
+If `$PDK_ROOT` holds no sky130A, `python3 -m odrel build` stops with a message that names the folder it looked in.
+
+## Working on a cell
+
+The command line takes one verb at a time.
+
+| Command | Result |
+|---|---|
+| `python3 -m odrel list` | full names of the cells built so far, such as `odrel_strict__xor2_1` |
+| `python3 -m odrel build [CELL ...] [--variant V]` | GDS in `build/gds` |
+| `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL, Verilog and the site LEF under `DIR` (default `build/`) |
+
+Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
+
+The views in `lef/`, `cdl/` and `verilog/` are committed, and sign-off compares them with a fresh build. After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | source of each cell (placement, sizes and schematic) |
+| `odrel/` | the Python package |
+| `lef/`, `cdl/`, `verilog/` | committed views, rebuilt and compared in CI |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest suite |
+| `doc/` | design documents |
