@@ -13,7 +13,12 @@ views: cells
 commit-views: cells
 	$(PYTHON) -m odrel views --out .
 
-test:
+# test extra, installed once per change of pyproject.toml
+build/.deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	mkdir -p build && touch $@
+
+test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Before any cell was drawn, the plan in *Odrel architecture* was read by people
-who had no part in writing it. They tried to break it with worked cases from
-normal operation, from the limits of the fabric and from the time budgets.
+Before any cell was drawn, the plan in *Odrel architecture* went through an
+independent review, which worked concrete cases from normal operation, from
+the limits of the fabric and from the time budgets.
 Every row below is a case that held when it was checked against the kit, and
 the row gives the fix (or the reason there is none yet) and what covers it now.
 
@@ -43,7 +43,7 @@ First reading
      - Pads on adjacent lines at 0.46 um pitch are 0.19 um apart, against 0.21 um for poly.2. The A and B gates of the xor2 NOR2 stack are on adjacent lines.
      - serious
      - Strict has one pad row per half, and the generator refuses pads on adjacent lines in one half.
-     - signoff drc of odrel_strict__xor2_1 and ``tests/test_generate.py``. The staggered second pad row of the relaxed variant is not built yet.
+     - signoff drc of both xor2_1 variants and ``tests/test_generate.py``. The relaxed xor2_1 uses the same single pad row, so the staggered second row is not built yet.
    * - R5
      - The height budget was counted from the rail edge. The strict band as first written never bound, because licon.14 already kept diffusion off the nearest track, and both variants gave the same limits.
      - serious

@@ -442,11 +442,6 @@ class Builder:
             if not any(find(node) == find(("pad",) + pad_key) for pad_key in self.pads
                        if self.pads[pad_key] == net):
                 raise PlacementError(f"gate of {net} on line {line} in the {half} half reaches no pad")
-        for rail in source.RAILS:
-            if rail == "VGND":
-                for side in ("bottom", "top"):
-                    if any(n == "VGND" for n, _ in [(c.net, 0) for c in self.contacts]):
-                        terminals[rail].append(("rail", rail, side))
         for port, place in self.placement.pins.items():
             x = place_x(place)
             hits = [index for index, (lx, net, _, _) in enumerate(self.li_spans)
@@ -456,16 +451,13 @@ class Builder:
             terminals[port].append(("li", hits[0]))
 
         for net, nodes in sorted(terminals.items()):
-            if net == "VGND":
-                nodes = [n for n in nodes if n[0] != "rail"]
-            roots = {find(node) for node in nodes}
             if net in source.RAILS:
+                rails = {find(("rail", net, side)) for side in ("bottom", "top", "middle")}
                 for node in nodes:
-                    root = find(node)
-                    if not any(find(("rail", net, side)) == root
-                               for side in ("bottom", "top", "middle")):
+                    if find(node) not in rails:
                         raise PlacementError(f"net {net} at {node} reaches no rail")
                 continue
+            roots = {find(node) for node in nodes}
             if len(roots) > 1:
                 raise PlacementError(f"net {net} is in {len(roots)} pieces; add a strap")
 

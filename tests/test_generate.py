@@ -74,3 +74,21 @@ def test_gds_reads_back(strict_gds):
 
     boundary = layout.find_layer(*layers.BOUNDARY)
     assert tops[0].dbbox_per_layer(boundary) == db.DBox(0, 0, 3.22, 5.44)
+
+
+# hd rail mcons sit at +-0.085 um from a shared rail line, li1 rail likewise
+
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_outer_rail_clearance(tmp_path, variant):
+    path = generate.write_gds(generate.build("xor2_1", variant), tmp_path / "cell.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    mcons = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.MCON)))
+    li1 = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.LI1)))
+    height = 5440
+    assert min(polygon.bbox().bottom for polygon in mcons.each()) >= 85 + 190
+    assert max(polygon.bbox().top for polygon in mcons.each()) <= height - 85 - 190
+    assert li1.bbox().bottom >= 85 + 170
+    assert li1.bbox().top <= height - 85 - 170

@@ -1,27 +1,21 @@
 # Odrel
 
-Odrel is a library of regular, one-directional parity and compare cells for SKY130. Every cell is double height, 5.44 um on a 0.46 um site, with poly lines on the site centres, li1 running vertically and met1 horizontally. Each cell comes in a strict and a relaxed variant of these fabric rules, and its sizes are tuned against post-layout delay, energy, area and delay spread.
+Odrel is a library of regular, one-directional parity and compare cells for SKY130. Every cell is double height, 5.44 um on a 0.46 um site, with poly lines on the site centres, li1 running vertically and met1 horizontally. Each cell comes in a strict and a relaxed variant of these fabric rules, and its sizes are to be tuned against post-layout delay, energy, area and delay spread.
 
-The strict xor2_1 is the first cell built. The other cells and variants, and the steps that are not built yet, are rows in `signoff/pending`.
+xor2_1 is the first cell built, in both variants. The other cells and variants, and the steps that are not built yet, are rows in `signoff/pending`.
 
 ## Fresh machine
 
-We install the package and its test extra once.
-
-```sh
-python3 -m pip install -e ".[test]"
-```
-
-Then two commands cover the normal flow.
+Two commands cover the normal flow.
 
 ```sh
 make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, then runs the tests and `signoff run signoff/odrel.toml`, which takes a few minutes.
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests and `signoff run signoff/odrel.toml`, which takes under a minute for xor2_1.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which installs the package, checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
 
 ## Tools
 
