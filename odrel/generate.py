@@ -523,8 +523,9 @@ def write_gds(geometry, path):
         key = (pcell, tuple(sorted((k, str(v)) for k, v in parameters.items())))
         if key not in variants:
             variants[key] = layout.create_cell(pcell, pcells.LIBRARY, parameters)
-            if variants[key] is None:
-                raise RuntimeError(f"PCell {pcell} is not in the {pcells.LIBRARY} library")
+            # KLayout only prints an exception raised inside a PCell, so an empty variant is the sign
+            if variants[key] is None or variants[key].bbox().empty():
+                raise PlacementError(f"PCell {pcell} drew nothing for {parameters}")
         top.insert(db.CellInstArray(variants[key].cell_index(), db.Trans(db.Point(x, y))))
     top.flatten(-1, True)
     for index in layout.layer_indexes():

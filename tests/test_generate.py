@@ -92,3 +92,11 @@ def test_outer_rail_clearance(tmp_path, variant):
     assert max(polygon.bbox().top for polygon in mcons.each()) <= height - 85 - 190
     assert li1.bbox().bottom >= 85 + 170
     assert li1.bbox().top <= height - 85 - 170
+
+
+def test_empty_pcell_fails(tmp_path, strict_geometry):
+    elements = strict_geometry.elements + [("Contacts", {"bottoms": []}, 0, 0)]
+    geometry = generate.Geometry(name="empty", variant="strict", width=strict_geometry.width,
+                                 elements=elements, devices=[], pins={})
+    with pytest.raises(PlacementError, match="Contacts"):
+        generate.write_gds(geometry, tmp_path / "empty.gds")
