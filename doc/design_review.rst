@@ -62,7 +62,7 @@ First reading
    * - R8
      - With corners merged before the sigma comparison, a candidate at 3.9 and 3.0 % beats a twin at 3.5 and 4.0 % on the worse corner but misses at tt. Relative sigma also reports false misses when the tuned cell is faster.
      - serious
-     - Absolute sigma is compared corner by corner, and the worst corner for delay and energy is a max. The rule is in the plan.
+     - Absolute sigma is compared corner by corner, and the worst corner for delay and energy is a max. The rule stands in *Odrel architecture* (Tuning loop).
      - Not built yet (tuning loop).
    * - R9
      - A sigma from 16 draws has a standard error of about 18 %. In a resampling probe, a cell with no real gain passed at both corners one time in four.
@@ -80,7 +80,7 @@ First reading
      - A second hd reference uses pfet_01v8 at the same sizes, and our overheads are given against both.
      - Not built yet (comparison report).
    * - R12
-     - Liberty on a 7 x 7 grid with every side state needs about 13,300 transients and an 8 s model load per session. That is about 46 min on two cores where the plan allowed 15.
+     - Liberty on a 7 x 7 grid with every side state needs about 13,300 transients and an 8 s model load per session. That is about 46 min on two cores where the budget allowed 15.
      - serious
      - A 5 x 5 grid, one session per cell and corner, and one edge train per input. The budget is measured again on the first characterised cell.
      - Not built yet (characterisation).

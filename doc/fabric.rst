@@ -112,8 +112,8 @@ An nfet finger under 0.42 um is written as special_nfet_01v8, because Magic
 extracts that device under areaid.standardc. pfets are pfet_01v8, where hd
 uses pfet_01v8_hvt.
 
-Where the kit differs from the plan
------------------------------------
+Where the kit differs from the architecture
+-------------------------------------------
 
 We followed the kit's decks where they disagree with *Odrel architecture*.
 
@@ -124,13 +124,14 @@ We followed the kit's decks where they disagree with *Odrel architecture*.
 * A poly contact must be 0.235 um from p-diffusion (licon.9 with psdm.5a),
   not 0.19 um as for n-diffusion. The relaxed pfet limit is 0.97 um.
 * A contacted diffusion end needs 0.125 um past its column (licon.5a), a
-  little more than the 0.105 um that the plan's 0.335 um from the gate centre
-  gives.
+  little more than the 0.105 um that follows from 0.335 um past the gate
+  centre in *Odrel architecture* (Fabric).
 * Source mcons on a VGND rail collide with the mcons of an hd cell sharing
   that rail (case S1 of the design review). The VGND skirt above fixes this.
-  With the mcons at the plan's height, ``signoff run signoff/odrel.toml --only
-  abutment`` failed on ct.2 and li.3 against fill_1, inv_1 and decap_4, while
-  drc of each cell alone passed.
+  In a scratch copy with the source mcons moved inside the 0.48 um rail (0.04
+  to 0.21 um) and li1 let down to 0.03 um, ``signoff run signoff/odrel.toml
+  --only abutment,drc`` passed drc of each cell alone but failed abutment on
+  ct.2 and li.3 against fill_1, inv_1 and decap_4.
 * Our site is not unithd, so signoff places no kit tap by default. The
   configuration names sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap.
 
