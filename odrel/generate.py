@@ -198,7 +198,6 @@ class Builder:
         """Poly lines and pads, and the pad contacts."""
         pad_y = nm(rules.PAD_Y)
         pad_half_h = nm(rules.PAD_H) // 2
-        pad_half_w = nm(rules.PAD_W) // 2
         endcap = nm(rules.v("poly_endcap"))
         poly_edge = nm(rules.v("poly_from_rail"))
         top_of_half = HALF - poly_edge
