@@ -69,7 +69,6 @@ class Geometry:
     width: int
     elements: list
     devices: list
-    pins: dict
 
 
 class Builder:
@@ -474,13 +473,9 @@ class Builder:
             self.place("Contacts", col_x(contact.column), 0,
                        bottoms=[f"{y0 / 1000:.3f}" for y0, _ in contact.licons])
         pins = {place_x(place): port for port, place in self.placement.pins.items()}
-        self.pin_shapes = {}
-        half_li = nm(rules.LI) // 2
         for x, net, low, high in self.li_spans:
             port = net if pins.get(x) == net else ""
             self.place("Strip", x, 0, bottom=low / 1000, top=high / 1000, pin=port)
-            if port:
-                self.pin_shapes[port] = (x - half_li, low, x + half_li, high)
         for x, y, net in self.mcon:
             self.place("Mcon", x, y)
         strap_end = nm(rules.STRAP_END)
@@ -501,7 +496,7 @@ class Builder:
         width = self.draw()
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
                         width=width, elements=self.elements,
-                        devices=self.devices, pins=self.pin_shapes)
+                        devices=self.devices)
 
 
 def build(cell, variant, placement=None, sizes=None):
@@ -534,7 +529,7 @@ def write_gds(geometry, path):
         if region.is_empty():
             continue
         shapes.clear()
-        shapes.insert(region if layout.get_info(index).datatype == 16 else region.merged())
+        shapes.insert(region.merged())
         for text in texts:
             shapes.insert(text)
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -97,6 +97,6 @@ def test_outer_rail_clearance(tmp_path, variant):
 def test_empty_pcell_fails(tmp_path, strict_geometry):
     elements = strict_geometry.elements + [("Contacts", {"bottoms": []}, 0, 0)]
     geometry = generate.Geometry(name="empty", variant="strict", width=strict_geometry.width,
-                                 elements=elements, devices=[], pins={})
+                                 elements=elements, devices=[])
     with pytest.raises(PlacementError, match="Contacts"):
         generate.write_gds(geometry, tmp_path / "empty.gds")
