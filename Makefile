@@ -6,6 +6,7 @@ all: cells views
 
 cells:
 	$(PYTHON) -m odrel build
+	$(PYTHON) -m odrel check
 
 views: cells
 	$(PYTHON) -m odrel views

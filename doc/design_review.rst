@@ -141,3 +141,30 @@ the fix column gives the reason.
      - serious
      - Open. ``placement.toml`` now gives each active region as an ordered chain of nodes and gates, and the positions follow from that order. The generator refuses a count above one per device, with a message, until folding is built.
      - Listed in ``signoff/pending`` as ``fabric:finger-folding``.
+
+Repairs of xor2_1
+-----------------
+
+The review of the fabric revision found R17 in the committed cells, and a
+probe that placed both xor2_1 variants in a small OpenROAD-flow-scripts block
+found P1. Both cells passed ``signoff run`` with either fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R17
+     - The pad licons of both xor2_1 variants reached 1.275 um from the VGND edge, and psdm started at 1.355 um, so they were 0.08 um apart where licon.9 needs 0.11 um. Magic checks a 0.235 um stand-in to p-diffusion and the kit's KLayout deck leaves licon.9 out, so signoff drc passed both cells.
+     - serious
+     - The frame draws psdm in each half 0.11 um past the highest pad licon of that half and never below 1.355 um (psdm.1 against the tap cell). The pfet limits follow from that edge and psd.5a, and they did not change. The decks' gap stays open as a ``tool:`` row in ``signoff/pending``.
+     - ``python -m odrel check``, which ``make cells`` runs on every generated GDS, with its cases at 0.105 and 0.110 um in ``tests/test_licon9.py``. ``tests/test_rules.py`` (psdm edge) and ``tests/test_generate.py::test_psdm_clears_pad_licons``.
+   * - P1
+     - Net n's met1 strap ran on the pad track straight over the li1 pad of pin B. An mcon on B would short to it, and li1 cannot leave B because of the 0.06 um gaps to its neighbours, so global routing stopped with DRT-0073 (no access point) for B of every instance. Signoff's lef check passed the cell.
+     - serious
+     - Every pin keeps two access points, hd met1 tracks where an mcon and its L1M1_PR landing fit 0.14 um (m1.2) from other nets' met1. Pad pins grow along their line to a second track before the diffusion contacts are placed. The generator refuses a placement that leaves a pin with fewer and names the pin. The n strap of xor2_1 moved to the gap-p height below the upper pads.
+     - ``tests/test_generate.py`` (a strap over B is refused, a pin with exactly two access points passes and one with one fails). ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on the built LEFs, and on the LEFs from before the fix in ``tests/cases/lef_before_pin_fix``, which must fail on B. The routed block is not built yet.

@@ -66,8 +66,8 @@ the mirror image about y = 2.72 um.
      - 1.305
      - hd edge
    * - psdm bottom
-     - 1.355
-     - hd edge, 0.38 um from the tap cell's psdm
+     - 1.385
+     - 0.11 um past the pad licon top at 1.275 um (licon.9), and never below 1.355 um, which keeps 0.38 um to the tap cell's psdm (psdm.1)
    * - met1 strap in the pfet row
      - 2.11 to 2.34
      - 0.14 um below the VPWR rail
@@ -78,12 +78,35 @@ the mirror image about y = 2.72 um.
      - 2.48 to 2.96
      - hd rail, shared by both halves
 
-Met1 straps carry mcons, so they are 0.23 um tall (0.17 um mcon and 0.03 um
+Met1 straps run at five heights in each half: in the nfet row (0.73 um), on
+the pad track (1.19 um), one strap pitch below and above it (0.82 and
+1.56 um, called gap-n and gap-p in ``placement.toml``), and in the pfet row
+(2.225 um). Met1 straps carry mcons, so they are 0.23 um tall (0.17 um mcon and 0.03 um
 on each side, m1.4) and reach 0.06 um past the end mcons (m1.5). Li1 runs
 vertically only, 0.17 um wide, on columns and line positions. A column and
 the next line position are only 0.23 um apart, so their li1 must be 0.17 um
 apart in y (li.3). The generator enforces that window, places diffusion
 contacts only where it holds, and refuses a placement otherwise.
+
+Pin access
+----------
+
+Every input and output pin must keep at least two access points for the
+router. An access point is an hd met1 track (y = 0.17 + 0.34 k um) at which
+an mcon fits entirely on the pin's li1 and its met1 landing, 0.29 um by
+0.23 um as in the kit's L1M1_PR via, stays 0.14 um (m1.2) from the met1 of
+every other net, rails and skirts included. A pad pin on a line is
+therefore grown along its line from the pad track to the nearest track with
+a clear landing, before the diffusion contacts are placed, and contacts on
+the neighbouring columns give way to it (li.3). The generator counts the
+access points of every pin once the li1 is final and refuses the placement,
+naming the pin, when a pin keeps fewer than two. A strap of another net must
+then move to another height, and the gap-n and gap-p heights exist for that.
+
+Sign-off's lef check compares the LEF with the layout but does not ask
+whether a router can reach a pin, so ``tests/test_pin_access.py`` runs
+OpenROAD's ``pin_access`` on one instance of each cell in the orientations
+R0, MX, MY and R180 and fails on any signal pin without an access point.
 
 Finger limits
 -------------
@@ -106,7 +129,7 @@ implant edges.
    * - relaxed
      - 0.36 to 0.65
      - 0.42 to 0.97
-     - nsdm top at 1.015 um (nfet), licon.9 with psdm.5a (pfet)
+     - nsdm top at 1.015 um (nfet), psdm at 1.385 um with psd.5a (pfet)
 
 An nfet finger under 0.42 um is written as special_nfet_01v8, because Magic
 extracts that device under areaid.standardc. pfets are pfet_01v8, where hd
@@ -119,10 +142,17 @@ We followed the kit's decks where they disagree with *Odrel architecture*.
 
 * The implant edges of the tap cell bind. Its nsdm starts 1.395 um and its
   psdm ends 0.975 um from the VGND edge, so our nsdm must end at 1.015 um and
-  our psdm start at 1.355 um (nsdm.1 and psdm.1, 0.38 um). With 0.125 um of
+  our psdm start at 1.355 um or higher (nsdm.1 and psdm.1, 0.38 um). With 0.125 um of
   implant around diffusion, the relaxed nfet limit is 0.65 um, not 0.68 um.
-* A poly contact must be 0.235 um from p-diffusion (licon.9 with psdm.5a),
-  not 0.19 um as for n-diffusion. The relaxed pfet limit is 0.97 um.
+* A poly licon must be 0.11 um from drawn psdm (licon.9), so psdm starts
+  at 1.385 um in a half with pads, 0.03 um above the hd edge, and the
+  p-diffusion stays 0.125 um inside it (psd.5a). The relaxed pfet limit is
+  0.97 um. Neither of the kit's decks that signoff runs checks licon.9
+  against drawn psdm. Magic checks a 0.235 um stand-in to p-diffusion and
+  the KLayout deck leaves the rule out, so an earlier xor2_1 with psdm from
+  1.355 um passed signoff 0.03 um short. Our own check,
+  ``python -m odrel check``, measures every poly licon against drawn psdm
+  in each generated GDS and fails below 0.11 um, and ``make cells`` runs it.
 * A contacted diffusion end needs 0.125 um past its column (licon.5a), a
   little more than the 0.105 um that follows from 0.335 um past the gate
   centre in *Odrel architecture* (Fabric).
@@ -171,8 +201,12 @@ can go to different halves. Line positions 0 to 6 hold:
      - dummy
 
 Net n leaves the NOR2 on column 2, which crosses the lower gap, and climbs
-column 1 to its pad in the upper half. Column 6 joins the nfet and pfet
-drains of X and carries the X pin.
+column 1 into the upper half. There its strap runs at the gap-p height
+(3.88 um from the cell edge) to the pad on line 4, below the pad track, so
+that the B pin keeps the tracks at 4.25 and 4.59 um. An earlier xor2_1 ran
+this strap over the B pad on the pad track, and OpenROAD found no access
+point for B (DRT-0073). Pin A holds the tracks at 1.19 and 1.53 um. Column 6
+joins the nfet and pfet drains of X and carries the X pin.
 
 .. list-table::
    :header-rows: 1

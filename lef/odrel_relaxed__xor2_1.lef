@@ -14,7 +14,7 @@ MACRO odrel_relaxed__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.025 1.695 1.355 ;
+        RECT 1.525 1.025 1.695 1.615 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO odrel_relaxed__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 4.085 1.235 4.415 ;
+        RECT 1.065 4.085 1.235 4.675 ;
     END
   END B
   PIN VGND
@@ -76,13 +76,13 @@ MACRO odrel_relaxed__xor2_1
         RECT 0.835 0.255 1.005 2.295 ;
         RECT 1.295 0.255 1.465 0.585 ;
         RECT 1.755 0.255 1.925 0.815 ;
-        RECT 0.375 1.105 0.545 4.335 ;
-        RECT 1.755 1.625 1.925 2.805 ;
+        RECT 0.375 1.105 0.545 3.965 ;
+        RECT 1.755 1.785 1.925 2.805 ;
         RECT 1.295 2.635 1.465 3.915 ;
+        RECT 2.215 2.955 2.385 3.625 ;
         RECT 0.835 3.130 1.005 3.915 ;
-        RECT 1.755 3.130 1.925 3.915 ;
-        RECT 2.215 3.130 2.385 3.915 ;
-        RECT 1.985 4.085 2.155 4.415 ;
+        RECT 1.755 3.130 1.925 3.625 ;
+        RECT 1.985 3.795 2.155 4.415 ;
         RECT 1.755 4.625 1.925 5.185 ;
         RECT 0.835 4.855 1.005 5.185 ;
         RECT 2.215 4.855 2.385 5.185 ;
@@ -91,7 +91,7 @@ MACRO odrel_relaxed__xor2_1
         RECT 0.315 1.075 1.065 1.305 ;
         RECT 0.775 3.100 1.985 3.330 ;
         RECT 2.155 3.100 2.905 3.330 ;
-        RECT 0.315 4.135 2.215 4.365 ;
+        RECT 0.315 3.765 2.215 3.995 ;
         RECT 1.695 4.595 2.905 4.825 ;
   END
 END odrel_relaxed__xor2_1

@@ -3,13 +3,13 @@
 import argparse
 import sys
 
-from odrel import kit, library
+from odrel import kit, library, licon9
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
 from odrel.views.lef import LefError
 
-ERRORS = (SourceError, PlacementError, kit.KitError, LefError)
+ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error)
 
 
 def targets(cells, variant):
@@ -42,6 +42,16 @@ def show(args):
         print(name)
 
 
+def check(args):
+    paths = args.gds or [library.gds_path(name) for name in library.names()]
+    failed = False
+    for path in paths:
+        result = licon9.check(path)
+        print(licon9.report(result))
+        failed = failed or not result.passed
+    return 1 if failed else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="odrel", description="Odrel double-height SKY130 cells.")
     verbs = top.add_subparsers(dest="verb", required=True, metavar="VERB")
@@ -60,14 +70,19 @@ def parser():
 
     verb = verbs.add_parser("list", help="print the full name of every cell built so far")
     verb.set_defaults(run=show)
+
+    verb = verbs.add_parser("check", help="measure poly licon to psdm (licon.9) on each built GDS")
+    verb.add_argument("gds", nargs="*", metavar="GDS",
+                      help="GDS files to check (default: every cell's GDS in build/gds)")
+    verb.set_defaults(run=check)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except ERRORS as error:
         print(f"odrel: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

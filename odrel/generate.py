@@ -38,6 +38,33 @@ def span(a, b):
     return (min(a, b), max(a, b))
 
 
+def tracks(low, high):
+    """hd met1 tracks whose mcon fits on li1 from low to high"""
+    offset, pitch = nm(rules.v("track_offset")), nm(rules.v("track_pitch"))
+    half = nm(rules.MCON) // 2
+    first = -(-(low + half - offset) // pitch)
+    last = (high - half - offset) // pitch
+    return [offset + k * pitch for k in range(first, last + 1)]
+
+
+def apart(a, b, space):
+    return max(b[0] - a[2], a[0] - b[2]) >= space or max(b[1] - a[3], a[1] - b[3]) >= space
+
+
+def blockers(x, y, net, metal):
+    """Other nets whose met1 comes within m1.2 of a landing at x, y"""
+    reach_x, reach_y = nm(rules.LANDING_X), nm(rules.LANDING_Y)
+    landing = (x - reach_x, y - reach_y, x + reach_x, y + reach_y)
+    space = nm(rules.v("m1_space"))
+    return sorted({other for box, other in metal
+                   if other != net and not apart(landing, box, space)})
+
+
+def access_points(x, net, low, high, metal):
+    """Tracks where the router can land an mcon on a pin's li1 and keep m1.2 to other nets"""
+    return [y for y in tracks(low, high) if not blockers(x, y, net, metal)]
+
+
 @dataclass
 class Device:
     name: str
@@ -259,7 +286,8 @@ class Builder:
                     raise PlacementError(f"VPWR on an nfet column {column} of region {region.name}")
                 self.mcon.append((col_x(column), HALF, net))
 
-        levels = {"n": nm(rules.STRAP_N), "pad": nm(rules.PAD_Y), "p": nm(rules.STRAP_P)}
+        levels = {"n": nm(rules.STRAP_N), "gap-n": nm(rules.STRAP_GAP_N), "pad": nm(rules.PAD_Y),
+                  "gap-p": nm(rules.STRAP_GAP_P), "p": nm(rules.STRAP_P)}
         self.straps = []
         for strap in self.placement.straps:
             y = flip(levels[strap.level], strap.half)
@@ -286,6 +314,63 @@ class Builder:
                     raise PlacementError(
                         f"mcons of {net} and {net2} are closer than ct.2 at x = {x / 1000}, "
                         f"{x2 / 1000}")
+
+    def metal(self):
+        """met1 of rails, skirts and straps, as (box, net)"""
+        width = self.sites * P
+        rail = nm(rules.v("rail_width")) // 2
+        inset, skirt = nm(rules.SKIRT_INSET), nm(rules.SKIRT_TOP)
+        boxes = [((0, y - rail, width, y + rail), net)
+                 for y, net in ((0, "VGND"), (HALF, "VPWR"), (H, "VGND"))]
+        if width - 2 * inset > 0:
+            boxes.append(((inset, rail, width - inset, skirt), "VGND"))
+            boxes.append(((inset, H - skirt, width - inset, H - rail), "VGND"))
+        return boxes + self.straps
+
+    def pin_reach(self, port, x, low, high, blocked):
+        """li1 of a pin on a line, grown to the nearest tracks with a clear landing"""
+        pitch = nm(rules.v("track_pitch"))
+        mcon_half = nm(rules.MCON) // 2
+        inside = tracks(low, high)
+        if not inside:
+            raise PlacementError(f"pin {port} holds no met1 track on its li1")
+        candidates = inside + [inside[0] - pitch, inside[-1] + pitch]
+        floor = nm(rules.LI_FLOOR)
+        chosen, seen = [], {}
+        for y in candidates:
+            seen[y] = blockers(x, y, port, self.metal())
+            if seen[y]:
+                continue
+            new_low, new_high = min(low, y - mcon_half), max(high, y + mcon_half)
+            if new_low < floor or new_high > H - floor:
+                continue
+            if (new_low, new_high) != (low, high) and blocked(x, port, new_low, new_high):
+                seen[y] = ["li1"]
+                continue
+            chosen.append(y)
+            if len(chosen) == rules.PIN_ACCESS:
+                break
+        if len(chosen) < rules.PIN_ACCESS:
+            stops = ", ".join(f"{y / 1000:.2f} ({' and '.join(seen[y])})" for y in seen if seen[y])
+            raise PlacementError(
+                f"pin {port} keeps {len(chosen)} access point(s), {rules.PIN_ACCESS} needed; "
+                f"tracks at y = {stops} are taken")
+        return min(low, chosen[0] - mcon_half, chosen[-1] - mcon_half), \
+            max(high, chosen[0] + mcon_half, chosen[-1] + mcon_half)
+
+    def check_access(self):
+        """Every pin keeps its access points once the li1 is final"""
+        metal = self.metal()
+        for port, place in sorted(self.placement.pins.items()):
+            x = place_x(place)
+            for lx, net, low, high in self.li_spans:
+                if lx != x or net != port:
+                    continue
+                points = access_points(x, port, low, high, metal)
+                if len(points) < rules.PIN_ACCESS:
+                    raise PlacementError(
+                        f"pin {port} keeps {len(points)} access point(s), {rules.PIN_ACCESS} "
+                        f"needed; move the met1 of other nets off its li1 at {place}")
 
     def li1(self):
         """Contacts on columns, li1 on columns and lines, with the li.3 windows."""
@@ -324,6 +409,15 @@ class Builder:
                     if low < b + li_space and a < high + li_space:
                         return True
             return False
+
+        # line pins take their tracks ahead of the diffusion contacts
+        for port, place in sorted(self.placement.pins.items()):
+            x = place_x(place)
+            if place[0] != "l" or not fixed.get((x, port)):
+                continue
+            spans = fixed[(x, port)]
+            low, high = min(a for a, _ in spans), max(b for _, b in spans)
+            spans.append(self.pin_reach(port, x, low, high, blocked))
 
         floor = nm(rules.LI_FLOOR)
         self.contacts = []
@@ -462,8 +556,16 @@ class Builder:
     def place(self, pcell, x, y, **parameters):
         self.elements.append((pcell, parameters, x, y))
 
+    def psdm(self):
+        """psdm edge of each half, clear of that half's pad licons (licon.9)"""
+        top = rules.PAD_Y + rules.LICON / 2
+        return {half: rules.psdm_edge([top for pad in self.placement.pads if pad.half == half])
+                for half in ("lower", "upper")}
+
     def draw(self):
-        self.place("Frame", 0, 0, sites=self.sites)
+        psdm = self.psdm()
+        self.place("Frame", 0, 0, sites=self.sites, psdm_lower=psdm["lower"],
+                   psdm_upper=psdm["upper"])
         for region in self.placement.regions:
             bottom, top = self.diff_span(region)
             y0, _ = span(flip(bottom, region.half), flip(top, region.half))
@@ -492,6 +594,7 @@ class Builder:
         self.poly()
         self.mcons()
         self.li1()
+        self.check_access()
         self.connect()
         width = self.draw()
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,

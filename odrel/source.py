@@ -10,6 +10,7 @@ from odrel.fabric import rules
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 RAILS = {"VGND": "n", "VPWR": "p"}
+STRAP_LEVELS = ("n", "gap-n", "pad", "gap-p", "p")
 
 
 class SourceError(ValueError):
@@ -165,8 +166,8 @@ def read_placement(path):
             strap = Strap(net=entry["net"], half=entry["half"], level=entry["level"], at=list(entry["at"]))
         except KeyError as missing:
             raise SourceError(f"{where}: strap has no {missing}") from None
-        if strap.level not in ("n", "pad", "p"):
-            raise SourceError(f"{where}: level must be n, pad or p")
+        if strap.level not in STRAP_LEVELS:
+            raise SourceError(f"{where}: level must be one of {', '.join(STRAP_LEVELS)}")
         if strap.half not in ("lower", "upper"):
             raise SourceError(f"{where}: half must be lower or upper")
         if len(strap.at) < 2:

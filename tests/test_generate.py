@@ -40,11 +40,20 @@ def test_net_left_in_pieces(placement, strict_sizes):
 
 
 def test_strap_too_close_to_pad_on_next_line(placement, strict_sizes):
-    placement.straps.append(Strap(net="n", half="lower", level="pad", at=["c3", "c4"]))
+    placement.straps.append(Strap(net="X", half="upper", level="pad", at=["c5", "c6"]))
 
     message = refusal(placement, strict_sizes)
     assert "li.3" in message
-    assert "net n cannot be wired" in message
+    assert mentions(message, "n", "X")
+
+
+def test_strap_over_pin_is_refused(placement, strict_sizes):
+    strap = next(strap for strap in placement.straps if strap.net == "n" and strap.half == "upper")
+    strap.level = "pad"
+
+    message = refusal(placement, strict_sizes)
+    assert message.startswith("pin B ")
+    assert "access point" in message
 
 
 def test_gate_without_pad(placement, strict_sizes):
@@ -62,7 +71,8 @@ def test_xor2_builds(variant):
     geometry = generate.build("xor2_1", variant)
     assert geometry.name == f"odrel_{variant}__xor2_1"
     assert geometry.width == 3220
-    assert ("Frame", {"sites": 7}, 0, 0) in geometry.elements
+    frames = [parameters for pcell, parameters, _, _ in geometry.elements if pcell == "Frame"]
+    assert [frame["sites"] for frame in frames] == [7]
     assert len(geometry.devices) == 10
 
 
@@ -100,3 +110,80 @@ def test_empty_pcell_fails(tmp_path, strict_geometry):
                                  elements=elements, devices=[])
     with pytest.raises(PlacementError, match="Contacts"):
         generate.write_gds(geometry, tmp_path / "empty.gds")
+
+
+# licon.9: psdm 0.11 um past the pad licons of each half
+
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_psdm_clears_pad_licons(tmp_path, variant):
+    path = generate.write_gds(generate.build("xor2_1", variant), tmp_path / "cell.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    psdm = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.PSDM)))
+    assert psdm.bbox() == db.Box(0, 1385, 3220, 5440 - 1385)
+
+
+# pin access
+
+def built_builder():
+    builder = generate.Builder("xor2_1", "strict")
+    builder.build()
+    return builder
+
+
+def pin_points(builder, port):
+    place = builder.placement.pins[port]
+    x = generate.place_x(place)
+    (low, high), = [(low, high) for lx, net, low, high in builder.li_spans
+                    if lx == x and net == port]
+    return generate.access_points(x, port, low, high, builder.metal())
+
+
+@pytest.mark.parametrize("port, tracks", [("A", [1190, 1530]), ("B", [4250, 4590])])
+def test_input_pins_keep_two_tracks(port, tracks):
+    assert pin_points(built_builder(), port) == tracks
+
+
+def test_output_pin_keeps_two_or_more():
+    assert len(pin_points(built_builder(), "X")) >= 2
+
+
+def blocking_strap(builder, port, track, space):
+    """Strap of another net, space nm above the landing on one track of a pin"""
+    x = generate.place_x(builder.placement.pins[port])
+    bottom = track + 115 + space
+    return ((x - 200, bottom, x + 200, bottom + 230), "n")
+
+
+def test_strap_at_m1_space_leaves_both_points():
+    builder = built_builder()
+    builder.straps.append(blocking_strap(builder, "B", 4590, 140))
+    builder.check_access()
+    assert pin_points(builder, "B") == [4250, 4590]
+
+
+def test_strap_just_inside_m1_space_leaves_one_point():
+    builder = built_builder()
+    builder.straps.append(blocking_strap(builder, "B", 4590, 135))
+    assert pin_points(builder, "B") == [4250]
+    with pytest.raises(PlacementError, match=r"^pin B keeps 1 access point"):
+        builder.check_access()
+
+
+def test_same_net_metal_does_not_block():
+    builder = built_builder()
+    box, _ = blocking_strap(builder, "B", 4590, 0)
+    builder.straps.append((box, "B"))
+    assert pin_points(builder, "B") == [4250, 4590]
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (1105, 1275, [1190]),
+    (1106, 1275, []),
+    (1105, 1615, [1190, 1530]),
+    (1105, 1614, [1190]),
+])
+def test_tracks_need_the_whole_mcon(low, high, expected):
+    assert generate.tracks(low, high) == expected

@@ -66,3 +66,24 @@ def test_unknown_variant_is_refused():
 ])
 def test_nfet_model_switches_at_042(width, model):
     assert rules.nfet_model(width) == model
+
+
+# psdm edge (licon.9 and psdm.1)
+
+def test_psdm_edge_without_pads_is_hd_edge():
+    assert rules.psdm_edge([]) == 1.355
+
+
+def test_psdm_edge_clears_pad_licon():
+    assert rules.psdm_edge([1.275]) == 1.385
+
+
+@pytest.mark.parametrize("tops", [[1.2, 1.3], [1.3, 1.2]])
+def test_psdm_edge_follows_highest_licon(tops):
+    assert rules.psdm_edge(tops) == 1.41
+
+
+def test_pfet_limits_keep_psd5a_inside_psdm():
+    edge = rules.psdm_edge([rules.PAD_Y + rules.LICON / 2])
+    for variant in rules.VARIANTS:
+        assert rules.limits(variant).pdiff_bottom >= edge + 0.125 - 1e-9

@@ -25,6 +25,10 @@ class Frame(_Fabric):
     def __init__(self):
         super().__init__()
         self.param("sites", self.TypeInt, "Sites", default=3)
+        self.param("psdm_lower", self.TypeDouble, "psdm edge, lower half (um)",
+                   default=rules.v("psdm_bottom"))
+        self.param("psdm_upper", self.TypeDouble, "psdm edge, upper half (um)",
+                   default=rules.v("psdm_bottom"))
 
     def display_text_impl(self):
         return f"Frame({self.sites})"
@@ -40,11 +44,11 @@ class Frame(_Fabric):
 
         # wells and implants
         nwell = nm(rules.NWELL_Y)
-        nsdm, psdm = nm(rules.v("nsdm_top")), nm(rules.v("psdm_bottom"))
+        nsdm = nm(rules.v("nsdm_top"))
         self.box(layers.NWELL, -overhang, nwell, width + overhang, height - nwell)
         self.box(layers.NSDM, 0, -overhang, width, nsdm)
         self.box(layers.NSDM, 0, height - nsdm, width, height + overhang)
-        self.box(layers.PSDM, 0, psdm, width, height - psdm)
+        self.box(layers.PSDM, 0, nm(self.psdm_lower), width, height - nm(self.psdm_upper))
 
         # rails, with VGND skirts that keep source mcons clear of hd rail mcons
         inset, skirt = nm(rules.SKIRT_INSET), nm(rules.SKIRT_TOP)

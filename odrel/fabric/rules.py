@@ -28,7 +28,7 @@ TABLE = {
     "poly_enclose_licon_dir": Rule(0.08, "licon.8a"),
     "licon_gate_space": Rule(0.055, "licon.11"),
     "pcon_ndiff_space": Rule(0.19, "licon.14"),
-    "pcon_pdiff_space": Rule(0.235, "licon.9 + psdm.5a"),
+    "pcon_psdm_space": Rule(0.11, "licon.9"),
     "npc_enclose_pcon": Rule(0.1, "npc, grown by Magic around poly contacts"),
     "li_width": Rule(0.17, "li.1"),
     "li_space": Rule(0.17, "li.3"),
@@ -116,9 +116,26 @@ STRAP_P = HALF - v("rail_width") / 2 - v("m1_space") - STRAP_H / 2
 PAD_TRACK = 3
 PAD_Y = v("track_offset") + PAD_TRACK * v("track_pitch")
 
+# straps one strap pitch beside the pad track, clear of a landing on it
+STRAP_GAP_N = PAD_Y - STRAP_H - v("m1_space")
+STRAP_GAP_P = PAD_Y + STRAP_H + v("m1_space")
+
+# router's mcon landing on a pin (L1M1_PR), and the access points a pin keeps
+LANDING_X = STRAP_END
+LANDING_Y = STRAP_H / 2
+PIN_ACCESS = 2
+
 DIFF_N_BOTTOM = v("diff_from_rail")
 DIFF_P_TOP = HALF - v("diff_from_rail")
 NWELL_Y = v("nwell_from_vgnd")
+
+
+def psdm_edge(licon_tops):
+    """psdm edge of a half, from the VGND edge, past the highest pad licon of that half."""
+    edge = v("psdm_bottom")
+    for top in licon_tops:
+        edge = max(edge, top + v("pcon_psdm_space"))
+    return round(edge, 4)
 
 
 def track_y(k):
@@ -151,8 +168,8 @@ def limits(variant):
     pad_high = PAD_Y + LICON / 2
     ndiff_top = min(NWELL_Y - v("ndiff_nwell_space"), pad_low - v("pcon_ndiff_space"),
                     v("nsdm_top") - v("implant_enclose_diff"))
-    pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"), pad_high + v("pcon_pdiff_space"),
-                       v("psdm_bottom") + v("implant_enclose_diff"))
+    pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"),
+                       psdm_edge([pad_high]) + v("implant_enclose_diff"))
     if variant == "strict":
         # no diffusion under the pad's track or its two neighbours
         band_low = track_y(PAD_TRACK - 1) - v("m1_width") / 2

@@ -40,6 +40,7 @@ The command line takes one verb at a time.
 | `python3 -m odrel list` | full names of the cells built so far, such as `odrel_strict__xor2_1` |
 | `python3 -m odrel build [CELL ...] [--variant V]` | GDS in `build/gds` |
 | `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL, Verilog and the site LEF under `DIR` (default `build/`) |
+| `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
