@@ -22,8 +22,7 @@ def test_unset_kit_root(monkeypatch):
 
 
 def test_installed_kit_root():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set on this machine")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the tests need the installed kit"
     path = kit.root()
     assert (path / "libs.tech").is_dir()
     assert path.parent == Path(os.environ["PDK_ROOT"])

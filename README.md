@@ -28,8 +28,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | KLayout | 0.30 | on PATH |
 | sky130A | process kit | `$PDK_ROOT`, with `PDK=sky130A` |
 | `signoff` | the machine's sign-off command | on PATH; we need it and do not ship it |
+| OpenROAD | 26Q2 | on PATH, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
 
 If `$PDK_ROOT` holds no sky130A, `python3 -m odrel build` stops with a message that names the folder it looked in.
+
+`tests/test_pin_access.py` places every cell in OpenROAD in the orientations R0, MY, MX and R180 and fails on any signal pin that detailed routing has no access point for. To see the counts for one set of views, run `ODREL_LEF_DIR=build/lef openroad -no_init -exit tests/pin_access.tcl`; it prints a line `access INSTANCE PIN POINTS PREFERRED` per pin.
 
 ## Working on a cell
 
