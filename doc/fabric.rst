@@ -243,5 +243,7 @@ Measured on the 8-core development machine, wall clock:
      - 3.1 s
    * - ``signoff run signoff/odrel.toml`` (both variants, whole run)
      - 16 s
+   * - ``python3 -m pytest -q tests/test_pin_access.py`` (views drawn anew, two OpenROAD runs)
+     - 6 s
    * - ``.ci/run`` on a clean clone, with pip install, build, tests and sign-off
-     - 29 s
+     - 36 s

@@ -88,15 +88,19 @@ def test_gds_reads_back(strict_gds):
 
 # hd rail mcons sit at +-0.085 um from a shared rail line, li1 rail likewise
 
-@pytest.mark.parametrize("variant", ["strict", "relaxed"])
-def test_outer_rail_clearance(tmp_path, variant):
-    path = generate.write_gds(generate.build("xor2_1", variant), tmp_path / "cell.gds")
+def drawn(variant, folder, *specs):
+    """Regions of the given layers in a freshly written xor2_1"""
+    path = generate.write_gds(generate.build("xor2_1", variant), folder / "cell.gds")
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
+    # merged() takes a flat copy, because a region read from a layout keeps referring to it
+    return [db.Region(top.begin_shapes_rec(layout.find_layer(*spec))).merged() for spec in specs]
 
-    mcons = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.MCON)))
-    li1 = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.LI1)))
+
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_outer_rail_clearance(tmp_path, variant):
+    mcons, li1 = drawn(variant, tmp_path, layers.MCON, layers.LI1)
     height = 5440
     assert min(polygon.bbox().bottom for polygon in mcons.each()) >= 85 + 190
     assert max(polygon.bbox().top for polygon in mcons.each()) <= height - 85 - 190
@@ -116,12 +120,7 @@ def test_empty_pcell_fails(tmp_path, strict_geometry):
 
 @pytest.mark.parametrize("variant", ["strict", "relaxed"])
 def test_psdm_clears_pad_licons(tmp_path, variant):
-    path = generate.write_gds(generate.build("xor2_1", variant), tmp_path / "cell.gds")
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    psdm = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.PSDM)))
+    psdm, = drawn(variant, tmp_path, layers.PSDM)
     assert psdm.bbox() == db.Box(0, 1385, 3220, 5440 - 1385)
 
 
