@@ -336,13 +336,15 @@ class Builder:
             raise PlacementError(f"pin {port} holds no met1 track on its li1")
         candidates = inside + [inside[0] - pitch, inside[-1] + pitch]
         floor = nm(rules.LI_FLOOR)
+        metal = self.metal()
         chosen, seen = [], {}
         for y in candidates:
-            seen[y] = blockers(x, y, port, self.metal())
+            seen[y] = blockers(x, y, port, metal)
             if seen[y]:
                 continue
             new_low, new_high = min(low, y - mcon_half), max(high, y + mcon_half)
             if new_low < floor or new_high > H - floor:
+                seen[y] = ["hd rail li1"]
                 continue
             if (new_low, new_high) != (low, high) and blocked(x, port, new_low, new_high):
                 seen[y] = ["li1"]
