@@ -147,7 +147,9 @@ Repairs of xor2_1
 
 The review of the fabric revision found R17 in the committed cells, and a
 probe that placed both xor2_1 variants in a small OpenROAD-flow-scripts block
-found P1. Both cells passed ``signoff run`` with either fault.
+found P1. Both cells passed ``signoff run`` with either fault. The same probe,
+run again on the repaired cells through ``make finish``, found P2 in the
+flow's power grid rather than in the cells.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +170,8 @@ found P1. Both cells passed ``signoff run`` with either fault.
      - serious
      - Every pin keeps two access points, hd met1 tracks where an mcon and its L1M1_PR landing fit 0.14 um (m1.2) from other nets' met1. Pad pins grow along their line to a second track before the diffusion contacts are placed. The generator refuses a placement that leaves a pin with fewer and names the pin. The n strap of xor2_1 moved to the gap-p height below the upper pads.
      - ``tests/test_generate.py`` (a strap over B is refused, a pin with exactly two access points passes and one with one fails). ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on the built LEFs, and on the LEFs from before the fix in ``tests/cases/lef_before_pin_fix``, which must fail on B. The routed block is not built yet.
+   * - P2
+     - In a 70 x 70 um sky130hd block with 16 xor2_1 instances, the platform's pdn.tcl lays its met1 follow-pin rails from every row and takes the top edge of an R0 row as power. On a 5.44 um odrel_dh row that edge is a VGND boundary, so VDD rails landed on the outer VGND rail of every odrel cell and on the VGND pins of the hd cells in those rows. Detailed routing and KLayout DRC reported nothing, and the flow's power-grid check flagged only the one such boundary without an odrel cell on it.
+     - serious
+     - Open until the routed block is built. In the probe, hiding the odrel_dh rows from pdngen (PRE_PDN_TCL) and restoring them afterwards (POST_PDN_TCL) gave rails that alternate VGND and VPWR every 2.72 um, and the block then routed with no violation and passed the flow's KLayout DRC.
+     - Listed in ``signoff/pending`` as ``block:pdn-rails``, for the routed block.
