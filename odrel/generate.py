@@ -317,15 +317,8 @@ class Builder:
 
     def metal(self):
         """met1 of rails, skirts and straps, as (box, net)"""
-        width = self.sites * P
-        rail = nm(rules.v("rail_width")) // 2
-        inset, skirt = nm(rules.SKIRT_INSET), nm(rules.SKIRT_TOP)
-        boxes = [((0, y - rail, width, y + rail), net)
-                 for y, net in ((0, "VGND"), (HALF, "VPWR"), (H, "VGND"))]
-        if width - 2 * inset > 0:
-            boxes.append(((inset, rail, width - inset, skirt), "VGND"))
-            boxes.append(((inset, H - skirt, width - inset, H - rail), "VGND"))
-        return boxes + self.straps
+        rails = [(box, net) for box, net, _ in rules.rail_metal(self.sites * P)]
+        return rails + self.straps
 
     def pin_reach(self, port, x, low, high, blocked):
         """li1 of a pin on a line, grown to the nearest tracks with a clear landing"""

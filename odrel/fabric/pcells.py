@@ -38,7 +38,6 @@ class Frame(_Fabric):
         height = nm(rules.HEIGHT)
         half = nm(rules.HALF)
         overhang = nm(rules.v("well_overhang"))
-        rail = nm(rules.v("rail_width")) // 2
         self.box(layers.BOUNDARY, 0, 0, width, height)
         self.box(layers.AREAID_SC, 0, 0, width, height)
 
@@ -51,14 +50,11 @@ class Frame(_Fabric):
         self.box(layers.PSDM, 0, nm(self.psdm_lower), width, height - nm(self.psdm_upper))
 
         # rails, with VGND skirts that keep source mcons clear of hd rail mcons
-        inset, skirt = nm(rules.SKIRT_INSET), nm(rules.SKIRT_TOP)
-        for y, port in ((0, "VGND"), (half, "VPWR"), (height, "VGND")):
-            self.box(layers.MET1, 0, y - rail, width, y + rail)
-            self.box(layers.MET1_PIN, 0, y - rail, width, y + rail)
-            self.label(layers.MET1_LABEL, port, width // 2, y)
-        if width - 2 * inset > 0:
-            self.box(layers.MET1, inset, rail, width - inset, skirt)
-            self.box(layers.MET1, inset, height - skirt, width - inset, height - rail)
+        for box, port, is_rail in rules.rail_metal(width):
+            self.box(layers.MET1, *box)
+            if is_rail:
+                self.box(layers.MET1_PIN, *box)
+                self.label(layers.MET1_LABEL, port, width // 2, (box[1] + box[3]) // 2)
         self.label(layers.NWELL_LABEL, "VPB", width // 2, half)
         self.label(layers.PWELL_LABEL, "VNB", width // 2, 0)
 

@@ -130,6 +130,19 @@ DIFF_P_TOP = HALF - v("diff_from_rail")
 NWELL_Y = v("nwell_from_vgnd")
 
 
+def rail_metal(width):
+    """met1 rails and VGND skirts of a cell width nm wide: (box in nm, net, is a rail)"""
+    height, half = nm(HEIGHT), nm(HALF)
+    rail = nm(v("rail_width")) // 2
+    inset, skirt = nm(SKIRT_INSET), nm(SKIRT_TOP)
+    shapes = [((0, y - rail, width, y + rail), net, True)
+              for y, net in ((0, "VGND"), (half, "VPWR"), (height, "VGND"))]
+    if width - 2 * inset > 0:
+        shapes.append(((inset, rail, width - inset, skirt), "VGND", False))
+        shapes.append(((inset, height - skirt, width - inset, height - rail), "VGND", False))
+    return shapes
+
+
 def psdm_edge(licon_tops):
     """psdm edge of a half, from the VGND edge, past the highest pad licon of that half."""
     edge = v("psdm_bottom")
