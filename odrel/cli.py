@@ -37,6 +37,22 @@ def views(args):
     print(library.build_site(args.out))
 
 
+def folds(args):
+    """Every fold case in both variants; a refused case is printed with its reason."""
+    refused = 0
+    for cell, region, count in library.FOLDS:
+        for variant in rules.VARIANTS:
+            name = library.fold_name(variant, cell, region, count)
+            try:
+                gds, _ = library.build_fold(cell, variant, region, count, args.out)
+                print(gds)
+            except PlacementError as error:
+                refused += 1
+                print(f"refused {name}: {error}")
+    print(library.build_site(args.out))
+    return 0
+
+
 def show(args):
     for name in library.names():
         print(name)
@@ -67,6 +83,11 @@ def parser():
     verb.add_argument("--out", default=library.BUILD, metavar="DIR",
                       help="folder that receives lef/, cdl/ and verilog/ (default build/)")
     verb.set_defaults(run=views)
+
+    verb = verbs.add_parser("folds", help="draw the fold cases of signoff/folds.toml with their CDL")
+    verb.add_argument("--out", default=library.FOLDS_BUILD, metavar="DIR",
+                      help="folder that receives gds/, cdl/ and lef/ (default build/folds/)")
+    verb.set_defaults(run=folds)
 
     verb = verbs.add_parser("list", help="print the full name of every cell built so far")
     verb.set_defaults(run=show)

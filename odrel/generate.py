@@ -4,7 +4,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odrel import source
+from odrel import fold, pads as padding, source, wiring
 from odrel.fabric import rules
 from odrel.fabric.rules import nm
 
@@ -23,11 +23,6 @@ def col_x(column):
 
 def line_x(line):
     return line * P + P // 2
-
-
-def place_x(place):
-    kind, number = place[0], int(place[1:])
-    return col_x(number) if kind == "c" else line_x(number)
 
 
 def flip(y, half):
@@ -52,16 +47,16 @@ def apart(a, b, space):
 
 
 def blockers(x, y, net, metal):
-    """Other nets whose met1 comes within m1.2 of a landing at x, y"""
+    """Nets whose met1 comes within m1.2 of a landing at x, y. The pin's own met1 counts too,
+    because the abstract makes every met1 that is not a pin shape an obstruction."""
     reach_x, reach_y = nm(rules.LANDING_X), nm(rules.LANDING_Y)
     landing = (x - reach_x, y - reach_y, x + reach_x, y + reach_y)
     space = nm(rules.v("m1_space"))
-    return sorted({other for box, other in metal
-                   if other != net and not apart(landing, box, space)})
+    return sorted({other for box, other in metal if not apart(landing, box, space)})
 
 
 def access_points(x, net, low, high, metal):
-    """Tracks where the router can land an mcon on a pin's li1 and keep m1.2 to other nets"""
+    """Tracks where the router can land an mcon on a pin's li1 and keep m1.2 to all other met1"""
     return [y for y in tracks(low, high) if not blockers(x, y, net, metal)]
 
 
@@ -106,12 +101,11 @@ class Builder:
         self.placement = placement or source.read_placement(folder / "placement.toml")
         self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
         self.limits = rules.limits(variant)
-        self.sites = self.placement.sites
         self.elements = []
 
     # geometry of one region's diffusion in its half, in lower-half y
     def diff_span(self, region):
-        width = nm(self.sizes[region.name].width)
+        width = nm(region.width)
         if region.row == "n":
             bottom = nm(rules.DIFF_N_BOTTOM)
             return bottom, bottom + width
@@ -119,157 +113,194 @@ class Builder:
         return top - width, top
 
     def expand(self):
-        """Gates and columns of every region."""
+        """Fold every region, then its gates, columns, dummies and empty positions."""
+        try:
+            self.folded = fold.expand(self.placement, self.sizes)
+        except fold.FoldError as error:
+            raise PlacementError(str(error)) from None
+        self.sites = self.folded.sites
         self.gates = {}
         self.columns = {}
         self.devices = []
-        occupied = {}
-        for region in self.placement.regions:
-            size = self.sizes[region.name]
-            if size.fingers != 1:
+        self.dummies = {}
+        self.empties = {}
+        for region in self.folded.regions:
+            if region.column < 2:
                 raise PlacementError(
-                    f"region {region.name}: {size.fingers} fingers per device is not built yet, "
-                    f"only 1 is")
-            last_line = region.column + len(region.gates) - 1
-            if region.column < 2 or last_line > self.sites - 3:
-                raise PlacementError(
-                    f"region {region.name} needs an empty position and a dummy line on each side "
-                    f"inside {self.sites} sites")
+                    f"region {region.name} needs an empty position and a dummy line on its left")
             for index, gate in enumerate(region.gates):
                 line = region.column + index
                 key = (region.half, region.row, line)
-                if key in occupied:
+                if key in self.gates:
                     raise PlacementError(
-                        f"regions {occupied[key]} and {region.name} overlap at line {line}")
-                occupied[key] = region.name
+                        f"regions {self.gates[key][1].name} and {region.name} overlap at line {line}")
                 self.gates[key] = (gate, region)
-                left, right = region.nodes[index], region.nodes[index + 1]
+                copy, position = region.gate_copy(index)
                 self.devices.append(Device(
-                    name=f"{region.name}_{index}", kind=region.row, gate=gate, left=left,
-                    right=right, width=size.width, region=region.name, half=region.half, line=line))
+                    name=f"{region.name}_{position}" + (f"_{copy}" if copy else ""), kind=region.row,
+                    gate=gate, left=region.nodes[index], right=region.nodes[index + 1],
+                    width=region.width, region=region.name, half=region.half, line=line))
             for index, node in enumerate(region.nodes):
                 self.columns[(region.half, region.row, region.column + index)] = (node, region)
+            for line in (region.column - 1, region.last_line + 1):
+                self.empties[(region.half, region.row, line)] = region
+            for line in (region.column - 2, region.last_line + 2):
+                self.dummies[(region.half, region.row, line)] = region
+        for half in padding.HALVES:
+            for row in ("n", "p"):
+                for line in (0, self.sites - 1):
+                    self.dummies.setdefault((half, row, line), None)
 
     def check_rows(self):
         """Empty positions beside each region and no overlap of diffusion."""
-        for region in self.placement.regions:
-            first, last = region.column, region.column + len(region.gates) - 1
-            for other in self.placement.regions:
+        for region in self.folded.regions:
+            for other in self.folded.regions:
                 if other is region or other.half != region.half or other.row != region.row:
                     continue
-                other_first = other.column
-                other_last = other.column + len(other.gates) - 1
-                if other_first <= last + 3 and other_last >= first - 3:
+                if other.column <= region.last_line + 3 and other.last_line >= region.column - 3:
                     raise PlacementError(
                         f"regions {region.name} and {other.name} are closer than an empty "
                         f"position, a dummy and an empty position")
 
-    def lines(self):
-        """Net, pad and extent of every poly line, per half."""
-        self.line_net = {}
-        self.pads = {}
-        for pad in self.placement.pads:
-            key = (pad.half, pad.line)
-            if key in self.pads:
-                raise PlacementError(f"line {pad.line} has two pads in the {pad.half} half")
-            self.pads[key] = pad.net
-        for (half, line), net in self.pads.items():
-            for neighbour in (line - 1, line + 1):
-                if (half, neighbour) in self.pads:
+    def status(self, half, row, line):
+        """What a row holds at a line position: a gate, a dummy, an empty position or nothing"""
+        key = (half, row, line)
+        if key in self.gates:
+            return "gate", self.gates[key][1]
+        if key in self.dummies:
+            return "dummy", self.dummies[key]
+        if key in self.empties:
+            return "empty", self.empties[key]
+        return None, None
+
+    def check_widths(self, levels):
+        """Each half's fingers inside the limits that its pad levels leave"""
+        for half in padding.HALVES:
+            stagger = any(level == "high" for (gap, _), level in levels.items() if gap == half)
+            if not stagger:
+                continue
+            lim = rules.limits(self.variant, stagger=True)
+            for region in self.folded.regions:
+                top = lim.nfet_max if region.row == "n" else lim.pfet_max
+                if region.half == half and region.width > top + 1e-9:
                     raise PlacementError(
-                        f"pads of {net} and {self.pads[(half, neighbour)]} sit on adjacent lines "
-                        f"{min(line, neighbour)} and {max(line, neighbour)} in the {half} half; "
-                        f"send one to the other half on a full-height line")
+                        f"region {region.name}: a {region.row}fet finger of {region.width} um is wider "
+                        f"than the {top} um that staggered pads leave in the {half} gap (licon.9 with "
+                        f"psd.5a for pfets)")
 
-        for half in ("lower", "upper"):
-            for line in range(self.sites):
-                nets = set()
-                for row in ("n", "p"):
-                    if (half, row, line) in self.gates:
-                        nets.add(self.gates[(half, row, line)][0])
-                if (half, line) in self.pads:
-                    nets.add(self.pads[(half, line)])
-                if len(nets) > 1:
-                    raise PlacementError(
-                        f"line {line} in the {half} half carries {' and '.join(sorted(nets))}; "
-                        f"a line is cut only between halves")
-                if nets:
-                    self.line_net[(half, line)] = nets.pop()
-
-        # dummies and empty positions
-        self.dummies = set()
-        for half in ("lower", "upper"):
-            self.dummies.add((half, 0))
-            self.dummies.add((half, self.sites - 1))
-        empties = set()
-        for region in self.placement.regions:
-            first, last = region.column, region.column + len(region.gates) - 1
-            empties.add((region.half, first - 1))
-            empties.add((region.half, last + 1))
-            self.dummies.add((region.half, first - 2))
-            self.dummies.add((region.half, last + 2))
-        for key in sorted(empties):
-            if key in self.line_net:
-                raise PlacementError(
-                    f"line {key[1]} in the {key[0]} half carries {self.line_net[key]} but must be "
-                    f"empty next to a region's end")
-        for key in self.dummies:
-            if key in self.line_net:
-                raise PlacementError(
-                    f"line {key[1]} in the {key[0]} half carries {self.line_net[key]} where a "
-                    f"dummy line belongs")
-        self.empties = empties
-
-    def poly(self):
-        """Poly lines and pads, and the pad contacts."""
-        pad_y = nm(rules.PAD_Y)
+    def poly(self, levels):
+        """Poly lines and pads: gate pieces cut in a gap, dummies, joins through the middle."""
         pad_half_h = nm(rules.PAD_H) // 2
         endcap = nm(rules.v("poly_endcap"))
         poly_edge = nm(rules.v("poly_from_rail"))
+        space = nm(rules.v("poly_space"))
+        diff_space = nm(rules.v("poly_diff_space"))
         top_of_half = HALF - poly_edge
-        segments = {}
-        for (half, line), net in self.line_net.items():
-            low, high = None, None
-            for row in ("n", "p"):
-                if (half, row, line) in self.gates:
-                    _, region = self.gates[(half, row, line)]
-                    bottom, top = self.diff_span(region)
-                    a, b = bottom - endcap, top + endcap
-                    low = a if low is None else min(low, a)
-                    high = b if high is None else max(high, b)
-            if (half, line) in self.pads:
-                a, b = pad_y - pad_half_h, pad_y + pad_half_h
-                low = a if low is None else min(low, a)
-                high = b if high is None else max(high, b)
-            segments[(half, line)] = [low, high, net]
+        self.pads = {key: (net, nm(padding.level_y(levels[key])))
+                     for key, net in self.pad_sites.items()}
 
-        # a line with the same net in both halves runs through the middle
+        pieces = defaultdict(list)   # (half, line) -> [low, high, net]
+        for half in padding.HALVES:
+            for line in range(self.sites):
+                (n_kind, n_region), (p_kind, p_region) = (self.status(half, row, line)
+                                                          for row in ("n", "p"))
+                pad = self.pads.get((half, line))
+                if n_kind == "gate" and p_kind == "gate":
+                    net = self.gates[(half, "n", line)][0]
+                    low = self.diff_span(n_region)[0] - endcap
+                    high = self.diff_span(p_region)[1] + endcap
+                    pieces[(half, line)].append([low, high, net])
+                elif n_kind == "gate":
+                    net = self.gates[(half, "n", line)][0]
+                    low, high = self.diff_span(n_region)[0] - endcap, self.diff_span(n_region)[1] + endcap
+                    if pad:
+                        high = max(high, pad[1] + pad_half_h)
+                    pieces[(half, line)].append([low, high, net])
+                    self.beside(half, line, net, "p", p_kind, p_region, high + space,
+                                high + diff_space, pieces)
+                elif p_kind == "gate":
+                    net = self.gates[(half, "p", line)][0]
+                    low, high = self.diff_span(p_region)[0] - endcap, self.diff_span(p_region)[1] + endcap
+                    if pad:
+                        low = min(low, pad[1] - pad_half_h)
+                    pieces[(half, line)].append([low, high, net])
+                    self.beside(half, line, net, "n", n_kind, n_region, low - space,
+                                low - diff_space, pieces)
+                elif "dummy" in (n_kind, p_kind):
+                    low, high = poly_edge, top_of_half
+                    if n_kind == "empty":
+                        low = self.diff_span(n_region)[1] + diff_space
+                    if p_kind == "empty":
+                        high = self.diff_span(p_region)[0] - diff_space
+                    pieces[(half, line)].append([low, high, None])
+                if pad and not any(net == pad[0] and low <= pad[1] - pad_half_h
+                                   and pad[1] + pad_half_h <= high
+                                   for low, high, net in pieces[(half, line)]):
+                    raise PlacementError(f"pad of {pad[0]} on line {line} in the {half} gap lies "
+                                         f"on no poly of {pad[0]}")
+
+        # a line whose pieces reach the middle from both halves with one net runs through it
         for line in range(self.sites):
-            lower, upper = segments.get(("lower", line)), segments.get(("upper", line))
-            if lower and upper and lower[2] == upper[2]:
-                lower[1] = HALF
-                upper[1] = HALF
-        for (half, line) in self.dummies:
-            if (half, line) in segments:
-                continue
-            segments[(half, line)] = [poly_edge, top_of_half, None]
-        for line in range(self.sites):
-            lower, upper = segments.get(("lower", line)), segments.get(("upper", line))
-            if lower and upper and lower[2] is None and upper[2] is None:
-                lower[1] = HALF
-                upper[1] = HALF
+            for lower in pieces.get(("lower", line), []):
+                for upper in pieces.get(("upper", line), []):
+                    if lower[1] >= top_of_half and upper[1] >= top_of_half and lower[2] == upper[2]:
+                        lower[1] = upper[1] = HALF
 
         self.poly_segments = []
-        for (half, line), (low, high, net) in sorted(segments.items()):
-            x = line_x(line)
-            y0, y1 = span(flip(low, half), flip(high, half))
-            self.place("Line", x, 0, bottom=y0 / 1000, top=y1 / 1000)
-            self.poly_segments.append((half, line, net, y0, y1))
+        for (half, line), items in sorted(pieces.items()):
+            for low, high, net in items:
+                y0, y1 = span(flip(low, half), flip(high, half))
+                self.place("Line", line_x(line), 0, bottom=y0 / 1000, top=y1 / 1000)
+                self.poly_segments.append((half, line, net, y0, y1))
 
-        for (half, line), net in self.pads.items():
-            self.place("Pad", line_x(line), flip(pad_y, half))
+        # npc: one square per pad, merged into a band where squares come closer than npc.2
+        npc_half = nm(rules.LICON) // 2 + nm(rules.v("npc_enclose_pcon"))
+        squares = {key: (line_x(key[1]) - npc_half, flip(y, key[0]) - npc_half,
+                         line_x(key[1]) + npc_half, flip(y, key[0]) + npc_half)
+                   for key, (_, y) in self.pads.items()}
+        groups = []
+        for key in sorted(squares):
+            joined = [group for group in groups
+                      if any(other[0] == key[0] and not apart(squares[key], squares[other],
+                                                              nm(rules.v("npc_space")))
+                             for other in group)]
+            merged = {key}.union(*joined) if joined else {key}
+            groups = [group for group in groups if group not in joined] + [merged]
+        self.npc_bands = []
+        for group in groups:
+            boxes = [squares[key] for key in group]
+            band = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                    max(b[2] for b in boxes), max(b[3] for b in boxes))
+            self.npc_bands.append((band, len(group) > 1))
+        banded = {key for group in groups if len(group) > 1 for key in group}
+        for key, (net, y) in self.pads.items():
+            self.place("Pad", line_x(key[1]), flip(y, key[0]), npc=key not in banded)
 
-    def mcons(self):
+    def beside(self, half, line, net, row, kind, region, dummy_edge, diff_edge, pieces):
+        """The other row of a cut line: a dummy shortened to poly.2 from the gate piece, or an
+        empty position whose diffusion the gate piece keeps poly.4 from"""
+        poly_edge = nm(rules.v("poly_from_rail"))
+        if kind == "dummy":
+            if row == "p":
+                low, high = dummy_edge, HALF - poly_edge
+            else:
+                low, high = poly_edge, dummy_edge
+            if region is not None:
+                bottom, top = self.diff_span(region)
+                if low > bottom or high < top:
+                    raise PlacementError(
+                        f"the dummy on line {line} beside region {region.name} in the {half} half "
+                        f"no longer spans its diffusion, because the {net} piece on that line takes "
+                        f"poly.2 of it")
+            pieces[(half, line)].append([low, high, None])
+        elif kind == "empty":
+            bottom, top = self.diff_span(region)
+            if (row == "p" and diff_edge > bottom) or (row == "n" and diff_edge < top):
+                raise PlacementError(
+                    f"the {net} piece on line {line} in the {half} half comes closer than poly.4 "
+                    f"to the diffusion of region {region.name}")
+
+    def mcons(self, plan):
         """Mcons of rails and straps, and the met1 straps."""
         self.mcon = []
         licon_half = nm(rules.MCON) // 2
@@ -288,61 +319,63 @@ class Builder:
 
         levels = {"n": nm(rules.STRAP_N), "gap-n": nm(rules.STRAP_GAP_N), "pad": nm(rules.PAD_Y),
                   "gap-p": nm(rules.STRAP_GAP_P), "p": nm(rules.STRAP_P)}
+        m1_space = nm(rules.v("m1_space"))
         self.straps = []
-        for strap in self.placement.straps:
+        for strap in plan.straps:
             y = flip(levels[strap.level], strap.half)
-            xs = sorted(place_x(place) for place in strap.at)
-            for place in strap.at:
-                self.mcon.append((place_x(place), y, strap.net))
-            box = (xs[0] - strap_end, y - strap_half, xs[-1] + strap_end, y + strap_half)
+            for x in strap.xs:
+                self.mcon.append((x, y, strap.net))
+            box = (strap.xs[0] - strap_end, y - strap_half, strap.xs[-1] + strap_end, y + strap_half)
             for other_box, other_net in self.straps:
-                if other_box[1] == box[1] and box[0] < other_box[2] + nm(rules.v("m1_space")) \
-                        and other_box[0] < box[2] + nm(rules.v("m1_space")):
+                if other_net != strap.net and not apart(box, other_box, m1_space):
                     raise PlacementError(
-                        f"straps of {strap.net} and {other_net} collide at level {strap.level} "
-                        f"in the {strap.half} half")
+                        f"straps of {strap.net} and {other_net} in the {strap.half} half come closer "
+                        f"than m1.2 at level {strap.level}")
             self.straps.append((box, strap.net))
 
         space = nm(rules.v("mcon_space")) + nm(rules.MCON)
-        for index, (x, y, net) in enumerate(self.mcon):
-            for x2, y2, net2 in self.mcon[index + 1:]:
+        unique = sorted(set(self.mcon))
+        for index, (x, y, net) in enumerate(unique):
+            for x2, y2, net2 in unique[index + 1:]:
                 if (x, y) == (x2, y2):
-                    if net != net2:
-                        raise PlacementError(f"nets {net} and {net2} share an mcon at x = {x / 1000}")
-                    continue
+                    raise PlacementError(f"nets {net} and {net2} share an mcon at x = {x / 1000}")
                 if abs(x - x2) < space and abs(y - y2) < space:
                     raise PlacementError(
                         f"mcons of {net} and {net2} are closer than ct.2 at x = {x / 1000}, "
                         f"{x2 / 1000}")
+        self.mcon = unique
 
     def metal(self):
         """met1 of rails, skirts and straps, as (box, net)"""
         rails = [(box, net) for box, net, _ in rules.rail_metal(self.sites * P)]
         return rails + self.straps
 
-    def pin_reach(self, port, x, low, high, blocked):
-        """li1 of a pin on a line, grown to the nearest tracks with a clear landing"""
-        pitch = nm(rules.v("track_pitch"))
+    def pin_reach(self, port, half, x, low, high, blocked):
+        """li1 of a pin, grown along its line or column to the nearest tracks of its half where a
+        landing is clear of all other met1"""
         mcon_half = nm(rules.MCON) // 2
-        inside = tracks(low, high)
-        if not inside:
-            raise PlacementError(f"pin {port} holds no met1 track on its li1")
-        candidates = inside + [inside[0] - pitch, inside[-1] + pitch]
         floor = nm(rules.LI_FLOOR)
+        bottom, top = (floor, HALF) if half == "lower" else (HALF, H - floor)
         metal = self.metal()
-        chosen, seen = [], {}
+        inside = set(tracks(low, high))
+        candidates = sorted(tracks(bottom, top),
+                            key=lambda y: (0 if y in inside else min(abs(y - low), abs(y - high)), y))
+        chosen, seen, stopped = [], {}, set()
+        span_low, span_high = low, high
         for y in candidates:
+            side = "down" if y < low else "up" if y > high else "in"
+            if side in stopped:
+                continue
             seen[y] = blockers(x, y, port, metal)
             if seen[y]:
                 continue
-            new_low, new_high = min(low, y - mcon_half), max(high, y + mcon_half)
-            if new_low < floor or new_high > H - floor:
-                seen[y] = ["hd rail li1"]
-                continue
-            if (new_low, new_high) != (low, high) and blocked(x, port, new_low, new_high):
+            new_low, new_high = min(span_low, y - mcon_half), max(span_high, y + mcon_half)
+            if (new_low, new_high) != (span_low, span_high) and blocked(x, port, new_low, new_high):
                 seen[y] = ["li1"]
+                stopped.add(side)
                 continue
             chosen.append(y)
+            span_low, span_high = new_low, new_high
             if len(chosen) == rules.PIN_ACCESS:
                 break
         if len(chosen) < rules.PIN_ACCESS:
@@ -350,37 +383,33 @@ class Builder:
             raise PlacementError(
                 f"pin {port} keeps {len(chosen)} access point(s), {rules.PIN_ACCESS} needed; "
                 f"tracks at y = {stops} are taken")
-        return min(low, chosen[0] - mcon_half, chosen[-1] - mcon_half), \
-            max(high, chosen[0] + mcon_half, chosen[-1] + mcon_half)
+        return span_low, span_high
 
-    def check_access(self):
+    def check_access(self, plan):
         """Every pin keeps its access points once the li1 is final"""
         metal = self.metal()
-        for port, place in sorted(self.placement.pins.items()):
-            x = place_x(place)
+        for port, pin in sorted(plan.pins.items()):
+            points = set()
             for lx, net, low, high in self.li_spans:
-                if lx != x or net != port:
-                    continue
-                points = access_points(x, port, low, high, metal)
-                if len(points) < rules.PIN_ACCESS:
-                    raise PlacementError(
-                        f"pin {port} keeps {len(points)} access point(s), {rules.PIN_ACCESS} "
-                        f"needed; move the met1 of other nets off its li1 at {place}")
+                if lx == pin.x and net == port and ((low + high) // 2 < HALF) == (pin.half == "lower"):
+                    points.update(access_points(pin.x, port, low, high, metal))
+            if len(points) < rules.PIN_ACCESS:
+                raise PlacementError(
+                    f"pin {port} keeps {len(points)} access point(s), {rules.PIN_ACCESS} "
+                    f"needed; move the met1 of other nets off its li1 at {pin.kind}{pin.number}")
 
-    def li1(self):
+    def li1(self, plan):
         """Contacts on columns, li1 on columns and lines, with the li.3 windows."""
         li_over = nm(rules.LI_OVER)
         li_space = nm(rules.v("li_space"))
         licon = nm(rules.LICON)
         mcon_half = nm(rules.MCON) // 2
-        pad_y = nm(rules.PAD_Y)
         pad_li = licon // 2 + li_over
 
         # fixed li1: pads and mcons, by x and net
         fixed = defaultdict(list)
-        for (half, line), net in self.pads.items():
-            y = flip(pad_y, half)
-            fixed[(line_x(line), net)].append((y - pad_li, y + pad_li))
+        for (half, line), (net, y) in self.pads.items():
+            fixed[(line_x(line), net)].append((flip(y, half) - pad_li, flip(y, half) + pad_li))
         for x, y, net in self.mcon:
             fixed[(x, net)].append((y - mcon_half, y + mcon_half))
 
@@ -388,9 +417,11 @@ class Builder:
         uses = defaultdict(int)
         for (_, _, _), (net, _) in self.columns.items():
             uses[net] += 1
-        for net in list(self.line_net.values()) + [s.net for s in self.placement.straps]:
+        for net, _ in self.pads.values():
             uses[net] += 1
-        for port in self.placement.pins:
+        for strap in plan.straps:
+            uses[strap.net] += 1
+        for port in plan.pins:
             uses[port] += 1
 
         def blocked(x, net, low, high):
@@ -405,14 +436,16 @@ class Builder:
                         return True
             return False
 
-        # line pins take their tracks ahead of the diffusion contacts
-        for port, place in sorted(self.placement.pins.items()):
-            x = place_x(place)
-            if place[0] != "l" or not fixed.get((x, port)):
+        # pins take their tracks ahead of the diffusion contacts
+        for port, pin in sorted(plan.pins.items()):
+            if not fixed.get((pin.x, port)):
                 continue
-            spans = fixed[(x, port)]
+            spans = [(a, b) for a, b in fixed[(pin.x, port)]
+                     if ((a + b) // 2 < HALF) == (pin.half == "lower")]
+            if not spans:
+                continue
             low, high = min(a for a, _ in spans), max(b for _, b in spans)
-            spans.append(self.pin_reach(port, x, low, high, blocked))
+            fixed[(pin.x, port)].append(self.pin_reach(port, pin.half, pin.x, low, high, blocked))
 
         floor = nm(rules.LI_FLOOR)
         self.contacts = []
@@ -439,19 +472,35 @@ class Builder:
             if not contact.licons:
                 raise PlacementError(
                     f"net {net} has no room for a contact on column {column} of region "
-                    f"{region.name}: li1 there would meet a pad on the next line")
+                    f"{region.name}: li1 there would come closer than li.3 to li1 on the next line")
             for y0, y1 in contact.licons:
                 fixed[(x, net)].append((y0 - li_over, y1 + li_over))
             self.contacts.append(contact)
 
-        # one li1 span per x and net
-        pad_only = {(line_x(line), net) for (half, line), net in self.pads.items()
+        # li1: one strip per line and net, and per named column and net; on a region's column,
+        # one strip per group of contacts and mcons, so that a column never crosses a gap
+        # unless the placement names it
+        named = {pin.x for pin in plan.pins.values() if pin.kind == "c"}
+        for strap in self.placement.straps:
+            for place in strap.at:
+                if place[0] == "c" and place[1:].isdigit():
+                    named.add(col_x(self.folded.shift(strap.half, "c", int(place[1:]))))
+        pad_only = {(line_x(line), net) for (half, line), (net, _) in self.pads.items()
                     if len(fixed[(line_x(line), net)]) == 1}
         self.li_spans = []
         for (x, net), spans in fixed.items():
-            low = min(a for a, _ in spans)
-            high = max(b for _, b in spans)
-            self.li_spans.append((x, net, low, high))
+            if x in named:
+                self.li_spans.append((x, net, min(a for a, _ in spans), max(b for _, b in spans)))
+                continue
+            # a line's li1 stays in its gap, a region column's in its row
+            gaps = (HALF,) if x % P else (nm(rules.PAD_Y), H - nm(rules.PAD_Y))
+            merged = []
+            for a, b in sorted(spans):
+                if merged and not any(merged[-1][1] < gap < a for gap in gaps):
+                    merged[-1][1] = max(merged[-1][1], b)
+                else:
+                    merged.append([a, b])
+            self.li_spans.extend((x, net, a, b) for a, b in merged)
         for index, (x, net, low, high) in enumerate(self.li_spans):
             for x2, net2, low2, high2 in self.li_spans[index + 1:]:
                 if abs(x - x2) >= P or (net == net2 and x == x2):
@@ -467,7 +516,7 @@ class Builder:
             if low < floor or high > floor_upper:
                 raise PlacementError(f"li1 of {net} at x = {x / 1000} reaches the hd rail li1")
 
-    def connect(self):
+    def connect(self, plan):
         """Every net in one piece, and every gate reached from a pad."""
         parent = {}
 
@@ -481,21 +530,19 @@ class Builder:
         def join(a, b):
             parent[find(a)] = find(b)
 
-        def inside(y, low, high):
-            return low <= y <= high
+        def li_at(x, net, y):
+            return [("li", index) for index, (lx, lnet, low, high) in enumerate(self.li_spans)
+                    if lx == x and lnet == net and low <= y <= high]
 
         terminals = defaultdict(list)
         for contact in self.contacts:
             node = ("contact", contact.half, contact.row, contact.column)
             terminals[contact.net].append(node)
-            x = col_x(contact.column)
-            for index, (lx, net, low, high) in enumerate(self.li_spans):
-                if lx == x and net == contact.net and inside(contact.licons[0][0], low, high):
-                    join(node, ("li", index))
+            for li in li_at(col_x(contact.column), contact.net, contact.licons[0][0]):
+                join(node, li)
         for index, (x, y, net) in enumerate(self.mcon):
-            for li_index, (lx, lnet, low, high) in enumerate(self.li_spans):
-                if lx == x and lnet == net and inside(y, low, high):
-                    join(("mcon", index), ("li", li_index))
+            for li in li_at(x, net, y):
+                join(("mcon", index), li)
             if net in source.RAILS:
                 join(("mcon", index), ("rail", net, "top" if y > H - HALF // 2 else
                                        "bottom" if y < HALF // 2 else "middle"))
@@ -503,12 +550,10 @@ class Builder:
             for index, (x, y, mnet) in enumerate(self.mcon):
                 if mnet == net and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
                     join(("mcon", index), ("strap", strap_index))
-        pad_y = nm(rules.PAD_Y)
-        for (half, line), net in self.pads.items():
-            y = flip(pad_y, half)
-            for li_index, (lx, lnet, low, high) in enumerate(self.li_spans):
-                if lx == line_x(line) and lnet == net and inside(y, low, high):
-                    join(("pad", half, line), ("li", li_index))
+        for (half, line), (net, y) in self.pads.items():
+            y = flip(y, half)
+            for li in li_at(line_x(line), net, y):
+                join(("pad", half, line), li)
             for seg_index, (shalf, sline, snet, y0, y1) in enumerate(self.poly_segments):
                 if sline == line and snet == net and y0 <= y <= y1:
                     join(("pad", half, line), ("poly", seg_index))
@@ -523,18 +568,19 @@ class Builder:
             half, row, line = key
             node = ("gate",) + key
             terminals[net].append(node)
+            bottom, top = self.diff_span(region)
+            y = flip((bottom + top) // 2, half)
             for seg_index, (shalf, sline, snet, y0, y1) in enumerate(self.poly_segments):
-                if shalf == half and sline == line and snet == net:
+                if sline == line and snet == net and y0 <= y <= y1:
                     join(node, ("poly", seg_index))
             if not any(find(node) == find(("pad",) + pad_key) for pad_key in self.pads
-                       if self.pads[pad_key] == net):
+                       if self.pads[pad_key][0] == net):
                 raise PlacementError(f"gate of {net} on line {line} in the {half} half reaches no pad")
-        for port, place in self.placement.pins.items():
-            x = place_x(place)
+        for port, pin in plan.pins.items():
             hits = [index for index, (lx, net, _, _) in enumerate(self.li_spans)
-                    if lx == x and net == port]
+                    if lx == pin.x and net == port]
             if not hits:
-                raise PlacementError(f"pin {port} has no li1 at {place}")
+                raise PlacementError(f"pin {port} has no li1 at {pin.kind}{pin.number}")
             terminals[port].append(("li", hits[0]))
 
         for net, nodes in sorted(terminals.items()):
@@ -548,30 +594,52 @@ class Builder:
             if len(roots) > 1:
                 raise PlacementError(f"net {net} is in {len(roots)} pieces; add a strap")
 
+    def check_npc(self):
+        """A merged npc band keeps licon.4 from every diffusion licon"""
+        space = nm(rules.v("npc_diff_licon_space"))
+        half_licon = nm(rules.LICON) // 2
+        for band, merged in self.npc_bands:
+            if not merged:
+                continue
+            for contact in self.contacts:
+                x = col_x(contact.column)
+                for y0, y1 in contact.licons:
+                    licon = (x - half_licon, y0, x + half_licon, y1)
+                    if not apart(band, licon, space):
+                        raise PlacementError(
+                            f"the npc band of the pads at x = {band[0] / 1000} to {band[2] / 1000} "
+                            f"comes closer than licon.4 to a licon of {contact.net} on column "
+                            f"{contact.column}")
+
     def place(self, pcell, x, y, **parameters):
         self.elements.append((pcell, parameters, x, y))
 
     def psdm(self):
         """psdm edge of each half, clear of that half's pad licons (licon.9)"""
-        top = rules.PAD_Y + rules.LICON / 2
-        return {half: rules.psdm_edge([top for pad in self.placement.pads if pad.half == half])
-                for half in ("lower", "upper")}
+        tops = defaultdict(list)
+        for (half, _), (_, y) in self.pads.items():
+            tops[half].append(y / 1000 + rules.LICON / 2)
+        return {half: rules.psdm_edge(tops[half]) for half in padding.HALVES}
 
-    def draw(self):
+    def draw(self, plan):
         psdm = self.psdm()
-        self.place("Frame", 0, 0, sites=self.sites, psdm_lower=psdm["lower"],
-                   psdm_upper=psdm["upper"])
-        for region in self.placement.regions:
+        self.elements.insert(0, ("Frame", dict(sites=self.sites, psdm_lower=psdm["lower"],
+                                               psdm_upper=psdm["upper"]), 0, 0))
+        for region in self.folded.regions:
             bottom, top = self.diff_span(region)
             y0, _ = span(flip(bottom, region.half), flip(top, region.half))
             self.place("Row", col_x(region.column), y0, gates=len(region.gates),
-                       width=self.sizes[region.name].width)
+                       width=region.width)
         for contact in self.contacts:
             self.place("Contacts", col_x(contact.column), 0,
                        bottoms=[f"{y0 / 1000:.3f}" for y0, _ in contact.licons])
-        pins = {place_x(place): port for port, place in self.placement.pins.items()}
+        pins = {(pin.x, port, pin.half) for port, pin in plan.pins.items()}
+        labelled = set()
         for x, net, low, high in self.li_spans:
-            port = net if pins.get(x) == net else ""
+            half = "lower" if (low + high) // 2 < HALF else "upper"
+            port = net if (x, net, half) in pins and (x, net) not in labelled else ""
+            if port:
+                labelled.add((x, net))
             self.place("Strip", x, 0, bottom=low / 1000, top=high / 1000, pin=port)
         for x, y, net in self.mcon:
             self.place("Mcon", x, y)
@@ -580,21 +648,50 @@ class Builder:
             left = box[0] + strap_end
             self.place("Strap", left, (box[1] + box[3]) // 2,
                        length=(box[2] - strap_end - left) / 1000)
+        for band, merged in self.npc_bands:
+            if merged:
+                self.place("Band", band[0], band[1], width=(band[2] - band[0]) / 1000,
+                           height=(band[3] - band[1]) / 1000)
         return self.sites * P
+
+    def attempt(self, plan):
+        self.elements = []
+        self.check_widths(plan.levels)
+        self.poly(plan.levels)
+        self.mcons(plan)
+        self.li1(plan)
+        self.check_access(plan)
+        self.connect(plan)
+        self.check_npc()
 
     def build(self):
         self.expand()
         self.check_rows()
-        self.lines()
-        self.poly()
-        self.mcons()
-        self.li1()
-        self.check_access()
-        self.connect()
-        width = self.draw()
+        try:
+            segments = padding.segments({key: net for key, (net, _) in self.gates.items()},
+                                        self.sites)
+            self.pad_sites = padding.sites_of(segments, {pad.net: pad.half
+                                                         for pad in self.placement.pads})
+            plans = wiring.plans(self.placement, self.folded, self.pad_sites)
+            first, tried = None, 0
+            for plan in plans:
+                tried += 1
+                try:
+                    self.attempt(plan)
+                except PlacementError as error:
+                    first = first or error
+                    continue
+                break
+            else:
+                if first is None:
+                    raise PlacementError("no wiring plan to try")
+                raise PlacementError(f"{first} (first of {tried} wiring plans; none fits)")
+        except (padding.PadError, wiring.WiringError, fold.FoldError) as error:
+            raise PlacementError(str(error)) from None
+        self.plan = plan
+        width = self.draw(plan)
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
-                        width=width, elements=self.elements,
-                        devices=self.devices)
+                        width=width, elements=self.elements, devices=self.devices)
 
 
 def build(cell, variant, placement=None, sizes=None):

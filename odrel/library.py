@@ -1,11 +1,16 @@
-"""The cells and variants of the library as built so far, and the build of their views."""
+"""The cells and variants of the library as built so far, the build of their views, and the
+fold cases that signoff/folds.toml judges."""
 
+import math
+from dataclasses import replace
 from pathlib import Path
 
 from odrel import generate, source
+from odrel.fabric import rules
 from odrel.views import cdl, lef, verilog
 
 BUILD = source.ROOT / "build"
+FOLDS_BUILD = BUILD / "folds"
 
 # cell -> variants drawn so far
 CELLS = {
@@ -40,3 +45,51 @@ def build_views(cell, variant, out=BUILD):
 
 def build_site(out=BUILD):
     return lef.write_site(Path(out) / "lef" / f"{lef.SITE}.lef")
+
+
+# fold cases: (cell, region, finger count); count 1 of every region is the committed cell
+FOLDS = [
+    ("xor2_1", region, count)
+    for region, counts in (("nor_n", (2, 3, 4)), ("nor_p", (2,)), ("aoi_n", (2,)), ("aoi_p", (2,)))
+    for count in counts
+]
+
+
+def fold_name(variant, cell, region, count):
+    return f"{source.full_name(variant, cell)}_{region}{count}"
+
+
+def fold_sizes(cell, variant, region, count):
+    """Sizes of a fold case: the region at count fingers of its committed width divided by the
+    count (rounded up to the 0.01 um grid, never below the minimum), and every region of its half
+    inside the limits of a gap with staggered pads, which a fold of xor2_1 always needs."""
+    placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
+    sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placement)
+    folded = next(entry for entry in placement.regions if entry.name == region)
+    lim = rules.limits(variant, stagger=True)
+    for entry in placement.regions:
+        if entry.half != folded.half:
+            continue
+        low, high = (lim.nfet_min, lim.nfet_max) if entry.row == "n" else (lim.pfet_min, lim.pfet_max)
+        size = sizes[entry.name]
+        if entry.name == region:
+            share = math.ceil(round(size.width / count * 100, 6)) / 100
+            size = replace(size, width=round(max(low, share), 2), fingers=count)
+        sizes[entry.name] = replace(size, width=min(size.width, high))
+    return sizes
+
+
+def build_fold(cell, variant, region, count, out=FOLDS_BUILD):
+    """GDS, CDL and LEF of one fold case under out/gds, out/cdl and out/lef"""
+    out = Path(out)
+    name = fold_name(variant, cell, region, count)
+    sizes = fold_sizes(cell, variant, region, count)
+    geometry = generate.build(cell, variant, sizes=sizes)
+    geometry.name = name
+    gds = generate.write_gds(geometry, out / "gds" / f"{name}.gds")
+    netlist = out / "cdl" / f"{name}.cdl"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(cdl.render(cell, variant, sizes=sizes, name=name))
+    placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
+    lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
+    return gds, netlist

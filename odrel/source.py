@@ -36,13 +36,16 @@ class Region:
 
 @dataclass
 class Pad:
+    """The gap that takes the pad of a net's line when the line runs through both halves"""
     net: str
-    line: int
     half: str
 
 
 @dataclass
 class Strap:
+    """met1 at one level of a half, joining places: a region (the net's columns in it, every
+    finger), 'pad' (the net's pad lines in that half), or a column cN or line lN given at one
+    finger and shifted by the regions that fold to its left"""
     net: str
     half: str
     level: str
@@ -52,7 +55,6 @@ class Strap:
 @dataclass
 class Placement:
     path: Path
-    sites: int
     regions: list
     pads: list
     straps: list
@@ -114,9 +116,9 @@ def _slot(text, index, header):
 def read_placement(path):
     data, text = _load(path)
     path = Path(path)
-    sites = _require(data, "sites", int, path, text, "placement")
-    if sites < 3:
-        raise SourceError(f"{path}:{_line_of(text, 'sites')}: a cell needs at least 3 sites")
+    if "sites" in data:
+        raise SourceError(f"{path}:{_line_of(text, 'sites')}: sites is not given; the cell width "
+                          f"follows from the widest row")
 
     regions = []
     for index, entry in enumerate(data.get("region", [])):
@@ -150,13 +152,16 @@ def read_placement(path):
     for index, entry in enumerate(data.get("pad", [])):
         where = f"{path}:{_slot(text, index, 'pad')}"
         try:
-            pad = Pad(net=entry["net"], line=entry["line"], half=entry["half"])
+            pad = Pad(net=entry["net"], half=entry["half"])
         except KeyError as missing:
             raise SourceError(f"{where}: pad has no {missing}") from None
+        if "line" in entry:
+            raise SourceError(f"{where}: a pad names no line; the generator finds the lines of "
+                              f"{pad.net} after folding")
         if pad.half not in ("lower", "upper"):
             raise SourceError(f"{where}: half must be lower or upper")
-        if not isinstance(pad.line, int) or not 0 < pad.line < sites - 1:
-            raise SourceError(f"{where}: pad line must lie inside the boundary dummies")
+        if any(other.net == pad.net for other in pads):
+            raise SourceError(f"{where}: net {pad.net} has a second [[pad]]")
         pads.append(pad)
 
     straps = []
@@ -170,18 +175,23 @@ def read_placement(path):
             raise SourceError(f"{where}: level must be one of {', '.join(STRAP_LEVELS)}")
         if strap.half not in ("lower", "upper"):
             raise SourceError(f"{where}: half must be lower or upper")
-        if len(strap.at) < 2:
-            raise SourceError(f"{where}: a strap joins at least two places")
+        if len(strap.at) < 2 and not (strap.at and strap.at[0] in names + ["pad"]):
+            raise SourceError(f"{where}: a strap joins at least two places, or a region or 'pad'")
         for place in strap.at:
-            if not re.fullmatch(r"[cl]\d+", str(place)):
-                raise SourceError(f"{where}: place '{place}' is not cN (column) or lN (line)")
+            if not (re.fullmatch(r"[cl]\d+", str(place)) or place == "pad" or place in names):
+                raise SourceError(f"{where}: place '{place}' is not a region, 'pad', cN (column) "
+                                  f"or lN (line)")
         straps.append(strap)
 
     pins = data.get("pins", {})
     for port, place in pins.items():
-        if not re.fullmatch(r"[cl]\d+", str(place)):
-            raise SourceError(f"{path}:{_line_of(text, port)}: pin place '{place}' is not cN or lN")
-    return Placement(path=path, sites=sites, regions=regions, pads=pads, straps=straps, pins=pins,
+        if not (re.fullmatch(r"[cl]\d+", str(place)) or place == "pad"):
+            raise SourceError(f"{path}:{_line_of(text, port)}: pin place '{place}' is not 'pad', "
+                              f"cN or lN")
+        if place == "pad" and not any(pad.net == port for pad in pads):
+            raise SourceError(f"{path}:{_line_of(text, port)}: pin {port} sits on a pad, but "
+                              f"{port} has no [[pad]]")
+    return Placement(path=path, regions=regions, pads=pads, straps=straps, pins=pins,
                      function=data.get("function", ""), ports=list(data.get("ports", [])))
 
 
@@ -202,7 +212,8 @@ def read_sizes(path, variant, placement):
         if not isinstance(entry, dict) or "width" not in entry or "fingers" not in entry:
             raise SourceError(f"{where}: size of '{region.name}' needs width and fingers")
         width, fingers = entry["width"], entry["fingers"]
-        if not isinstance(width, (int, float)) or not isinstance(fingers, int):
+        if not isinstance(width, (int, float)) or isinstance(width, bool) \
+                or not isinstance(fingers, int) or isinstance(fingers, bool):
             raise SourceError(f"{where}: width must be a number and fingers a whole number")
         try:
             rules.check_width(variant, region.row, float(width))

@@ -76,7 +76,11 @@ class Line(_Fabric):
 
 
 class Pad(_Fabric):
-    """Rectangular poly pad with its contact and npc."""
+    """Rectangular poly pad with its contact, and its own npc unless a band covers it."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("npc", self.TypeBoolean, "Own npc square", default=True)
 
     def display_text_impl(self):
         return "Pad"
@@ -87,7 +91,23 @@ class Pad(_Fabric):
         npc = licon + nm(rules.v("npc_enclose_pcon"))
         self.box(layers.POLY, -width, -height, width, height)
         self.box(layers.LICON, -licon, -licon, licon, licon)
-        self.box(layers.NPC, -npc, -npc, npc, npc)
+        if self.npc:
+            self.box(layers.NPC, -npc, -npc, npc, npc)
+
+
+class Band(_Fabric):
+    """One npc band over the staggered pads of a gap (npc.2), from its lower left corner."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("width", self.TypeDouble, "Width (um)", default=0.37)
+        self.param("height", self.TypeDouble, "Height (um)", default=0.37)
+
+    def display_text_impl(self):
+        return f"Band({self.width}, {self.height})"
+
+    def produce_impl(self):
+        self.box(layers.NPC, 0, 0, nm(self.width), nm(self.height))
 
 
 class Row(_Fabric):
@@ -172,7 +192,8 @@ class FabricLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "Odrel regular fabric"
-        for name, declaration in (("Frame", Frame), ("Line", Line), ("Pad", Pad), ("Row", Row),
+        for name, declaration in (("Frame", Frame), ("Line", Line), ("Pad", Pad), ("Band", Band),
+                                  ("Row", Row),
                                   ("Contacts", Contacts), ("Strip", Strip), ("Mcon", Mcon),
                                   ("Strap", Strap)):
             self.layout().register_pcell(name, declaration())

@@ -30,6 +30,8 @@ TABLE = {
     "pcon_ndiff_space": Rule(0.19, "licon.14"),
     "pcon_psdm_space": Rule(0.11, "licon.9"),
     "npc_enclose_pcon": Rule(0.1, "npc, grown by Magic around poly contacts"),
+    "npc_space": Rule(0.27, "npc.2"),
+    "npc_diff_licon_space": Rule(0.09, "licon.4"),
     "li_width": Rule(0.17, "li.1"),
     "li_space": Rule(0.17, "li.3"),
     "li_enclose_licon_dir": Rule(0.08, "li.5"),
@@ -71,6 +73,15 @@ def v(key):
     if key in TABLE:
         return TABLE[key].value
     return FRAME[key].value
+
+
+def _floor_grid(value, grid=0.01):
+    return round(int(round(value * 1000)) // int(round(grid * 1000)) * grid, 3)
+
+
+def _ceil_grid(value, grid=0.01):
+    steps = -(-int(round(value * 1000)) // int(round(grid * 1000)))
+    return round(steps * grid, 3)
 
 
 # derived fabric quantities
@@ -116,6 +127,12 @@ STRAP_P = HALF - v("rail_width") / 2 - v("m1_space") - STRAP_H / 2
 PAD_TRACK = 3
 PAD_Y = v("track_offset") + PAD_TRACK * v("track_pitch")
 
+# a second pad level for pads on adjacent lines of one gap: the pads are PITCH - PAD_W apart
+# across the pitch, so their poly must be apart in y by what poly.2 leaves corner to corner
+PAD_STAGGER = round(PAD_H + _ceil_grid((v("poly_space") ** 2 - (PITCH - PAD_W) ** 2) ** 0.5), 4)
+PAD_HIGH = round(PAD_Y + PAD_STAGGER, 4)
+PAD_LEVELS = {"low": PAD_Y, "high": PAD_HIGH}
+
 # straps one strap pitch beside the pad track, clear of a landing on it
 STRAP_GAP_N = PAD_Y - STRAP_H - v("m1_space")
 STRAP_GAP_P = PAD_Y + STRAP_H + v("m1_space")
@@ -155,15 +172,6 @@ def track_y(k):
     return v("track_offset") + k * v("track_pitch")
 
 
-def _floor_grid(value, grid=0.01):
-    return round(int(round(value * 1000)) // int(round(grid * 1000)) * grid, 3)
-
-
-def _ceil_grid(value, grid=0.01):
-    steps = -(-int(round(value * 1000)) // int(round(grid * 1000)))
-    return round(steps * grid, 3)
-
-
 @dataclass(frozen=True)
 class Limits:
     variant: str
@@ -175,18 +183,22 @@ class Limits:
     pfet_min: float
 
 
-def limits(variant):
-    """Widest nfet and pfet finger of one half, from the pad row and the wells."""
+def limits(variant, stagger=False):
+    """Widest nfet and pfet finger of one half, from the pad levels and the wells.
+
+    stagger: the half's gap holds pads at the high level as well, for pads on adjacent lines."""
+    top_pad = PAD_HIGH if stagger else PAD_Y
     pad_low = PAD_Y - LICON / 2
-    pad_high = PAD_Y + LICON / 2
+    pad_high = top_pad + LICON / 2
     ndiff_top = min(NWELL_Y - v("ndiff_nwell_space"), pad_low - v("pcon_ndiff_space"),
                     v("nsdm_top") - v("implant_enclose_diff"))
     pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"),
                        psdm_edge([pad_high]) + v("implant_enclose_diff"))
     if variant == "strict":
         # no diffusion under the pad's track or its two neighbours
+        top_track = round((top_pad - v("track_offset")) / v("track_pitch"))
         band_low = track_y(PAD_TRACK - 1) - v("m1_width") / 2
-        band_high = track_y(PAD_TRACK + 1) + v("m1_width") / 2
+        band_high = track_y(top_track + 1) + v("m1_width") / 2
         ndiff_top = min(ndiff_top, band_low)
         pdiff_bottom = max(pdiff_bottom, band_high)
     elif variant != "relaxed":

@@ -1,0 +1,182 @@
+"""Folding: each region's one-finger chain mirrored once per finger, and what lies to its right
+shifted by the positions it gains."""
+
+from dataclasses import dataclass
+
+from odrel import source
+
+
+class FoldError(ValueError):
+    pass
+
+
+def fold_chain(chain, count):
+    """n, B, m, A, VPWR at two fingers is n, B, m, A, VPWR, A, m, B, n."""
+    if not isinstance(count, int) or isinstance(count, bool) or not 1 <= count <= 4:
+        raise FoldError(f"finger count {count!r} is not 1 to 4")
+    folded = list(chain)
+    for copy in range(1, count):
+        piece = chain[::-1] if copy % 2 else chain
+        folded += piece[1:]
+    return folded
+
+
+def series_nodes(placement):
+    """Region -> nodes that occur once, inside its chain and nowhere else in the cell.
+
+    Their copies stay separate diffusion islands when the region folds, and the schematic
+    writes one series stack per finger through them."""
+    named = set(placement.ports) | set(source.RAILS) | set(placement.pins)
+    named |= {pad.net for pad in placement.pads} | {strap.net for strap in placement.straps}
+    counts = {}
+    for region in placement.regions:
+        for net in region.chain:
+            counts[net] = counts.get(net, 0) + 1
+    result = {}
+    for region in placement.regions:
+        inner = region.nodes[1:-1]
+        result[region.name] = {net for net in inner
+                               if counts[net] == 1 and net not in named}
+    return result
+
+
+def copy_name(net, copy):
+    """Name of a series node in finger copy `copy` (the first copy keeps the name)."""
+    return net if copy == 0 else f"{net}_{copy}"
+
+
+@dataclass
+class Placed:
+    """A region after folding, at its shifted first column."""
+    name: str
+    half: str
+    row: str
+    column: int
+    fingers: int
+    width: float
+    chain: list
+    per_finger: int
+    series: set
+
+    @property
+    def gates(self):
+        return self.chain[1::2]
+
+    @property
+    def nodes(self):
+        """Node of each column, series nodes named per copy."""
+        names = []
+        for index, net in enumerate(self.chain[0::2]):
+            copy = index // self.per_finger if index % self.per_finger else 0
+            names.append(copy_name(net, copy) if net in self.series else net)
+        return names
+
+    @property
+    def last_line(self):
+        return self.column + len(self.gates) - 1
+
+    @property
+    def last_column(self):
+        return self.column + len(self.gates)
+
+    def gate_copy(self, index):
+        """Finger copy and one-finger device index of gate `index`."""
+        copy, position = divmod(index, self.per_finger)
+        return copy, (self.per_finger - 1 - position) if copy % 2 else position
+
+
+@dataclass
+class Folded:
+    regions: list
+    growth: dict
+    sites: int
+
+    def shift(self, half, kind, number):
+        """Shifted position of a fixed column (c) or line (l) given at one finger."""
+        moved = 0
+        for row in ("n", "p"):
+            gained = 0
+            for region, grown in self.growth.values():
+                if region.half != half or region.row != row:
+                    continue
+                last = region.column + len(region.gates) - (0 if kind == "c" else 1)
+                first = region.column
+                if last < number:
+                    gained += grown
+                elif first <= number and not (kind == "c" and first == number):
+                    raise FoldError(
+                        f"place {kind}{number} lies inside region {region.name} in the {half} half; "
+                        f"name the region instead")
+            moved = max(moved, gained)
+        return number + moved
+
+    def region(self, name):
+        for placed in self.regions:
+            if placed.name == name:
+                return placed
+        raise FoldError(f"no region {name}")
+
+
+def expand(placement, sizes):
+    """Fold every region by its finger count and shift the regions to its right in its row."""
+    series = series_nodes(placement)
+    growth = {}
+    placed = []
+    for half in ("lower", "upper"):
+        for row in ("n", "p"):
+            offset = 0
+            row_regions = sorted((r for r in placement.regions if r.half == half and r.row == row),
+                                 key=lambda r: r.column)
+            for region in row_regions:
+                size = sizes[region.name]
+                chain = fold_chain(region.chain, size.fingers)
+                placed.append(Placed(
+                    name=region.name, half=half, row=row, column=region.column + offset,
+                    fingers=size.fingers, width=size.width, chain=chain,
+                    per_finger=len(region.gates), series=series[region.name]))
+                grown = len(region.gates) * (size.fingers - 1)
+                growth[region.name] = (region, grown)
+                offset += grown
+    order = {region.name: index for index, region in enumerate(placement.regions)}
+    placed.sort(key=lambda region: order[region.name])
+    folded = Folded(regions=placed, growth=growth, sites=0)
+    folded.sites = sites_needed(placement, folded)
+    return folded
+
+
+def fixed_places(placement):
+    """(half, kind, number) of every column or line that the placement names directly."""
+    places = []
+    for strap in placement.straps:
+        for place in strap.at:
+            if place[0] in "cl" and place[1:].isdigit():
+                places.append((strap.half, place[0], int(place[1:])))
+    for port, place in placement.pins.items():
+        if place[0] in "cl" and place[1:].isdigit():
+            places.append((pin_half(placement, port), place[0], int(place[1:])))
+    return places
+
+
+def pin_half(placement, port):
+    """Half of a pin: that of its pad, or of the straps that name its column or line."""
+    place = placement.pins[port]
+    if place == "pad":
+        halves = {pad.half for pad in placement.pads if pad.net == port}
+    else:
+        halves = {strap.half for strap in placement.straps if strap.net == port and place in strap.at}
+    if len(halves) != 1:
+        raise FoldError(f"pin {port} at {place} needs a pad or straps of {port} naming {place} "
+                        f"in exactly one half")
+    return halves.pop()
+
+
+def sites_needed(placement, folded):
+    """Sites of the widest row: a region needs an empty position and a dummy after its last
+    gate, and a named column or line must lie inside the boundary dummies."""
+    needed = 3
+    for region in folded.regions:
+        needed = max(needed, region.last_line + 3)
+    for half, kind, number in fixed_places(placement):
+        position = folded.shift(half, kind, number)
+        needed = max(needed, position + (1 if kind == "c" else 2))
+    return needed
