@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all cells views commit-views test signoff check clean
+.PHONY: all cells views folds commit-views test signoff check clean
 
 all: cells views
 
@@ -10,6 +10,12 @@ cells:
 
 views: cells
 	$(PYTHON) -m odrel views
+
+# fold cases of xor2_1 (one region at a time at two to four fingers), judged by drc and lvs
+folds:
+	$(PYTHON) -m odrel folds
+	$(PYTHON) -m odrel check build/folds/gds/*.gds
+	signoff run signoff/folds.toml --only drc,lvs
 
 commit-views: cells
 	$(PYTHON) -m odrel views --out .
@@ -28,6 +34,7 @@ signoff:
 # Run test and signoff in turn, even under -j, so that the verdict is the last line printed.
 check: all
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory folds
 	$(MAKE) --no-print-directory signoff
 
 clean:

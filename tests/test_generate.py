@@ -21,30 +21,34 @@ def refusal(placement, sizes):
 
 # refusals
 
-def test_adjacent_pads_in_one_half(placement, strict_sizes):
+def test_adjacent_pads_need_narrow_pfets(placement, strict_sizes):
+    # B's pad in the lower gap sits next to A's, so the gap takes staggered pads, and the high
+    # level pushes psdm up past what the committed nor_p finger leaves
     pad = next(pad for pad in placement.pads if pad.net == "B")
     pad.half = "lower"
-    assert (pad.line, next(pad.line for pad in placement.pads if pad.net == "A")) == (2, 3)
 
     message = refusal(placement, strict_sizes)
-    assert "adjacent" in message
-    assert mentions(message, "A", "B")
+    assert "staggered pads" in message and "licon.9" in message
+    assert mentions(message, "nor_p")
 
 
 def test_net_left_in_pieces(placement, strict_sizes):
     placement.straps = [strap for strap in placement.straps
-                        if not (strap.net == "n" and strap.half == "lower" and strap.level == "pad")]
+                        if not (strap.net == "n" and strap.half == "lower" and strap.level == "p")]
 
     message = refusal(placement, strict_sizes)
     assert re.search(r"\bn\b.* in \d+ pieces", message)
 
 
 def test_strap_too_close_to_pad_on_next_line(placement, strict_sizes):
-    placement.straps.append(Strap(net="X", half="upper", level="pad", at=["c5", "c6"]))
+    # n's drain strap one level up brings its li1 on column 4 within li.3 of A's pad on line 3
+    strap = next(strap for strap in placement.straps
+                 if strap.net == "n" and strap.half == "lower" and strap.level == "n")
+    strap.level = "gap-n"
 
     message = refusal(placement, strict_sizes)
     assert "li.3" in message
-    assert mentions(message, "n", "X")
+    assert mentions(message, "A", "n")
 
 
 def test_strap_over_pin_is_refused(placement, strict_sizes):
@@ -56,12 +60,12 @@ def test_strap_over_pin_is_refused(placement, strict_sizes):
     assert "access point" in message
 
 
-def test_gate_without_pad(placement, strict_sizes):
-    placement.pads = [pad for pad in placement.pads if pad.net != "n"]
+def test_full_line_without_pad(placement, strict_sizes):
+    placement.pads = [pad for pad in placement.pads if pad.net != "B"]
 
     message = refusal(placement, strict_sizes)
-    assert "no pad" in message
-    assert mentions(message, "n")
+    assert "no [[pad]]" in message
+    assert mentions(message, "B")
 
 
 # xor2_1 as drawn
@@ -133,14 +137,13 @@ def built_builder():
 
 
 def pin_points(builder, port):
-    place = builder.placement.pins[port]
-    x = generate.place_x(place)
+    pin = builder.plan.pins[port]
     (low, high), = [(low, high) for lx, net, low, high in builder.li_spans
-                    if lx == x and net == port]
-    return generate.access_points(x, port, low, high, builder.metal())
+                    if lx == pin.x and net == port and ((low + high) // 2 < 2720) == (pin.half == "lower")]
+    return generate.access_points(pin.x, port, low, high, builder.metal())
 
 
-@pytest.mark.parametrize("port, tracks", [("A", [1190, 1530]), ("B", [4250, 4590])])
+@pytest.mark.parametrize("port, tracks", [("A", [1870, 2210]), ("B", [4250, 4590])])
 def test_input_pins_keep_two_tracks(port, tracks):
     assert pin_points(built_builder(), port) == tracks
 
@@ -151,7 +154,7 @@ def test_output_pin_keeps_two_or_more():
 
 def blocking_strap(builder, port, track, space):
     """Strap of another net, space nm above the landing on one track of a pin"""
-    x = generate.place_x(builder.placement.pins[port])
+    x = builder.plan.pins[port].x
     bottom = track + 115 + space
     return ((x - 200, bottom, x + 200, bottom + 230), "n")
 
@@ -159,7 +162,7 @@ def blocking_strap(builder, port, track, space):
 def test_strap_at_m1_space_leaves_both_points():
     builder = built_builder()
     builder.straps.append(blocking_strap(builder, "B", 4590, 140))
-    builder.check_access()
+    builder.check_access(builder.plan)
     assert pin_points(builder, "B") == [4250, 4590]
 
 
@@ -168,14 +171,15 @@ def test_strap_just_inside_m1_space_leaves_one_point():
     builder.straps.append(blocking_strap(builder, "B", 4590, 135))
     assert pin_points(builder, "B") == [4250]
     with pytest.raises(PlacementError, match=r"^pin B keeps 1 access point"):
-        builder.check_access()
+        builder.check_access(builder.plan)
 
 
-def test_same_net_metal_does_not_block():
+def test_same_net_metal_blocks():
+    # the abstract makes every met1 that is not a pin shape an obstruction, the pin's own too
     builder = built_builder()
     box, _ = blocking_strap(builder, "B", 4590, 0)
     builder.straps.append((box, "B"))
-    assert pin_points(builder, "B") == [4250, 4590]
+    assert pin_points(builder, "B") == [4250]
 
 
 @pytest.mark.parametrize("low, high, expected", [

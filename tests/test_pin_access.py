@@ -123,7 +123,28 @@ def built_lef(tmp_path_factory):
     return out / "lef"
 
 
+@pytest.fixture(scope="module")
+def built_fold_lef(tmp_path_factory):
+    """Fold cases that the generator builds; tests/test_fold.py covers the refused ones"""
+    out = tmp_path_factory.mktemp("folds")
+    for cell, region, count in library.FOLDS:
+        for variant in ("strict", "relaxed"):
+            try:
+                library.build_fold(cell, variant, region, count, out)
+            except generate.PlacementError:
+                continue
+    lef.write_site(out / "lef" / f"{lef.SITE}.lef")
+    return out / "lef"
+
+
 # Cases
+
+def test_fold_cases_have_pin_access(built_fold_lef, tmp_path):
+    assert len(list(built_fold_lef.glob("*.lef"))) > 1
+    result = run(built_fold_lef, tmp_path)
+    check_verdict(result)
+    assert not result.blocked(), f"no access point for {names(result.blocked())}"
+
 
 def test_built_cells_have_pin_access(built_lef, tmp_path):
     result = run(built_lef, tmp_path)

@@ -51,21 +51,21 @@ def test_garbled_placement_names_file_and_line():
     path = CASES / "garbled_placement.toml"
     with pytest.raises(SourceError) as caught:
         source.read_placement(path)
-    assert place_of(caught.value) == (str(path), 5)
+    assert place_of(caught.value) == (str(path), 3)
 
 
 def test_region_without_chain():
     path = CASES / "chainless_placement.toml"
     with pytest.raises(SourceError, match="chain") as caught:
         source.read_placement(path)
-    assert place_of(caught.value) == (str(path), 10)
+    assert place_of(caught.value) == (str(path), 8)
 
 
 def test_region_with_even_chain():
     path = CASES / "even_chain_placement.toml"
     with pytest.raises(SourceError, match="chain") as caught:
         source.read_placement(path)
-    assert place_of(caught.value) == (str(path), 10)
+    assert place_of(caught.value) == (str(path), 8)
 
 
 @pytest.mark.parametrize("changes, line, words", [

@@ -1,5 +1,3 @@
-sites = 7
-
 [[region]]
 name = "inv_n"
 half = "lower"

@@ -1,0 +1,275 @@
+"""Folding: chains, series nodes, shifts, pad levels, npc bands, and the fold cases of xor2_1.
+
+signoff's drc and lvs judge the fold cases that build (make folds, signoff/folds.toml); these
+tests check what the generator decides before that."""
+
+import copy
+import re
+
+import klayout.db as db
+import pytest
+
+from odrel import fold, generate, library, pads, source
+from odrel.fabric import layers, rules
+from odrel.generate import Contact, PlacementError
+from odrel.source import SourceError, Strap
+from odrel.views import cdl, lef
+
+DIFFERENT_ENDS = ["n", "B", "m", "A", "VPWR"]
+SAME_ENDS = ["n", "B", "VGND", "A", "n"]
+VARIANTS = ("strict", "relaxed")
+
+# a fold of the AOI21 needs three pad joins nested in the upper gap (aoi_n), or X and r both on
+# the pfet row's one strap level (aoi_p); signoff/pending lists both as fabric:fold-aoi21
+AOI21_MISS = pytest.mark.xfail(strict=True, raises=PlacementError,
+                               reason="listed miss fabric:fold-aoi21 in signoff/pending")
+
+
+def mentions(message, *words):
+    return all(re.search(rf"\b{re.escape(word)}\b", message) for word in words)
+
+
+# chains
+
+@pytest.mark.parametrize("count, expected", [
+    (1, ["n", "B", "m", "A", "VPWR"]),
+    (2, ["n", "B", "m", "A", "VPWR", "A", "m", "B", "n"]),
+    (3, ["n", "B", "m", "A", "VPWR", "A", "m", "B", "n", "B", "m", "A", "VPWR"]),
+    (4, ["n", "B", "m", "A", "VPWR", "A", "m", "B", "n", "B", "m", "A", "VPWR",
+         "A", "m", "B", "n"]),
+])
+def test_chain_with_different_ends(count, expected):
+    assert fold.fold_chain(DIFFERENT_ENDS, count) == expected
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4])
+def test_chain_with_same_ends(count):
+    folded = fold.fold_chain(SAME_ENDS, count)
+    assert len(folded[1::2]) == 2 * count
+    assert folded[0::4] == ["n"] * (count + 1)
+    assert folded[2::4] == ["VGND"] * count
+
+
+@pytest.mark.parametrize("count", [0, 5, "2", True, 2.0])
+def test_bad_count_is_refused(count):
+    with pytest.raises(fold.FoldError, match="1 to 4"):
+        fold.fold_chain(DIFFERENT_ENDS, count)
+
+
+@pytest.mark.parametrize("entry", ['{ width = 0.84, fingers = 0 }', '{ width = 0.84, fingers = 5 }',
+                                   '{ width = 0.84, fingers = "two" }',
+                                   '{ width = 0.84, fingers = true }',
+                                   '{ width = 0.84, fingers = 2.5 }'],
+                         ids=["0", "5", "text", "bool", "fraction"])
+def test_bad_count_in_sizes_names_file_and_line(tmp_path, xor2_placement, entry):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[strict]\nnor_n = { width = 0.42, fingers = 1 }\n"
+                    f"nor_p = {entry}\naoi_n = {{ width = 0.54, fingers = 1 }}\n"
+                    "aoi_p = { width = 0.88, fingers = 1 }\n")
+    with pytest.raises(SourceError) as caught:
+        source.read_sizes(path, "strict", xor2_placement)
+    assert str(caught.value).startswith(f"{path}:3: ")
+    assert "nor_p" in str(caught.value) or "fingers" in str(caught.value)
+
+
+# series nodes and the schematic
+
+def test_series_nodes_of_xor2(xor2_placement):
+    assert fold.series_nodes(xor2_placement) == {
+        "nor_n": set(), "nor_p": {"m"}, "aoi_n": {"q"}, "aoi_p": set()}
+
+
+def test_a_strapped_node_is_not_series(placement):
+    placement.straps.append(Strap(net="m", half="lower", level="p", at=["c1", "nor_p"]))
+    assert fold.series_nodes(placement)["nor_p"] == set()
+
+
+def test_series_copies_are_named_per_finger(xor2_placement, strict_sizes):
+    sizes = dict(strict_sizes, nor_p=source.Size(width=0.42, fingers=3))
+    nor_p = fold.expand(xor2_placement, sizes).region("nor_p")
+    assert nor_p.nodes == ["n", "m", "VPWR", "m_1", "n", "m_2", "VPWR"]
+
+
+def test_cdl_stack_per_finger_through_series_node():
+    sizes = library.fold_sizes("xor2_1", "strict", "nor_p", 2)
+    lines = cdl.render("xor2_1", "strict", sizes=sizes, name="x").splitlines()
+    stacks = [line.split()[:4] for line in lines if line.startswith("XP_nor")]
+    assert stacks == [["XP_nor_a_0", "m", "A", "VPWR"], ["XP_nor_a_1", "m_1", "A", "VPWR"],
+                      ["XP_nor_b_0", "n", "B", "m"], ["XP_nor_b_1", "n", "B", "m_1"]]
+    assert not any("m=" in line for line in lines if line.startswith("XP_nor"))
+
+
+def test_cdl_parallel_fingers_take_m():
+    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 3)
+    lines = cdl.render("xor2_1", "strict", sizes=sizes, name="x").splitlines()
+    nfets = [line for line in lines if line.startswith("XN_nor")]
+    assert len(nfets) == 2 and all(line.endswith(" m=3") for line in nfets)
+
+
+# shifts and width
+
+def test_fixed_places_shift_with_the_rows_of_their_half(xor2_placement, strict_sizes):
+    sizes = dict(strict_sizes, nor_n=source.Size(width=0.36, fingers=2))
+    folded = fold.expand(xor2_placement, sizes)
+    assert folded.shift("lower", "c", 6) == 8
+    assert folded.shift("lower", "c", 1) == 1
+    assert folded.shift("upper", "c", 6) == 6
+    assert folded.sites == 9
+
+
+def test_fixed_place_inside_a_region_is_refused(xor2_placement, strict_sizes):
+    folded = fold.expand(xor2_placement, strict_sizes)
+    with pytest.raises(fold.FoldError, match="inside region nor_n"):
+        folded.shift("lower", "c", 3)
+
+
+# pads
+
+def test_cut_line_with_two_nets_is_refused():
+    with pytest.raises(pads.PadError) as caught:
+        pads.segments({("lower", "n", 4): "A", ("lower", "p", 4): "B"}, 7)
+    assert mentions(str(caught.value), "A", "B", "poly.2")
+
+
+def test_full_height_lines_join_the_gaps_of_their_net():
+    gates = {("lower", "n", 2): "B", ("lower", "p", 2): "B", ("upper", "p", 2): "B",
+             ("upper", "n", 2): "B", ("lower", "n", 5): "B"}
+    segments = pads.segments(gates, 9)
+    assert [segment.halves for segment in segments] == [["lower", "upper"], ["lower"]]
+    assert pads.sites_of(segments, {"B": "upper"}) == {
+        ("upper", 2): "B", ("lower", 5): "B", ("lower", 2): "B"}
+
+
+def test_a_lone_pad_keeps_the_pad_track():
+    assert list(pads.level_plans({("lower", 3): "A", ("upper", 2): "B"})) == [
+        {("lower", 3): "low", ("upper", 2): "low"}]
+
+
+def test_adjacent_pads_alternate_in_both_orders():
+    plans = list(pads.level_plans({("lower", 2): "B", ("lower", 3): "A", ("lower", 4): "A",
+                                   ("upper", 6): "n", ("upper", 7): "X"}))
+    assert len(plans) == 4
+    lower = {tuple(plan[("lower", line)] for line in (2, 3, 4)) for plan in plans}
+    assert lower == {("low", "high", "low"), ("high", "low", "high")}
+
+
+def test_stagger_from_poly2_corner_to_corner():
+    # pads 0.27 wide on lines 0.46 apart are 0.19 apart across the pitch; poly.2 (0.21) corner to
+    # corner needs sqrt(0.21^2 - 0.19^2) = 0.0894 in y, on the 0.01 grid 0.09, plus a pad height
+    assert rules.PAD_STAGGER == pytest.approx(0.33 + 0.09)
+    assert rules.PAD_HIGH == pytest.approx(1.61)
+
+
+def test_staggered_pads_limit_the_pfets():
+    for variant in VARIANTS:
+        one, two = rules.limits(variant), rules.limits(variant, stagger=True)
+        assert two.nfet_max == one.nfet_max
+        # psdm 0.11 past the high licon top (1.695), pdiff 0.125 inside it, up to 2.485
+        assert two.pfet_max <= round(2.485 - (1.61 + 0.085 + 0.11 + 0.125), 3)
+
+
+def test_npc_band_keeps_licon4_from_diffusion_licons():
+    builder = generate.Builder.__new__(generate.Builder)
+    band = (0, 1000, 1000, 1370)
+    for top, refused in ((910, False), (915, True)):
+        builder.npc_bands = [(band, True)]
+        builder.contacts = [Contact(net="n", half="lower", row="n", column=1, bottom=0, top=0,
+                                    licons=[(top - 170, top)])]
+        if refused:
+            with pytest.raises(PlacementError, match=r"licon\.4") as caught:
+                builder.check_npc()
+            assert mentions(str(caught.value), "n")
+        else:
+            builder.check_npc()
+    # a pad's own square is not a band
+    builder.npc_bands = [(band, False)]
+    builder.check_npc()
+
+
+# fold cases of xor2_1
+
+def fold_case(variant, region, count):
+    builder = generate.Builder("xor2_1", variant,
+                               sizes=library.fold_sizes("xor2_1", variant, region, count))
+    return builder, builder.build()
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("region", ["nor_n", "nor_p",
+                                    pytest.param("aoi_n", marks=AOI21_MISS),
+                                    pytest.param("aoi_p", marks=AOI21_MISS)])
+def test_every_region_folds_to_two(variant, region):
+    builder, geometry = fold_case(variant, region, 2)
+    assert len(geometry.devices) > 10
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("count", [3, 4])
+def test_nor_n_folds_to_three_and_four(variant, count):
+    builder, geometry = fold_case(variant, "nor_n", count)
+    nfets = [device for device in geometry.devices if device.region == "nor_n"]
+    assert len(nfets) == 2 * count
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("region", ["aoi_n", "aoi_p"])
+def test_aoi21_fold_is_refused_with_net_and_rule(variant, region):
+    with pytest.raises(PlacementError) as caught:
+        fold_case(variant, region, 2)
+    message = str(caught.value)
+    assert re.search(r"\b(m1\.2|poly\.2|li\.3)\b", message), message
+    assert re.search(r"\b(A|B|n|X|r)\b", message), message
+
+
+def test_fold_at_committed_widths_is_refused():
+    # two fingers of nor_n need staggered pads, and the committed 0.84 um nor_p is wider than the
+    # 0.54 um that they leave
+    placement = source.read_placement(source.CELLS / "xor2_1" / "placement.toml")
+    sizes = source.read_sizes(source.CELLS / "xor2_1" / "sizes.toml", "strict", placement)
+    sizes["nor_n"] = source.Size(width=0.42, fingers=2)
+    with pytest.raises(PlacementError) as caught:
+        generate.build("xor2_1", "strict", sizes=sizes)
+    assert mentions(str(caught.value), "nor_p", "licon.9")
+
+
+def test_fold_case_sizes():
+    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 2)
+    assert sizes["nor_n"] == source.Size(width=0.36, fingers=2)
+    assert sizes["nor_p"] == source.Size(width=0.54, fingers=1)
+    assert sizes["aoi_p"] == source.Size(width=0.88, fingers=1)
+    sizes = library.fold_sizes("xor2_1", "relaxed", "nor_p", 2)
+    assert sizes["nor_p"] == source.Size(width=0.42, fingers=2)
+
+
+@pytest.mark.parametrize("region, count, sites", [
+    ("nor_n", 2, 9), ("nor_n", 3, 11), ("nor_n", 4, 13), ("nor_p", 2, 9)])
+def test_fold_area_is_sites_by_pitch_by_height(tmp_path, region, count, sites):
+    # a count adds two gates to the NOR2 row, and the A pin column moves right with it
+    gds, _ = library.build_fold("xor2_1", "strict", region, count, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    boundary = layout.top_cell().dbbox_per_layer(layout.find_layer(*layers.BOUNDARY))
+    assert (boundary.width(), boundary.height()) == (pytest.approx(sites * 0.46),
+                                                     pytest.approx(5.44))
+    assert boundary.width() * boundary.height() == pytest.approx(sites * 0.46 * 5.44)
+    text = (tmp_path / "lef" / f"{gds.stem}.lef").read_text()
+    assert f"SIZE {sites * 0.46:.3f} BY 5.440 ;" in text
+
+
+def test_staggered_pads_share_one_npc_band(tmp_path):
+    gds, _ = library.build_fold("xor2_1", "strict", "nor_n", 2, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    npc = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*layers.NPC))).merged()
+    lower = [polygon.bbox() for polygon in npc.each() if polygon.bbox().top < 2720]
+    # one band 0.185 um (half a licon and 0.1 um) around the licons of lines 2 to 5
+    # (x = 1.15 to 2.53 um) at 1.19 and 1.61 um
+    assert lower == [db.Box(965, 1005, 2715, 1795)]
+
+
+def test_fold_views_read_back(tmp_path):
+    gds, netlist = library.build_fold("xor2_1", "relaxed", "nor_p", 2, tmp_path)
+    assert ".subckt odrel_relaxed__xor2_1_nor_p2 " in netlist.read_text()
+    text = lef.macro_lef(gds, source.read_placement(source.CELLS / "xor2_1" /
+                                                    "placement.toml").ports)
+    assert "MACRO odrel_relaxed__xor2_1_nor_p2" in text
