@@ -139,8 +139,8 @@ the fix column gives the reason.
    * - S5
      - Fixed line positions conflict with a finger count that the tuning loop varies.
      - serious
-     - Open. ``placement.toml`` now gives each active region as an ordered chain of nodes and gates, and the positions follow from that order. The generator refuses a count above one per device, with a message, until folding is built.
-     - Listed in ``signoff/pending`` as ``fabric:finger-folding``.
+     - ``placement.toml`` gives each region at one finger as a chain of nets, and its pads, straps and pins per net, with no column of a region written down. The generator folds a region by mirroring its chain, moves what lies to its right, and places pads (staggered where adjacent), straps, pad joins and pins again (doc/fabric.rst, Folding). The NOR2 of xor2_1 folds to two, three and four fingers. A fold of its AOI21 is refused with the nets and the rule named, and stays open.
+     - ``tests/test_fold.py``: chains whose ends are equal and differ, counts 0, 5 and garbled refused with file and line, shifts, the area of each fold, every region of xor2_1 at two fingers and nor_n at three and four in both variants. ``make folds`` runs signoff drc and lvs on the fold cases that build (``signoff/folds.toml``), and ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on them. The AOI21 cases are listed misses, ``fabric:fold-aoi21`` in ``signoff/pending``.
 
 Repairs of xor2_1
 -----------------
@@ -168,10 +168,37 @@ flow's power grid rather than in the cells.
    * - P1
      - Net n's met1 strap ran on the pad track straight over the li1 pad of pin B. An mcon on B would short to it, and li1 cannot leave B because of the 0.06 um gaps to its neighbours, so global routing stopped with DRT-0073 (no access point) for B of every instance. Signoff's lef check passed the cell.
      - serious
-     - Every pin keeps two access points, hd met1 tracks where an mcon and its L1M1_PR landing fit 0.14 um (m1.2) from other nets' met1. Pad pins grow along their line to a second track before the diffusion contacts are placed. The generator refuses a placement that leaves a pin with fewer and names the pin. The n strap of xor2_1 moved to the gap-p height below the upper pads.
+     - Every pin keeps two access points, hd met1 tracks where an mcon and its L1M1_PR landing fit 0.14 um (m1.2) from other nets' met1. Pad pins grow along their line to a second track before the diffusion contacts are placed. The generator refuses a placement that leaves a pin with fewer and names the pin. The n strap of xor2_1 moved to the gap-p height below the upper pads. With folding, a pin's own straps count as well, since the LEF makes them obstructions, and pins may grow along a column; the A pin of xor2_1 moved to column 6.
      - ``tests/test_generate.py`` (a strap over B is refused, a pin with exactly two access points passes and one with one fails). ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on the built LEFs, and on the LEFs from before the fix in ``tests/cases/lef_before_pin_fix``, which must fail on B. The routed block is not built yet.
    * - P2
      - In a 70 x 70 um sky130hd block with 16 xor2_1 instances, the platform's pdn.tcl lays its met1 follow-pin rails from every row and takes the top edge of an R0 row as power. On a 5.44 um odrel_dh row that edge is a VGND boundary, so VDD rails landed on the outer VGND rail of every odrel cell and on the VGND pins of the hd cells in those rows. Detailed routing and KLayout DRC reported nothing, and the flow's power-grid check flagged only the one such boundary without an odrel cell on it.
      - serious
      - Open until the routed block is built. In the probe, hiding the odrel_dh rows from pdngen (PRE_PDN_TCL) and restoring them afterwards (POST_PDN_TCL) gave rails that alternate VGND and VPWR every 2.72 um, and the block then routed with no violation and passed the flow's KLayout DRC.
      - Listed in ``signoff/pending`` as ``block:pdn-rails``, for the routed block.
+
+Review of the fabric revision
+-----------------------------
+
+Rows of the review of the fabric revision that the folding of regions
+answers. The rows on the strict end pads (R16, R18 and R19) are open with
+the row ``fabric:pad-at-line-end``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R20
+     - Folding nor_p to two fingers gives n, B, m, A, VPWR, A, m, B, n, with the two m nodes on separate diffusion islands. Netgen merges parallel devices only, so LVS finds one net more than the schematic.
+     - serious
+     - The schematic writes one series stack per finger through a node that occurs once inside a chain and nowhere else, named m, m_1 and so on as in the layout. Devices that touch no such node keep m = f. LVS decided: a scratch run with one node m and m = 2 for nor_p at two fingers failed with 12 nets in the layout and 11 in the schematic (doc/fabric.rst, Series nodes).
+     - signoff lvs of the fold cases in ``signoff/folds.toml`` (``make folds``), with nor_p at two fingers. ``tests/test_fold.py``: ``test_series_nodes_of_xor2``, ``test_series_copies_are_named_per_finger``, ``test_cdl_stack_per_finger_through_series_node``, ``test_cdl_parallel_fingers_take_m``.
+   * - R21
+     - Staggered pads with one npc square each are 0.09 um apart, and npc.2 needs 0.27 um.
+     - serious
+     - One npc band covers each group of staggered pads in a gap, and a pad alone keeps its own square. The generator refuses a band that comes within 0.09 um of a diffusion licon (licon.4).
+     - signoff drc of the fold cases in ``signoff/folds.toml``. ``tests/test_fold.py``: ``test_staggered_pads_share_one_npc_band``, ``test_npc_band_keeps_licon4_from_diffusion_licons``.

@@ -62,12 +62,15 @@ the mirror image about y = 2.72 um.
    * - pad row (poly contacts)
      - centred on 1.19
      - hd met1 track 3
+   * - second pad level, for pads on adjacent lines
+     - centred on 1.61
+     - 0.42 um above the first (poly.2 corner to corner, see Folding)
    * - n-well edge
      - 1.305
      - hd edge
    * - psdm bottom
-     - 1.385
-     - 0.11 um past the pad licon top at 1.275 um (licon.9), and never below 1.355 um, which keeps 0.38 um to the tap cell's psdm (psdm.1)
+     - 1.385, or 1.805 in a half with pads at 1.61
+     - 0.11 um past the highest pad licon top, 1.275 or 1.695 um (licon.9), and never below 1.355 um, which keeps 0.38 um to the tap cell's psdm (psdm.1)
    * - met1 strap in the pfet row
      - 2.11 to 2.34
      - 0.14 um below the VPWR rail
@@ -94,14 +97,15 @@ Pin access
 Every input and output pin must keep at least two access points for the
 router. An access point is an hd met1 track (y = 0.17 + 0.34 k um) at which
 an mcon fits entirely on the pin's li1 and its met1 landing, 0.29 um by
-0.23 um as in the kit's L1M1_PR via, stays 0.14 um (m1.2) from the met1 of
-every other net, rails and skirts included. A pad pin on a line is
-therefore grown along its line from the pad track to the nearest track with
-a clear landing, before the diffusion contacts are placed, and contacts on
-the neighbouring columns give way to it (li.3). The generator counts the
-access points of every pin once the li1 is final and refuses the placement,
-naming the pin, when a pin keeps fewer than two. A strap of another net must
-then move to another height, and the gap-n and gap-p heights exist for that.
+0.23 um as in the kit's L1M1_PR via, stays 0.14 um (m1.2) from all other
+met1: rails, skirts, straps of other nets, and straps of the pin's own net,
+which the LEF writes as obstructions because only the labelled li1 is the
+pin. A pin on a line or a column is grown along it, within its half, to the
+nearest tracks with a clear landing, before the diffusion contacts are placed,
+and contacts on the neighbouring columns give way to it (li.3). The generator
+counts the access points of every pin once the li1 is final and refuses the
+placement, naming the pin, when a pin keeps fewer than two. A strap must then
+move to another height, and the gap-n and gap-p heights exist for that.
 
 Sign-off's lef check compares the LEF with the layout but does not ask
 whether a router can reach a pin, so ``tests/test_pin_access.py`` runs
@@ -113,7 +117,9 @@ Finger limits
 
 The strict variant keeps diffusion away from the pad's met1 track and from
 the track on each side of it. The relaxed variant keeps only licon.14 and the
-implant edges.
+implant edges. A half whose gap holds staggered pads (see Folding) has the
+second pad level at 1.61 um, which moves psdm and the strict band up, and the
+generator checks its fingers against the lower pfet limit.
 
 .. list-table::
    :header-rows: 1
@@ -130,10 +136,203 @@ implant edges.
      - 0.36 to 0.65
      - 0.42 to 0.97
      - nsdm top at 1.015 um (nfet), psdm at 1.385 um with psd.5a (pfet)
+   * - strict, staggered pads
+     - 0.36 to 0.54
+     - 0.42 to 0.54
+     - no diffusion under met1 tracks 2 to 5 (0.78 to 1.94 um)
+   * - relaxed, staggered pads
+     - 0.36 to 0.65
+     - 0.42 to 0.55
+     - psdm at 1.805 um with psd.5a (pfet)
 
 An nfet finger under 0.42 um is written as special_nfet_01v8, because Magic
 extracts that device under areaid.standardc. pfets are pfet_01v8, where hd
 uses pfet_01v8_hvt.
+
+Folding
+-------
+
+``cells/NAME/placement.toml`` describes a cell at one finger. Each region is
+a chain of nets with its half, row and first column. ``[[pad]]`` names, per
+net, the gap that takes the pad of a line running through both halves.
+``[[strap]]`` names, per net, a half, a level and the places it joins:
+
+* a region: the net's columns in it, in all fingers;
+* ``pad``: the net's pad lines in that gap;
+* a column ``cN`` or line ``lN`` given at one finger.
+
+``[pins]`` puts a pin on ``pad`` or on a column or line. No column of a
+region is written down, so a fold breaks nothing. The cell width is not
+given either. It follows from the widest row.
+
+``odrel/fold.py`` folds a region with count f by mirroring its chain f times,
+so n, B, m, A, VPWR becomes n, B, m, A, VPWR, A, m, B, n at two. Each finger
+adds the region's gate count to its row, and what lies to its right in that
+row moves by as much. A column or line named at one finger moves by the
+largest growth of the rows of its half to its left. A place inside a region
+is refused, with the region named. The nfet and pfet rows of a half fold
+independently.
+
+``odrel/pads.py`` then finds the gate segments of each line. A line whose
+two rows in a half carry one net runs through the gap. A line whose rows
+differ is cut in the gap, and each gate segment gets its own pad. A line
+carrying one net in both pfet rows runs through the middle, as at one
+finger. A segment confined to one half takes its pad in that gap. A segment
+through both halves takes its pad in the gap that ``[[pad]]`` names. A net
+with pads in a gap then takes a pad there on each segment that reaches that
+gap, so its full-height lines join the gaps. A cut line with two nets is
+refused, because it would need two pads on one line in one gap. A dummy
+beside a cut gate segment is shortened to poly.2 from it, and is refused if
+it no longer spans its region's diffusion.
+
+Pads on adjacent lines of one gap are 0.19 um apart across the pitch, so they
+are staggered. One level stays on the pad track (1.19 um) and the other is
+0.33 + 0.09 = 0.42 um above it (1.61 um). The 0.09 um is
+sqrt(0.21^2 - 0.19^2) = 0.0894 um, poly.2 corner to corner, on the 0.01 um
+grid. A pad alone keeps the pad track. The npc squares of staggered pads are
+0.09 um apart, so one band covers each such group, and the generator refuses
+a band that comes within 0.09 um of a diffusion licon (licon.4). Pads at
+1.61 um move psdm to 1.805 um, so the pfets of that half must be narrower
+(the staggered rows of the limits table).
+
+``odrel/wiring.py`` resolves the listed straps at the folded positions and
+adds two kinds of strap:
+
+* the copies of a non-series net in a folded region are joined at the row's
+  strap level, unless a listed strap names the region;
+* the pads of one net in one gap are joined by a strap at the pad,
+  gap-p or gap-n level.
+
+The generator tries all plans: the two stagger orders of each run of
+adjacent pads, the level of each pad join, and, for a pin on ``pad``, each
+of its pad lines. It draws the first plan that passes all checks, and
+otherwise refuses with the first plan's reason, which names the net and the
+rule, and the count of plans tried. On a region's column, li1 stays in its
+row, and only a column that the placement names by number crosses a gap.
+
+Series nodes
+~~~~~~~~~~~~
+
+A node that occurs once inside a region's chain and nowhere else in the cell,
+such as m of nor_p or q of aoi_n, becomes one separate diffusion island per
+finger (review R20). We chose to have the schematic write one series stack
+per finger through such a node, named m, m_1, m_2 and so on as the layout has
+it, rather than strap the copies together. Devices that touch no series
+node keep one line with m = f. LVS decided the choice. With the stacks,
+signoff's lvs passes the fold cases below. In a scratch configuration that
+pointed odrel_strict__xor2_1_nor_p2 at a schematic with one node m and
+m = 2 on both pfets, ``signoff run --only lvs`` failed with "12 nets in the
+layout, 11 in the schematic". Strapping the copies would add met1 and li1 on
+a node that needs no joining to work.
+
+Fold cases of xor2_1
+~~~~~~~~~~~~~~~~~~~~
+
+``python -m odrel folds`` draws each region of xor2_1 at two fingers, and
+nor_n also at three and four, in both variants, into ``build/folds/``. The
+folded region takes its committed width divided by the count, rounded up to
+the 0.01 um grid and never below the minimum. The regions of its half are
+held inside the staggered-pad limits, which all folds of xor2_1 need.
+``make folds`` then runs ``signoff run signoff/folds.toml --only drc,lvs``
+on the cases that build. Count 1 of each region is the committed cell. In
+the run of ``make folds`` timed under Run times, the eight fold cases of the
+NOR2 passed drc and lvs, and the four AOI21 cases were refused:
+
+* aoi_n at two fingers puts pads of B, A and n on both sides of one another
+  in the upper gap. The three pad joins nest and need three strap levels,
+  and the third, gap-n, comes within m1.2 of the nfet-row strap of X.
+* aoi_p at two fingers puts X at the fold's centre between copies of r,
+  and both need the pfet row's one strap level.
+
+``tests/test_fold.py`` keeps these four cases as listed misses, and
+``signoff/pending`` holds the row fabric:fold-aoi21. A drive-2 xor2 cannot
+fold this AOI21, so it will need another arrangement of the AOI21 or another
+topology.
+
+nor_n at two fingers, strict, lower half (the A pin on column 8, n on
+column 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - pfet row
+     - dummy
+     - empty
+     - B
+     - A
+     - empty
+     - dummy
+     -
+     -
+     - dummy
+   * - pad (um)
+     -
+     -
+     - B at 1.61
+     - A at 1.19
+     - A at 1.61
+     - B at 1.19
+     -
+     -
+     -
+   * - nfet row
+     - dummy
+     - empty
+     - B
+     - A
+     - A
+     - B
+     - empty
+     - dummy
+     - dummy
+
+Lines 4 and 5 are cut in the gap. The dummy of nor_p on line 5 starts
+0.21 um above B's pad. A's strap on the pad track joins lines 3 and 4 to
+column 8, and B's join at the gap-p height joins lines 2 and 5. Line 2
+carries B's pad in both gaps.
+
+Width and area of xor2_1 by the finger count of one region, from
+``make folds`` (signoff's ``area_um2`` figures in
+build/signoff/folds/report.json) and, for count 1,
+``signoff run signoff/odrel.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - count 1
+     - count 2
+     - count 3
+     - count 4
+   * - aoi_n or aoi_p (three gates, the widest)
+     - 7 sites, 3.22 um, 17.52 um2
+     - refused
+     - not drawn
+     - not drawn
+   * - nor_n
+     - 7 sites, 3.22 um, 17.52 um2
+     - 9 sites, 4.14 um, 22.52 um2
+     - 11 sites, 5.06 um, 27.53 um2
+     - 13 sites, 5.98 um, 32.53 um2
+   * - nor_p
+     - 7 sites, 3.22 um, 17.52 um2
+     - 9 sites, 4.14 um, 22.52 um2
+     - not drawn
+     - not drawn
+
+Each area is the site count times 0.46 um times 5.44 um, and a test checks
+this on the GDS and the LEF of each NOR2 fold. Counts 3 and 4 of the AOI21
+were not drawn, because count 2 is refused already.
 
 Where the kit differs from the architecture
 -------------------------------------------
@@ -200,13 +399,18 @@ can go to different halves. Line positions 0 to 6 hold:
      - dummy
      - dummy
 
-Net n leaves the NOR2 on column 2, which crosses the lower gap, and climbs
-column 1 into the upper half. There its strap runs at the gap-p height
-(3.88 um from the cell edge) to the pad on line 4, below the pad track, so
-that the B pin keeps the tracks at 4.25 and 4.59 um. An earlier xor2_1 ran
-this strap over the B pad on the pad track, and OpenROAD found no access
-point for B (DRT-0073). Pin A holds the tracks at 1.19 and 1.53 um. Column 6
-joins the nfet and pfet drains of X and carries the X pin.
+Net n leaves the NOR2 in met1: a strap in the nfet row joins the two nfet
+drains to column 1, and a strap in the pfet row joins the pfet drain to it.
+Column 1 climbs in li1 into the upper half, where its strap runs at the
+gap-p height (3.88 um from the cell edge) to the pad on line 4, below the
+pad track, so that the B pin keeps the tracks at 4.25 and 4.59 um. An
+earlier xor2_1 ran this strap over the B pad on the pad track, and OpenROAD
+found no access point for B (DRT-0073). In the upper half, column 6 joins the
+nfet and pfet drains of X and carries the X pin. In the lower half, a strap
+on the pad track joins A's pad to column 6, which carries the A pin with the
+tracks at 1.87 and 2.21 um. An earlier xor2_1 had the A pin on its pad line;
+the pads and joins that a fold of the NOR2 adds in the lower gap take every
+track of a pin there (see Folding).
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +447,9 @@ Measured on the 8-core development machine, wall clock:
      - 3.1 s
    * - ``signoff run signoff/odrel.toml`` (both variants, whole run)
      - 16 s
-   * - ``python3 -m pytest -q tests/test_pin_access.py`` (views drawn anew, two OpenROAD runs)
-     - 6 s
+   * - ``make folds`` (twelve fold cases drawn, eight judged by drc and lvs)
+     - 12 s
+   * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases included)
+     - 18 s
    * - ``.ci/run`` on a clean clone, with pip install, build, tests and sign-off
      - 36 s

@@ -38,8 +38,8 @@ def views(args):
 
 
 def folds(args):
-    """Every fold case in both variants; a refused case is printed with its reason."""
-    refused = 0
+    """Every fold case in both variants; a refused case is printed with its reason, and
+    signoff/folds.toml, which lists the cases that build, fails on a missing one."""
     for cell, region, count in library.FOLDS:
         for variant in rules.VARIANTS:
             name = library.fold_name(variant, cell, region, count)
@@ -47,7 +47,6 @@ def folds(args):
                 gds, _ = library.build_fold(cell, variant, region, count, args.out)
                 print(gds)
             except PlacementError as error:
-                refused += 1
                 print(f"refused {name}: {error}")
     print(library.build_site(args.out))
     return 0

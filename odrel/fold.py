@@ -1,5 +1,4 @@
-"""Folding: each region's one-finger chain mirrored once per finger, and what lies to its right
-shifted by the positions it gains."""
+"""Folding of a cell's regions and the shift of what lies to their right."""
 
 from dataclasses import dataclass
 
@@ -74,10 +73,6 @@ class Placed:
     @property
     def last_line(self):
         return self.column + len(self.gates) - 1
-
-    @property
-    def last_column(self):
-        return self.column + len(self.gates)
 
     def gate_copy(self, index):
         """Finger copy and one-finger device index of gate `index`."""

@@ -7,6 +7,7 @@ from pathlib import Path
 from odrel import fold, pads as padding, source, wiring
 from odrel.fabric import rules
 from odrel.fabric.rules import nm
+from odrel.wiring import col_x, line_x
 
 H = nm(rules.HEIGHT)
 HALF = nm(rules.HALF)
@@ -15,14 +16,6 @@ P = nm(rules.PITCH)
 
 class PlacementError(ValueError):
     pass
-
-
-def col_x(column):
-    return column * P
-
-
-def line_x(line):
-    return line * P + P // 2
 
 
 def flip(y, half):
@@ -100,7 +93,6 @@ class Builder:
         folder = source.CELLS / cell
         self.placement = placement or source.read_placement(folder / "placement.toml")
         self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
-        self.limits = rules.limits(variant)
         self.elements = []
 
     # geometry of one region's diffusion in its half, in lower-half y

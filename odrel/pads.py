@@ -1,5 +1,4 @@
-"""Pad placement: the gate segments of each line after folding, the gap that takes each pad,
-and the pad levels of each gap, staggered where pads sit on adjacent lines."""
+"""Gate segments, the gap of each pad, and staggered pad levels."""
 
 import itertools
 from dataclasses import dataclass, field

@@ -1,5 +1,4 @@
-"""Wiring of a folded cell: the straps that placement.toml gives per net, the straps that join
-the copies of a folded net and the pads of one net in one gap, and the place of each pin."""
+"""Straps, pad joins and pin places of a folded cell."""
 
 import itertools
 from dataclasses import dataclass
@@ -10,7 +9,6 @@ from odrel.fabric.rules import nm
 
 P = nm(rules.PITCH)
 JOIN_LEVELS = ("pad", "gap-p", "gap-n")
-ROW_LEVEL = {"n": "n", "p": "p"}
 
 
 class WiringError(ValueError):
@@ -55,10 +53,6 @@ class Plan:
     straps: list
     pins: dict     # port -> Pin
 
-    def describe(self):
-        joins = ", ".join(f"{s.net} {s.half} at {s.level}" for s in self.straps if s.origin == "join")
-        return joins or "no pad joins"
-
 
 def fixed(folded, half, place):
     kind, number = place[0], int(place[1:])
@@ -101,7 +95,8 @@ def listed_straps(placement, folded, pad_sites):
 
 
 def copy_straps(placement, folded):
-    """A folded region's copies of a net that no listed strap joins, at the row's strap level"""
+    """A folded region's copies of a net that no listed strap joins, at the row's strap level
+    (level n or p, named as the row)"""
     result = []
     for region in folded.regions:
         if region.fingers == 1:
@@ -115,7 +110,7 @@ def copy_straps(placement, folded):
             if any(strap.net == net and strap.half == region.half and region.name in strap.at
                    for strap in placement.straps):
                 continue
-            result.append(Strap(net=net, half=region.half, level=ROW_LEVEL[region.row],
+            result.append(Strap(net=net, half=region.half, level=region.row,
                                 xs=[col_x(column) for column in columns], origin="copies"))
     return result
 

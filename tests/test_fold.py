@@ -1,10 +1,7 @@
-"""Folding: chains, series nodes, shifts, pad levels, npc bands, and the fold cases of xor2_1.
+"""Folding, pad levels and the fold cases of xor2_1 ahead of signoff's drc and lvs."""
 
-signoff's drc and lvs judge the fold cases that build (make folds, signoff/folds.toml); these
-tests check what the generator decides before that."""
-
-import copy
 import re
+from collections import defaultdict
 
 import klayout.db as db
 import pytest
@@ -169,7 +166,7 @@ def test_staggered_pads_limit_the_pfets():
 
 
 def test_npc_band_keeps_licon4_from_diffusion_licons():
-    builder = generate.Builder.__new__(generate.Builder)
+    builder = bare_builder()
     band = (0, 1000, 1000, 1370)
     for top, refused in ((910, False), (915, True)):
         builder.npc_bands = [(band, True)]
@@ -273,3 +270,90 @@ def test_fold_views_read_back(tmp_path):
     text = lef.macro_lef(gds, source.read_placement(source.CELLS / "xor2_1" /
                                                     "placement.toml").ports)
     assert "MACRO odrel_relaxed__xor2_1_nor_p2" in text
+
+
+# limits just past
+
+@pytest.mark.parametrize("width, refused", [(0.54, False), (0.55, True)])
+def test_pfet_just_past_the_staggered_limit(width, refused):
+    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 2)
+    sizes["nor_p"] = source.Size(width=width, fingers=1)
+    builder = generate.Builder("xor2_1", "strict", sizes=sizes)
+    if not refused:
+        builder.build()
+        return
+    with pytest.raises(PlacementError) as caught:
+        builder.build()
+    assert mentions(str(caught.value), "nor_p", "licon.9", "0.54")
+
+
+@pytest.mark.parametrize("counts, column", [((2, 3), 10), ((3, 2), 10), ((2, 1), 8), ((1, 2), 8)])
+def test_a_fixed_column_moves_by_the_larger_row(xor2_placement, strict_sizes, counts, column):
+    sizes = dict(strict_sizes, nor_n=source.Size(width=0.36, fingers=counts[0]),
+                 nor_p=source.Size(width=0.42, fingers=counts[1]))
+    assert fold.expand(xor2_placement, sizes).shift("lower", "c", 6) == column
+
+
+@pytest.mark.parametrize("place, shifted", [(6, 9), (5, None)])
+def test_a_column_just_right_of_a_region_moves(xor2_placement, strict_sizes, place, shifted):
+    sizes = dict(strict_sizes, aoi_n=source.Size(width=0.36, fingers=2))
+    folded = fold.expand(xor2_placement, sizes)
+    if shifted is None:
+        with pytest.raises(fold.FoldError, match="inside region aoi_n"):
+            folded.shift("upper", "c", place)
+    else:
+        assert folded.shift("upper", "c", place) == shifted
+
+
+def bare_builder():
+    return generate.Builder.__new__(generate.Builder)
+
+
+def region_of(row, width):
+    return fold.Placed(name="r", half="lower", row=row, column=2, fingers=1, width=width,
+                       chain=["a", "g", "b"], per_finger=1, series=set())
+
+
+@pytest.mark.parametrize("edge, refused", [(1945, False), (1950, True)])
+def test_shortened_dummy_must_span_its_diffusion(edge, refused):
+    # a pfet row of 0.54 um starts at 2.485 - 0.54 = 1.945 um
+    builder, pieces = bare_builder(), defaultdict(list)
+    arguments = ("lower", 5, "B", "p", "dummy", region_of("p", 0.54), edge, 0, pieces)
+    if refused:
+        with pytest.raises(PlacementError, match=r"poly\.2") as caught:
+            builder.beside(*arguments)
+        assert mentions(str(caught.value), "B")
+    else:
+        builder.beside(*arguments)
+        assert pieces[("lower", 5)] == [[edge, 2720 - 105, None]]
+
+
+@pytest.mark.parametrize("edge, refused", [(1945, False), (1950, True)])
+def test_gate_piece_keeps_poly4_from_an_empty_position(edge, refused):
+    builder, pieces = bare_builder(), defaultdict(list)
+    arguments = ("lower", 4, "A", "p", "empty", region_of("p", 0.54), 0, edge, pieces)
+    if refused:
+        with pytest.raises(PlacementError, match=r"poly\.4"):
+            builder.beside(*arguments)
+    else:
+        builder.beside(*arguments)
+        assert not pieces
+
+
+# source of a folded cell
+
+@pytest.mark.parametrize("text, words", [
+    ('sites = 7\n', "sites"),
+    ('[[pad]]\nnet = "A"\nhalf = "lower"\nline = 3\n', "names no line"),
+    ('[[strap]]\nnet = "n"\nhalf = "lower"\nlevel = "n"\nat = ["c1", "x2"]\n', "x2"),
+    ('[pins]\nB = "pad"\n', "no [[pad]]"),
+], ids=["sites", "pad line", "strap place", "pin pad"])
+def test_old_or_garbled_placement_is_refused(tmp_path, text, words):
+    region = ('[[region]]\nname = "inv_n"\nhalf = "lower"\nrow = "n"\ncolumn = 2\n'
+              'chain = ["VGND", "A", "Y"]\n\n')
+    path = tmp_path / "placement.toml"
+    path.write_text(text + "\n" + region)
+    with pytest.raises(SourceError) as caught:
+        source.read_placement(path)
+    assert str(caught.value).startswith(f"{path}:")
+    assert words in str(caught.value)

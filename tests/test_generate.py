@@ -6,7 +6,6 @@ import pytest
 from odrel import generate
 from odrel.fabric import layers
 from odrel.generate import PlacementError
-from odrel.source import Strap
 
 
 def mentions(message, *nets):

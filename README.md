@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests and `signoff run signoff/odrel.toml`, which takes under a minute for xor2_1.
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`, which together take about a minute.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
 
@@ -44,8 +44,11 @@ The command line takes one verb at a time.
 | `python3 -m odrel build [CELL ...] [--variant V]` | GDS in `build/gds` |
 | `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL, Verilog and the site LEF under `DIR` (default `build/`) |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
+| `python3 -m odrel folds [--out DIR]` | the fold cases of xor2_1 (one region at two to four fingers) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a case the generator refuses is printed with its reason |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
+
+A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and places its pads, straps and pins again, or refuses the count and names the net and the rule (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/` and `verilog/` are committed, and sign-off compares them with a fresh build. After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
 
