@@ -205,9 +205,10 @@ adds two kinds of strap:
 
 The generator tries all plans: the two stagger orders of each run of
 adjacent pads, the level of each pad join, and, for a pin on ``pad``, each
-of its pad lines. It draws the first plan that passes all checks, and
-otherwise refuses with the first plan's reason, which names the net and the
-rule, and the count of plans tried. On a region's column, li1 stays in its
+of its pad lines. It draws the first plan that passes all checks. Otherwise it
+refuses with the reason of the plan that came furthest through the checks
+(the first of those), which names the net and the rule, and the count of
+plans tried. On a region's column, li1 stays in its
 row, and only a column that the placement names by number crosses a gap.
 
 Series nodes
@@ -451,5 +452,5 @@ Measured on the 8-core development machine, wall clock:
      - 12 s
    * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases included)
      - 18 s
-   * - ``.ci/run`` on a clean clone, with pip install, build, tests and sign-off
-     - 36 s
+   * - ``.ci/run`` on a clean clone, with pip install, build, tests, fold cases and sign-off
+     - 53 s

@@ -647,14 +647,14 @@ class Builder:
         return self.sites * P
 
     def attempt(self, plan):
+        """Run the checks of one plan in order; self.reached counts the steps it passed"""
         self.elements = []
-        self.check_widths(plan.levels)
-        self.poly(plan.levels)
-        self.mcons(plan)
-        self.li1(plan)
-        self.check_access(plan)
-        self.connect(plan)
-        self.check_npc()
+        self.reached = 0
+        for step in (lambda: self.check_widths(plan.levels), lambda: self.poly(plan.levels),
+                     lambda: self.mcons(plan), lambda: self.li1(plan),
+                     lambda: self.check_access(plan), lambda: self.connect(plan), self.check_npc):
+            step()
+            self.reached += 1
 
     def build(self):
         self.expand()
@@ -665,19 +665,22 @@ class Builder:
             self.pad_sites = padding.sites_of(segments, {pad.net: pad.half
                                                          for pad in self.placement.pads})
             plans = wiring.plans(self.placement, self.folded, self.pad_sites)
-            first, tried = None, 0
+            best, tried = None, 0
             for plan in plans:
                 tried += 1
                 try:
                     self.attempt(plan)
                 except PlacementError as error:
-                    first = first or error
+                    # report the plan that came furthest, the first of those
+                    if best is None or self.reached > best[0]:
+                        best = (self.reached, error)
                     continue
                 break
             else:
-                if first is None:
+                if best is None:
                     raise PlacementError("no wiring plan to try")
-                raise PlacementError(f"{first} (first of {tried} wiring plans; none fits)")
+                raise PlacementError(f"{best[1]} (none of {tried} wiring plans fits; this one "
+                                     f"came furthest)")
         except (padding.PadError, wiring.WiringError, fold.FoldError) as error:
             raise PlacementError(str(error)) from None
         self.plan = plan

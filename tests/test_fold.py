@@ -357,3 +357,20 @@ def test_old_or_garbled_placement_is_refused(tmp_path, text, words):
         source.read_placement(path)
     assert str(caught.value).startswith(f"{path}:")
     assert words in str(caught.value)
+
+
+# refusal after the plan search
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_refusal_reports_the_plan_that_came_furthest(monkeypatch, order):
+    steps = {"early": 1, "late": 4}
+    monkeypatch.setattr(generate.wiring, "plans", lambda *arguments: iter(order))
+
+    def attempt(builder, plan):
+        builder.reached = steps[plan]
+        raise PlacementError(f"{plan} step fails")
+
+    monkeypatch.setattr(generate.Builder, "attempt", attempt)
+    with pytest.raises(PlacementError) as caught:
+        generate.build("xor2_1", "strict")
+    assert str(caught.value).startswith("late step fails (none of 2 wiring plans fits")
