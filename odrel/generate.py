@@ -48,6 +48,19 @@ def blockers(x, y, net, metal):
     return sorted({other for box, other in metal if not apart(landing, box, space)})
 
 
+def strips(spans, gaps, space):
+    """li1 pieces of one net on one column or line: spans merge unless a gap centre lies
+    between them, and pieces closer than li.3 merge even across a gap"""
+    merged = []
+    for low, high in sorted(spans):
+        if merged and (low < merged[-1][1] + space
+                       or not any(merged[-1][1] < gap < low for gap in gaps)):
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [tuple(piece) for piece in merged]
+
+
 def access_points(x, net, low, high, metal):
     """Tracks where the router can land an mcon on a pin's li1 and keep m1.2 to all other met1"""
     return [y for y in tracks(low, high) if not blockers(x, y, net, metal)]
@@ -486,12 +499,7 @@ class Builder:
                 continue
             # a line's li1 stays in its gap, a region column's in its row
             gaps = (HALF,) if x % P else (nm(rules.PAD_Y), H - nm(rules.PAD_Y))
-            merged = []
-            for a, b in sorted(spans):
-                if merged and not any(merged[-1][1] < gap < a for gap in gaps):
-                    merged[-1][1] = max(merged[-1][1], b)
-                else:
-                    merged.append([a, b])
+            merged = strips(spans, gaps, li_space)
             self.li_spans.extend((x, net, a, b) for a, b in merged)
         for index, (x, net, low, high) in enumerate(self.li_spans):
             for x2, net2, low2, high2 in self.li_spans[index + 1:]:

@@ -374,3 +374,14 @@ def test_refusal_reports_the_plan_that_came_furthest(monkeypatch, order):
     with pytest.raises(PlacementError) as caught:
         generate.build("xor2_1", "strict")
     assert str(caught.value).startswith("late step fails (none of 2 wiring plans fits")
+
+
+@pytest.mark.parametrize("spans, expected", [
+    ([(300, 800), (1600, 2400)], [(300, 800), (1600, 2400)]),
+    ([(1600, 2400), (300, 800)], [(300, 800), (1600, 2400)]),
+    ([(300, 1100), (1270, 2400)], [(300, 1100), (1270, 2400)]),
+    ([(300, 1100), (1265, 2400)], [(300, 2400)]),
+    ([(300, 800), (900, 1000)], [(300, 1000)]),
+], ids=["apart", "apart, other order", "li.3 apart", "just inside li.3", "one row"])
+def test_column_li1_splits_at_the_gap(spans, expected):
+    assert generate.strips(spans, (1190, 4250), 170) == expected
