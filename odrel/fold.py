@@ -139,16 +139,23 @@ def expand(placement, sizes):
     return folded
 
 
+def fixed_place(place):
+    """("c" or "l", number) of a column cN or line lN, None for a region or 'pad'"""
+    if place[:1] in ("c", "l") and place[1:].isdigit():
+        return place[0], int(place[1:])
+    return None
+
+
 def fixed_places(placement):
     """(half, kind, number) of every column or line that the placement names directly."""
     places = []
     for strap in placement.straps:
         for place in strap.at:
-            if place[0] in "cl" and place[1:].isdigit():
-                places.append((strap.half, place[0], int(place[1:])))
+            if fixed_place(place):
+                places.append((strap.half,) + fixed_place(place))
     for port, place in placement.pins.items():
-        if place[0] in "cl" and place[1:].isdigit():
-            places.append((pin_half(placement, port), place[0], int(place[1:])))
+        if fixed_place(place):
+            places.append((pin_half(placement, port),) + fixed_place(place))
     return places
 
 

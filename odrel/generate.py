@@ -486,10 +486,7 @@ class Builder:
         # one strip per group of contacts and mcons, so that a column never crosses a gap
         # unless the placement names it
         named = {pin.x for pin in plan.pins.values() if pin.kind == "c"}
-        for strap in self.placement.straps:
-            for place in strap.at:
-                if place[0] == "c" and place[1:].isdigit():
-                    named.add(col_x(self.folded.shift(strap.half, "c", int(place[1:]))))
+        named.update(x for strap in plan.straps for x in strap.crossings)
         pad_only = {(line_x(line), net) for (half, line), (net, _) in self.pads.items()
                     if len(fixed[(line_x(line), net)]) == 1}
         self.li_spans = []

@@ -30,6 +30,7 @@ class Strap:
     level: str
     xs: list
     origin: str
+    crossings: tuple = ()   # columns named by number, whose li1 may cross a gap
 
     def __post_init__(self):
         self.xs = sorted(set(self.xs))
@@ -55,7 +56,7 @@ class Plan:
 
 
 def fixed(folded, half, place):
-    kind, number = place[0], int(place[1:])
+    kind, number = fold.fixed_place(place)
     return kind, folded.shift(half, kind, number)
 
 
@@ -63,7 +64,7 @@ def listed_straps(placement, folded, pad_sites):
     """The placement's straps at the positions of the folded cell."""
     result = []
     for strap in placement.straps:
-        xs = []
+        xs, crossings = [], []
         for place in strap.at:
             if place == "pad":
                 lines = [line for (half, line), net in pad_sites.items()
@@ -72,9 +73,11 @@ def listed_straps(placement, folded, pad_sites):
                     raise WiringError(f"strap of {strap.net} in the {strap.half} half names 'pad', "
                                       f"but {strap.net} has no pad in that gap")
                 xs += [line_x(line) for line in lines]
-            elif place[0] in "cl" and place[1:].isdigit():
+            elif fold.fixed_place(place):
                 kind, number = fixed(folded, strap.half, place)
                 xs.append(col_x(number) if kind == "c" else line_x(number))
+                if kind == "c":
+                    crossings.append(col_x(number))
             else:
                 region = folded.region(place)
                 if region.half != strap.half:
@@ -90,7 +93,7 @@ def listed_straps(placement, folded, pad_sites):
             raise WiringError(f"strap of {strap.net} in the {strap.half} half joins fewer than two "
                               f"places")
         result.append(Strap(net=strap.net, half=strap.half, level=strap.level, xs=xs,
-                            origin="placement"))
+                            origin="placement", crossings=tuple(crossings)))
     return result
 
 
