@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all cells views folds commit-views test signoff check clean
+.PHONY: all cells views liberty folds commit-views test signoff check clean
 
-all: cells views
+all: cells views liberty
 
 cells:
 	$(PYTHON) -m odrel build
@@ -11,14 +11,23 @@ cells:
 views: cells
 	$(PYTHON) -m odrel views
 
+# Liberty from ngspice on the netlists that signoff extract writes, then Verilog from Liberty
+liberty: views
+	signoff extract signoff/odrel.toml $$($(PYTHON) -m odrel list)
+	$(PYTHON) -m odrel characterize
+	$(PYTHON) -m odrel verilog
+
 # fold cases of xor2_1 (one region at a time at two to four fingers), judged by drc and lvs
 folds:
 	$(PYTHON) -m odrel folds
 	$(PYTHON) -m odrel check build/folds/gds/*.gds
 	signoff run signoff/folds.toml --only drc,lvs
 
-commit-views: cells
+commit-views: liberty
 	$(PYTHON) -m odrel views --out .
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m odrel verilog --out .
 
 # test extra, installed once per change of pyproject.toml
 build/.deps: pyproject.toml

@@ -82,8 +82,8 @@ First reading
    * - R12
      - Liberty on a 7 x 7 grid with every side state needs about 13,300 transients and an 8 s model load per session. That is about 46 min on two cores where the budget allowed 15.
      - serious
-     - A 5 x 5 grid, one session per cell and corner, and one edge train per input. The budget is measured again on the first characterised cell.
-     - Not built yet (characterisation).
+     - A 5 x 5 grid and one session per cell and corner. The edge trains gave way to one transient per edge (C1), and the budget was measured again on xor2_1.
+     - Four sessions of xor2_1 took 61 s on two cores (doc/characterisation.rst, Run time). The projection for the sixteen cells is about 26 min on two cores, above the 12 min of the plan, and stays an estimate until xor3_1 and gt2_1 are characterised.
    * - R13
      - Every tuning candidate loads tt_mm and ss_mm (16 s) before its first transient. 80 candidates took 31 to 51 min per cell on two cores, and the 8 candidates of CI did not finish a first generation.
      - serious
@@ -93,7 +93,7 @@ First reading
      - The loop extracts RC, while signoff extraction writes C only by default and comes out 9 to 14 % faster. The loop and Liberty would disagree.
      - minor
      - ``parasitics = "rc"`` in the signoff configuration.
-     - signoff pex passes on xor2_1. The arcs check comes with Liberty.
+     - signoff pex, and signoff arcs, which passes all 103 items on both xor2_1 variants at tt and ss with the libraries characterised on that netlist.
    * - R15
      - On our own site, signoff pairs no kit cell with ours in the abutment check and tries 500 junctions in CI.
      - minor
@@ -202,3 +202,21 @@ the row ``fabric:pad-at-line-end``.
      - serious
      - One npc band covers each group of staggered pads in a gap, and a pad alone keeps its own square. The generator refuses a band that comes within 0.09 um of a diffusion licon (licon.4).
      - signoff drc of the fold cases in ``signoff/folds.toml``. ``tests/test_fold.py``: ``test_staggered_pads_share_one_npc_band``, ``test_npc_band_keeps_licon4_from_diffusion_licons``.
+
+Found while characterising
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - An edge train holds each input state for one window only. The node between the series nfets of the AOI21 of xor2_1 floats in some states and had not settled by the next edge. For A falling with B at 1 at ss (0.04 ns, 0.5 fF), the train gave 98.1 ps, a transient from the operating point 103.0 ps, and signoff's arcs check 103.1 ps.
+     - serious
+     - One transient per edge, side state and grid point, each from the operating point of its starting state, in the same ngspice session.
+     - signoff arcs on both xor2_1 variants at tt and ss. ``tests/test_characterize.py`` (edges, side-state pick, failed and missing measures) and ``tests/test_crosscheck.py``.

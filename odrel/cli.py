@@ -3,13 +3,15 @@
 import argparse
 import sys
 
-from odrel import kit, library, licon9
+from odrel import characterize, kit, library, licon9, logic
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
 from odrel.views.lef import LefError
+from odrel.views.liberty import LibertyError
 
-ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error)
+ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error,
+          characterize.CharacterizeError, LibertyError, logic.FunctionError)
 
 
 def targets(cells, variant):
@@ -35,6 +37,17 @@ def views(args):
         for path in library.build_views(cell, variant, args.out):
             print(path)
     print(library.build_site(args.out))
+
+
+def characterize_cells(args):
+    written, _ = library.characterize_all(targets(args.cells, args.variant), args.corner, args.jobs, args.out)
+    for path in written:
+        print(path)
+
+
+def verilog(args):
+    for cell, variant in targets(args.cells, args.variant):
+        print(library.build_verilog(cell, variant, args.lib, args.out))
 
 
 def folds(args):
@@ -76,12 +89,28 @@ def parser():
     verb.add_argument("--variant", choices=rules.VARIANTS)
     verb.set_defaults(run=build)
 
-    verb = verbs.add_parser("views", help="write LEF, CDL and Verilog from the built GDS")
+    verb = verbs.add_parser("views", help="write LEF and CDL from the built GDS")
     verb.add_argument("cells", nargs="*", metavar="CELL")
     verb.add_argument("--variant", choices=rules.VARIANTS)
     verb.add_argument("--out", default=library.BUILD, metavar="DIR",
-                      help="folder that receives lef/, cdl/ and verilog/ (default build/)")
+                      help="folder that receives lef/ and cdl/ (default build/)")
     verb.set_defaults(run=views)
+
+    verb = verbs.add_parser("characterize", help="Liberty at each corner from the netlists of signoff extract")
+    verb.add_argument("cells", nargs="*", metavar="CELL")
+    verb.add_argument("--variant", choices=rules.VARIANTS)
+    verb.add_argument("--corner", nargs="+", choices=list(characterize.CORNERS), default=list(characterize.CORNERS))
+    verb.add_argument("--jobs", type=int, metavar="N", help="ngspice sessions at once (default: one per core)")
+    verb.add_argument("--out", default=library.LIB, metavar="DIR", help="folder of the libraries (default build/lib/)")
+    verb.set_defaults(run=characterize_cells)
+
+    verb = verbs.add_parser("verilog", help="write Verilog with specify delays from the tt Liberty")
+    verb.add_argument("cells", nargs="*", metavar="CELL")
+    verb.add_argument("--variant", choices=rules.VARIANTS)
+    verb.add_argument("--lib", default=library.LIB, metavar="DIR", help="folder of the libraries (default build/lib/)")
+    verb.add_argument("--out", default=library.BUILD, metavar="DIR",
+                      help="folder that receives verilog/ (default build/)")
+    verb.set_defaults(run=verilog)
 
     verb = verbs.add_parser("folds", help="draw the fold cases of signoff/folds.toml with their CDL")
     verb.add_argument("--out", default=library.FOLDS_BUILD, metavar="DIR",

@@ -2,15 +2,21 @@
 fold cases that signoff/folds.toml judges."""
 
 import math
+import os
+import re
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from odrel import generate, source
+from odrel import characterize, generate, source
 from odrel.fabric import rules
-from odrel.views import cdl, lef, verilog
+from odrel.views import cdl, lef, liberty, verilog
 
 BUILD = source.ROOT / "build"
 FOLDS_BUILD = BUILD / "folds"
+EXTRACTED = BUILD / "extracted"
+LIB = BUILD / "lib"
+RUNS = BUILD / "characterize"
 
 # cell -> variants drawn so far
 CELLS = {
@@ -38,9 +44,49 @@ def build_views(cell, variant, out=BUILD):
     written = [
         lef.write_macro(gds_path(name), placement.ports, out / "lef" / f"{name}.lef"),
         cdl.write(cell, variant, out / "cdl" / f"{name}.cdl"),
-        verilog.write(cell, variant, out / "verilog" / f"{name}.v"),
     ]
     return written
+
+
+def build_verilog(cell, variant, lib_folder=LIB, out=BUILD):
+    name = source.full_name(variant, cell)
+    return verilog.write_from_liberty(cell, variant, lib_folder, Path(out) / "verilog" / f"{name}.v")
+
+
+def lef_area(path):
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), flags=re.M)
+    if not match:
+        raise characterize.CharacterizeError(f"{path}: no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def _session(task):
+    cell, variant, corner_name = task
+    name = source.full_name(variant, cell)
+    netlist = EXTRACTED / f"{name}.spice"
+    if not netlist.is_file():
+        raise characterize.CharacterizeError(f"{netlist}: file not found; signoff extract writes it")
+    corner = characterize.CORNERS[corner_name]
+    area = lef_area(BUILD / "lef" / f"{name}.lef")
+    return characterize.characterize(cell, variant, corner, netlist, area, RUNS / name / corner_name)
+
+
+def characterize_all(pairs, corners, jobs=None, out=LIB, progress=print):
+    """One ngspice session per cell and corner, in parallel, then one library per variant and
+    corner. Returns the written paths and the results."""
+    tasks = [(cell, variant, corner) for cell, variant in pairs for corner in corners]
+    jobs = jobs or os.cpu_count() or 1
+    results = []
+    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
+        for number, result in enumerate(pool.map(_session, tasks), start=1):
+            progress(f"[{number}/{len(tasks)}] {result.name} {result.corner.label}: {result.seconds:.1f} s")
+            results.append(result)
+    written = []
+    for variant in sorted({variant for _, variant in pairs}):
+        for corner in corners:
+            chosen = [result for result, (_, each, name) in zip(results, tasks) if each == variant and name == corner]
+            written.append(liberty.write(variant, characterize.CORNERS[corner], chosen, out))
+    return written, results
 
 
 def build_site(out=BUILD):

@@ -1,0 +1,258 @@
+Characterisation
+================
+
+Every cell is characterised on the netlist that ``signoff extract`` writes
+with ``parasitics = "rc"``, which is the netlist that signoff's logic and arcs
+checks simulate again. ``make liberty`` runs the extraction, then
+``python3 -m odrel characterize``, which starts one ngspice session per cell
+and corner, and then ``python3 -m odrel verilog``, which writes each cell's
+Verilog from the tt library. The libraries land in ``build/lib`` and are
+committed in ``lib/`` by ``make commit-views``. Signoff's rebuilt check
+compares the two within 1 %.
+
+Corners and files
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - temperature
+     - VPWR
+     - library of the strict variant
+   * - tt
+     - ``sky130.lib.spice`` section tt
+     - 25 C
+     - 1.80 V
+     - ``odrel_strict__tt_025C_1v80.lib``
+   * - ss
+     - ``sky130.lib.spice`` section ss
+     - 100 C
+     - 1.60 V
+     - ``odrel_strict__ss_100C_1v60.lib``
+
+The models are the kit's combined ones under ``libs.tech/combined``. Each
+variant is its own library, so the relaxed files are named the same way with
+``odrel_relaxed``.
+
+How a session runs
+------------------
+
+The session loads the models and the netlist once. It first takes the
+supply power at the operating point of every input state, which gives one
+``leakage_power`` per state and their mean as ``cell_leakage_power``. Then it
+runs one short transient for each input edge, each state of the other inputs
+and each grid point. Between transients it changes only the input waveforms
+and the load capacitor with ``alter``, so the models are never read again.
+
+Every transient starts from the operating point of the edge's starting
+state. We started with one edge train per input, as the plan has it, but a
+train holds each state for only one window, and the floating node between
+the series nfets of the AOI21 had not settled by the next edge. For A
+falling with B at 1 at ss (0.04 ns, 0.5 fF) the train gave 98.1 ps, the
+transient from the operating point gave 103.0 ps and signoff's arcs check
+measured 103.1 ps. The cost is a few more transients, because the side
+changes of a train were edges too.
+
+The grid is 5 x 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - input slew (ns, 20 to 80 %)
+     - 0.01, 0.04, 0.15, 0.5, 1.5
+   * - output load (pF)
+     - 0.0005, 0.002, 0.008, 0.03, 0.1
+
+The input is a straight ramp whose 20 to 80 % time is the slew, so the full
+ramp lasts slew / 0.6. Delays are taken from 50 % of the input to 50 % of the
+output, and output slews from 20 to 80 % of the output edge. A point outside
+the grid is refused rather than extrapolated.
+
+Each window runs for the ramp plus 1 ns plus 120 ns per pF of load. The
+output must be within 1 % of its rail at the end of the window, or the run
+stops and names the edge. The maximum time step is 3 ps plus 1 ns per pF of
+load, at most 1/200 of the window, and chgtol is lowered to 1e-17 because the
+default of 10 fC is larger than the charges being measured.
+
+What goes in the tables
+-----------------------
+
+For each input, the edges are grouped by sense. When the states of the other
+inputs give both senses, as in every XOR, each group gets a ``when`` and an
+``sdf_cond`` that hold in exactly its states. xor2_1 thus has four timing
+groups, A when !B (positive unate), A when B (negative unate), and the same
+for B. A delay table holds, at each grid point, the slowest state that its
+``when`` allows, and the slew table takes the slew of that same state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``rise_power``, ``fall_power`` of X
+     - energy from VPWR and VPB over the window, less the leakage of the
+       states before and after, and less C x VPWR squared on an output rise
+       (the supply charges the load then); the mean over the group's states
+   * - ``rise_power``, ``fall_power`` of an input
+     - the same for edges that leave the output as it was, per slew at the
+       least load; xor2_1 has none
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - charge from the input's source over the window divided by VPWR, the
+       mean over the states of the other inputs, at 0.04 ns and 0.5 fF
+   * - ``capacitance``
+     - the mean of the two
+   * - ``leakage_power``
+     - VPWR times the supply current at the operating point of each state
+
+A negative internal energy is kept as measured. When A rises with B at 1,
+the rising gate pushes charge back into VPWR through the pfet overlap
+capacitance, and the supplies deliver less than nothing over the window
+(about -1 fJ).
+
+Any measure that ngspice reports as failed, does not print, or prints as
+something other than a number ends the run with the cell, corner, edge and
+grid point named. A transient that fails leaves no plot behind for its
+measures, so they fail too rather than read the previous one.
+
+Verilog
+-------
+
+Each cell's Verilog has a specify block written from the tt library of its
+variant, at 0.04 ns and 0.008 pF, with one state-dependent path per timing
+group.
+
+.. code-block:: verilog
+
+   if (!B) (A +=> X) = (0.238, 0.196);
+   if (B) (A -=> X) = (0.186, 0.110);
+
+Results for xor2_1
+------------------
+
+Delays are the worst over the four timing groups at 0.04 ns and 0.008 pF,
+read from the committed libraries that ``make commit-views`` wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - rise delay (ps)
+     - fall delay (ps)
+     - A (fF)
+     - B (fF)
+     - leakage (pW)
+   * - strict
+     - tt
+     - 238
+     - 196
+     - 4.00
+     - 3.62
+     - 343
+   * - strict
+     - ss
+     - 327
+     - 279
+     - 3.95
+     - 3.55
+     - 2278
+   * - relaxed
+     - tt
+     - 233
+     - 191
+     - 4.16
+     - 3.83
+     - 371
+   * - relaxed
+     - ss
+     - 320
+     - 270
+     - 4.11
+     - 3.76
+     - 2408
+
+hd xor2_1 has 4.38 and 4.34 fF on A and B and 4.3 pW of leakage at tt. Its
+pfets are pfet_01v8_hvt, so the leakage is not a fair comparison (design
+review R11).
+
+In ``signoff run signoff/odrel.toml`` (report in
+``build/signoff/odrel/report.json``), the arcs check passed all 103 items on
+both variants at both corners. Its largest difference from our tables was
+1.4 % (0.9 ps), on the fall slew from B of the relaxed cell at tt.
+
+Cross-check
+-----------
+
+``tests/test_crosscheck.py`` runs a hand-written deck,
+``tests/cases/crosscheck/xor2_1_tt.sp``, on the strict cell at tt, 0.04 ns and
+0.03 pF. The deck shares no code with the characteriser. It drives one edge
+train through all eight arcs with ``.meas`` statements and takes its own
+static current before each edge. The test compares four figures with the
+library that the build has just written in ``build/lib``, within 2 %, and it
+also checks that the wrong reading of each table (the other edge, the other input
+or twice the value) would fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - library
+     - wrong readings
+   * - delay, A rising with B at 0 (ps)
+     - 560.8
+     - 560.6
+     - fall 301.1, from B 510.8
+   * - output slew of that edge (ps)
+     - 703.7
+     - 703.9
+     - fall 198.6, from B 638.6
+   * - internal energy of that edge (fJ)
+     - 7.95
+     - 7.96
+     - fall 21.2, from B 5.64
+   * - rise capacitance of A (fF)
+     - 3.98
+     - 3.98
+     - B 3.62
+
+The rise and fall capacitances of A differ by about 1 %, so the test does not
+claim to catch a swap of those two. The figures above come from running
+``tests/crosscheck.py`` and reading ``lib/odrel_strict__tt_025C_1v80.lib``.
+
+Run time
+--------
+
+Measured with ``taskset -c 0,1 python3 -m odrel characterize --jobs 2``, so
+on two cores, from its progress lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - session
+     - time (s)
+   * - odrel_strict__xor2_1 tt
+     - 25.9
+   * - odrel_strict__xor2_1 ss
+     - 28.2
+   * - odrel_relaxed__xor2_1 tt
+     - 29.6
+   * - odrel_relaxed__xor2_1 ss
+     - 32.0
+
+All four took 61 s. A session spends about 8.6 s loading the models and the
+rest on 200 transients (8 edges at 25 points) at about 0.1 s each.
+
+For the sixteen cells of the first release we count the transients per
+session from each function. xor2 and xnor2 need 200, xor3 and xnor3 600,
+gt2 800 and eq2 960, because edges that leave the output as it was run at
+one load only. Taking 0.1 s per transient for a two-input cell and twice to
+2.4 times that for the larger cells, whose netlists have two to three times
+the devices, one corner needs about 1,600 s and both about 3,150 s of one
+core. On two cores that is about 26 minutes, against the 12 minutes of the
+plan. The projection is an estimate until xor3_1 and gt2_1 are
+characterised.

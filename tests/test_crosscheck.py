@@ -1,0 +1,90 @@
+"""The characteriser's tables of odrel_strict__xor2_1 at tt against the hand-written deck in
+tests/cases/crosscheck, which drives one edge train through all eight arcs at slew 0.04 ns and
+load 0.03 pF and shares no code with odrel.characterize."""
+
+import pytest
+
+from odrel import characterize, library
+from odrel.views import liberty
+
+from crosscheck import measure
+
+NAME = "odrel_strict__xor2_1"
+LIB = library.LIB / "odrel_strict__tt_025C_1v80.lib"
+NETLIST = library.EXTRACTED / f"{NAME}.spice"
+SLEW, LOAD = 0.04, 0.03
+TOLERANCE = 0.02
+
+
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    return measure(NETLIST, tmp_path_factory.mktemp("crosscheck"))
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return liberty.read_cell(LIB, NAME)
+
+
+def _point(table):
+    first, second, rows = table
+    return rows[first.index(SLEW)][second.index(LOAD)]
+
+
+def _group(cell, kind, related, when):
+    pin = next(node for node in cell[3] if node[0] == "pin" and node[1] == "X")
+    for group in pin[3]:
+        if group[0] == kind and group[2].get("related_pin") == related and group[2].get("when") == when:
+            return liberty.tables(group)
+    raise AssertionError(f"no {kind} group from {related} when {when}")
+
+
+def _check(measured, table_value, others):
+    """The table must agree with the deck, and every wrong reading must not."""
+    assert table_value == pytest.approx(measured, rel=TOLERANCE)
+    for label, other in others.items():
+        assert other != pytest.approx(measured, rel=TOLERANCE), f"{label} would pass too"
+
+
+def test_grid_holds_the_point():
+    characterize.check_point(SLEW, LOAD)
+    assert SLEW in characterize.SLEWS and LOAD in characterize.LOADS
+
+
+def test_delay(deck, cell):
+    arc = _group(cell, "timing", "A", "!B")
+    _check(deck["delay_a_rise_b0"] * 1e9, _point(arc["cell_rise"]), {
+        "cell_fall": _point(arc["cell_fall"]),
+        "input B": _point(_group(cell, "timing", "B", "!A")["cell_rise"]),
+        "twice": 2 * _point(arc["cell_rise"]),
+    })
+
+
+def test_slew(deck, cell):
+    arc = _group(cell, "timing", "A", "!B")
+    _check(deck["slew_a_rise_b0"] * 1e9, _point(arc["rise_transition"]), {
+        "fall_transition": _point(arc["fall_transition"]),
+        "input B": _point(_group(cell, "timing", "B", "!A")["rise_transition"]),
+        "twice": 2 * _point(arc["rise_transition"]),
+    })
+
+
+def test_energy(deck, cell):
+    power = _group(cell, "internal_power", "A", "!B")
+    _check(deck["energy_a_rise_b0"] * 1e12, _point(power["rise_power"]), {
+        "fall_power": _point(power["fall_power"]),
+        "input B": _point(_group(cell, "internal_power", "B", "!A")["rise_power"]),
+        "twice": 2 * _point(power["rise_power"]),
+    })
+
+
+def test_pin_capacitance(deck, cell):
+    """Rise capacitance of A, the mean over both levels of B. Rise and fall capacitance differ
+    by about 1 %, so a swap of the two is below this check's tolerance and is not claimed."""
+    pins = {node[1]: node[2] for node in cell[3] if node[0] == "pin"}
+    measured = (deck["cap_a_rise_b0"] + deck["cap_a_rise_b1"]) / 2 * 1e12
+    table = float(pins["A"]["rise_capacitance"])
+    _check(measured, table, {
+        "input B": float(pins["B"]["rise_capacitance"]),
+        "twice": 2 * table,
+    })

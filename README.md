@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds` and writes the LEF, CDL and Verilog views under `build/`. `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`, which together take about a minute.
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`, which together take about three minutes.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
 
@@ -42,7 +42,9 @@ The command line takes one verb at a time.
 |---|---|
 | `python3 -m odrel list` | full names of the cells built so far, such as `odrel_strict__xor2_1` |
 | `python3 -m odrel build [CELL ...] [--variant V]` | GDS in `build/gds` |
-| `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL, Verilog and the site LEF under `DIR` (default `build/`) |
+| `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL and the site LEF under `DIR` (default `build/`) |
+| `python3 -m odrel characterize [CELL ...] [--variant V] [--corner C ...] [--jobs N]` | one ngspice session per cell and corner on `build/extracted/CELL.spice`, and one Liberty file per variant and corner in `build/lib`; it prints the time of each session |
+| `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
 | `python3 -m odrel folds [--out DIR]` | the fold cases of xor2_1 (one region at two to four fingers) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a case the generator refuses is printed with its reason |
 
@@ -50,7 +52,7 @@ Without a cell name these verbs take every cell in the library, and without `--v
 
 A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and places its pads, straps and pins again, or refuses the count and names the net and the rule (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
-The views in `lef/`, `cdl/` and `verilog/` are committed, and sign-off compares them with a fresh build. After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
+The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
 
 ## Layout
 
@@ -58,7 +60,7 @@ The views in `lef/`, `cdl/` and `verilog/` are committed, and sign-off compares 
 |---|---|
 | `cells/` | source of each cell (placement, sizes and schematic) |
 | `odrel/` | the Python package |
-| `lef/`, `cdl/`, `verilog/` | committed views, rebuilt and compared in CI |
+| `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, rebuilt and compared in CI |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest suite |
 | `doc/` | design documents |
