@@ -182,11 +182,15 @@ def test_failed_measure_says_so():
         characterize.collect(deck, values, {name}, TT, "odrel_strict__xor2_1")
 
 
-def test_unsettled_output_is_an_error():
+@pytest.mark.parametrize("margin, settled", [(0.001, True), (-0.001, False)])
+def test_output_must_settle_within_its_share_of_the_rail(margin, settled):
     deck = _deck()
     values = _values(deck)
     name = next(measure.name for measure in deck.measures if measure.kind == "v" and measure.edge.after)
-    values[name] = TT.vdd * (1 - characterize.SETTLED) - 0.001
+    values[name] = TT.vdd * (1 - characterize.SETTLED) + margin
+    if settled:
+        characterize.collect(deck, values, set(), TT, "odrel_strict__xor2_1")
+        return
     with pytest.raises(CharacterizeError, match="must settle"):
         characterize.collect(deck, values, set(), TT, "odrel_strict__xor2_1")
 

@@ -51,30 +51,17 @@ def test_grid_holds_the_point():
     assert SLEW in characterize.SLEWS and LOAD in characterize.LOADS
 
 
-def test_delay(deck, cell):
-    arc = _group(cell, "timing", "A", "!B")
-    _check(deck["delay_a_rise_b0"] * 1e9, _point(arc["cell_rise"]), {
-        "cell_fall": _point(arc["cell_fall"]),
-        "input B": _point(_group(cell, "timing", "B", "!A")["cell_rise"]),
-        "twice": 2 * _point(arc["cell_rise"]),
-    })
-
-
-def test_slew(deck, cell):
-    arc = _group(cell, "timing", "A", "!B")
-    _check(deck["slew_a_rise_b0"] * 1e9, _point(arc["rise_transition"]), {
-        "fall_transition": _point(arc["fall_transition"]),
-        "input B": _point(_group(cell, "timing", "B", "!A")["rise_transition"]),
-        "twice": 2 * _point(arc["rise_transition"]),
-    })
-
-
-def test_energy(deck, cell):
-    power = _group(cell, "internal_power", "A", "!B")
-    _check(deck["energy_a_rise_b0"] * 1e12, _point(power["rise_power"]), {
-        "fall_power": _point(power["fall_power"]),
-        "input B": _point(_group(cell, "internal_power", "B", "!A")["rise_power"]),
-        "twice": 2 * _point(power["rise_power"]),
+@pytest.mark.parametrize("figure, kind, key, other, scale", [
+    ("delay_a_rise_b0", "timing", "cell_rise", "cell_fall", 1e9),
+    ("slew_a_rise_b0", "timing", "rise_transition", "fall_transition", 1e9),
+    ("energy_a_rise_b0", "internal_power", "rise_power", "fall_power", 1e12),
+])
+def test_edge_figure(deck, cell, figure, kind, key, other, scale):
+    group = _group(cell, kind, "A", "!B")
+    _check(deck[figure] * scale, _point(group[key]), {
+        other: _point(group[other]),
+        "input B": _point(_group(cell, kind, "B", "!A")[key]),
+        "twice": 2 * _point(group[key]),
     })
 
 

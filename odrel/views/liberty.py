@@ -136,14 +136,8 @@ def _cell(lines, result, size):
         lines.append(f"      fall_capacitance : {_value(fall)};")
         lines.append(f"      max_transition : {_value(slews[-1])};")
         for group in result.input_power:
-            if group.pin != pin:
-                continue
-            lines.append("      internal_power () {")
-            if group.when:
-                lines.append(f"        when : \"{group.when}\";")
-            for key in ("rise_power", "fall_power"):
-                _table(lines, 8, key, energy_1d, group.power[key], slews, None)
-            lines.append("      }")
+            if group.pin == pin:
+                _power(lines, None, group.when, group.power, energy_1d, None)
         lines.append("    }")
     lines.append(f"    pin ({result.output}) {{")
     lines.append("      direction : output;")
@@ -163,15 +157,20 @@ def _cell(lines, result, size):
             _table(lines, 8, key, delay, arc.tables[key], slews, loads)
         lines.append("      }")
     for arc in result.arcs:
-        lines.append("      internal_power () {")
-        lines.append(f"        related_pin : \"{arc.related}\";")
-        if arc.when:
-            lines.append(f"        when : \"{arc.when}\";")
-        for key in ("rise_power", "fall_power"):
-            _table(lines, 8, key, energy, arc.power[key], slews, loads)
-        lines.append("      }")
+        _power(lines, arc.related, arc.when, arc.power, energy, loads)
     lines.append("    }")
     lines.append("  }")
+
+
+def _power(lines, related, when, power, template, loads):
+    lines.append("      internal_power () {")
+    if related:
+        lines.append(f"        related_pin : \"{related}\";")
+    if when:
+        lines.append(f"        when : \"{when}\";")
+    for key in ("rise_power", "fall_power"):
+        _table(lines, 8, key, template, power[key], characterize.SLEWS, loads)
+    lines.append("      }")
 
 
 def write(variant, corner, results, folder):
