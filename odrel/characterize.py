@@ -365,7 +365,7 @@ def collect(deck, values, failed, corner, name):
             got[kind] = values[label]
         final = got["v"]
         if abs(final - edge.after * vdd) > SETTLED * vdd:
-            raise CharacterizeError(f"{where}: the output is at {final:.3f} V when the next edge starts; "
+            raise CharacterizeError(f"{where}: the output is at {final:.3f} V at the end of the window; "
                                     f"it must settle to within {SETTLED:.0%} of its rail")
         load_pf = deck.loads[load]
         window = (START_NS + period_ns(deck.slews[slew], load_pf)) * 1e-9
@@ -408,10 +408,10 @@ def arcs_of(function, output, samples, shape):
     arcs = []
     for pin in function.inputs:
         side = [name for name in function.inputs if name != pin]
-        edges = sorted({edge for edge, _, _ in samples if edge.pin == pin and edge.switches},
-                       key=lambda edge: (edge.side, not edge.rise))
+        switching = sorted({edge for edge, _, _ in samples if edge.pin == pin and edge.switches},
+                           key=lambda edge: (edge.side, not edge.rise))
         senses = {}
-        for edge in edges:
+        for edge in switching:
             senses.setdefault(edge.sense, []).append(edge)
         for sense in ("positive_unate", "negative_unate"):
             if sense not in senses:
