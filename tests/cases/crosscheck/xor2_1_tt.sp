@@ -20,7 +20,7 @@ Odrel crosscheck, odrel_strict__xor2_1 at tt, slew 40 ps, load 30 fF
 * lead before it and settle after it. Note that after X rises, node q
 * between the series NMOS keeps creeping up on subthreshold current for
 * tens of ns, so the energies move by about 1 % if the slot is doubled.
-* The characteriser needs the same windows to agree to 0.5 %.
+* That stays inside the 2 % that the comparison with the characteriser allows.
 .param slot=5n quiet=1n lead=0.1n settle=3.5n
 .param t1=2n t2={t1+slot} t3={t2+slot} t4={t3+slot}
 .param t5={t4+slot} t6={t5+slot} t7={t6+slot} t8={t7+slot}
