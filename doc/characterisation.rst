@@ -52,8 +52,9 @@ train holds each state for only one window, and the floating node between
 the series nfets of the AOI21 had not settled by the next edge. For A
 falling with B at 1 at ss (0.04 ns, 0.5 fF) the train gave 98.1 ps, the
 transient from the operating point gave 103.0 ps and signoff's arcs check
-measured 103.1 ps. The cost is a few more transients, because the side
-changes of a train were edges too.
+measured 103.1 ps. For xor2_1 this means 8 transients per grid point where
+the trains needed 2, but fewer simulated edges (8 instead of 10), because a
+train also spent a window on each change of a side input.
 
 The grid is 5 x 5.
 
@@ -72,7 +73,8 @@ ramp lasts slew / 0.6. Delays are taken from 50 % of the input to 50 % of the
 output, and output slews from 20 to 80 % of the output edge. A point outside
 the grid is refused rather than extrapolated.
 
-Each window runs for the ramp plus 1 ns plus 120 ns per pF of load. The
+Each edge starts 0.5 ns into its transient, and its window runs from the
+start for 0.5 ns plus the ramp plus 1 ns plus 120 ns per pF of load. The
 output must be within 1 % of its rail at the end of the window, or the run
 stops and names the edge. The maximum time step is 3 ps plus 1 ns per pF of
 load, at most 1/200 of the window, and chgtol is lowered to 1e-17 because the
