@@ -54,22 +54,23 @@ library (odrel_relaxed__ss_100C_1v60) {
   }
   cell (odrel_relaxed__xor2_1) {
     area : 17.5168;
-    cell_leakage_power : 2.40775;
+    cell_footprint : "odrel_relaxed__xor2";
+    cell_leakage_power : 2.39732;
     leakage_power () {
       when : "!A&!B";
-      value : 2.63396;
+      value : 2.62629;
     }
     leakage_power () {
       when : "!A&B";
-      value : 2.24563;
+      value : 2.23796;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.44847;
+      value : 1.43298;
     }
     leakage_power () {
       when : "A&B";
-      value : 3.30293;
+      value : 3.29205;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -93,18 +94,18 @@ library (odrel_relaxed__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00410881;
-      rise_capacitance : 0.00409206;
-      fall_capacitance : 0.00412556;
+      capacitance : 0.00410773;
+      rise_capacitance : 0.00409045;
+      fall_capacitance : 0.00412501;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00375636;
-      rise_capacitance : 0.00377039;
-      fall_capacitance : 0.00374233;
+      capacitance : 0.0037567;
+      rise_capacitance : 0.00377128;
+      fall_capacitance : 0.00374212;
       max_transition : 1.5;
     }
     pin (X) {
@@ -112,7 +113,8 @@ library (odrel_relaxed__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.1;
+      max_capacitance : 0.0541379;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -123,44 +125,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175831, 0.203243, 0.307957, 0.688276, 1.90758", \
-            "0.187932, 0.21527, 0.319925, 0.700415, 1.91953", \
-            "0.23237, 0.259737, 0.36564, 0.747527, 1.96679", \
-            "0.350951, 0.378909, 0.486063, 0.872022, 2.09222", \
-            "0.560741, 0.591454, 0.69998, 1.08767, 2.31009" \
+            "0.175868, 0.203341, 0.308011, 0.688232, 1.90759", \
+            "0.187939, 0.215286, 0.319949, 0.700444, 1.91955", \
+            "0.232387, 0.259758, 0.365663, 0.747548, 1.9668", \
+            "0.350977, 0.378936, 0.486093, 0.871844, 2.09226", \
+            "0.560784, 0.591498, 0.700025, 1.08772, 2.31014" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0948367, 0.132541, 0.2832, 0.833943, 2.58359", \
-            "0.0948473, 0.132555, 0.283179, 0.833967, 2.58371", \
-            "0.0950427, 0.132685, 0.283212, 0.834011, 2.58375", \
-            "0.0932692, 0.131045, 0.281548, 0.834104, 2.58367", \
-            "0.101589, 0.135266, 0.276892, 0.828106, 2.58347" \
+            "0.0948254, 0.132545, 0.283202, 0.833944, 2.58365", \
+            "0.0948394, 0.132555, 0.283188, 0.833966, 2.58366", \
+            "0.0950438, 0.132687, 0.283197, 0.834013, 2.58373", \
+            "0.0932734, 0.131051, 0.28155, 0.834111, 2.58371", \
+            "0.101595, 0.135273, 0.276897, 0.828088, 2.58346" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.194762, 0.211352, 0.259759, 0.391338, 0.767775", \
-            "0.205195, 0.221767, 0.269639, 0.401304, 0.777833", \
-            "0.238831, 0.255413, 0.304105, 0.43582, 0.811606", \
-            "0.325004, 0.343176, 0.395649, 0.531264, 0.908189", \
-            "0.443531, 0.46624, 0.529487, 0.680036, 1.06493" \
+            "0.194794, 0.21136, 0.25976, 0.391223, 0.767928", \
+            "0.205192, 0.221762, 0.269714, 0.401328, 0.777865", \
+            "0.238832, 0.255416, 0.304102, 0.435665, 0.811835", \
+            "0.325009, 0.34318, 0.395654, 0.531274, 0.907883", \
+            "0.443541, 0.466249, 0.529496, 0.680043, 1.06491" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0430581, 0.0559247, 0.100379, 0.250377, 0.749091", \
-            "0.0430299, 0.055837, 0.100394, 0.250147, 0.748537", \
-            "0.0432052, 0.0560241, 0.100579, 0.250249, 0.74923", \
-            "0.0493662, 0.062334, 0.106142, 0.253574, 0.749957", \
-            "0.0677162, 0.0819741, 0.127239, 0.273212, 0.755633" \
+            "0.0430612, 0.0558235, 0.100372, 0.250169, 0.749079", \
+            "0.0430342, 0.0558532, 0.100179, 0.250082, 0.748882", \
+            "0.0432049, 0.0560265, 0.100572, 0.250291, 0.749157", \
+            "0.0493682, 0.0623351, 0.106144, 0.253564, 0.749866", \
+            "0.0677167, 0.0819742, 0.127239, 0.273216, 0.755696" \
           );
         }
       }
@@ -174,44 +176,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0924983, 0.118313, 0.217869, 0.578352, 1.72338", \
-            "0.102347, 0.128674, 0.229029, 0.59042, 1.73566", \
-            "0.137654, 0.164076, 0.2652, 0.627188, 1.77348", \
-            "0.196731, 0.237923, 0.364679, 0.732843, 1.88096", \
-            "0.250337, 0.323696, 0.533326, 1.01855, 2.18341" \
+            "0.0925239, 0.118333, 0.217876, 0.578348, 1.72337", \
+            "0.102347, 0.128687, 0.229032, 0.59041, 1.73563", \
+            "0.137657, 0.164083, 0.265213, 0.627164, 1.77351", \
+            "0.19674, 0.237932, 0.364687, 0.732851, 1.88097", \
+            "0.250346, 0.323706, 0.533336, 1.01856, 2.18342" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.07031, 0.105711, 0.24657, 0.76106, 2.39621", \
-            "0.070443, 0.105751, 0.246634, 0.761019, 2.39606", \
-            "0.0751311, 0.108058, 0.246703, 0.761094, 2.396", \
-            "0.125519, 0.1586, 0.27777, 0.762108, 2.39637", \
-            "0.251646, 0.294557, 0.438733, 0.870233, 2.40007" \
+            "0.0702941, 0.105711, 0.246595, 0.761056, 2.39616", \
+            "0.0704447, 0.105757, 0.246639, 0.760966, 2.39598", \
+            "0.0751353, 0.108058, 0.246712, 0.760971, 2.396", \
+            "0.125518, 0.1586, 0.277776, 0.762115, 2.39638", \
+            "0.251651, 0.294561, 0.438737, 0.870227, 2.40007" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0615602, 0.0778186, 0.138402, 0.350901, 1.01917", \
-            "0.0714564, 0.0877428, 0.14838, 0.361005, 1.02933", \
-            "0.113422, 0.129966, 0.190406, 0.402696, 1.07115", \
-            "0.198569, 0.227971, 0.317756, 0.541057, 1.20645", \
-            "0.32573, 0.375361, 0.529465, 0.891876, 1.60511" \
+            "0.0615726, 0.0778298, 0.138431, 0.350903, 1.01922", \
+            "0.0714484, 0.0877349, 0.148334, 0.361011, 1.02934", \
+            "0.113417, 0.129962, 0.190404, 0.402693, 1.07112", \
+            "0.198566, 0.227968, 0.317753, 0.541057, 1.20645", \
+            "0.325732, 0.375363, 0.529465, 0.891868, 1.6051" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0575748, 0.0767786, 0.153717, 0.437211, 1.34091", \
-            "0.0570878, 0.0765326, 0.153699, 0.437418, 1.34125", \
-            "0.065229, 0.0815939, 0.153796, 0.437471, 1.3413", \
-            "0.118381, 0.140558, 0.209026, 0.447289, 1.34111", \
-            "0.226069, 0.263809, 0.373259, 0.631568, 1.3748" \
+            "0.0575765, 0.0767572, 0.153755, 0.437235, 1.34121", \
+            "0.057098, 0.0765733, 0.153676, 0.437409, 1.34128", \
+            "0.0652306, 0.0815987, 0.153772, 0.437481, 1.34129", \
+            "0.118388, 0.140562, 0.209039, 0.447257, 1.34109", \
+            "0.226077, 0.263814, 0.373262, 0.631545, 1.37485" \
           );
         }
       }
@@ -225,44 +227,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.133771, 0.160517, 0.262236, 0.624386, 1.76989", \
-            "0.146191, 0.172807, 0.274252, 0.636563, 1.78204", \
-            "0.191876, 0.218225, 0.319327, 0.681549, 1.82735", \
-            "0.303803, 0.330615, 0.431192, 0.793689, 1.94012", \
-            "0.491395, 0.523736, 0.627206, 0.988612, 2.13428" \
+            "0.133745, 0.160475, 0.2622, 0.624385, 1.76987", \
+            "0.146167, 0.172782, 0.274303, 0.63661, 1.782", \
+            "0.191849, 0.218201, 0.319301, 0.681503, 1.82734", \
+            "0.303769, 0.330581, 0.431159, 0.793655, 1.94008", \
+            "0.49135, 0.523687, 0.627153, 0.988557, 2.1342" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0718753, 0.106501, 0.246648, 0.761059, 2.39597", \
-            "0.0718689, 0.106489, 0.246651, 0.761042, 2.39627", \
-            "0.0720655, 0.106635, 0.246697, 0.760962, 2.3963", \
-            "0.0788939, 0.111012, 0.247556, 0.761171, 2.39637", \
-            "0.102532, 0.131678, 0.255007, 0.761957, 2.39638" \
+            "0.0718759, 0.10649, 0.246644, 0.761054, 2.39597", \
+            "0.0718651, 0.106487, 0.246657, 0.761068, 2.39625", \
+            "0.0720641, 0.106634, 0.246701, 0.760968, 2.39603", \
+            "0.0788879, 0.111008, 0.247558, 0.761175, 2.39637", \
+            "0.102523, 0.131671, 0.255004, 0.76197, 2.39638" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175403, 0.19203, 0.240787, 0.373072, 0.750082", \
-            "0.18333, 0.199886, 0.248657, 0.380999, 0.758093", \
-            "0.219399, 0.235984, 0.284874, 0.417342, 0.7945", \
-            "0.320177, 0.338146, 0.39059, 0.527007, 0.903499", \
-            "0.444981, 0.468342, 0.53137, 0.679545, 1.06559" \
+            "0.175413, 0.192043, 0.240809, 0.3731, 0.750074", \
+            "0.183336, 0.199894, 0.248662, 0.38103, 0.758088", \
+            "0.219402, 0.235987, 0.284877, 0.417357, 0.794338", \
+            "0.320177, 0.338147, 0.390589, 0.527005, 0.903494", \
+            "0.444975, 0.468335, 0.531362, 0.679536, 1.06504" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0430515, 0.0558921, 0.100166, 0.24992, 0.749032", \
-            "0.0430751, 0.0558408, 0.100198, 0.250111, 0.748779", \
-            "0.0432329, 0.0560962, 0.100104, 0.250112, 0.748722", \
-            "0.0502403, 0.0629752, 0.106601, 0.254243, 0.749951", \
-            "0.0739436, 0.087198, 0.128652, 0.271946, 0.758791" \
+            "0.0430875, 0.0559119, 0.0999445, 0.249778, 0.748918", \
+            "0.0430777, 0.0558514, 0.100199, 0.250153, 0.748617", \
+            "0.0432418, 0.0560961, 0.100113, 0.249888, 0.748596", \
+            "0.0502435, 0.0629772, 0.106603, 0.254245, 0.749966", \
+            "0.0739474, 0.0872005, 0.128653, 0.271962, 0.758968" \
           );
         }
       }
@@ -276,44 +278,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.118532, 0.145844, 0.252524, 0.638152, 1.86121", \
-            "0.129325, 0.156908, 0.263609, 0.649696, 1.87297", \
-            "0.164403, 0.192242, 0.29992, 0.686143, 1.90963", \
-            "0.235387, 0.272905, 0.397712, 0.787502, 2.01301", \
-            "0.319847, 0.382945, 0.57665, 1.06454, 2.30109" \
+            "0.118517, 0.145888, 0.252467, 0.638081, 1.86125", \
+            "0.129324, 0.156909, 0.263608, 0.649726, 1.87299", \
+            "0.164404, 0.192244, 0.299923, 0.686146, 1.90963", \
+            "0.235389, 0.272907, 0.397716, 0.787507, 2.01302", \
+            "0.319846, 0.382946, 0.576653, 1.06454, 2.30102" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0940094, 0.132082, 0.283116, 0.833951, 2.58357", \
-            "0.0941092, 0.132145, 0.283145, 0.833922, 2.58368", \
-            "0.0962044, 0.133111, 0.283371, 0.834031, 2.58376", \
-            "0.139503, 0.175093, 0.307375, 0.834657, 2.58358", \
-            "0.260089, 0.305541, 0.457555, 0.928384, 2.58624" \
+            "0.0940118, 0.13208, 0.283099, 0.833958, 2.58363", \
+            "0.0941098, 0.132144, 0.283138, 0.833929, 2.58356", \
+            "0.0962048, 0.133114, 0.283369, 0.834037, 2.58372", \
+            "0.139501, 0.175092, 0.307376, 0.834659, 2.58361", \
+            "0.260081, 0.305536, 0.457553, 0.928384, 2.58607" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0670018, 0.0832372, 0.143794, 0.356305, 1.02457", \
-            "0.0779775, 0.0942063, 0.154479, 0.366875, 1.03521", \
-            "0.114121, 0.130994, 0.191934, 0.40417, 1.07209", \
-            "0.194661, 0.219732, 0.299426, 0.522896, 1.19238", \
-            "0.321774, 0.36598, 0.500758, 0.819629, 1.53045" \
+            "0.0670914, 0.0833165, 0.143882, 0.356393, 1.02465", \
+            "0.0780792, 0.0943218, 0.154556, 0.366989, 1.03531", \
+            "0.114235, 0.131106, 0.192059, 0.404263, 1.07273", \
+            "0.194835, 0.219889, 0.299557, 0.523004, 1.19246", \
+            "0.321963, 0.366162, 0.500913, 0.819749, 1.53059" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0575116, 0.0767849, 0.153795, 0.437423, 1.34126", \
-            "0.0572579, 0.0766249, 0.153802, 0.437314, 1.34101", \
-            "0.0614764, 0.0794119, 0.154025, 0.437409, 1.34102", \
-            "0.0992533, 0.118614, 0.188096, 0.44513, 1.3408", \
-            "0.193666, 0.221918, 0.311351, 0.565427, 1.36779" \
+            "0.057528, 0.0767931, 0.153802, 0.437389, 1.34126", \
+            "0.0572729, 0.0766572, 0.15379, 0.437238, 1.34073", \
+            "0.061463, 0.0794037, 0.15402, 0.437439, 1.34101", \
+            "0.0991502, 0.118532, 0.188012, 0.445113, 1.34133", \
+            "0.193493, 0.221753, 0.311222, 0.565338, 1.36781" \
           );
         }
       }
@@ -324,22 +326,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00803908, 0.00805927, 0.00796021, 0.00761102, 0.00744009", \
-            "0.00790393, 0.00791382, 0.00781921, 0.0074978, 0.00726905", \
-            "0.00748983, 0.00751055, 0.00751029, 0.00732196, 0.00709117", \
-            "0.00700351, 0.00702814, 0.00710985, 0.00721337, 0.00709778", \
-            "0.00772466, 0.0077201, 0.00774525, 0.00789522, 0.00794503" \
+            "0.00804516, 0.00806847, 0.00796882, 0.00760847, 0.00744097", \
+            "0.00790908, 0.0079145, 0.00782756, 0.00749899, 0.00727296", \
+            "0.00748988, 0.00751101, 0.00751065, 0.00732158, 0.00709193", \
+            "0.00700353, 0.00702821, 0.00711001, 0.00720364, 0.0070982", \
+            "0.00772476, 0.00772018, 0.00774532, 0.00789558, 0.00794516" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0180309, 0.0181322, 0.0182118, 0.0180557, 0.0178953", \
-            "0.0178824, 0.0179812, 0.0180439, 0.0178924, 0.0177618", \
-            "0.0176732, 0.0177663, 0.0178839, 0.0177529, 0.0176087", \
-            "0.0174558, 0.0175316, 0.0177364, 0.017852, 0.0178175", \
-            "0.0180336, 0.0180327, 0.0181596, 0.0184056, 0.0184427" \
+            "0.0180288, 0.0181432, 0.0182066, 0.0180734, 0.0178925", \
+            "0.0178814, 0.0179801, 0.01805, 0.0178968, 0.0177637", \
+            "0.0176729, 0.0177658, 0.0178838, 0.0177465, 0.0176196", \
+            "0.0174557, 0.0175315, 0.0177364, 0.0178508, 0.017785", \
+            "0.0180336, 0.0180327, 0.0181595, 0.0184054, 0.0184431" \
           );
         }
       }
@@ -350,22 +352,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0121061, 0.012171, 0.0122482, 0.0122784, 0.0122559", \
-            "0.0118972, 0.0120109, 0.0121823, 0.0122847, 0.0123103", \
-            "0.0116713, 0.0117411, 0.0119244, 0.0121087, 0.0122158", \
-            "0.0116055, 0.0116302, 0.0117168, 0.0119347, 0.0121884", \
-            "0.0125579, 0.0124201, 0.0121876, 0.0120206, 0.0120795" \
+            "0.0121067, 0.0121645, 0.0122332, 0.0122773, 0.0122563", \
+            "0.0118963, 0.0120073, 0.0121824, 0.01229, 0.01231", \
+            "0.011671, 0.0117416, 0.0119242, 0.012112, 0.012219", \
+            "0.0116056, 0.0116304, 0.0117168, 0.011935, 0.012188", \
+            "0.0125579, 0.0124201, 0.0121876, 0.0120206, 0.0120794" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000281562, 0.000317975, 0.000417897, 0.000576317, 0.000799189", \
-            "-0.000111569, -6.52842e-05, 6.17743e-05, 0.000260866, 0.000464954", \
-            "-0.000486493, -0.000414017, -0.000238414, 5.81362e-06, 0.00020635", \
-            "-0.00044856, -0.000439299, -0.000354209, -0.000130733, 0.000119899", \
-            "0.00101278, 0.000866893, 0.00053856, 0.000252147, 0.000235372" \
+            "0.000293913, 0.000327975, 0.000426928, 0.000580172, 0.00081117", \
+            "-0.000112162, -6.28514e-05, 6.41658e-05, 0.000259922, 0.00046372", \
+            "-0.000486349, -0.000414414, -0.000238533, 6.66323e-06, 0.000205917", \
+            "-0.000448394, -0.000439211, -0.000354066, -0.000130598, 0.000120576", \
+            "0.00101313, 0.000867188, 0.00053875, 0.000252282, 0.000235488" \
           );
         }
       }
@@ -376,22 +378,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00480075, 0.00491817, 0.00516931, 0.00531514, 0.00538332", \
-            "0.00471816, 0.00481864, 0.00505603, 0.00521654, 0.00525426", \
-            "0.00439751, 0.00448367, 0.00467369, 0.0048825, 0.00494491", \
-            "0.00430086, 0.00433489, 0.00445999, 0.00466941, 0.00484938", \
-            "0.00542863, 0.00540688, 0.00541094, 0.00557842, 0.00571322" \
+            "0.00480013, 0.00491689, 0.00516789, 0.0053171, 0.00538365", \
+            "0.00471797, 0.00481851, 0.00506131, 0.00522345, 0.00525408", \
+            "0.0043975, 0.00448356, 0.00467359, 0.00487839, 0.0049366", \
+            "0.00430078, 0.00433483, 0.00445998, 0.00466956, 0.00484921", \
+            "0.00542857, 0.00540682, 0.00541078, 0.00557778, 0.00571297" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0156739, 0.0157851, 0.0159415, 0.0159917, 0.0159577", \
-            "0.0155309, 0.0156415, 0.0158176, 0.0158486, 0.0158274", \
-            "0.0153526, 0.0154542, 0.0156394, 0.0157, 0.0157048", \
-            "0.0155144, 0.0155759, 0.0157797, 0.0160202, 0.0161051", \
-            "0.0169454, 0.016912, 0.0169909, 0.0172542, 0.0174196" \
+            "0.0156721, 0.0157847, 0.0159426, 0.0159914, 0.0159592", \
+            "0.0155308, 0.0156421, 0.0158177, 0.0158464, 0.0158277", \
+            "0.0153526, 0.0154542, 0.0156394, 0.0156984, 0.0157062", \
+            "0.0155143, 0.0155758, 0.0157796, 0.01602, 0.0161048", \
+            "0.0169453, 0.0169117, 0.0169908, 0.0172541, 0.0174219" \
           );
         }
       }
@@ -402,22 +404,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0132987, 0.0133342, 0.0134007, 0.0134949, 0.0135424", \
-            "0.0131383, 0.0131926, 0.0132905, 0.013414, 0.013493", \
-            "0.0129845, 0.0130324, 0.0131507, 0.0133077, 0.0134162", \
-            "0.0129322, 0.0129626, 0.0130521, 0.0132423, 0.0135213", \
-            "0.0137298, 0.013657, 0.0135176, 0.0134153, 0.0134645" \
+            "0.0132986, 0.0133344, 0.0133983, 0.0134931, 0.0135465", \
+            "0.0131373, 0.0131928, 0.0132892, 0.0134141, 0.0134949", \
+            "0.0129844, 0.0130322, 0.0131506, 0.0133077, 0.0134152", \
+            "0.0129321, 0.0129627, 0.0130522, 0.0132423, 0.0135213", \
+            "0.0137298, 0.013657, 0.0135174, 0.0134153, 0.0134641" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00153719, 0.00155732, 0.00161267, 0.00171272, 0.00186363", \
-            "0.00136136, 0.00139489, 0.00148751, 0.00161133, 0.00174772", \
-            "0.00114241, 0.00120108, 0.00134068, 0.00150716, 0.0016662", \
-            "0.0010693, 0.00110431, 0.00122298, 0.00143896, 0.00164732", \
-            "0.00198456, 0.0019061, 0.0017516, 0.0016684, 0.00173169" \
+            "0.00153828, 0.0015579, 0.00161374, 0.00171413, 0.00186496", \
+            "0.00136132, 0.00140396, 0.00148672, 0.00161661, 0.0017481", \
+            "0.00114315, 0.00120097, 0.00134394, 0.00151345, 0.00166649", \
+            "0.0010678, 0.00110269, 0.0012222, 0.00143847, 0.00164594", \
+            "0.00197764, 0.00189993, 0.00174725, 0.00166614, 0.00173097" \
           );
         }
       }

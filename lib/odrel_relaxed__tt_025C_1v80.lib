@@ -54,22 +54,23 @@ library (odrel_relaxed__tt_025C_1v80) {
   }
   cell (odrel_relaxed__xor2_1) {
     area : 17.5168;
-    cell_leakage_power : 0.370563;
+    cell_footprint : "odrel_relaxed__xor2";
+    cell_leakage_power : 0.3574;
     leakage_power () {
       when : "!A&!B";
-      value : 0.492298;
+      value : 0.482587;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.390213;
+      value : 0.380502;
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.19357;
+      value : 0.174079;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.40617;
+      value : 0.392431;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -93,17 +94,17 @@ library (odrel_relaxed__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00415921;
-      rise_capacitance : 0.00413911;
-      fall_capacitance : 0.00417931;
+      capacitance : 0.00415814;
+      rise_capacitance : 0.0041377;
+      fall_capacitance : 0.00417857;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00383197;
-      rise_capacitance : 0.00384236;
+      capacitance : 0.00383449;
+      rise_capacitance : 0.00384739;
       fall_capacitance : 0.00382158;
       max_transition : 1.5;
     }
@@ -112,7 +113,8 @@ library (odrel_relaxed__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.1;
+      max_capacitance : 0.0698617;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -123,44 +125,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.119864, 0.1413, 0.222945, 0.520542, 1.47517", \
-            "0.130217, 0.151466, 0.233269, 0.531289, 1.48585", \
-            "0.16396, 0.185319, 0.268443, 0.568759, 1.52357", \
-            "0.227483, 0.249248, 0.333348, 0.635236, 1.59192", \
-            "0.308064, 0.332556, 0.416808, 0.719269, 1.67613" \
+            "0.11987, 0.141304, 0.222957, 0.520508, 1.47513", \
+            "0.130231, 0.151484, 0.233274, 0.531301, 1.48585", \
+            "0.163974, 0.185333, 0.268461, 0.568775, 1.52359", \
+            "0.227505, 0.249274, 0.333372, 0.63526, 1.59194", \
+            "0.308102, 0.332595, 0.416851, 0.719308, 1.67612" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0724605, 0.102377, 0.221518, 0.656204, 2.0382", \
-            "0.0724966, 0.102377, 0.22145, 0.656279, 2.03816", \
-            "0.0729634, 0.102608, 0.221511, 0.65639, 2.03795", \
-            "0.0674525, 0.0964423, 0.216192, 0.654407, 2.03839", \
-            "0.0778656, 0.103952, 0.213896, 0.64791, 2.03419" \
+            "0.0724606, 0.102387, 0.221476, 0.656287, 2.03819", \
+            "0.0724806, 0.102381, 0.221442, 0.656276, 2.03815", \
+            "0.0729629, 0.102605, 0.221482, 0.656376, 2.03797", \
+            "0.0674584, 0.096445, 0.216173, 0.654441, 2.03832", \
+            "0.0778692, 0.10396, 0.213896, 0.647914, 2.03418" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.136169, 0.147954, 0.181856, 0.272596, 0.526325", \
-            "0.145384, 0.157116, 0.190677, 0.281682, 0.535395", \
-            "0.177919, 0.189709, 0.224253, 0.315373, 0.569162", \
-            "0.252868, 0.266404, 0.304856, 0.401093, 0.656224", \
-            "0.375032, 0.392121, 0.439498, 0.547769, 0.808359" \
+            "0.13612, 0.14796, 0.18187, 0.272695, 0.52633", \
+            "0.145386, 0.157119, 0.190717, 0.281668, 0.535393", \
+            "0.177926, 0.189716, 0.22422, 0.315359, 0.569188", \
+            "0.252878, 0.266413, 0.30487, 0.401117, 0.656079", \
+            "0.375048, 0.392136, 0.439512, 0.547757, 0.808332" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0298413, 0.038874, 0.0698442, 0.170395, 0.502747", \
-            "0.0298544, 0.0389098, 0.0696279, 0.170255, 0.502528", \
-            "0.0301528, 0.0392759, 0.0697827, 0.170505, 0.501964", \
-            "0.036826, 0.0462659, 0.0772797, 0.17584, 0.504296", \
-            "0.0518561, 0.0625708, 0.0950631, 0.192953, 0.512916" \
+            "0.0298588, 0.038864, 0.0697731, 0.170471, 0.502836", \
+            "0.0298592, 0.0388925, 0.0696416, 0.170332, 0.502571", \
+            "0.0301542, 0.0392758, 0.0699476, 0.170278, 0.501397", \
+            "0.0368272, 0.0462667, 0.0772856, 0.175157, 0.503292", \
+            "0.0518564, 0.062569, 0.0950636, 0.193261, 0.512894" \
           );
         }
       }
@@ -174,44 +176,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0700148, 0.0902589, 0.167452, 0.445681, 1.32872", \
-            "0.0791775, 0.0995198, 0.177463, 0.456736, 1.34007", \
-            "0.110953, 0.133179, 0.211312, 0.491254, 1.37576", \
-            "0.160527, 0.196932, 0.304589, 0.596571, 1.48337", \
-            "0.239841, 0.297218, 0.467474, 0.86979, 1.78898" \
+            "0.0700313, 0.0902813, 0.16747, 0.445667, 1.32874", \
+            "0.079188, 0.0995271, 0.177492, 0.456719, 1.33995", \
+            "0.110966, 0.133191, 0.211325, 0.491258, 1.37577", \
+            "0.160546, 0.19695, 0.304603, 0.596579, 1.48338", \
+            "0.239848, 0.297225, 0.467483, 0.869799, 1.789" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0520572, 0.0795781, 0.189118, 0.588881, 1.8599", \
-            "0.0522639, 0.0795981, 0.18907, 0.588976, 1.86005", \
-            "0.0612587, 0.0854387, 0.189639, 0.589042, 1.86018", \
-            "0.110247, 0.136887, 0.231716, 0.594871, 1.86026", \
-            "0.212729, 0.247692, 0.370211, 0.722257, 1.87742" \
+            "0.0520876, 0.0795837, 0.189114, 0.588963, 1.86002", \
+            "0.0522742, 0.079617, 0.189161, 0.589036, 1.86018", \
+            "0.0612597, 0.0854419, 0.189643, 0.589012, 1.86018", \
+            "0.110238, 0.13688, 0.231712, 0.594923, 1.86026", \
+            "0.212736, 0.247697, 0.370214, 0.72226, 1.8774" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0380328, 0.0483576, 0.0860911, 0.217435, 0.629781", \
-            "0.0474661, 0.057677, 0.0954968, 0.226909, 0.639328", \
-            "0.0792186, 0.0929063, 0.134012, 0.264847, 0.67725", \
-            "0.120439, 0.144408, 0.217832, 0.389246, 0.799686", \
-            "0.154074, 0.193223, 0.31523, 0.607655, 1.15717" \
+            "0.0380248, 0.0483157, 0.0861058, 0.217445, 0.629823", \
+            "0.0474599, 0.0576737, 0.0954824, 0.226893, 0.639315", \
+            "0.0792163, 0.092904, 0.13401, 0.264846, 0.677204", \
+            "0.120438, 0.144408, 0.217832, 0.389249, 0.799707", \
+            "0.154081, 0.193228, 0.315233, 0.607657, 1.15715" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0352262, 0.0471125, 0.094821, 0.270802, 0.832301", \
-            "0.034285, 0.0463698, 0.0946421, 0.270862, 0.832735", \
-            "0.0513641, 0.0625265, 0.1017, 0.270839, 0.832932", \
-            "0.0972678, 0.115256, 0.169376, 0.310951, 0.832776", \
-            "0.189527, 0.220485, 0.309329, 0.514795, 0.959456" \
+            "0.0351918, 0.04719, 0.0948286, 0.270637, 0.832688", \
+            "0.034287, 0.0463019, 0.0947938, 0.270792, 0.832633", \
+            "0.0513677, 0.062531, 0.101734, 0.270849, 0.832597", \
+            "0.0972744, 0.115263, 0.169379, 0.310978, 0.83268", \
+            "0.189535, 0.220491, 0.309331, 0.514797, 0.959376" \
           );
         }
       }
@@ -225,44 +227,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0899885, 0.110517, 0.189135, 0.468514, 1.35191", \
-            "0.100735, 0.121121, 0.199603, 0.47923, 1.36251", \
-            "0.135995, 0.156009, 0.233713, 0.513496, 1.39765", \
-            "0.193613, 0.214182, 0.291216, 0.570731, 1.45455", \
-            "0.257879, 0.283802, 0.364078, 0.642779, 1.52667" \
+            "0.0899589, 0.110548, 0.18911, 0.468499, 1.35189", \
+            "0.100718, 0.121105, 0.199586, 0.479181, 1.36259", \
+            "0.135974, 0.155988, 0.233708, 0.513367, 1.39764", \
+            "0.193583, 0.214151, 0.291185, 0.5707, 1.45452", \
+            "0.257838, 0.283758, 0.36403, 0.642733, 1.52662" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0523928, 0.079637, 0.189107, 0.588859, 1.8601", \
-            "0.0523829, 0.0796153, 0.189159, 0.588883, 1.86011", \
-            "0.0532923, 0.0800805, 0.189153, 0.588911, 1.8601", \
-            "0.060337, 0.0846455, 0.189869, 0.589276, 1.86024", \
-            "0.0798254, 0.103425, 0.198053, 0.590424, 1.86066" \
+            "0.0523691, 0.0795872, 0.189111, 0.588979, 1.85975", \
+            "0.052384, 0.0796171, 0.189148, 0.589013, 1.85977", \
+            "0.0532862, 0.0800796, 0.189189, 0.588931, 1.86009", \
+            "0.0603303, 0.0846398, 0.189871, 0.589281, 1.86024", \
+            "0.0798173, 0.103418, 0.198051, 0.59043, 1.86067" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121608, 0.133417, 0.167639, 0.258878, 0.512706", \
-            "0.129298, 0.141036, 0.175235, 0.266508, 0.520387", \
-            "0.166473, 0.178247, 0.212628, 0.303869, 0.557819", \
-            "0.253263, 0.267018, 0.305381, 0.40193, 0.656952", \
-            "0.376116, 0.394142, 0.443112, 0.550802, 0.810839" \
+            "0.121609, 0.133427, 0.167629, 0.258894, 0.512709", \
+            "0.129304, 0.14104, 0.175232, 0.266482, 0.520421", \
+            "0.166475, 0.178251, 0.212632, 0.30383, 0.55771", \
+            "0.253262, 0.267016, 0.305379, 0.401927, 0.65696", \
+            "0.376104, 0.394129, 0.443097, 0.550786, 0.810779" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.029845, 0.0389043, 0.0694553, 0.169936, 0.502629", \
-            "0.0298769, 0.0388546, 0.0697368, 0.170319, 0.502682", \
-            "0.0301306, 0.0392264, 0.0698548, 0.170102, 0.502522", \
-            "0.0396758, 0.0484116, 0.0780616, 0.176629, 0.504702", \
-            "0.0584432, 0.0689563, 0.0997139, 0.193904, 0.51224" \
+            "0.0298546, 0.0388646, 0.0694102, 0.16992, 0.502599", \
+            "0.0298739, 0.0388895, 0.0697194, 0.17035, 0.502672", \
+            "0.0301421, 0.0392223, 0.0698216, 0.170206, 0.501595", \
+            "0.0396785, 0.0484122, 0.0780694, 0.176649, 0.504697", \
+            "0.0584466, 0.0689587, 0.099715, 0.193903, 0.511694" \
           );
         }
       }
@@ -276,44 +278,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0904059, 0.111802, 0.195154, 0.496912, 1.4542", \
-            "0.100431, 0.122008, 0.20575, 0.507893, 1.46544", \
-            "0.133172, 0.155042, 0.239137, 0.541727, 1.49967", \
-            "0.194405, 0.226588, 0.331467, 0.641788, 1.60207", \
-            "0.296112, 0.34597, 0.504185, 0.907672, 1.89066" \
+            "0.090426, 0.111769, 0.195126, 0.496885, 1.45423", \
+            "0.100435, 0.122011, 0.205753, 0.507879, 1.4654", \
+            "0.133179, 0.15505, 0.239146, 0.541746, 1.49965", \
+            "0.194415, 0.226599, 0.331477, 0.641808, 1.60206", \
+            "0.296111, 0.345971, 0.504189, 0.907679, 1.89066" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0723081, 0.102254, 0.221443, 0.656223, 2.03807", \
-            "0.0723788, 0.102349, 0.221493, 0.656286, 2.03828", \
-            "0.0775885, 0.105747, 0.221853, 0.656395, 2.038", \
-            "0.122053, 0.150602, 0.25484, 0.660659, 2.03846", \
-            "0.219295, 0.257887, 0.387416, 0.771033, 2.05117" \
+            "0.0723128, 0.10228, 0.221458, 0.656252, 2.03805", \
+            "0.0723822, 0.102357, 0.221494, 0.656225, 2.03821", \
+            "0.0775846, 0.105747, 0.221855, 0.656343, 2.03793", \
+            "0.122043, 0.150594, 0.254838, 0.660663, 2.03845", \
+            "0.219288, 0.257881, 0.387412, 0.771032, 2.05115" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.040581, 0.0508721, 0.0885888, 0.219924, 0.632264", \
-            "0.0497026, 0.0599582, 0.0976143, 0.228918, 0.64129", \
-            "0.077053, 0.0894046, 0.130198, 0.26147, 0.674005", \
-            "0.118534, 0.139729, 0.204072, 0.36371, 0.78001", \
-            "0.151397, 0.187944, 0.299725, 0.559661, 1.07054" \
+            "0.040798, 0.0511104, 0.0888295, 0.220171, 0.632541", \
+            "0.0499746, 0.0602307, 0.0979238, 0.229132, 0.641592", \
+            "0.0773919, 0.0896996, 0.130486, 0.261858, 0.67436", \
+            "0.11903, 0.140202, 0.204428, 0.363986, 0.780286", \
+            "0.151758, 0.188317, 0.300108, 0.559999, 1.07096" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350849, 0.0470514, 0.094717, 0.270806, 0.83262", \
-            "0.0345746, 0.0465967, 0.0947266, 0.27052, 0.831935", \
-            "0.0454429, 0.0562068, 0.0990333, 0.270897, 0.832933", \
-            "0.0844075, 0.0985652, 0.14582, 0.296014, 0.833552", \
-            "0.169834, 0.192669, 0.26263, 0.442649, 0.9118" \
+            "0.0350877, 0.0470858, 0.0948043, 0.270692, 0.832799", \
+            "0.0345854, 0.0466145, 0.0946673, 0.270458, 0.831987", \
+            "0.0453105, 0.0561143, 0.0988837, 0.270755, 0.832906", \
+            "0.0840167, 0.0982345, 0.145562, 0.295672, 0.832996", \
+            "0.169418, 0.192251, 0.262266, 0.442368, 0.913367" \
           );
         }
       }
@@ -324,22 +326,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00961144, 0.00966062, 0.0094885, 0.00905146, 0.00883669", \
-            "0.00939866, 0.00939347, 0.0092796, 0.00889609, 0.00862366", \
-            "0.00855115, 0.00858804, 0.00862917, 0.00856316, 0.00831819", \
-            "0.00836353, 0.00838026, 0.00847361, 0.00862681, 0.00861811", \
-            "0.0109902, 0.0109545, 0.0109164, 0.0110173, 0.011131" \
+            "0.00961497, 0.0096576, 0.00949097, 0.00905809, 0.00883397", \
+            "0.0094036, 0.00940192, 0.00927832, 0.00889609, 0.00862347", \
+            "0.00855141, 0.00858856, 0.0086297, 0.00856333, 0.00831673", \
+            "0.00836378, 0.00838054, 0.00847463, 0.00862749, 0.00861887", \
+            "0.0109903, 0.0109546, 0.0109167, 0.0110177, 0.0111276" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0225327, 0.0226388, 0.0226837, 0.0224571, 0.0222342", \
-            "0.0222439, 0.0223473, 0.0223872, 0.0221336, 0.0219968", \
-            "0.0219221, 0.0220143, 0.0221563, 0.0220268, 0.0218981", \
-            "0.0219844, 0.0220396, 0.0222777, 0.0224009, 0.0223487", \
-            "0.0245853, 0.0244866, 0.0245564, 0.0248215, 0.0248525" \
+            "0.0225191, 0.0226505, 0.0226827, 0.0224612, 0.0222496", \
+            "0.0222425, 0.0223467, 0.0223908, 0.022141, 0.0219988", \
+            "0.0219219, 0.0220138, 0.0221554, 0.0220058, 0.0218969", \
+            "0.0219843, 0.0220393, 0.022278, 0.0224093, 0.0223481", \
+            "0.0245852, 0.0244866, 0.0245565, 0.0248221, 0.0248549" \
           );
         }
       }
@@ -350,22 +352,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0150045, 0.0151236, 0.0152823, 0.0153674, 0.0153449", \
-            "0.0146507, 0.014799, 0.015089, 0.0152992, 0.0153664", \
-            "0.0144346, 0.0144966, 0.0147117, 0.0150299, 0.015262", \
-            "0.0145819, 0.0145652, 0.0145838, 0.0147736, 0.0152335", \
-            "0.0177461, 0.0173405, 0.016551, 0.015731, 0.0153622" \
+            "0.0149894, 0.0151394, 0.0152808, 0.0153699, 0.0153473", \
+            "0.0146511, 0.0147992, 0.0150883, 0.015306, 0.0153697", \
+            "0.0144357, 0.0144981, 0.0147133, 0.015031, 0.0152615", \
+            "0.0145829, 0.0145662, 0.0145849, 0.014774, 0.0152333", \
+            "0.0177462, 0.0173407, 0.0165514, 0.0157317, 0.0153639" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000149632, -0.000110211, -1.83742e-05, 0.000142251, 0.000370926", \
-            "-0.000718938, -0.000664235, -0.000524284, -0.000317975, -0.000105212", \
-            "-0.00110621, -0.00103014, -0.000862541, -0.00061422, -0.000381837", \
-            "-0.000677933, -0.000739079, -0.000787317, -0.000653279, -0.000457111", \
-            "0.00279621, 0.0024237, 0.00150112, 0.000449998, 2.91694e-06" \
+            "-0.000151377, -0.000114709, -1.26751e-05, 0.000146109, 0.000374522", \
+            "-0.000719387, -0.000666446, -0.000520942, -0.000319535, -0.000106637", \
+            "-0.00110635, -0.00103041, -0.000862437, -0.000613294, -0.000377734", \
+            "-0.000677491, -0.000738779, -0.000787225, -0.000652993, -0.000456385", \
+            "0.002797, 0.00242439, 0.00150162, 0.000450303, 2.85253e-06" \
           );
         }
       }
@@ -376,22 +378,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0056279, 0.00579332, 0.00612966, 0.00635204, 0.00645436", \
-            "0.00549288, 0.00563152, 0.00596152, 0.00622079, 0.00628851", \
-            "0.00511378, 0.00520879, 0.00543152, 0.00577604, 0.00591447", \
-            "0.00550007, 0.00551483, 0.00563561, 0.00593424, 0.00613099", \
-            "0.00909599, 0.00903325, 0.00895785, 0.00915637, 0.00931407" \
+            "0.00562784, 0.00580426, 0.00612867, 0.00635284, 0.00644804", \
+            "0.00549231, 0.00563224, 0.00596376, 0.00621588, 0.00628871", \
+            "0.00511363, 0.00520868, 0.00543388, 0.00575897, 0.00591516", \
+            "0.00550009, 0.00551459, 0.00563543, 0.00593384, 0.00612894", \
+            "0.009096, 0.00903321, 0.00895854, 0.00915657, 0.00931411" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0195743, 0.0197034, 0.0198888, 0.0198965, 0.019852", \
-            "0.0193225, 0.0194455, 0.0196358, 0.0196463, 0.0196301", \
-            "0.0191948, 0.0192994, 0.0195317, 0.0196285, 0.0196557", \
-            "0.0202184, 0.020241, 0.0204604, 0.0207265, 0.0208227", \
-            "0.0244194, 0.0242407, 0.0242109, 0.0245005, 0.0246684" \
+            "0.0195755, 0.0197039, 0.0198874, 0.0198942, 0.0198513", \
+            "0.0193227, 0.0194464, 0.0196369, 0.0196456, 0.0196298", \
+            "0.0191947, 0.0192995, 0.0195316, 0.0196228, 0.0196583", \
+            "0.020218, 0.0202406, 0.02046, 0.0207259, 0.0208219", \
+            "0.0244191, 0.0242402, 0.0242104, 0.0244998, 0.024669" \
           );
         }
       }
@@ -402,22 +404,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.016442, 0.0165027, 0.0165755, 0.0166701, 0.0167207", \
-            "0.0161797, 0.0162373, 0.0163945, 0.0165452, 0.0166468", \
-            "0.0160163, 0.0160637, 0.016219, 0.016439, 0.0166038", \
-            "0.0161049, 0.0161122, 0.0161588, 0.0163351, 0.0167653", \
-            "0.0189441, 0.0186825, 0.0180723, 0.0173502, 0.0169563" \
+            "0.0164405, 0.0164987, 0.0165738, 0.0166683, 0.0167169", \
+            "0.016177, 0.016235, 0.016393, 0.0165427, 0.0166431", \
+            "0.0160142, 0.016062, 0.0162166, 0.016435, 0.0165995", \
+            "0.0161026, 0.01611, 0.0161566, 0.0163335, 0.0167618", \
+            "0.0189412, 0.0186796, 0.0180696, 0.0173476, 0.0169545" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00141732, 0.00143746, 0.00147904, 0.00156514, 0.00171471", \
-            "0.00119885, 0.00122448, 0.00131126, 0.0014374, 0.00156825", \
-            "0.000914946, 0.000983715, 0.00113813, 0.00131916, 0.00147483", \
-            "0.00106048, 0.00105413, 0.00110362, 0.00129708, 0.00148691", \
-            "0.00373878, 0.00344886, 0.00276766, 0.00206508, 0.0018176" \
+            "0.00141494, 0.00143989, 0.00147886, 0.00156623, 0.00171481", \
+            "0.00119247, 0.00121997, 0.00131409, 0.00143537, 0.00156871", \
+            "0.000915111, 0.000981444, 0.00113683, 0.00131786, 0.00147614", \
+            "0.0010445, 0.00104058, 0.00109657, 0.00129176, 0.00147646", \
+            "0.00368502, 0.0033999, 0.0027315, 0.0020454, 0.00180936" \
           );
         }
       }

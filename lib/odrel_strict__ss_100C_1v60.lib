@@ -54,22 +54,23 @@ library (odrel_strict__ss_100C_1v60) {
   }
   cell (odrel_strict__xor2_1) {
     area : 17.5168;
-    cell_leakage_power : 2.27781;
+    cell_footprint : "odrel_strict__xor2";
+    cell_leakage_power : 2.26738;
     leakage_power () {
       when : "!A&!B";
-      value : 2.36816;
+      value : 2.36048;
     }
     leakage_power () {
       when : "!A&B";
-      value : 2.24073;
+      value : 2.23306;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.44403;
+      value : 1.42856;
     }
     leakage_power () {
       when : "A&B";
-      value : 3.05833;
+      value : 3.04742;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -93,18 +94,18 @@ library (odrel_strict__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00395015;
-      rise_capacitance : 0.0039354;
-      fall_capacitance : 0.00396491;
+      capacitance : 0.00394926;
+      rise_capacitance : 0.00393408;
+      fall_capacitance : 0.00396445;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00355182;
-      rise_capacitance : 0.003563;
-      fall_capacitance : 0.00354063;
+      capacitance : 0.00355255;
+      rise_capacitance : 0.00356468;
+      fall_capacitance : 0.00354042;
       max_transition : 1.5;
     }
     pin (X) {
@@ -112,7 +113,8 @@ library (odrel_strict__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.1;
+      max_capacitance : 0.0496384;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -123,44 +125,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.171706, 0.201377, 0.315278, 0.731357, 2.06423", \
-            "0.183794, 0.213428, 0.327234, 0.74347, 2.07627", \
-            "0.228166, 0.257952, 0.373309, 0.790599, 2.12334", \
-            "0.345621, 0.37608, 0.492988, 0.914301, 2.24739", \
-            "0.552416, 0.585687, 0.703701, 1.12714, 2.46245" \
+            "0.171742, 0.201487, 0.315335, 0.731301, 2.0644", \
+            "0.183813, 0.213446, 0.327286, 0.743526, 2.07625", \
+            "0.228183, 0.257968, 0.373331, 0.790621, 2.12336", \
+            "0.345647, 0.376107, 0.493019, 0.914338, 2.24736", \
+            "0.55246, 0.585732, 0.703749, 1.12718, 2.4625" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0942954, 0.13546, 0.30002, 0.901644, 2.81327", \
-            "0.0942943, 0.135486, 0.300047, 0.901567, 2.81304", \
-            "0.0944923, 0.135571, 0.300064, 0.901603, 2.81325", \
-            "0.0928587, 0.134019, 0.298427, 0.901755, 2.81309", \
-            "0.102007, 0.138467, 0.29399, 0.896587, 2.81346" \
+            "0.0942748, 0.135469, 0.300022, 0.901553, 2.81326", \
+            "0.0942625, 0.135475, 0.300051, 0.901615, 2.81318", \
+            "0.0944935, 0.135584, 0.300057, 0.901619, 2.81326", \
+            "0.0928623, 0.134022, 0.298443, 0.901763, 2.81308", \
+            "0.102015, 0.138473, 0.293995, 0.896576, 2.81346" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.195555, 0.214207, 0.269118, 0.423941, 0.882334", \
-            "0.205951, 0.224625, 0.278951, 0.433932, 0.892315", \
-            "0.239508, 0.258192, 0.313396, 0.468218, 0.926304", \
-            "0.325003, 0.345496, 0.404794, 0.563522, 1.02221", \
-            "0.441639, 0.467119, 0.537751, 0.710727, 1.17595" \
+            "0.195579, 0.214252, 0.269119, 0.423937, 0.882446", \
+            "0.205948, 0.224622, 0.278949, 0.433933, 0.892256", \
+            "0.23951, 0.258193, 0.313414, 0.468148, 0.926294", \
+            "0.325008, 0.345501, 0.4048, 0.563528, 1.02196", \
+            "0.441649, 0.467128, 0.537761, 0.710732, 1.17593" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0447775, 0.0596721, 0.112156, 0.295452, 0.906824", \
-            "0.0448336, 0.0596797, 0.112145, 0.295292, 0.906848", \
-            "0.0449967, 0.0598728, 0.112404, 0.295353, 0.906752", \
-            "0.0511984, 0.0662342, 0.117779, 0.298092, 0.907565", \
-            "0.0694922, 0.0859034, 0.138484, 0.315177, 0.912949" \
+            "0.0448346, 0.0596927, 0.112156, 0.295504, 0.906776", \
+            "0.0448356, 0.0596547, 0.112161, 0.295304, 0.906909", \
+            "0.0450008, 0.059882, 0.112409, 0.295281, 0.906446", \
+            "0.0512, 0.0662351, 0.117797, 0.298086, 0.907432", \
+            "0.0694927, 0.0859031, 0.138482, 0.31513, 0.912487" \
           );
         }
       }
@@ -174,44 +176,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0926896, 0.120847, 0.229946, 0.62598, 1.88444", \
-            "0.102972, 0.131661, 0.241402, 0.638128, 1.89684", \
-            "0.138614, 0.167481, 0.278213, 0.675391, 1.93499", \
-            "0.198701, 0.243122, 0.37917, 0.781459, 2.04254", \
-            "0.248689, 0.328972, 0.553733, 1.07126, 2.34458" \
+            "0.0927115, 0.120893, 0.229944, 0.625962, 1.88444", \
+            "0.102974, 0.13167, 0.241423, 0.638124, 1.89678", \
+            "0.138618, 0.167487, 0.278217, 0.675395, 1.93497", \
+            "0.19871, 0.243131, 0.379178, 0.781466, 2.04256", \
+            "0.248699, 0.328982, 0.553742, 1.07127, 2.34459" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0719027, 0.110777, 0.265583, 0.831053, 2.62889", \
-            "0.0720045, 0.110797, 0.265618, 0.831069, 2.62888", \
-            "0.0765557, 0.112806, 0.265616, 0.831101, 2.6286", \
-            "0.126707, 0.162786, 0.293906, 0.831361, 2.62895", \
-            "0.255105, 0.301719, 0.456692, 0.929315, 2.63006" \
+            "0.0719081, 0.11076, 0.265615, 0.831085, 2.62889", \
+            "0.0720139, 0.110808, 0.265578, 0.831117, 2.62889", \
+            "0.0765592, 0.112812, 0.265609, 0.831106, 2.62884", \
+            "0.126706, 0.162786, 0.293912, 0.831374, 2.62869", \
+            "0.255108, 0.301722, 0.456693, 0.929307, 2.6301" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0694944, 0.0892689, 0.163293, 0.424388, 1.247", \
-            "0.0793909, 0.0992223, 0.173329, 0.43451, 1.25723", \
-            "0.12192, 0.141345, 0.215684, 0.476548, 1.29932", \
-            "0.216198, 0.249595, 0.350446, 0.616228, 1.4359", \
-            "0.362412, 0.418774, 0.591961, 0.995093, 1.83834" \
+            "0.0695202, 0.0892807, 0.163334, 0.424388, 1.24697", \
+            "0.0793821, 0.0992206, 0.1733, 0.434511, 1.25722", \
+            "0.121918, 0.14134, 0.215681, 0.476548, 1.29933", \
+            "0.216195, 0.249592, 0.350444, 0.616227, 1.43589", \
+            "0.362413, 0.418775, 0.591961, 0.995054, 1.83834" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0647161, 0.0883268, 0.182955, 0.531085, 1.63939", \
-            "0.0644558, 0.0882425, 0.182978, 0.531155, 1.63919", \
-            "0.0701753, 0.0910716, 0.182633, 0.53118, 1.63965", \
-            "0.124659, 0.150197, 0.228725, 0.534587, 1.6394", \
-            "0.235486, 0.278433, 0.402054, 0.695469, 1.6524" \
+            "0.0647042, 0.0883553, 0.18293, 0.531058, 1.63961", \
+            "0.0644637, 0.088198, 0.182933, 0.531149, 1.63953", \
+            "0.070181, 0.0910663, 0.182616, 0.531162, 1.63964", \
+            "0.124664, 0.150201, 0.228734, 0.534632, 1.63936", \
+            "0.235492, 0.278438, 0.402056, 0.695412, 1.65246" \
           );
         }
       }
@@ -225,44 +227,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.132232, 0.161457, 0.272637, 0.670058, 1.92866", \
-            "0.144643, 0.173712, 0.28475, 0.682066, 1.9408", \
-            "0.190071, 0.218835, 0.329488, 0.726917, 1.98617", \
-            "0.299903, 0.329138, 0.43946, 0.837336, 2.09693", \
-            "0.483877, 0.518741, 0.631405, 1.02864, 2.28815" \
+            "0.132224, 0.161445, 0.272614, 0.669913, 1.92869", \
+            "0.144627, 0.173688, 0.284699, 0.682082, 1.94081", \
+            "0.190048, 0.218812, 0.329491, 0.726935, 1.98615", \
+            "0.29987, 0.329103, 0.439427, 0.83714, 2.09689", \
+            "0.48383, 0.518691, 0.631352, 1.02859, 2.2881" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0731309, 0.111341, 0.265566, 0.831049, 2.62859", \
-            "0.0731331, 0.111339, 0.265618, 0.831084, 2.62888", \
-            "0.0733465, 0.111433, 0.265646, 0.831122, 2.62888", \
-            "0.0799703, 0.115408, 0.266362, 0.831092, 2.62892", \
-            "0.103511, 0.135256, 0.272507, 0.832115, 2.62912" \
+            "0.0731257, 0.111316, 0.265632, 0.831046, 2.62882", \
+            "0.0731138, 0.111337, 0.265619, 0.831041, 2.62873", \
+            "0.0733292, 0.111429, 0.265633, 0.831133, 2.62889", \
+            "0.0799646, 0.115405, 0.266367, 0.831207, 2.62893", \
+            "0.103502, 0.135247, 0.272508, 0.832121, 2.62912" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175944, 0.194672, 0.249942, 0.405513, 0.86449", \
-            "0.183836, 0.202493, 0.257768, 0.413455, 0.872413", \
-            "0.219901, 0.238592, 0.29407, 0.449865, 0.909059", \
-            "0.319246, 0.339496, 0.398855, 0.558363, 1.0167", \
-            "0.441728, 0.467617, 0.537262, 0.707667, 1.17364" \
+            "0.175938, 0.194683, 0.249925, 0.40559, 0.864533", \
+            "0.183842, 0.202502, 0.257773, 0.413399, 0.872247", \
+            "0.219904, 0.238595, 0.294073, 0.449774, 0.909105", \
+            "0.319246, 0.339495, 0.398854, 0.558361, 1.01669", \
+            "0.441721, 0.467609, 0.537253, 0.707657, 1.17356" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0448558, 0.0597253, 0.111988, 0.295093, 0.907124", \
-            "0.0448533, 0.0597833, 0.111875, 0.295247, 0.90704", \
-            "0.0450054, 0.0599614, 0.112184, 0.294972, 0.907155", \
-            "0.0519036, 0.0667135, 0.118703, 0.298583, 0.907383", \
-            "0.0747282, 0.0897735, 0.138572, 0.313753, 0.914755" \
+            "0.0448369, 0.0597126, 0.11194, 0.2953, 0.906542", \
+            "0.0448565, 0.0597775, 0.111848, 0.295162, 0.906995", \
+            "0.0450131, 0.0599618, 0.112191, 0.294995, 0.90657", \
+            "0.0519063, 0.0667152, 0.118704, 0.298584, 0.907373", \
+            "0.0747317, 0.0897762, 0.138573, 0.313737, 0.91473" \
           );
         }
       }
@@ -276,44 +278,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116418, 0.146245, 0.262481, 0.683592, 2.01968", \
-            "0.127555, 0.15756, 0.27383, 0.695372, 2.03149", \
-            "0.163119, 0.193432, 0.310707, 0.732215, 2.06847", \
-            "0.234179, 0.275053, 0.409682, 0.834192, 2.17255", \
-            "0.313707, 0.383488, 0.593082, 1.11501, 2.4611" \
+            "0.116381, 0.14622, 0.262502, 0.683646, 2.01969", \
+            "0.127556, 0.157562, 0.273797, 0.695366, 2.03144", \
+            "0.16312, 0.193434, 0.310711, 0.732217, 2.06846", \
+            "0.234181, 0.275056, 0.409687, 0.834194, 2.17253", \
+            "0.313708, 0.383489, 0.593086, 1.11502, 2.46111" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0935756, 0.135098, 0.299971, 0.901569, 2.81317", \
-            "0.0936608, 0.135136, 0.299962, 0.901623, 2.81326", \
-            "0.0958379, 0.136142, 0.300212, 0.901621, 2.81318", \
-            "0.139277, 0.177972, 0.322525, 0.902053, 2.81311", \
-            "0.262197, 0.311294, 0.474452, 0.987644, 2.81388" \
+            "0.0935678, 0.135097, 0.29994, 0.901627, 2.81302", \
+            "0.0936578, 0.135149, 0.299952, 0.901625, 2.81328", \
+            "0.0958361, 0.136144, 0.300212, 0.901614, 2.81317", \
+            "0.139275, 0.177971, 0.322526, 0.902064, 2.81313", \
+            "0.262189, 0.311288, 0.47445, 0.987645, 2.81391" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0751615, 0.0949067, 0.168914, 0.430016, 1.25255", \
-            "0.0862251, 0.105953, 0.179478, 0.440769, 1.26341", \
-            "0.122994, 0.142945, 0.21754, 0.478537, 1.30048", \
-            "0.209743, 0.238404, 0.330225, 0.598284, 1.4219", \
-            "0.354054, 0.403873, 0.554381, 0.914576, 1.76373" \
+            "0.0752876, 0.0950308, 0.169045, 0.430145, 1.25268", \
+            "0.0863681, 0.10611, 0.17968, 0.440863, 1.26354", \
+            "0.123166, 0.143112, 0.217721, 0.478653, 1.30063", \
+            "0.209978, 0.238622, 0.330407, 0.598447, 1.42204", \
+            "0.354326, 0.404128, 0.554597, 0.914744, 1.76401" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.064685, 0.088373, 0.182923, 0.531143, 1.6395", \
-            "0.0645071, 0.0882647, 0.182953, 0.531067, 1.63944", \
-            "0.0675559, 0.0900255, 0.182806, 0.531198, 1.63963", \
-            "0.10479, 0.127905, 0.211389, 0.534507, 1.63975", \
-            "0.200535, 0.233267, 0.33674, 0.639276, 1.65247" \
+            "0.0646866, 0.0883807, 0.182949, 0.531144, 1.63949", \
+            "0.0645376, 0.0882755, 0.183018, 0.531039, 1.63953", \
+            "0.0675253, 0.0900081, 0.182809, 0.531201, 1.63964", \
+            "0.104645, 0.127785, 0.211306, 0.534449, 1.63971", \
+            "0.200297, 0.233035, 0.336557, 0.639172, 1.65196" \
           );
         }
       }
@@ -324,22 +326,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00726368, 0.00726977, 0.00714543, 0.00684489, 0.00671735", \
-            "0.00712865, 0.007125, 0.00700567, 0.00673139, 0.00654332", \
-            "0.00672051, 0.00673797, 0.00672087, 0.00654983, 0.00634549", \
-            "0.00629776, 0.00632327, 0.00640093, 0.00648274, 0.00635664", \
-            "0.0070375, 0.00703588, 0.00706909, 0.00722574, 0.0072315" \
+            "0.00727264, 0.00728063, 0.00715411, 0.00684191, 0.00672615", \
+            "0.00713287, 0.00712537, 0.00701088, 0.00673162, 0.00654352", \
+            "0.00672057, 0.00673707, 0.00672121, 0.00654974, 0.00634551", \
+            "0.00629777, 0.00632328, 0.00640108, 0.00648306, 0.00635352", \
+            "0.00703759, 0.00703593, 0.00706916, 0.00722581, 0.00723149" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0172685, 0.0173883, 0.0174406, 0.0172985, 0.0171674", \
-            "0.0171124, 0.0172145, 0.0172608, 0.017125, 0.017026", \
-            "0.0168996, 0.0169955, 0.0171026, 0.0169783, 0.0168607", \
-            "0.0166856, 0.0167702, 0.0169737, 0.0170739, 0.0170457", \
-            "0.0172345, 0.0172528, 0.0174018, 0.0176335, 0.017669" \
+            "0.017266, 0.0173842, 0.0174362, 0.0173117, 0.0171649", \
+            "0.0171114, 0.0172131, 0.017276, 0.0171278, 0.0170284", \
+            "0.0168992, 0.0169953, 0.0171044, 0.0169753, 0.016858", \
+            "0.0166855, 0.01677, 0.0169737, 0.0170737, 0.0170535", \
+            "0.0172343, 0.0172528, 0.0174015, 0.0176333, 0.0176692" \
           );
         }
       }
@@ -350,22 +352,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0112567, 0.0113081, 0.01137, 0.0113885, 0.0113554", \
-            "0.0110879, 0.0111884, 0.0113267, 0.011406, 0.0114058", \
-            "0.0108902, 0.0109583, 0.0111261, 0.011258, 0.0113268", \
-            "0.0108223, 0.0108483, 0.0109351, 0.0111345, 0.0113408", \
-            "0.0115402, 0.0114292, 0.0112553, 0.0111534, 0.0112316" \
+            "0.0112559, 0.0113036, 0.0113529, 0.0113871, 0.011354", \
+            "0.0110872, 0.0111867, 0.0113276, 0.0114066, 0.0114029", \
+            "0.0108898, 0.0109587, 0.011125, 0.011258, 0.0113272", \
+            "0.0108225, 0.0108484, 0.0109353, 0.0111349, 0.0113386", \
+            "0.0115402, 0.0114292, 0.0112553, 0.0111535, 0.0112314" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000103711, 0.00013701, 0.000228766, 0.000380475, 0.000603723", \
-            "-0.000267766, -0.000222707, -0.000106118, 7.43748e-05, 0.000271895", \
-            "-0.000619372, -0.000550009, -0.000385788, -0.000176623, 2.2321e-05", \
-            "-0.000623573, -0.000609314, -0.000516742, -0.000297305, -6.46326e-05", \
-            "0.000544747, 0.00041851, 0.000152026, -4.06804e-05, -3.14447e-06" \
+            "0.000116429, 0.000146626, 0.000242357, 0.000385483, 0.000606441", \
+            "-0.000268599, -0.000216818, -0.000101759, 7.58468e-05, 0.000270677", \
+            "-0.000619499, -0.000550294, -0.000385827, -0.000176301, 2.56967e-05", \
+            "-0.000623471, -0.000609242, -0.000516615, -0.000297201, -6.37795e-05", \
+            "0.000544993, 0.000418725, 0.000152168, -4.06578e-05, -3.02786e-06" \
           );
         }
       }
@@ -376,22 +378,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00441004, 0.00453537, 0.00474099, 0.00484084, 0.00487827", \
-            "0.00432844, 0.00442612, 0.00462689, 0.00473937, 0.00474763", \
-            "0.00399381, 0.00407782, 0.00424774, 0.00440442, 0.00443437", \
-            "0.0038921, 0.00393022, 0.00405661, 0.00424717, 0.00436484", \
-            "0.00499923, 0.00498522, 0.00500665, 0.00517875, 0.00530082" \
+            "0.00440907, 0.00453545, 0.00474683, 0.00484389, 0.00487616", \
+            "0.00432661, 0.00442595, 0.00462516, 0.0047395, 0.00475149", \
+            "0.00399346, 0.00407789, 0.00424354, 0.00440444, 0.00443455", \
+            "0.00389206, 0.00393014, 0.00405664, 0.00424201, 0.0043648", \
+            "0.00499919, 0.00498519, 0.00500649, 0.0051787, 0.00530087" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149519, 0.0150655, 0.0152066, 0.0152438, 0.0152078", \
-            "0.0148059, 0.0149164, 0.0150792, 0.0150953, 0.0150711", \
-            "0.0146276, 0.0147322, 0.0149046, 0.0149653, 0.0149511", \
-            "0.0147843, 0.0148552, 0.015064, 0.0152768, 0.0153552", \
-            "0.016159, 0.0161516, 0.016264, 0.0165252, 0.0166763" \
+            "0.0149485, 0.0150654, 0.0152094, 0.0152407, 0.0152075", \
+            "0.0148058, 0.0149156, 0.0150793, 0.0150901, 0.0150772", \
+            "0.0146276, 0.0147323, 0.0149046, 0.0149573, 0.0149555", \
+            "0.0147842, 0.0148551, 0.0150638, 0.0152766, 0.0153551", \
+            "0.0161589, 0.0161514, 0.0162638, 0.0165249, 0.016676" \
           );
         }
       }
@@ -402,22 +404,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0120838, 0.0121192, 0.0121689, 0.0122606, 0.0122738", \
-            "0.0119575, 0.0120024, 0.0120897, 0.012191, 0.0122386", \
-            "0.0118281, 0.0118731, 0.0119776, 0.0121083, 0.0121777", \
-            "0.0117798, 0.0118089, 0.0118934, 0.0120594, 0.0123064", \
-            "0.0123877, 0.0123282, 0.0122247, 0.0121692, 0.0122278" \
+            "0.0120811, 0.0121163, 0.0121713, 0.0122554, 0.0122755", \
+            "0.0119564, 0.0120028, 0.0120872, 0.0121904, 0.0122371", \
+            "0.011828, 0.0118729, 0.0119774, 0.0121081, 0.0121759", \
+            "0.0117798, 0.011809, 0.0118933, 0.0120594, 0.0123043", \
+            "0.0123877, 0.012328, 0.0122247, 0.0121692, 0.0122282" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00135363, 0.00136857, 0.00142106, 0.00151613, 0.00165586", \
-            "0.00119702, 0.00123104, 0.00131083, 0.00142792, 0.00155218", \
-            "0.000997095, 0.00105195, 0.00118362, 0.00133658, 0.00147231", \
-            "0.000915639, 0.000950917, 0.00106753, 0.00126834, 0.00146202", \
-            "0.00164768, 0.00158156, 0.00146272, 0.00142672, 0.00151244" \
+            "0.00135342, 0.00136938, 0.00142191, 0.00151674, 0.00165681", \
+            "0.00119719, 0.00123158, 0.00131057, 0.00142813, 0.00155277", \
+            "0.000996802, 0.00105209, 0.00118415, 0.00133577, 0.00147218", \
+            "0.000913999, 0.000949321, 0.00106663, 0.00126788, 0.0014602", \
+            "0.00163963, 0.00157447, 0.00145781, 0.00142427, 0.00151296" \
           );
         }
       }

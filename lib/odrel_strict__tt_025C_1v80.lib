@@ -54,22 +54,23 @@ library (odrel_strict__tt_025C_1v80) {
   }
   cell (odrel_strict__xor2_1) {
     area : 17.5168;
-    cell_leakage_power : 0.343212;
+    cell_footprint : "odrel_strict__xor2";
+    cell_leakage_power : 0.330046;
     leakage_power () {
       when : "!A&!B";
-      value : 0.422847;
+      value : 0.413137;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.390074;
+      value : 0.380364;
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.193404;
+      value : 0.173957;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.366523;
+      value : 0.352724;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -93,18 +94,18 @@ library (odrel_strict__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00399764;
-      rise_capacitance : 0.00397923;
-      fall_capacitance : 0.00401606;
+      capacitance : 0.00399682;
+      rise_capacitance : 0.00397885;
+      fall_capacitance : 0.00401479;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00362314;
-      rise_capacitance : 0.00363147;
-      fall_capacitance : 0.00361481;
+      capacitance : 0.00362516;
+      rise_capacitance : 0.00363547;
+      fall_capacitance : 0.00361484;
       max_transition : 1.5;
     }
     pin (X) {
@@ -112,7 +113,8 @@ library (odrel_strict__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.1;
+      max_capacitance : 0.0644625;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -123,44 +125,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116631, 0.139606, 0.227507, 0.549946, 1.58343", \
-            "0.126942, 0.149774, 0.237898, 0.560626, 1.59408", \
-            "0.160649, 0.183718, 0.273467, 0.598201, 1.63172", \
-            "0.222884, 0.246371, 0.337198, 0.663658, 1.69868", \
-            "0.301118, 0.327408, 0.418252, 0.745567, 1.78081" \
+            "0.116637, 0.13962, 0.227501, 0.549991, 1.58346", \
+            "0.126958, 0.149781, 0.237915, 0.560639, 1.59415", \
+            "0.160663, 0.183733, 0.27348, 0.598227, 1.63177", \
+            "0.222907, 0.246396, 0.337224, 0.663682, 1.69867", \
+            "0.301156, 0.327449, 0.418295, 0.745611, 1.78086" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0716293, 0.104038, 0.233008, 0.703939, 2.20071", \
-            "0.0716295, 0.104041, 0.232967, 0.703903, 2.20058", \
-            "0.0720494, 0.104221, 0.233044, 0.703997, 2.20087", \
-            "0.0672488, 0.0985837, 0.228146, 0.702487, 2.20091", \
-            "0.0782473, 0.106229, 0.225899, 0.696499, 2.19732" \
+            "0.0716283, 0.10402, 0.232989, 0.703924, 2.20058", \
+            "0.0716593, 0.104026, 0.232974, 0.703905, 2.2009", \
+            "0.0720495, 0.104217, 0.233026, 0.703991, 2.20082", \
+            "0.0672517, 0.0985863, 0.228196, 0.702523, 2.20085", \
+            "0.0782543, 0.106237, 0.225906, 0.696502, 2.19737" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.135972, 0.149085, 0.187052, 0.292145, 0.596643", \
-            "0.14516, 0.158227, 0.195908, 0.30115, 0.60563", \
-            "0.177614, 0.190774, 0.229417, 0.334855, 0.63929", \
-            "0.25163, 0.266728, 0.309586, 0.420072, 0.725445", \
-            "0.372259, 0.391305, 0.443585, 0.565805, 0.875014" \
+            "0.135916, 0.149095, 0.187074, 0.292257, 0.596639", \
+            "0.145162, 0.158228, 0.195915, 0.301101, 0.605641", \
+            "0.17762, 0.190781, 0.229424, 0.334744, 0.639486", \
+            "0.251639, 0.266736, 0.309592, 0.420074, 0.725502", \
+            "0.372275, 0.391321, 0.4436, 0.565798, 0.875027" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0309283, 0.0413382, 0.0772788, 0.198566, 0.603134", \
-            "0.030941, 0.041395, 0.0772115, 0.198622, 0.603228", \
-            "0.0312505, 0.0416302, 0.0773201, 0.198732, 0.602199", \
-            "0.0380076, 0.0488095, 0.0846593, 0.203948, 0.604265", \
-            "0.0530115, 0.0652971, 0.102453, 0.219956, 0.61063" \
+            "0.0309027, 0.0413538, 0.0772867, 0.198431, 0.603215", \
+            "0.030943, 0.0413935, 0.0772181, 0.198626, 0.603234", \
+            "0.0312465, 0.0416233, 0.0772696, 0.198741, 0.60241", \
+            "0.0380094, 0.0488091, 0.0846473, 0.203851, 0.604245", \
+            "0.0530113, 0.0652959, 0.102452, 0.219939, 0.610632" \
           );
         }
       }
@@ -174,44 +176,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0698406, 0.0916633, 0.175408, 0.478247, 1.43996", \
-            "0.0793176, 0.101341, 0.185819, 0.48951, 1.45147", \
-            "0.111305, 0.135198, 0.220013, 0.524532, 1.48739", \
-            "0.160943, 0.200002, 0.314616, 0.629618, 1.59501", \
-            "0.233042, 0.295952, 0.479171, 0.906489, 1.89887" \
+            "0.0698435, 0.0916947, 0.175425, 0.47828, 1.43998", \
+            "0.0793295, 0.101351, 0.185823, 0.489497, 1.45155", \
+            "0.111318, 0.135211, 0.220028, 0.524543, 1.48741", \
+            "0.160965, 0.200021, 0.314632, 0.629634, 1.59501", \
+            "0.233049, 0.29596, 0.479182, 0.906499, 1.89889" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0530735, 0.0830205, 0.202472, 0.638637, 2.02525", \
-            "0.0532099, 0.083089, 0.202506, 0.63864, 2.02518", \
-            "0.0620167, 0.0884873, 0.202859, 0.638615, 2.02522", \
-            "0.110982, 0.139794, 0.242275, 0.642969, 2.02515", \
-            "0.216878, 0.254542, 0.385015, 0.763202, 2.03748" \
+            "0.0530615, 0.0830558, 0.20249, 0.638643, 2.02523", \
+            "0.0532263, 0.083091, 0.202513, 0.638549, 2.02527", \
+            "0.0620139, 0.0884924, 0.202863, 0.638596, 2.02524", \
+            "0.11097, 0.139785, 0.242267, 0.642963, 2.02496", \
+            "0.216883, 0.254545, 0.385012, 0.763197, 2.03748" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0425933, 0.0550317, 0.100933, 0.261767, 0.767902", \
-            "0.0519033, 0.064308, 0.110256, 0.271266, 0.777388", \
-            "0.0856257, 0.101127, 0.148708, 0.309137, 0.815396", \
-            "0.133242, 0.160439, 0.242966, 0.434797, 0.937912", \
-            "0.180578, 0.224719, 0.361477, 0.687254, 1.29926" \
+            "0.0425845, 0.0550266, 0.100935, 0.26178, 0.767863", \
+            "0.0518972, 0.0643, 0.110248, 0.271247, 0.777336", \
+            "0.0856238, 0.101125, 0.148705, 0.309138, 0.815378", \
+            "0.133242, 0.160439, 0.242965, 0.434797, 0.937932", \
+            "0.180583, 0.224723, 0.361479, 0.687255, 1.29926" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397879, 0.0543545, 0.112806, 0.329178, 1.01899", \
-            "0.0386899, 0.0537435, 0.112955, 0.328983, 1.01931", \
-            "0.0550203, 0.0677729, 0.117294, 0.329124, 1.01921", \
-            "0.102614, 0.123309, 0.185144, 0.358442, 1.01868", \
-            "0.197414, 0.232595, 0.333143, 0.565871, 1.11099" \
+            "0.0397425, 0.0543914, 0.112898, 0.329251, 1.0193", \
+            "0.0386903, 0.0537249, 0.112948, 0.329106, 1.01932", \
+            "0.0550256, 0.0677604, 0.117351, 0.32903, 1.01932", \
+            "0.10262, 0.123313, 0.185148, 0.358394, 1.01886", \
+            "0.19742, 0.2326, 0.333145, 0.565877, 1.11102" \
           );
         }
       }
@@ -225,44 +227,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0889074, 0.111233, 0.196357, 0.500053, 1.46207", \
-            "0.0996502, 0.121767, 0.206876, 0.510757, 1.47279", \
-            "0.134232, 0.155963, 0.240506, 0.544797, 1.50735", \
-            "0.189955, 0.21221, 0.296071, 0.600253, 1.56275", \
-            "0.251398, 0.279217, 0.365882, 0.669516, 1.63155" \
+            "0.0889084, 0.111228, 0.196358, 0.500042, 1.46208", \
+            "0.0996339, 0.12173, 0.206841, 0.510733, 1.47277", \
+            "0.134211, 0.155943, 0.240483, 0.544806, 1.50731", \
+            "0.189925, 0.212178, 0.296041, 0.600203, 1.56272", \
+            "0.251357, 0.279172, 0.365833, 0.669462, 1.63151" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0532076, 0.0829851, 0.20249, 0.638492, 2.02527", \
-            "0.0531856, 0.0830204, 0.202469, 0.638645, 2.0252", \
-            "0.0541294, 0.0833704, 0.202539, 0.638509, 2.02498", \
-            "0.0609698, 0.0875512, 0.203017, 0.638883, 2.02532", \
-            "0.0805628, 0.105884, 0.210225, 0.640003, 2.02567" \
+            "0.0531925, 0.0829965, 0.202513, 0.638504, 2.02526", \
+            "0.0531798, 0.0829921, 0.202468, 0.638652, 2.0252", \
+            "0.0541274, 0.0833686, 0.202543, 0.638647, 2.025", \
+            "0.0609632, 0.0875481, 0.20302, 0.638882, 2.02533", \
+            "0.0805559, 0.105874, 0.210224, 0.639997, 2.02567" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121228, 0.13439, 0.172707, 0.27829, 0.583073", \
-            "0.128915, 0.141993, 0.180297, 0.285888, 0.59079", \
-            "0.16609, 0.179225, 0.21775, 0.323232, 0.628201", \
-            "0.251453, 0.266684, 0.309329, 0.420238, 0.72506", \
-            "0.372811, 0.392761, 0.446183, 0.566904, 0.875455" \
+            "0.121223, 0.134401, 0.17272, 0.278239, 0.58308", \
+            "0.128919, 0.141999, 0.180304, 0.285897, 0.590765", \
+            "0.166097, 0.179226, 0.217747, 0.323248, 0.628156", \
+            "0.251452, 0.266682, 0.309326, 0.420233, 0.725055", \
+            "0.372798, 0.392746, 0.446168, 0.566887, 0.875498" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0308816, 0.0413456, 0.0770084, 0.198356, 0.603088", \
-            "0.0309808, 0.0413929, 0.0771268, 0.198499, 0.603228", \
-            "0.0312154, 0.0416112, 0.0773538, 0.198518, 0.603305", \
-            "0.0405529, 0.0505846, 0.0852536, 0.205014, 0.604197", \
-            "0.0590134, 0.0709035, 0.105408, 0.218869, 0.610607" \
+            "0.0309318, 0.0412895, 0.0770291, 0.198348, 0.603117", \
+            "0.0309835, 0.0413905, 0.0771283, 0.198501, 0.603232", \
+            "0.0312497, 0.04161, 0.0773228, 0.198637, 0.603167", \
+            "0.0405554, 0.0505863, 0.0852522, 0.205016, 0.604196", \
+            "0.0590164, 0.0709049, 0.105407, 0.21887, 0.611134" \
           );
         }
       }
@@ -276,44 +278,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0883468, 0.111394, 0.201398, 0.527639, 1.56337", \
-            "0.0986272, 0.121873, 0.212195, 0.538927, 1.57479", \
-            "0.131582, 0.155237, 0.246034, 0.573019, 1.60914", \
-            "0.192071, 0.226985, 0.339391, 0.673407, 1.71176", \
-            "0.286001, 0.341123, 0.512471, 0.942492, 2.00016" \
+            "0.0883385, 0.111408, 0.201406, 0.52765, 1.56337", \
+            "0.0986333, 0.121879, 0.212198, 0.538936, 1.57471", \
+            "0.131591, 0.155243, 0.246044, 0.573019, 1.6092", \
+            "0.192084, 0.226998, 0.339403, 0.673419, 1.71171", \
+            "0.286002, 0.341126, 0.512477, 0.9425, 2.00017" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.071535, 0.103963, 0.232962, 0.703891, 2.20083", \
-            "0.0716346, 0.104026, 0.232979, 0.703971, 2.20083", \
-            "0.0768782, 0.10737, 0.233332, 0.70395, 2.20062", \
-            "0.121535, 0.152359, 0.264898, 0.707113, 2.20103", \
-            "0.221958, 0.263346, 0.401066, 0.811674, 2.20968" \
+            "0.0715335, 0.103958, 0.232948, 0.703906, 2.2008", \
+            "0.0716332, 0.104027, 0.232976, 0.703974, 2.20083", \
+            "0.0768763, 0.107323, 0.233332, 0.703959, 2.20091", \
+            "0.121524, 0.15235, 0.264894, 0.707112, 2.20103", \
+            "0.22195, 0.26334, 0.401061, 0.811815, 2.20965" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0452848, 0.0576817, 0.103566, 0.264391, 0.770495", \
-            "0.0543463, 0.0667868, 0.112405, 0.273419, 0.779583", \
-            "0.0827741, 0.0970996, 0.145171, 0.306075, 0.812484", \
-            "0.129529, 0.153439, 0.225741, 0.409995, 0.918198", \
-            "0.175114, 0.216029, 0.340234, 0.628272, 1.21451" \
+            "0.0455647, 0.0579555, 0.103835, 0.264673, 0.770796", \
+            "0.0546669, 0.0671079, 0.112787, 0.273764, 0.779922", \
+            "0.0831377, 0.0974703, 0.145499, 0.306333, 0.812714", \
+            "0.13006, 0.15393, 0.226121, 0.410328, 0.919096", \
+            "0.175486, 0.216427, 0.340634, 0.628629, 1.215" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397023, 0.0543538, 0.112883, 0.329016, 1.01903", \
-            "0.0390376, 0.0539092, 0.112943, 0.329156, 1.0191", \
-            "0.0489697, 0.061984, 0.115873, 0.329049, 1.01895", \
-            "0.0884288, 0.105003, 0.160723, 0.347861, 1.01958", \
-            "0.175119, 0.201381, 0.28137, 0.490694, 1.07771" \
+            "0.0397085, 0.0543645, 0.112935, 0.329069, 1.01879", \
+            "0.0390599, 0.0539272, 0.112972, 0.329089, 1.0188", \
+            "0.0488269, 0.0618841, 0.11578, 0.329337, 1.01889", \
+            "0.0880403, 0.104661, 0.16046, 0.34772, 1.01958", \
+            "0.174703, 0.200967, 0.280979, 0.4904, 1.07808" \
           );
         }
       }
@@ -324,22 +326,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00868213, 0.00870786, 0.00850965, 0.00813118, 0.00798531", \
-            "0.0084637, 0.00844654, 0.0082942, 0.00795628, 0.0077588", \
-            "0.00768517, 0.00772164, 0.00774885, 0.00766974, 0.00747267", \
-            "0.00756707, 0.00758719, 0.00767826, 0.00780898, 0.00779897", \
-            "0.0102052, 0.0101745, 0.0101553, 0.0102739, 0.0103575" \
+            "0.00868657, 0.00870917, 0.0084989, 0.00813936, 0.0079844", \
+            "0.00846583, 0.00844644, 0.00829605, 0.00795606, 0.00775915", \
+            "0.00768544, 0.00772208, 0.00774929, 0.00767037, 0.00748013", \
+            "0.0075673, 0.00758752, 0.00767879, 0.00780981, 0.00779954", \
+            "0.0102052, 0.0101746, 0.0101555, 0.0102745, 0.0103578" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.021556, 0.0216665, 0.021703, 0.021493, 0.0213075", \
-            "0.0212596, 0.0213657, 0.0213884, 0.0211641, 0.0210585", \
-            "0.0209384, 0.0210386, 0.0211702, 0.0210265, 0.0209636", \
-            "0.0209986, 0.021072, 0.0213137, 0.0214298, 0.0213765", \
-            "0.0235436, 0.0234912, 0.0236082, 0.0238711, 0.0238652" \
+            "0.0215396, 0.0216768, 0.0217014, 0.0214904, 0.0213249", \
+            "0.0212565, 0.0213612, 0.0213921, 0.0211676, 0.0210612", \
+            "0.0209381, 0.0210382, 0.021171, 0.0210119, 0.0209476", \
+            "0.0209984, 0.0210719, 0.0213139, 0.0214293, 0.021372", \
+            "0.0235435, 0.0234911, 0.0236082, 0.0238708, 0.0238684" \
           );
         }
       }
@@ -350,22 +352,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0140072, 0.0141007, 0.0142267, 0.0142961, 0.0142613", \
-            "0.0137041, 0.0138403, 0.0140838, 0.0142448, 0.0142877", \
-            "0.0135057, 0.0135677, 0.0137745, 0.0140469, 0.0142145", \
-            "0.0136027, 0.0135945, 0.0136276, 0.0138326, 0.0141611", \
-            "0.0162026, 0.0158309, 0.0151492, 0.0144986, 0.014263" \
+            "0.0139873, 0.0141118, 0.014227, 0.0142961, 0.0142616", \
+            "0.0137044, 0.0138416, 0.0140847, 0.0142452, 0.0142887", \
+            "0.0135068, 0.0135692, 0.0137764, 0.0140483, 0.0142152", \
+            "0.0136038, 0.0135957, 0.0136288, 0.0138339, 0.0141787", \
+            "0.0162029, 0.015831, 0.0151496, 0.0144995, 0.0142631" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000333398, -0.000297863, -0.000208801, -5.18496e-05, 0.000167183", \
-            "-0.000870627, -0.000820025, -0.000688574, -0.000500393, -0.00029846", \
-            "-0.00123763, -0.001166, -0.00100629, -0.000778832, -0.000561384", \
-            "-0.000901715, -0.000951769, -0.000975802, -0.000846499, -0.000660532", \
-            "0.00202995, 0.00168561, 0.000873716, 2.56909e-05, -0.000323339" \
+            "-0.000334172, -0.000297896, -0.000204668, -4.87655e-05, 0.000170348", \
+            "-0.000871166, -0.000820382, -0.000687968, -0.000500602, -0.000300749", \
+            "-0.00123766, -0.00116634, -0.00100577, -0.000777959, -0.000560646", \
+            "-0.000901435, -0.000951559, -0.000975511, -0.000846141, -0.000660076", \
+            "0.00203056, 0.00168613, 0.00087408, 2.59063e-05, -0.000323133" \
           );
         }
       }
@@ -376,22 +378,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00518562, 0.005357, 0.00563503, 0.00578864, 0.00586184", \
-            "0.00503949, 0.00517759, 0.00546501, 0.00564481, 0.00568979", \
-            "0.00464225, 0.00474079, 0.00497716, 0.00523882, 0.00532679", \
-            "0.00501752, 0.00504036, 0.00517212, 0.0054404, 0.00560582", \
-            "0.00859183, 0.00854052, 0.00849869, 0.00865419, 0.0088227" \
+            "0.00518845, 0.00535747, 0.00563592, 0.00579057, 0.00586045", \
+            "0.00503926, 0.00517564, 0.00546331, 0.00564307, 0.00568951", \
+            "0.00464211, 0.00474065, 0.00496285, 0.00524268, 0.00532431", \
+            "0.00501742, 0.00504026, 0.00517212, 0.00543889, 0.00560573", \
+            "0.00859182, 0.00854056, 0.00849869, 0.00865379, 0.00882333" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0186478, 0.0187799, 0.0189458, 0.018941, 0.0189055", \
-            "0.0183957, 0.0185183, 0.0186924, 0.0186901, 0.0186847", \
-            "0.0182756, 0.0183883, 0.0186059, 0.0186891, 0.0187075", \
-            "0.0192772, 0.0193237, 0.0195559, 0.0198009, 0.0198944", \
-            "0.0233699, 0.0232533, 0.0232973, 0.0235795, 0.0237354" \
+            "0.0186485, 0.0187755, 0.0189459, 0.0189375, 0.0189048", \
+            "0.0183961, 0.0185184, 0.0186916, 0.0186893, 0.0186857", \
+            "0.0182758, 0.0183882, 0.0186061, 0.0186886, 0.018709", \
+            "0.0192769, 0.0193234, 0.0195555, 0.0198004, 0.019894", \
+            "0.0233694, 0.0232527, 0.0232966, 0.0235787, 0.0237263" \
           );
         }
       }
@@ -402,22 +404,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149846, 0.0150299, 0.0150885, 0.0151765, 0.0152128", \
-            "0.0147638, 0.0148189, 0.0149445, 0.0150727, 0.0151529", \
-            "0.0146234, 0.0146678, 0.0148123, 0.0149938, 0.0151289", \
-            "0.0146846, 0.0146945, 0.0147442, 0.0149079, 0.0152053", \
-            "0.0170301, 0.0167822, 0.0162411, 0.0156576, 0.0153894" \
+            "0.014983, 0.0150283, 0.0150888, 0.0151744, 0.0152168", \
+            "0.0147613, 0.0148164, 0.014943, 0.0150714, 0.0151574", \
+            "0.0146214, 0.0146656, 0.01481, 0.0149903, 0.0151236", \
+            "0.0146825, 0.0146924, 0.0147421, 0.0149061, 0.0151997", \
+            "0.0170271, 0.0167792, 0.0162383, 0.0156552, 0.0153875" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00122558, 0.0012398, 0.00128402, 0.00136621, 0.00150641", \
-            "0.00102486, 0.00106503, 0.00113494, 0.00125702, 0.00137636", \
-            "0.000770118, 0.000835651, 0.000981453, 0.00115575, 0.00129017", \
-            "0.000876657, 0.000875188, 0.000932668, 0.00110664, 0.00128606", \
-            "0.00313946, 0.00287128, 0.00227427, 0.00171742, 0.00153827" \
+            "0.00122713, 0.00124053, 0.00128327, 0.00136667, 0.00150704", \
+            "0.00102641, 0.00105637, 0.00113589, 0.00125729, 0.00137422", \
+            "0.000768365, 0.000832016, 0.000981478, 0.00115299, 0.0012906", \
+            "0.000861541, 0.000862574, 0.000924788, 0.00110322, 0.00127883", \
+            "0.00308883, 0.00282556, 0.00224119, 0.00169996, 0.00152609" \
           );
         }
       }

@@ -21,6 +21,9 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 DELAY_AT = 0.5
 
+# an output's max_capacitance is the load at which its slowest slew reaches this (ns)
+MAX_TRANSITION = SLEWS[-1]
+
 # pin capacitance is taken at this grid point (slew, load index)
 CAPACITANCE_AT = (1, 0)
 
@@ -32,8 +35,10 @@ SETTLED = 0.01
 START_NS = 0.5
 
 # The time step is held near the output's edge rate, which grows with load. The default
-# chgtol of 10 fC is above the charges measured here, so it is lowered.
-OPTIONS = "method=gear chgtol=1e-17"
+# chgtol of 10 fC is above the charges measured here, so it is lowered. gmin is lowered
+# from ngspice's 1e-12 S too, which added up to 11 % to the leakage of xor2_1 at tt.
+GMIN = 1e-15
+OPTIONS = f"method=gear chgtol=1e-17 gmin={GMIN:g}"
 STEP_SHARE = 1 / 200
 STEP_NS = 0.003
 STEP_NS_PER_PF = 1.0
@@ -337,6 +342,7 @@ class Result:
     area: float
     arcs: list
     capacitance: dict    # pin -> (rise, fall) in pF
+    max_capacitance: float   # pF
     input_power: list
     leakage: list        # (when, nW)
     seconds: float = 0.0
@@ -443,6 +449,44 @@ def arcs_of(function, output, samples, shape):
     return arcs
 
 
+def crossing(row, loads, limit):
+    """The least load at which a slew row reaches limit, linear between grid points, or None
+    where it stays under the limit to the end of the axis."""
+    for index, slew in enumerate(row):
+        if slew < limit:
+            continue
+        if index == 0:
+            return loads[0] if slew == limit else -math.inf
+        low, high = row[index - 1], slew
+        return loads[index - 1] + (limit - low) / (high - low) * (loads[index] - loads[index - 1])
+    return None
+
+
+def max_capacitance(name, arcs, loads, limit=MAX_TRANSITION):
+    """The load at which the slowest output slew of any arc, edge and input slew reaches limit."""
+    found = []
+    for arc in arcs:
+        for key in ("rise_transition", "fall_transition"):
+            if key not in arc.tables:
+                raise CharacterizeError(f"{name}: no {key} from {arc.related}")
+            for row in arc.tables[key]:
+                if len(row) != len(loads) or not all(math.isfinite(slew) for slew in row):
+                    raise CharacterizeError(f"{name}: {key} from {arc.related} has a row {row} "
+                                            f"that does not fit {len(loads)} loads")
+                load = crossing(row, loads, limit)
+                if load == -math.inf:
+                    raise CharacterizeError(f"{name}: {key} from {arc.related} is {row[0]:.4g} ns at "
+                                            f"{loads[0]} pF, past max_transition {limit} ns at the "
+                                            f"start of the load axis")
+                if load is not None:
+                    found.append(load)
+    if not found:
+        raise CharacterizeError(f"{name}: every output slew stays under max_transition {limit} ns "
+                                f"up to {loads[-1]} pF, the end of the load axis; the axis must "
+                                f"grow to reach max_capacitance")
+    return min(found)
+
+
 def input_power_of(function, samples, shape):
     """Energy of input edges that leave the output as it was, per slew, at the least load."""
     slews, loads = shape
@@ -507,10 +551,11 @@ def characterize(cell, variant, corner, netlist, area, folder):
     shape = (len(SLEWS), len(LOADS))
     leakage_rows = [(logic.condition([dict(state)], function.inputs), power * 1e9)
                     for state, power in sorted(leakage.items())]
+    arcs = arcs_of(function, output, samples, shape)
     return Result(
-        name=name, corner=corner, function=function, output=output, area=area,
-        arcs=arcs_of(function, output, samples, shape),
+        name=name, corner=corner, function=function, output=output, area=area, arcs=arcs,
         capacitance=capacitance_of(function, samples, corner.vdd),
+        max_capacitance=max_capacitance(f"{name} at {corner.label}", arcs, LOADS),
         input_power=input_power_of(function, samples, shape),
         leakage=leakage_rows,
         seconds=time.monotonic() - started,

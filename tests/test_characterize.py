@@ -1,6 +1,7 @@
 import pytest
 
 from odrel import characterize, logic
+from odrel.views import liberty
 from odrel.characterize import CharacterizeError, Edge, Sample
 
 CASES = characterize.source.ROOT / "tests" / "cases" / "characterize"
@@ -257,3 +258,81 @@ def test_netlist_that_ngspice_cannot_load_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterize, "cell_parts", lambda cell: (XOR2, "X"))
     with pytest.raises(CharacterizeError, match="ngspice exited with 1 before any measure"):
         characterize.characterize("xor2_1", "strict", TT, CASES / "unknown_model_xor2.spice", 17.5, tmp_path)
+
+
+# max_capacitance
+
+LOADS = characterize.LOADS
+LIMIT = characterize.MAX_TRANSITION
+QUIET = [0.05, 0.06, 0.08, 0.1, 0.2]
+# slowest rows: crossings between 0.03 and 0.1 pF, and between 0.008 and 0.03 pF
+LATE = [0.2, 0.4, 0.9, 1.3, 1.7]
+EARLY = [0.1, 0.3, 1.0, 2.0, 3.0]
+
+
+def _arc(rise, fall, related="A"):
+    rows = lambda last: [QUIET] * (len(characterize.SLEWS) - 1) + [last]
+    return characterize.Arc("X", related, "positive_unate", None,
+                            {"rise_transition": rows(rise), "fall_transition": rows(fall)})
+
+
+@pytest.mark.parametrize("row, load", [(LATE, 0.03 + 0.2 / 0.4 * 0.07), (EARLY, 0.008 + 0.5 / 1.0 * 0.022)])
+def test_max_capacitance_between_grid_points(row, load):
+    assert characterize.max_capacitance("cell", [_arc(row, QUIET)], LOADS) == pytest.approx(load)
+
+
+@pytest.mark.parametrize("rise, fall", [(LATE, EARLY), (EARLY, LATE)])
+def test_max_capacitance_takes_the_slower_edge(rise, fall):
+    assert characterize.max_capacitance("cell", [_arc(rise, fall)], LOADS) == pytest.approx(0.019)
+
+
+def test_max_capacitance_takes_the_slower_arc_in_either_order():
+    arcs = [_arc(LATE, QUIET, "A"), _arc(QUIET, EARLY, "B")]
+    assert characterize.max_capacitance("cell", arcs, LOADS) == pytest.approx(0.019)
+    assert characterize.max_capacitance("cell", arcs[::-1], LOADS) == pytest.approx(0.019)
+
+
+def test_max_capacitance_of_strict_xor2_at_ss():
+    """The rise slew reaches 1.5 ns at about 49.6 fF, and the fall slew alone would give 88.9 fF."""
+    name = "odrel_strict__xor2_1"
+    path = characterize.source.ROOT / "lib" / "odrel_strict__ss_100C_1v60.lib"
+    arcs = [characterize.Arc(pin, related, sense, when, {key: table[2] for key, table in tables.items()})
+            for pin, related, sense, when, tables in liberty.read_arcs(path, name)]
+    quiet = [[0.0] * len(LOADS)] * len(characterize.SLEWS)
+    only = lambda key: [characterize.Arc(arc.pin, arc.related, arc.sense, arc.when,
+                                         {**{other: quiet for other in ("rise_transition", "fall_transition")},
+                                          key: arc.tables[key]}) for arc in arcs]
+    assert characterize.max_capacitance(name, arcs, LOADS) == pytest.approx(0.0496, abs=0.0005)
+    assert characterize.max_capacitance(name, only("rise_transition"), LOADS) == pytest.approx(0.0496, abs=0.0005)
+    assert characterize.max_capacitance(name, only("fall_transition"), LOADS) == pytest.approx(0.0889, abs=0.0005)
+
+
+@pytest.mark.parametrize("last, load", [(LIMIT, LOADS[-1]), (LIMIT - 1e-4, None)])
+def test_max_capacitance_at_the_end_of_the_axis(last, load):
+    row = [0.2, 0.4, 0.8, 1.2, last]
+    if load is None:
+        with pytest.raises(CharacterizeError, match="cell at tt.*the axis must grow"):
+            characterize.max_capacitance("cell at tt", [_arc(row, QUIET)], LOADS)
+    else:
+        assert characterize.max_capacitance("cell at tt", [_arc(row, QUIET)], LOADS) == pytest.approx(load)
+
+
+@pytest.mark.parametrize("first, load", [(LIMIT, LOADS[0]), (LIMIT + 1e-4, None)])
+def test_max_capacitance_at_the_start_of_the_axis(first, load):
+    row = [first, 1.6, 1.7, 1.8, 1.9]
+    if load is None:
+        with pytest.raises(CharacterizeError, match="cell: rise_transition from A .* start of the load axis"):
+            characterize.max_capacitance("cell", [_arc(row, QUIET)], LOADS)
+    else:
+        assert characterize.max_capacitance("cell", [_arc(row, QUIET)], LOADS) == pytest.approx(load)
+
+
+@pytest.mark.parametrize("tables", [
+    {"rise_transition": [LATE] * 5},
+    {"rise_transition": [LATE] * 5, "fall_transition": [LATE[:4]] * 5},
+    {"rise_transition": [LATE] * 5, "fall_transition": [[0.2, float("nan"), 0.9, 1.3, 1.7]] * 5},
+])
+def test_max_capacitance_of_garbled_tables_fails(tables):
+    arc = characterize.Arc("X", "A", "positive_unate", None, tables)
+    with pytest.raises(CharacterizeError, match="cell: .*fall_transition from A"):
+        characterize.max_capacitance("cell", [arc], LOADS)

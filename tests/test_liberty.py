@@ -22,7 +22,7 @@ def _result():
     shape = (len(characterize.SLEWS), len(characterize.LOADS))
     return Result(name=NAME, corner=TT, function=function, output="X", area=17.5168,
                   arcs=characterize.arcs_of(function, "X", samples, shape),
-                  capacitance=characterize.capacitance_of(function, samples, TT.vdd),
+                  capacitance=characterize.capacitance_of(function, samples, TT.vdd), max_capacitance=0.0625,
                   input_power=[], leakage=[("!A&!B", 0.4), ("!A&B", 0.3), ("A&!B", 0.2), ("A&B", 0.1)])
 
 
@@ -41,6 +41,21 @@ def test_tables_read_back_as_written(tmp_path):
     text = path.read_text()
     assert "cell_leakage_power : 0.25;" in text
     assert "capacitance : 0.00388889;" in text
+    assert "    cell_footprint : \"odrel_strict__xor2\";\n" in text
+    assert "      max_capacitance : 0.0625;\n      max_transition : 1.5;\n" in text
+
+
+@pytest.mark.parametrize("name, footprint", [("odrel_strict__xor2_1", "odrel_strict__xor2"),
+                                             ("odrel_relaxed__xor2_2", "odrel_relaxed__xor2"),
+                                             ("odrel_strict__xor3_1", "odrel_strict__xor3")])
+def test_footprint_keeps_variant_and_function(name, footprint):
+    assert liberty.footprint(name) == footprint
+
+
+@pytest.mark.parametrize("name", ["odrel_strict__xor2", "odrel_strict__xor2_x", "_1"])
+def test_footprint_needs_a_drive(name):
+    with pytest.raises(liberty.LibertyError, match="no drive suffix"):
+        liberty.footprint(name)
 
 
 def test_committed_library_has_both_senses_per_input():

@@ -1,7 +1,9 @@
 """sky130A GDS layers used by the fabric."""
 
 NWELL = (64, 20)
+NWELL_PIN = (64, 16)
 NWELL_LABEL = (64, 5)
+PWELL_PIN = (122, 16)
 PWELL_LABEL = (64, 59)
 DIFF = (65, 20)
 POLY = (66, 20)

@@ -55,8 +55,13 @@ class Frame(_Fabric):
             if is_rail:
                 self.box(layers.MET1_PIN, *box)
                 self.label(layers.MET1_LABEL, port, width // 2, (box[1] + box[3]) // 2)
-        self.label(layers.NWELL_LABEL, "VPB", width // 2, half)
-        self.label(layers.PWELL_LABEL, "VNB", width // 2, 0)
+
+        # body pins, which Magic needs to keep VPB and VNB as ports
+        pin = nm(rules.v("body_pin_half"))
+        for spec, label, port, y in ((layers.NWELL_PIN, layers.NWELL_LABEL, "VPB", half),
+                                     (layers.PWELL_PIN, layers.PWELL_LABEL, "VNB", 0)):
+            self.box(spec, width // 2 - pin, y - pin, width // 2 + pin, y + pin)
+            self.label(label, port, width // 2, y)
 
 
 class Line(_Fabric):

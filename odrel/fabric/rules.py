@@ -66,6 +66,7 @@ FRAME = {
     "psdm_bottom": Rule(1.355, "hd psdm edge, 0.38 from the tap cell's psdm (psdm.1)"),
     "rail_mcon_half": Rule(0.085, "hd rail mcons at x = 0.23 + 0.46 k, y within 0.085 of the rail"),
     "rail_li_half": Rule(0.085, "hd li1 rail"),
+    "body_pin_half": Rule(0.085, "hd nwell.pin and pwell.pin, 0.17 um squares on the rail centre"),
 }
 
 

@@ -18,6 +18,14 @@ def library_name(variant, corner):
     return f"odrel_{variant}__{corner.label}"
 
 
+def footprint(name):
+    """Variant and function without the drive, so that a resizer never swaps variants."""
+    function, _, drive = name.rpartition("_")
+    if not function or not drive.isdigit():
+        raise LibertyError(f"{name}: no drive suffix to take a footprint from")
+    return function
+
+
 def _value(number):
     return f"{number:.6g}"
 
@@ -58,7 +66,7 @@ def render(variant, corner, results):
         "  pulling_resistance_unit : \"1kohm\";",
         "  leakage_power_unit : \"1nW\";",
         "  capacitive_load_unit (1, pf);",
-        "  default_max_transition : 1.5;",
+        f"  default_max_transition : {_value(characterize.MAX_TRANSITION)};",
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         "  default_inout_pin_cap : 0;",
@@ -114,6 +122,7 @@ def _cell(lines, result, size):
     delay, energy, energy_1d = f"delay_{size}x{size}", f"energy_{size}x{size}", f"energy_{size}"
     lines.append(f"  cell ({result.name}) {{")
     lines.append(f"    area : {result.area:.4f};")
+    lines.append(f"    cell_footprint : \"{footprint(result.name)}\";")
     total = sum(power for _, power in result.leakage) / len(result.leakage)
     lines.append(f"    cell_leakage_power : {_value(total)};")
     for when, power in result.leakage:
@@ -144,7 +153,8 @@ def _cell(lines, result, size):
     lines.append("      related_power_pin : VPWR;")
     lines.append("      related_ground_pin : VGND;")
     lines.append(f"      function : \"{result.function.liberty()}\";")
-    lines.append(f"      max_capacitance : {_value(loads[-1])};")
+    lines.append(f"      max_capacitance : {_value(result.max_capacitance)};")
+    lines.append(f"      max_transition : {_value(characterize.MAX_TRANSITION)};")
     for arc in result.arcs:
         lines.append("      timing () {")
         lines.append(f"        related_pin : \"{arc.related}\";")
