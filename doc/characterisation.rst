@@ -80,6 +80,11 @@ stops and names the edge. The maximum time step is 3 ps plus 1 ns per pF of
 load, at most 1/200 of the window, and chgtol is lowered to 1e-17 because the
 default of 10 fC is larger than the charges being measured.
 
+gmin is set to 1e-15 S. ngspice's default of 1e-12 S puts a conductance
+across every junction, and at 1.8 V those currents added 2 to 11 % to the
+leakage of xor2_1 at tt (A&!B gave 0.193 nW instead of 0.174 nW). At 1e-15 S
+the leakage no longer moves with gmin.
+
 What goes in the tables
 -----------------------
 
@@ -110,6 +115,20 @@ for B. A delay table holds, at each grid point, the slowest state that its
    * - ``leakage_power``
      - VPWR times the supply current at the operating point of each state
 
+The output pin also carries its limits. ``max_transition`` is 1.5 ns, the
+end of the input slew axis, as in hd. ``max_capacitance`` is the load at
+which the slowest output slew of any timing group, output edge and input
+slew reaches 1.5 ns, interpolated linearly between load points as a timer
+reads the table. For strict xor2_1 at ss the rise slew gets there at
+49.6 fF, while the fall slew would allow 88.9 fF, so the limit always comes
+from the slower edge. A cell whose slew stays under 1.5 ns up to the last
+load point is refused, because its limit would lie past the table. A
+drive-2 cell will need a longer load axis for that reason.
+
+Every cell has a ``cell_footprint`` of its variant and function, for example
+``odrel_strict__xor2``. OpenROAD's resizer then keeps to one variant when it
+changes drive.
+
 A negative internal energy is kept as measured. When A rises with B at 1,
 the rising gate pushes charge back into VPWR through the pfet overlap
 capacitance, and the supplies deliver less than nothing over the window
@@ -125,7 +144,10 @@ Verilog
 
 Each cell's Verilog has a specify block written from the tt library of its
 variant, at 0.04 ns and 0.008 pF, with one state-dependent path per timing
-group.
+group. The first line of the file names that library and grid point. As in
+hd, the model is a ``celldefine`` module inside an include guard, and its
+power ports VGND, VNB, VPB and VPWR exist only when ``USE_POWER_PINS`` is
+defined.
 
 .. code-block:: verilog
 
@@ -148,34 +170,39 @@ read from the committed libraries that ``make commit-views`` wrote.
      - A (fF)
      - B (fF)
      - leakage (pW)
+     - max_capacitance of X (fF)
    * - strict
      - tt
      - 238
      - 196
      - 4.00
      - 3.62
-     - 343
+     - 330
+     - 64.5
    * - strict
      - ss
      - 327
      - 279
      - 3.95
      - 3.55
-     - 2278
+     - 2267
+     - 49.6
    * - relaxed
      - tt
      - 233
      - 191
      - 4.16
      - 3.83
-     - 371
+     - 357
+     - 69.9
    * - relaxed
      - ss
      - 320
      - 270
      - 4.11
      - 3.76
-     - 2408
+     - 2397
+     - 54.1
 
 hd xor2_1 has 4.38 and 4.34 fF on A and B and 4.3 pW of leakage at tt. Its
 pfets are pfet_01v8_hvt, so the leakage is not a fair comparison (design
@@ -184,7 +211,7 @@ review R11).
 In ``signoff run signoff/odrel.toml`` (report in
 ``build/signoff/odrel/report.json``), the arcs check passed all 103 items on
 both variants at both corners. Its largest difference from our tables was
-1.4 % (0.9 ps), on the fall slew from B of the relaxed cell at tt.
+0.65 % (0.55 ps), on the fall slew from B (A at 1) of the relaxed cell at tt.
 
 Cross-check
 -----------

@@ -220,3 +220,56 @@ Found while characterising
      - serious
      - One transient per edge, side state and grid point, each from the operating point of its starting state, in the same ngspice session.
      - signoff arcs on both xor2_1 variants at tt and ss. ``tests/test_characterize.py`` (edges, side-state pick, failed and missing measures) and ``tests/test_crosscheck.py``.
+
+Views in a block flow
+---------------------
+
+The views of xor2_1 were tried in Magic, Netgen, OpenSTA, OpenROAD, Yosys,
+Icarus Verilog and Verilator beside sky130_fd_sc_hd (P3 to P7), and the
+review of the third revision of the plan found T3 and T4 in the output
+limits. signoff passed the cells with every one of these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P3
+     - Magic extracted xor2_1 with the ports VGND VPWR B A X. The GDS labelled VPB and VNB but drew no nwell.pin or pwell.pin under them, so a Netgen run against the CDL failed pin matching on both. hd xor2_1 extracts all seven ports.
+     - serious
+     - The frame draws a 0.17 um nwell.pin (64/16) under the VPB label on the VPWR line and a 0.17 um pwell.pin (122/16) under the VNB label on the lower VGND line, as hd does.
+     - ``tests/test_body_pins.py``: Magic extracts every port from each built GDS, and the same GDS with the two pin shapes removed loses exactly VNB and VPB.
+   * - P4
+     - max_capacitance of X was 0.1 pF, the end of the load axis, where the slowest output slew is about 2 ns against max_transition 1.5 ns. OpenSTA reported no capacitance violation between about 0.066 and 0.1 pF.
+     - serious
+     - max_capacitance is the load at which the slowest output slew of any arc, edge and input slew reaches 1.5 ns, interpolated linearly between load grid points. X also carries max_transition 1.5 ns. Strict xor2_1 gets 64.5 fF at tt and 49.6 fF at ss.
+     - ``tests/test_characterize.py``: crossings between grid points, the slower edge and the slower arc in both orders, the ends of the axis and garbled tables. The tt value against a second simulation in the cross-check (T3).
+   * - P5
+     - OpenROAD's report_equiv_cells found strict and relaxed xor2_1 equivalent with matching footprint, so repair_timing could swap a strict cell for a relaxed one.
+     - minor
+     - Each cell carries a cell_footprint of its variant and function, such as odrel_strict__xor2.
+     - ``tests/test_footprint.py`` runs report_equiv_cells on the committed LEF and tt Liberty beside hd. The variants stay equivalent by function, and with ``-match_cell_footprint`` no cell of the other variant is offered. ``tests/test_liberty.py`` covers the footprint names.
+   * - P6
+     - A netlist that instantiated xor2_1 without power pins failed ``verilator --lint-only`` (PINMISSING on VGND).
+     - minor
+     - Each model is a celldefine module whose power ports exist only under USE_POWER_PINS, inside an include guard. Its first line names the Liberty and grid point of its specify values.
+     - ``tests/test_verilog.py``: a netlist without power pins compiles in Icarus Verilog and lints clean in Verilator without the define. With the define, the same netlist gives PINMISSING on VGND, and one with power pins passes. A model with its last endif removed fails in both tools.
+   * - P7
+     - Liberty leakage of strict xor2_1 at tt was 2 to 11 % above a second simulation (A&!B 0.193 against 0.174 nW). The whole gap came from ngspice's default gmin of 1e-12 S.
+     - minor
+     - The characteriser sets gmin to 1e-15 S. A&!B is now 0.174 nW.
+     - The leakage cross-check runs the A&!B state at 1e-15 S and at a tenth of it.
+   * - T3
+     - signoff does not simulate max_capacitance. For strict xor2_1 at ss the rise slew reaches 1.5 ns at 49.6 fF, while the fall slew would give 88.9 fF, so a limit taken from the wrong edge would pass every check.
+     - serious
+     - The limit is taken from the slowest edge (P4), and one tt value is compared with a second simulation at that load.
+     - ``tests/test_characterize.py::test_max_capacitance_of_strict_xor2_at_ss`` gives 49.6 fF from the committed tables, and 88.9 fF from the fall tables alone. The max_capacitance cross-check runs a second simulation at the tt limit.
+   * - T4
+     - hd xor2_2's max_capacitance is 1.69 times that of xor2_1, so our xor2_2 would land near 110 fF, past the 0.1 pF end of the load axis.
+     - minor
+     - The characteriser refuses a cell whose slowest slew stays under max_transition to the end of the load axis, and names the cell and corner, so the axis must grow before a drive-2 cell is characterised. The axis is still one for the whole library, because only xor2_1 is built.
+     - ``tests/test_characterize.py::test_max_capacitance_at_the_end_of_the_axis``, with the last slew at 1.5 ns and 0.1 ps under it.

@@ -29,6 +29,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | sky130A | process kit | `$PDK_ROOT`, with `PDK=sky130A` |
 | `signoff` | the machine's sign-off command | on PATH; we need it and do not ship it |
 | OpenROAD | 26Q2 | on PATH, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
+| Icarus Verilog | 13.0 | on PATH; `tests/test_verilog.py` compiles the models |
+| Verilator | 5.046 | on PATH; `tests/test_verilog.py` lints the models |
 
 If `$PDK_ROOT` holds no sky130A, `python3 -m odrel build` stops with a message that names the folder it looked in.
 
@@ -53,6 +55,21 @@ Without a cell name these verbs take every cell in the library, and without `--v
 A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and places its pads, straps and pins again, or refuses the count and names the net and the rule (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
+
+## Using the cells in a block
+
+The views follow sky130_fd_sc_hd, so our cells sit beside hd cells in an OpenROAD-flow-scripts block on the sky130hd platform. The flow needs four additions to its `config.mk`.
+
+| Variable | Value |
+|---|---|
+| `ADDITIONAL_SITES` | `odrel_dh`, so that `initialize_floorplan` makes double-height rows |
+| `ADDITIONAL_LEFS` | `lef/odrel_dh.lef` first, then the cell LEFs in `lef/` |
+| `ADDITIONAL_LIBS` | the Liberty of each variant at the block's corner, such as `lib/odrel_strict__tt_025C_1v80.lib` |
+| `ADDITIONAL_GDS` | the cells' GDS from `make cells` (`build/gds/*.gds`) |
+
+`odrel_dh.lef` must be read before the cell LEFs, because a macro that names a site OpenROAD has not seen yet gets the warning ODB-0186 (unknown site) and no site.
+
+Each strict and relaxed cell has its own `cell_footprint` (for example `odrel_strict__xor2`), so a resizer run with `MATCH_CELL_FOOTPRINT=1` may change a cell's drive but never its variant. An output's `max_capacitance` is the load at which its slowest output slew reaches the library's `max_transition` of 1.5 ns. The Verilog models declare VGND, VNB, VPB and VPWR only under `USE_POWER_PINS`, as hd's do, so a synthesised netlist without power pins simulates and lints. Each GDS draws `nwell.pin` and `pwell.pin` under the VPB and VNB labels, so Magic extracts the body ports as well.
 
 ## Layout
 
