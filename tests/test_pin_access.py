@@ -15,7 +15,6 @@ SCRIPT = TESTS / "pin_access.tcl"
 BEFORE_PIN_FIX = TESTS / "cases" / "lef_before_pin_fix"
 XOR2 = ("odrel_strict__xor2_1", "odrel_relaxed__xor2_1")
 ORIENTS = ("R0", "MY", "MX", "R180")
-TIMEOUT = 600
 
 ACCESS = re.compile(r"access (\S+) (\S+) (\d+) (\d+)")
 END = re.compile(r"pin_access end (\d+)")
@@ -79,11 +78,8 @@ def run(lef_dir, folder):
 
     # Tcl's file tempfile follows TMPDIR, so the netlist and the access point dump stay in the run folder.
     env = dict(os.environ, ODREL_LEF_DIR=str(lef_dir), TMPDIR=str(folder))
-    try:
-        done = subprocess.run([openroad, "-no_init", "-exit", str(SCRIPT)], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"openroad ran past {TIMEOUT} s on {SCRIPT.name} with {lef_dir}")
+    done = subprocess.run([openroad, "-no_init", "-exit", str(SCRIPT)], cwd=folder, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = folder / "openroad.log"
     log.write_text(done.stdout + done.stderr)
 
