@@ -253,6 +253,62 @@ The rise and fall capacitances of A differ by about 1 %, so the test does not
 claim to catch a swap of those two. The figures above come from running
 ``tests/crosscheck.py`` and reading ``lib/odrel_strict__tt_025C_1v80.lib``.
 
+Two more decks check the figures that lie off the grid, again on the strict
+cell at tt. ``xor2_1_maxcap_tt.sp`` drives the same eight arcs at an input
+slew of 1.5 ns into a load that the test fills in (``@LOAD@``), and measures
+the 20 to 80 % slew of X on every edge and the level of X at the end of each
+15 ns slot. ``xor2_1_leakage_tt.sp`` takes the operating point at A=1, B=0
+with a gmin that the test fills in (``@GMIN@``) and prints the power drawn
+from VPWR and VPB. ``tests/crosscheck.py`` refuses a deck with a placeholder
+left unfilled or a value for one it does not have.
+
+``tests/test_crosscheck_limits.py`` compares them with the library in
+``build/lib``. At pin X's ``max_capacitance`` the slowest of the eight slews
+must be within 5 % of ``max_transition`` (1.5 ns), and every edge must end
+within 1 % of VPWR of its rail. The slowest fall at that load and the slowest
+slew at half the load must not be within 5 %, so a limit taken from the fall
+edge or off by a factor of 2 would fail. The deck's leakage must move by less
+than 0.5 % between gmin 1e-15 S (the characteriser's) and 1e-16 S and agree
+with the library's ``A&!B`` figure within 1 %. At ngspice's default of
+1e-12 S it must be more than 2 % above the library, which shows that the test
+can see the effect it guards against.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - library
+     - bound
+   * - slowest slew at 64.46 fF, B falling with A at 1 (ps)
+     - 1477.2
+     - 1500 (``max_transition``)
+     - within 5 %
+   * - slowest fall at 64.46 fF, A rising with B at 1 (ps)
+     - 827.6
+     - 1500
+     - not within 5 %
+   * - slowest slew at 32.23 fF (ps)
+     - 852.1
+     - 1500
+     - not within 5 %
+   * - ``A&!B`` leakage at gmin 1e-15 S (nW)
+     - 0.17396
+     - 0.17396
+     - within 1 %
+   * - the same at 1e-16 S (nW)
+     - 0.17394
+     -
+     - within 0.5 % of 1e-15 S
+   * - the same at 1e-12 S (nW)
+     - 0.19340
+     - 0.17396
+     - more than 2 % above
+
+``python3 -m pytest -q -s tests/test_crosscheck_limits.py`` prints the deck
+figures above, and all 16 of its tests passed on the library that ``make``
+had just written.
+
 Run time
 --------
 

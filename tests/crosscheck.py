@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "crosscheck" / "xor2_1_tt.sp"
 NETLIST = ROOT / "build" / "extracted" / "odrel_strict__xor2_1.spice"
 
-KINDS = ("delay_", "slew_", "energy_", "cap_")
-MEASURE = re.compile(r"^\.meas\s+tran\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+KINDS = ("delay_", "slew_", "energy_", "cap_", "level_", "leak_")
+MEASURE = re.compile(r"^(?:\.meas\s+tran|let)\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+PLACEHOLDER = re.compile(r"@(\w+)@")
 RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
@@ -37,7 +38,7 @@ def complaint(stderr, name=None):
     return lines[-1] if lines else "no message"
 
 
-def measure(netlist, workdir, deck=DECK):
+def measure(netlist, workdir, deck=DECK, values=None):
     deck = Path(deck)
     text = deck.read_text()
     names = figures(text)
@@ -45,6 +46,13 @@ def measure(netlist, workdir, deck=DECK):
         raise ValueError(f"{deck} has no figures to measure")
 
     # Placeholders
+    values = values or {}
+    wanted, given = set(PLACEHOLDER.findall(text)), set(values)
+    if wanted - given:
+        raise ValueError(f"{deck} needs a value for {', '.join(sorted(wanted - given))}")
+    if given - wanted:
+        raise ValueError(f"{deck} has no placeholder {', '.join(sorted(given - wanted))}")
+    text = PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
     text = text.replace('.include "NETLIST"', f'.include "{Path(netlist).resolve()}"')
     text = text.replace('"PDK_ROOT/', f'"{os.environ["PDK_ROOT"]}/')
 
