@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all cells views liberty folds commit-views test signoff check clean
+.PHONY: all cells views liberty folds block commit-views test signoff check clean
 
 all: cells views liberty
 
@@ -23,6 +23,19 @@ folds:
 	$(PYTHON) -m odrel check build/folds/gds/*.gds
 	signoff run signoff/folds.toml --only drc,lvs
 
+# The routed block: OpenROAD-flow-scripts on sky130hd with the views that `make` built.
+# Every run starts from an empty build/block, because the flow does not track our views.
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+
+block:
+	@for view in build/lef/odrel_dh.lef build/lib build/gds; do \
+	    [ -e $$view ] || { echo "make block: $$view is missing; run make first" >&2; exit 1; }; \
+	done
+	rm -rf build/block
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
+
 commit-views: liberty
 	$(PYTHON) -m odrel views --out .
 	mkdir -p lib
@@ -42,6 +55,7 @@ signoff:
 
 # Run test and signoff in turn, even under -j, so that the verdict is the last line printed.
 check: all
+	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory folds
 	$(MAKE) --no-print-directory signoff

@@ -1,0 +1,11 @@
+# Timing of the routed block at tt: one clock, with a fifth of the period for
+# the paths outside the block at each side.
+current_design odrel_check
+
+set clk_period 4.0
+set clk_io_pct 0.2
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_outputs]
