@@ -28,7 +28,7 @@ First reading
      - A boundary dummy centred on the cell edge reaches 0.075 um into the next cell. Beside hd dfxtp_1 it comes 0.035 um from hd poly (poly.2 needs 0.21 um) and 0.06 um from hd diffusion (poly.4 needs 0.075 um).
      - serious
      - Lines sit on site centres, which puts the boundary dummies 0.155 um inside the edge.
-     - signoff abutment with inv_1, buf_1, dfxtp_1, decap_4, tapvpwrvgnd_1 and fill_1 of sky130_fd_sc_hd (``library.abuts``) passes on odrel_strict__xor2_1. Routed block DRC comes with the routed block, which is not built yet.
+     - signoff abutment with inv_1, buf_1, dfxtp_1, decap_4, tapvpwrvgnd_1 and fill_1 of sky130_fd_sc_hd (``library.abuts``) passes on odrel_strict__xor2_1. signoff routed runs Magic's and KLayout's DRC on the block from ``make block``, where both variants sit beside hd cells and taps.
    * - R2
      - A 0.48 um li1 rail that ends at the cell side is 0.127 um from the li1 of hd xor2_1, and li.3 needs 0.17 um.
      - serious
@@ -120,7 +120,7 @@ the fix column gives the reason.
      - Source mcons to the VGND rail come 0.06 um from the mcons on an hd rail in the row above or below, and ct.2 needs 0.19 um.
      - serious
      - The VGND rail has a met1 skirt up to 0.475 um from the cell edge. Source mcons start 0.275 um from the edge, which is 0.19 um past the hd mcons (they end at 0.085 um). Our li1 stays 0.255 um from the outer edges, 0.17 um past the hd li1 rail.
-     - signoff abutment, with hd cells and taps in the rows above and below, and signoff drc. The routed block will show it again.
+     - signoff abutment, with hd cells and taps in the rows above and below, and signoff drc. signoff routed runs the same decks on the block from ``make block``.
    * - S2
      - Input pads sit in the middle of their lines, while the requirement asks for them at the line ends.
      - serious
@@ -169,12 +169,12 @@ flow's power grid rather than in the cells.
      - Net n's met1 strap ran on the pad track straight over the li1 pad of pin B. An mcon on B would short to it, and li1 cannot leave B because of the 0.06 um gaps to its neighbours, so global routing stopped with DRT-0073 (no access point) for B of every instance. Signoff's lef check passed the cell.
      - serious
      - Every pin keeps two access points, hd met1 tracks where an mcon and its L1M1_PR landing fit 0.14 um (m1.2) from other nets' met1. Pad pins grow along their line to a second track before the diffusion contacts are placed. The generator refuses a placement that leaves a pin with fewer and names the pin. The n strap of xor2_1 moved to the gap-p height below the upper pads. With folding, a pin's own straps count as well, since the LEF makes them obstructions, and pins may grow along a column; the A pin of xor2_1 moved to column 6.
-     - ``tests/test_generate.py`` (a strap over B is refused, a pin with exactly two access points passes and one with one fails). ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on the built LEFs, and on the LEFs from before the fix in ``tests/cases/lef_before_pin_fix``, which must fail on B. The routed block is not built yet.
+     - ``tests/test_generate.py`` (a strap over B is refused, a pin with exactly two access points passes and one with one fails). ``tests/test_pin_access.py`` runs OpenROAD's ``pin_access`` on the built LEFs, and on the LEFs from before the fix in ``tests/cases/lef_before_pin_fix``, which must fail on B. The routed block (``make block``) uses both variants, and its detailed routing ends with no violation.
    * - P2
      - In a 70 x 70 um sky130hd block with 16 xor2_1 instances, the platform's pdn.tcl lays its met1 follow-pin rails from every row and takes the top edge of an R0 row as power. On a 5.44 um odrel_dh row that edge is a VGND boundary, so VDD rails landed on the outer VGND rail of every odrel cell and on the VGND pins of the hd cells in those rows. Detailed routing and KLayout DRC reported nothing, and the flow's power-grid check flagged only the one such boundary without an odrel cell on it.
      - serious
-     - Open until the routed block is built. In the probe, hiding the odrel_dh rows from pdngen (PRE_PDN_TCL) and restoring them afterwards (POST_PDN_TCL) gave rails that alternate VGND and VPWR every 2.72 um, and the block then routed with no violation and passed the flow's KLayout DRC.
-     - Listed in ``signoff/pending`` as ``block:pdn-rails``, for the routed block.
+     - ``block/config.mk`` sets ``PRE_PDN_TCL`` and ``POST_PDN_TCL``. The first removes the odrel_dh rows before pdngen runs and the second rebuilds them with their names, origins, orientations and site counts, so the follow-pin rails come from the unithd rows alone and alternate VGND and VPWR every 2.72 um.
+     - The fault ``pdn_rails`` in ``signoff/odrel.toml`` removes both scripts from a copy and runs ``make block``, and signoff's routed LVS then reports the ports vdd and vss shorted. On the block as built, the routed check passes.
 
 Review of the fabric revision
 -----------------------------

@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 3 minutes on eight cores, of which characterisation took about 35 s and the tests 100 s.
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 3 minutes on eight cores, of which characterisation took about 35 s and the tests 100 s.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
 
@@ -29,6 +29,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | sky130A | process kit | `$PDK_ROOT`, with `PDK=sky130A` |
 | `signoff` | the machine's sign-off command | on PATH; we need it and do not ship it |
 | OpenROAD | 26Q2 | on PATH, with the sky130hd platform under `$FLOW_HOME/platforms/sky130hd` |
+| OpenROAD-flow-scripts | as installed with OpenROAD | `$FLOW_HOME` (default `/opt/orfs/flow`); `make block` runs its Makefile |
+| Yosys | 0.69 | on PATH; synthesis of the routed block |
 | Icarus Verilog | 13.0 | on PATH; `tests/test_verilog.py` compiles the models |
 | Verilator | 5.046 | on PATH; `tests/test_verilog.py` lints the models |
 
@@ -58,7 +60,7 @@ The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off c
 
 ## Using the cells in a block
 
-The views follow sky130_fd_sc_hd, so our cells sit beside hd cells in an OpenROAD-flow-scripts block on the sky130hd platform. The flow needs four additions to its `config.mk`.
+The views follow sky130_fd_sc_hd, so our cells sit beside hd cells in an OpenROAD-flow-scripts block on the sky130hd platform. The flow needs five additions to its `config.mk`, and `block/config.mk` is a working example.
 
 | Variable | Value |
 |---|---|
@@ -66,10 +68,17 @@ The views follow sky130_fd_sc_hd, so our cells sit beside hd cells in an OpenROA
 | `ADDITIONAL_LEFS` | `lef/odrel_dh.lef` first, then the cell LEFs in `lef/` |
 | `ADDITIONAL_LIBS` | the Liberty of each variant at the block's corner, such as `lib/odrel_strict__tt_025C_1v80.lib` |
 | `ADDITIONAL_GDS` | the cells' GDS from `make cells` (`build/gds/*.gds`) |
+| `PRE_PDN_TCL`, `POST_PDN_TCL` | `block/pdn_hide_dh_rows.tcl` and `block/pdn_restore_dh_rows.tcl` |
 
 `odrel_dh.lef` must be read before the cell LEFs, because a macro that names a site OpenROAD has not seen yet gets the warning ODB-0186 (unknown site) and no site.
 
+The platform's `pdn.tcl` draws a met1 follow-pin rail along every row and takes the upper edge of an R0 row as power. An odrel_dh row is two unithd rows high with VGND on both edges, so without the two scripts pdngen puts VDD on the outer VGND rail of every odrel cell. The first script removes the odrel_dh rows before pdngen and the second rebuilds them afterwards, so the rails come from the unithd rows only.
+
 Each strict and relaxed cell has its own `cell_footprint` (for example `odrel_strict__xor2`), so a resizer run with `MATCH_CELL_FOOTPRINT=1` may change a cell's drive but never its variant. An output's `max_capacitance` is the load at which its slowest output slew reaches the library's `max_transition` of 1.5 ns. The Verilog models declare VGND, VNB, VPB and VPWR only under `USE_POWER_PINS`, as hd's do, so a synthesised netlist without power pins simulates and lints. Each GDS draws `nwell.pin` and `pwell.pin` under the VPB and VNB labels, so Magic extracts the body ports as well.
+
+## Routed block
+
+`make block` places and routes `block/odrel_check.v` with OpenROAD-flow-scripts on sky130hd, using the views that `make` has just built. The block is an error-check slice (an 8-bit parity tree, a 3-input parity, a 2-bit equality and a 2-bit greater-than) on registered inputs and outputs. It instantiates every odrel cell by name in both variants, and synthesis maps the flip-flops and the remaining gates to hd cells. The flow runs from an empty `build/block` on `nproc` cores with `OR_SEED = 1`, and `signoff run` judges the DRC and LVS of its `6_final.gds` in the routed check. `doc/block.rst` gives the instances, areas and slack of the last run. When a cell is added to the library, the block must instantiate it in both variants, because signoff's routed check looks for every cell of the library in the block.
 
 ## Layout
 
@@ -78,6 +87,7 @@ Each strict and relaxed cell has its own `cell_footprint` (for example `odrel_st
 | `cells/` | source of each cell (placement, sizes and schematic) |
 | `odrel/` | the Python package |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, rebuilt and compared in CI |
+| `block/` | the routed block's Verilog, constraints and flow configuration |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest suite |
 | `doc/` | design documents |
