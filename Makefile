@@ -35,6 +35,7 @@ block:
 	rm -rf build/block
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
+	$(PYTHON) -m odrel block-report --out build/block/block.rst
 
 commit-views: liberty
 	$(PYTHON) -m odrel views --out .

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from odrel import characterize, kit, library, licon9, logic
+from odrel import block, characterize, kit, library, licon9, logic
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
@@ -11,7 +11,7 @@ from odrel.views.lef import LefError
 from odrel.views.liberty import LibertyError
 
 ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error,
-          characterize.CharacterizeError, LibertyError, logic.FunctionError)
+          characterize.CharacterizeError, LibertyError, logic.FunctionError, block.BlockError)
 
 
 def targets(cells, variant):
@@ -65,6 +65,11 @@ def folds(args):
     return 0
 
 
+def block_report(args):
+    out, _ = block.report(args.results, args.out)
+    print(out)
+
+
 def show(args):
     for name in library.names():
         print(name)
@@ -116,6 +121,13 @@ def parser():
     verb.add_argument("--out", default=library.FOLDS_BUILD, metavar="DIR",
                       help="folder that receives gds/, cdl/ and lef/ (default build/folds/)")
     verb.set_defaults(run=folds)
+
+    verb = verbs.add_parser("block-report", help="write doc/block.rst from the routed block of make block")
+    verb.add_argument("--results", default=block.RESULTS, metavar="DIR",
+                      help="the flow's results folder with 6_final.odb, .sdc and .spef "
+                           "(default build/block/results/sky130hd/odrel_check/base/)")
+    verb.add_argument("--out", default=block.PAGE, metavar="FILE", help="page to write (default doc/block.rst)")
+    verb.set_defaults(run=block_report)
 
     verb = verbs.add_parser("list", help="print the full name of every cell built so far")
     verb.set_defaults(run=show)

@@ -51,6 +51,7 @@ The command line takes one verb at a time.
 | `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
 | `python3 -m odrel folds [--out DIR]` | the fold cases of xor2_1 (one region at two to four fingers) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a case the generator refuses is printed with its reason |
+| `python3 -m odrel block-report [--results DIR] [--out FILE]` | the report of the routed block from the flow's results (default `build/block/results/sky130hd/odrel_check/base`) as reStructuredText (default `doc/block.rst`) |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
@@ -78,7 +79,7 @@ Each strict and relaxed cell has its own `cell_footprint` (for example `odrel_st
 
 ## Routed block
 
-`make block` places and routes `block/odrel_check.v` with OpenROAD-flow-scripts on sky130hd, using the views that `make` has just built. The block is an error-check slice (an 8-bit parity tree, a 3-input parity, a 2-bit equality and a 2-bit greater-than) on registered inputs and outputs. It instantiates every odrel cell by name in both variants, and synthesis maps the flip-flops and the remaining gates to hd cells. The flow runs from an empty `build/block` on `nproc` cores with `OR_SEED = 1`, and `signoff run` judges the DRC and LVS of its `6_final.gds` in the routed check. `doc/block.rst` gives the instances, areas and slack of the last run. When a cell is added to the library, the block must instantiate it in both variants, because signoff's routed check looks for every cell of the library in the block.
+`make block` places and routes `block/odrel_check.v` with OpenROAD-flow-scripts on sky130hd, using the views that `make` has just built. The block is an error-check slice (an 8-bit parity tree, a 3-input parity, a 2-bit equality and a 2-bit greater-than) on registered inputs and outputs. It instantiates every odrel cell by name in both variants, and synthesis maps the flip-flops and the remaining gates to hd cells. The flow runs from an empty `build/block` on `nproc` cores with `OR_SEED = 1`, and `signoff run` judges the DRC and LVS of its `6_final.gds` in the routed check. `make block` ends with `python3 -m odrel block-report`, which reads the final database with OpenROAD and writes the instances, rows, areas, abutment and slack at tt to `build/block/block.rst`. `doc/block.rst` is the same report, written to `doc/` from the run it names. When a cell is added to the library, the block must instantiate it in both variants, because signoff's routed check looks for every cell of the library in the block.
 
 ## Layout
 
