@@ -112,6 +112,46 @@ whether a router can reach a pin, so ``tests/test_pin_access.py`` runs
 OpenROAD's ``pin_access`` on one instance of each cell in the orientations
 R0, MX, MY and R180 and fails on any signal pin without an access point.
 
+Antenna areas
+-------------
+
+Each input pin in the LEF carries its ANTENNAGATEAREA and each output pin its
+ANTENNADIFFAREA, in um² and in the place and number format of the hd LEF, so
+that OpenROAD's ``check_antennas`` and ``repair_antennas`` see the gates and
+drains behind our pins. The LEF writer traces the nets on the GDS with
+klayout's LayoutToNetlist over diff, poly, licon, li1, mcon and met1, with the
+diffusion cut apart at every gate. The gate area of a pin is the poly over
+diffusion on its net. The diffusion area is the source and drain diffusion on
+its net, and a drain shared by two devices counts once at its drawn size, as
+in hd. Magic splits such a drain between the ad of one device and the as of the
+other, so the sum over the terminals on the net gives the same figure. An
+input that reaches no gate, or an output that reaches no diffusion, stops the
+LEF writer with an error that names the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - odrel_strict__xor2_1 (um²)
+     - odrel_relaxed__xor2_1 (um²)
+     - sky130_fd_sc_hd__xor2_1 (um²)
+   * - A, ANTENNAGATEAREA
+     - 0.402
+     - 0.4305
+     - 0.495
+   * - B, ANTENNAGATEAREA
+     - 0.402
+     - 0.4305
+     - 0.495
+   * - X, ANTENNADIFFAREA
+     - 0.4138
+     - 0.470
+     - 0.8005
+
+``tests/test_antenna.py`` checks the strict gate areas against W x L of the
+CDL, the X diffusion against the ad and as of the Magic extraction, and the
+hd xor2_1 figures computed from the kit's GDS against its LEF.
+
 Finger limits
 -------------
 

@@ -10,6 +10,7 @@ MACRO odrel_relaxed__xor2_1
   SYMMETRY X Y ;
   SITE odrel_dh ;
   PIN A
+    ANTENNAGATEAREA  0.430500 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -18,6 +19,7 @@ MACRO odrel_relaxed__xor2_1
     END
   END A
   PIN B
+    ANTENNAGATEAREA  0.430500 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -64,6 +66,7 @@ MACRO odrel_relaxed__xor2_1
     END
   END VPWR
   PIN X
+    ANTENNADIFFAREA  0.470000 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

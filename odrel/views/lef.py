@@ -46,6 +46,54 @@ def _rect_lines(boxes):
     return [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in boxes]
 
 
+def antenna_areas(layout, top, probes):
+    """Gate and source/drain diffusion area, in um^2, on the net of each port. probes lists
+    (port, layer, point) for every label of a port, with the layer "li1" or "met1"."""
+    import klayout.db as db
+
+    def flat(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    # conductors, with the diffusion cut apart at every gate
+    diff, poly = flat(layers.DIFF), flat(layers.POLY)
+    conductors = {
+        "sd": diff - poly,
+        "poly": poly,
+        "licon": flat(layers.LICON),
+        "li1": flat(layers.LI1),
+        "mcon": flat(layers.MCON),
+        "met1": flat(layers.MET1),
+    }
+    netlist = db.LayoutToNetlist(top.name, layout.dbu)
+    for name, region in conductors.items():
+        netlist.register(region, name)
+        netlist.connect(region)
+    for lower, upper in (("sd", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
+                         ("mcon", "met1")):
+        netlist.connect(conductors[lower], conductors[upper])
+    netlist.extract_netlist()
+
+    # a net counts once, however many labels sit on it
+    nets = {}
+    for port, layer, point in probes:
+        net = netlist.probe_net(conductors[layer], point)
+        if net is not None:
+            nets.setdefault(port, {})[net.cluster_id] = net
+
+    scale = layout.dbu ** 2
+    areas = {}
+    for port, found in nets.items():
+        gate, source_drain = db.Region(), db.Region()
+        for net in found.values():
+            gate.insert(netlist.shapes_of_net(net, conductors["poly"], True) & diff)
+            source_drain.insert(netlist.shapes_of_net(net, conductors["sd"], True))
+        areas[port] = (gate.merged().area() * scale, source_drain.merged().area() * scale)
+    return areas
+
+
 def macro_lef(gds_path, ports):
     """LEF abstract: pins on the labelled li1 and met1 shapes, all else OBS."""
     import klayout.db as db
@@ -94,12 +142,15 @@ def macro_lef(gds_path, ports):
     li1, met1 = region(layers.LI1), region(layers.MET1)
     nwell = region(layers.NWELL)
     pins = {}
+    probes = []
     for port, point in texts(layers.LI1_LABEL):
+        probes.append((port, "li1", point))
         shapes = li1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         if shapes.is_empty():
             raise LefError(f"{gds_path}: label {port} is on no li1 shape")
         pins.setdefault(port, {}).setdefault("li1", db.Region()).insert(shapes)
     for port, point in texts(layers.MET1_LABEL):
+        probes.append((port, "met1", point))
         shapes = met1.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         if shapes.is_empty():
             raise LefError(f"{gds_path}: label {port} is on no met1 shape")
@@ -115,6 +166,22 @@ def macro_lef(gds_path, ports):
     missing = [port for port in ports if port not in pins]
     if missing:
         raise LefError(f"{gds_path}: no labelled shape for port {', '.join(missing)}")
+
+    # Diffusion area goes before gate area and a zero is left out, as in the hd LEF.
+    areas = antenna_areas(layout, top, [probe for probe in probes if probe[0] not in SUPPLIES])
+    antenna = {}
+    for port in ports:
+        if port in SUPPLIES:
+            continue
+        gate, source_drain = areas.get(port, (0.0, 0.0))
+        direction = DIRECTIONS.get(port, "INPUT")
+        if direction == "INPUT" and gate <= 0:
+            raise LefError(f"{gds_path}: input {port} reaches no transistor gate")
+        if direction == "OUTPUT" and source_drain <= 0:
+            raise LefError(f"{gds_path}: output {port} reaches no source/drain diffusion")
+        antenna[port] = [f"    {keyword}  {value:.6f} ;"
+                         for keyword, value in (("ANTENNADIFFAREA", source_drain), ("ANTENNAGATEAREA", gate))
+                         if value > 0]
 
     lines = [
         "# Written by odrel.views.lef from the cell's GDS",
@@ -132,7 +199,7 @@ def macro_lef(gds_path, ports):
     for port in ports:
         use = SUPPLIES.get(port, "SIGNAL")
         direction = "INOUT" if port in SUPPLIES else DIRECTIONS.get(port, "INPUT")
-        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        lines += [f"  PIN {port}", *antenna.get(port, []), f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in ("VGND", "VPWR"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

@@ -46,7 +46,7 @@ The command line takes one verb at a time.
 |---|---|
 | `python3 -m odrel list` | full names of the cells built so far, such as `odrel_strict__xor2_1` |
 | `python3 -m odrel build [CELL ...] [--variant V]` | GDS in `build/gds` |
-| `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF, CDL and the site LEF under `DIR` (default `build/`) |
+| `python3 -m odrel views [CELL ...] [--variant V] [--out DIR]` | LEF (with antenna areas on the signal pins), CDL and the site LEF under `DIR` (default `build/`) |
 | `python3 -m odrel characterize [CELL ...] [--variant V] [--corner C ...] [--jobs N]` | one ngspice session per cell and corner on `build/extracted/CELL.spice`, and one Liberty file per variant and corner in `build/lib`; it prints the time of each session |
 | `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
@@ -76,6 +76,8 @@ The views follow sky130_fd_sc_hd, so our cells sit beside hd cells in an OpenROA
 The platform's `pdn.tcl` draws a met1 follow-pin rail along every row and takes the upper edge of an R0 row as power. An odrel_dh row is two unithd rows high with VGND on both edges, so without the two scripts pdngen puts VDD on the outer VGND rail of every odrel cell. The first script removes the odrel_dh rows before pdngen and the second rebuilds them afterwards, so the rails come from the unithd rows only.
 
 Each strict and relaxed cell has its own `cell_footprint` (for example `odrel_strict__xor2`), so a resizer run with `MATCH_CELL_FOOTPRINT=1` may change a cell's drive but never its variant. An output's `max_capacitance` is the load at which its slowest output slew reaches the library's `max_transition` of 1.5 ns. The Verilog models declare VGND, VNB, VPB and VPWR only under `USE_POWER_PINS`, as hd's do, so a synthesised netlist without power pins simulates and lints. Each GDS draws `nwell.pin` and `pwell.pin` under the VPB and VNB labels, so Magic extracts the body ports as well.
+
+The LEF gives ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each output, as hd does, so `check_antennas` and `repair_antennas` count the gates and drains of our cells on the nets that reach them (see *The regular fabric*, Antenna areas).
 
 ## Routed block
 
