@@ -3,6 +3,7 @@ import copy
 import pytest
 
 from odrel import generate, source
+from odrel.views import lef
 
 XOR2 = source.CELLS / "xor2_1"
 
@@ -31,3 +32,8 @@ def strict_geometry():
 def strict_gds(strict_geometry, tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / f"{strict_geometry.name}.gds"
     return generate.write_gds(strict_geometry, path)
+
+
+@pytest.fixture(scope="session")
+def strict_lef(strict_gds, xor2_placement):
+    return lef.macro_lef(strict_gds, xor2_placement.ports)

@@ -43,11 +43,6 @@ def devices(path):
     return found
 
 
-@pytest.fixture(scope="module")
-def strict_lef(strict_gds, xor2_placement):
-    return lef.macro_lef(strict_gds, xor2_placement.ports)
-
-
 # hand calculation on strict xor2_1
 
 def test_antenna_lines_sit_where_hd_puts_them(strict_lef):

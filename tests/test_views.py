@@ -25,11 +25,6 @@ def rects(block, layer):
             for line in match.group(1).splitlines()]
 
 
-@pytest.fixture(scope="module")
-def strict_lef(strict_gds, xor2_placement):
-    return lef.macro_lef(strict_gds, xor2_placement.ports)
-
-
 # LEF
 
 def test_lef_frame(strict_lef):
