@@ -58,6 +58,8 @@ def test_case_is_read():
     ("wire setup u_flop/Q input1/A rise", "wire setup u_flop/Q input1/A up", "'up' is neither rise nor fall"),
     ("units 1000", "units 1000 um", "units takes 1 fields, not 2"),
     ("row odrel_dh MX 13600 107", "row odrel_dh MX 13600 0", "a row of 0 sites"),
+    ("units 1000", "units 0", "0 database units per micron"),
+    ("core 5520 8160 54740 51680", "core 5520 8160 54740 8160", "core area is empty"),
     ("period clk 4.000000", "clock clk 4.000000", "unknown record 'clock clk 4.000000'"),
     ("instance u_inv sky130_fd_sc_hd__inv_1 9200 10880 10580 13600 inverter -",
      "instance u_inv sky130_fd_sc_hd__inv_1 9200 10880 10580.5 13600 inverter -", "'10580.5' is not an integer"),
@@ -270,6 +272,38 @@ def edge_tables(stage):
     return [lookup(*groups[0][key], stage.slew, stage.load) for key in keys]
 
 
+def fits_table(table, delay):
+    """A reported delay may lie up to BELOW_TABLE under the table value and never above it."""
+    return table * (1 - BELOW_TABLE) <= delay <= table + 2 * ROUNDING
+
+
+def edges_told_apart(stages):
+    """(table, other edge's table, reported) per stage: true where the other edge does not fit."""
+    return any(not fits_table(other, delay) for _, other, delay in stages)
+
+
+@pytest.mark.parametrize("delay, fits", [
+    (0.2 * (1 - BELOW_TABLE), True),
+    (0.2 * (1 - BELOW_TABLE) - 1e-6, False),
+    (0.2 + 2 * ROUNDING, True),
+    (0.2 + 3 * ROUNDING, False),
+])
+def test_tolerance_of_the_table_check(delay, fits):
+    assert fits_table(0.2, delay) is fits
+
+
+@pytest.mark.parametrize("stages", [
+    [(0.2, 0.2005, 0.1995), (0.2, 0.18, 0.1995)],
+    [(0.2, 0.18, 0.1995), (0.2, 0.2005, 0.1995)],
+])
+def test_one_stage_with_edges_apart_is_enough(stages):
+    assert edges_told_apart(stages)
+
+
+def test_edges_that_fit_every_stage_are_refused():
+    assert not edges_told_apart([(0.2, 0.2005, 0.1995), (0.2, 0.1995, 0.1995)])
+
+
 def check_sums(path):
     """Slack is required less arrival, and every arrival is the previous one plus the step's delay."""
     assert path.slack == pytest.approx(path.required - path.arrival, abs=2 * ROUNDING)
@@ -369,13 +403,13 @@ def test_edges_of_our_cells_are_counted_once(measured):
 def test_delays_of_our_cells_follow_their_liberty(measured):
     stages = [stage for stage in measured.paths["odrel"].stages if block.is_odrel(stage.master)]
     assert stages, "the odrel path passes through none of our cells"
-    swap_seen = []
+    compared = []
     for stage in stages:
         table, other = edge_tables(stage)
         print(f"{stage.instance} {stage.from_pin} {stage.from_edge} -> {stage.pin} {stage.edge}: "
               f"reported {stage.delay:.6f} ns, table {table:.6f} ns, other edge {other:.6f} ns")
-        assert table * (1 - BELOW_TABLE) <= stage.delay <= table + 2 * ROUNDING, stage
-        swap_seen.append(abs(other - stage.delay) > BELOW_TABLE * table)
+        assert fits_table(table, stage.delay), stage
+        compared.append((table, other, stage.delay))
 
     # the comparison must tell the edges apart on at least one stage
-    assert any(swap_seen), "the other edge's table fits every stage, so a swapped edge would pass"
+    assert edges_told_apart(compared), "the other edge's table fits every stage, so a swapped edge would pass"
