@@ -17,7 +17,8 @@ liberty: views
 	$(PYTHON) -m odrel characterize
 	$(PYTHON) -m odrel verilog
 
-# fold cases of xor2_1 (one region at a time at two to four fingers), judged by drc and lvs
+# fold cases of xor2_1 (every combination of one and two fingers, nor_n at three and four),
+# the built ones judged by drc and lvs
 folds:
 	$(PYTHON) -m odrel folds
 	$(PYTHON) -m odrel check build/folds/gds/*.gds

@@ -273,3 +273,32 @@ limits. signoff passed the cells with every one of these faults.
      - minor
      - The characteriser refuses a cell whose slowest slew stays under max_transition to the end of the load axis, and names the cell and corner, so the axis must grow before a drive-2 cell is characterised. The axis is still one for the whole library, because only xor2_1 is built.
      - ``tests/test_characterize.py::test_max_capacitance_at_the_end_of_the_axis``, with the last slew at 1.5 ns and 0.1 ps under it.
+
+Folding and wiring
+------------------
+
+A separate mismatch bench found strict xor2_1 spreading about twice as much
+as hd xor2_1 with its pfets changed to pfet_01v8 (P8). Folding is the way
+past the single-finger limits, and the review of the third revision showed
+that a wiring program per half cannot fold the AOI21 (T2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P8
+     - Strict xor2_1 had 6.3 ps of delay sigma at tt and 11.4 ps at ss against 3.2 and 5.0 ps for hd xor2_1 with pfet_01v8 (64 copies, worst arc). hd's devices are 0.65 and 1.0 um, above every strict single-finger limit, and the generator folded one NOR2 region at a time only. nor_n and nor_p at two fingers together failed li.3 between B and n, and either AOI21 region at two fingers failed m1.2.
+     - serious
+     - One exact wiring assignment per cell (``odrel/assign.py``), and the li1 of a named column joined over the whole height only for the net that the placement names there. The li.3 failure came from column 6, which X's pin names in the upper half, merging n's nfet and pfet li1 in the lower half.
+     - The fold outcome table in *Odrel fabric*, Fold cases of xor2_1, written by ``python -m odrel folds --table doc/folds.rst``. Eight of the eighteen combinations build in each variant, nor_n and nor_p at two together among them, and all sixteen pass signoff drc and lvs (``make folds``). ``tests/test_fold.py`` and ``tests/test_assign.py``. The sigma of folded sizes is left to the tuning loop.
+   * - T2
+     - aoi_n at two fingers puts the pads B A n n A B on six lines of the upper gap. A program per half has too little met1 height there for the B and A joins and both straps of X, and cannot consider li1 crossing VPWR.
+     - serious
+     - One program per cell, with the stagger order of each run of pads, the height of every strap in either half (so a pfet-row strap may cross VPWR in li1) and each pin's place and tracks as variables, over the heights of ``rules.HEIGHTS``. The repeated chain order is tried where the mirrored fold has no wiring. Poly lines through the middle are not cut by the program.
+     - The fold outcome table: aoi_n at two builds mirrored in both variants and passes signoff drc and lvs. aoi_p at two is refused with the binding groups named, and fabric:fold-aoi21 in ``signoff/pending`` keeps the track arithmetic (B's pin keeps one access point).
+

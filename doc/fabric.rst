@@ -81,15 +81,23 @@ the mirror image about y = 2.72 um.
      - 2.48 to 2.96
      - hd rail, shared by both halves
 
-Met1 straps run at five heights in each half: in the nfet row (0.73 um), on
-the pad track (1.19 um), one strap pitch below and above it (0.82 and
-1.56 um, called gap-n and gap-p in ``placement.toml``), and in the pfet row
-(2.225 um). Met1 straps carry mcons, so they are 0.23 um tall (0.17 um mcon and 0.03 um
-on each side, m1.4) and reach 0.06 um past the end mcons (m1.5). Li1 runs
-vertically only, 0.17 um wide, on columns and line positions. A column and
-the next line position are only 0.23 um apart, so their li1 must be 0.17 um
-apart in y (li.3). The generator enforces that window, places diffusion
-contacts only where it holds, and refuses a placement otherwise.
+Met1 straps carry mcons, so they are 0.23 um tall (0.17 um mcon and 0.03 um
+on each side, m1.4) and reach 0.06 um past the end mcons (m1.5). Two straps
+of different nets that overlap in x are therefore at least one strap pitch
+(0.37 um) apart in y. A strap centre lies between 0.73 um (0.14 um above the
+VGND skirt) and 2.225 um (0.14 um below the VPWR rail). Inside that range
+``rules.HEIGHTS`` holds the allowed heights of a half, 34 of them, each with
+the feature that places it. These are the two ends, the hd tracks 2 to 6
+(where the router lands on a pin), the low and high pad licons (1.19 and
+1.61 um, where an mcon sits on a pad), and each of these moved by whole strap
+pitches. For example, 1.56 um is one pitch above the low pad licon, and
+1.855 um is one pitch below the VPWR rail's limit.
+
+Li1 runs vertically only, 0.17 um wide, on columns and line positions. A
+column and the next line position are only 0.23 um apart, so their li1 must
+be 0.17 um apart in y (li.3). The wiring assignment (see Folding) keeps that
+window, diffusion contacts are placed only where it holds, and a placement
+that cannot keep it is refused.
 
 Pin access
 ----------
@@ -100,12 +108,12 @@ an mcon fits entirely on the pin's li1 and its met1 landing, 0.29 um by
 0.23 um as in the kit's L1M1_PR via, stays 0.14 um (m1.2) from all other
 met1: rails, skirts, straps of other nets, and straps of the pin's own net,
 which the LEF writes as obstructions because only the labelled li1 is the
-pin. A pin on a line or a column is grown along it, within its half, to the
-nearest tracks with a clear landing, before the diffusion contacts are placed,
-and contacts on the neighbouring columns give way to it (li.3). The generator
-counts the access points of every pin once the li1 is final and refuses the
-placement, naming the pin, when a pin keeps fewer than two. A strap must then
-move to another height, and the gap-n and gap-p heights exist for that.
+pin. The wiring assignment picks two such tracks for every pin, grows the pin's
+li1 along its line or column to both, within its half, and keeps every met1
+landing clear. Diffusion contacts are placed after that, and contacts on the
+neighbouring columns give way to the pin (li.3). The generator counts the
+access points of every pin again once the li1 is final and refuses the
+placement, naming the pin, when a pin keeps fewer than two.
 
 Sign-off's lef check compares the LEF with the layout but does not ask
 whether a router can reach a pin, so ``tests/test_pin_access.py`` runs
@@ -195,7 +203,8 @@ Folding
 ``cells/NAME/placement.toml`` describes a cell at one finger. Each region is
 a chain of nets with its half, row and first column. ``[[pad]]`` names, per
 net, the gap that takes the pad of a line running through both halves.
-``[[strap]]`` names, per net, a half, a level and the places it joins:
+``[[strap]]`` names, per net, a half and the places it joins (its height is
+left to the wiring assignment):
 
 * a region: the net's columns in it, in all fingers;
 * ``pad``: the net's pad lines in that gap;
@@ -206,7 +215,9 @@ region is written down, so a fold breaks nothing. The cell width is not
 given either. It follows from the widest row.
 
 ``odrel/fold.py`` folds a region with count f by mirroring its chain f times,
-so n, B, m, A, VPWR becomes n, B, m, A, VPWR, A, m, B, n at two. Each finger
+so n, B, m, A, VPWR becomes n, B, m, A, VPWR, A, m, B, n at two. A chain that
+starts and ends on one net may also repeat, so VGND, B, q, A, X, n, VGND
+becomes VGND, B, q, A, X, n, VGND, B, q, A, X, n, VGND. Each finger
 adds the region's gate count to its row, and what lies to its right in that
 row moves by as much. A column or line named at one finger moves by the
 largest growth of the rows of its half to its left. A place inside a region
@@ -238,18 +249,70 @@ a band that comes within 0.09 um of a diffusion licon (licon.4). Pads at
 ``odrel/wiring.py`` resolves the listed straps at the folded positions and
 adds two kinds of strap:
 
-* the copies of a non-series net in a folded region are joined at the row's
-  strap level, unless a listed strap names the region;
-* the pads of one net in one gap are joined by a strap at the pad,
-  gap-p or gap-n level.
+* the copies of a non-series net in a folded region are joined, unless a
+  listed strap names the region;
+* the pads of one net in one gap are joined.
 
-The generator tries all plans: the two stagger orders of each run of
-adjacent pads, the level of each pad join, and, for a pin on ``pad``, each
-of its pad lines. It draws the first plan that passes all checks. Otherwise it
-refuses with the reason of the plan that came furthest through the checks
-(the first of those), which names the net and the rule, and the count of
-plans tried. On a region's column, li1 stays in its
-row, and only a column that the placement names by number crosses a gap.
+Wiring assignment
+~~~~~~~~~~~~~~~~~
+
+``odrel/assign.py`` wires the whole cell as one integer program, solved by
+scipy's ``milp`` (HiGHS). Every item below has a set of options, and the
+program picks exactly one option per item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - options
+   * - run of pads on adjacent lines of a gap
+     - low level first, or high level first
+   * - strap (listed, copy or join)
+     - each height of ``rules.HEIGHTS`` in either half from which li1 reaches
+       every place that the strap joins
+   * - pin
+     - each place of the pin (a pad line of its net, or its column), with
+       each pair of hd tracks of its half
+
+An option carries the shapes that it adds. For a strap these are its met1
+and mcons and the li1 from each mcon to the fixed li1 of its strip. For a
+run they are the pad li1 at the chosen levels, and for a pin its li1 up to
+both tracks and the router's landing on each. The rails, skirts, rail
+contacts and lone pads are fixed shapes. The li1 of one net on one column
+or line is one strip: one per row on a region's column (it splits at the
+pad track), one per half on a line, and one over the whole height on a
+column that the placement names. Two options on one strip therefore draw
+their hull, and a variable for the pair stands for it. Every two shapes that
+break m1.2, li.3 or ct.2, or a landing that comes within m1.2 of any met1,
+exclude their options from each other. The m1.4 and m1.5 enclosures are
+part of the strap's shape. An option whose shapes break a rule with the
+fixed shapes is dropped before the solve.
+
+A strap of a pfet row may take a height in the pfet row of the other half.
+Its li1 then crosses the VPWR rail on its columns, and the program turns it
+down wherever the other half's li1 or contacts are in the way. Poly lines
+that run through the middle keep the segments of ``odrel/pads.py``, so the
+program does not cut them.
+
+The objective is the least wire: the met1 length of every strap plus the
+li1 that each option adds to the fixed li1 of its strip. The li1 that a pair
+adds between two options is not counted. The generator draws the chosen
+wiring and runs its own checks on it (every net in one piece, contacts, npc
+bands, and access points on the final li1). A wiring that fails them is
+excluded and the program solved again, up to 25 times, after which the
+generator refuses the cell as undecided. The rows of the program are
+necessary conditions, so when it has no solution, no wiring of that
+placement keeps the rules. The refusal then names the groups of rows that
+bind, found by a deletion filter over the groups (one group per rule and pair
+of nets, such as "m1.2 between B and n"). Corners are compared by their x or
+y separation, as the generator's checks compare them, which is stricter
+than the kit's Euclidean corner spacing.
+
+When no wiring exists with every fold mirrored, the folded regions whose
+chain starts and ends on one net are tried with repeated copies, in every
+combination, and the refusal lists the outcome of each order. On a region's
+column, li1 stays in its row, and only a column that the placement names by
+number crosses a gap.
 
 Series nodes
 ~~~~~~~~~~~~
@@ -269,26 +332,47 @@ a node that needs no joining to work.
 Fold cases of xor2_1
 ~~~~~~~~~~~~~~~~~~~~
 
-``python -m odrel folds`` draws each region of xor2_1 at two fingers, and
-nor_n also at three and four, in both variants, into ``build/folds/``. The
-folded region takes its committed width divided by the count, rounded up to
-the 0.01 um grid and never below the minimum. The regions of its half are
-held inside the staggered-pad limits, which all folds of xor2_1 need.
-``make folds`` then runs ``signoff run signoff/folds.toml --only drc,lvs``
-on the cases that build. Count 1 of each region is the committed cell. In
-the run of ``make folds`` timed under Run times, the eight fold cases of the
-NOR2 passed drc and lvs, and the four AOI21 cases were refused:
+``python -m odrel folds`` draws every combination of one and two fingers of
+the four regions of xor2_1, and nor_n also at three and four, in both
+variants, into ``build/folds/``. A case is named by its counts in the order
+nor_n, nor_p, aoi_n, aoi_p, so odrel_strict__xor2_1_f1121 has aoi_n at two
+fingers. Each region takes its committed width divided by its count, rounded
+up to the 0.01 um grid and never below the minimum, and the regions of a
+half that folds are held inside the staggered-pad limits. ``make folds``
+then runs ``signoff run signoff/folds.toml --only drc,lvs`` on the cases that
+build, and the folds command fails when those differ from the list in
+``signoff/folds.toml``.
 
-* aoi_n at two fingers puts pads of B, A and n on both sides of one another
-  in the upper gap. The three pad joins nest and need three strap levels,
-  and the third, gap-n, comes within m1.2 of the nfet-row strap of X.
-* aoi_p at two fingers puts X at the fold's centre between copies of r,
-  and both need the pfet row's one strap level.
+The table below was written by ``python -m odrel folds --table doc/folds.rst``
+on the 8-core development machine, with one case per core. The time is the
+generator's wall-clock time per case (strict / relaxed), including the GDS,
+CDL and LEF.
 
-``tests/test_fold.py`` keeps these four cases as listed misses, and
-``signoff/pending`` holds the row fabric:fold-aoi21. A drive-2 xor2 cannot
-fold this AOI21, so it will need another arrangement of the AOI21 or another
-topology.
+.. include:: folds.rst
+
+Eight of the eighteen cases build in each variant, including aoi_n at two
+fingers (review T2), with every fold mirrored. In the run of ``make folds``
+named under Run times, all sixteen passed signoff's drc and lvs. Two kinds
+of case are refused:
+
+* aoi_p at two fingers (eight cases). B's pin sits on a B pad in the upper
+  gap, on line 2 or line 7. Over line 2 pass the strap of n (from column 1
+  to its pads), the strap of r (joining its four copies) and B's own join.
+  Over line 7 pass both straps of X, the strap of r and B's join. The
+  landing on a track needs 0.37 um from every strap centre, and the straps
+  0.37 um from each other, so three straps leave at most two of the five
+  tracks of a half (0.85 to 2.21 um), and only with the straps at 0.73,
+  1.10 and 1.47 um. The strap of r must stay in the pfet row, at least
+  0.17 um above the li1 of the high pads (1.775 um), and with r there the
+  other two straps leave one track. Four straps leave at most one. So B
+  keeps one access point on either line.
+* nor_p and aoi_n both at two fingers (two cases per variant). The program
+  has no solution with aoi_n mirrored or repeated. With nor_p folded the
+  lower gap holds the pads of B, A, A and B, and the binding groups include
+  m1.2 and li.3 between A, B, n and X, which the table lists.
+
+``tests/test_fold.py`` keeps the aoi_p cases as listed misses, and
+``signoff/pending`` holds the row fabric:fold-aoi21.
 
 nor_n at two fingers, strict, lower half (the A pin on column 8, n on
 column 1):
@@ -338,14 +422,13 @@ column 1):
      - dummy
 
 Lines 4 and 5 are cut in the gap. The dummy of nor_p on line 5 starts
-0.21 um above B's pad. A's strap on the pad track joins lines 3 and 4 to
-column 8, and B's join at the gap-p height joins lines 2 and 5. Line 2
+0.21 um above B's pad. The program put A's strap at 1.47 um, joining lines
+3 and 4 to column 8, and B's join at 1.855 um, joining lines 2 and 5. Line 2
 carries B's pad in both gaps.
 
 Width and area of xor2_1 by the finger count of one region, from
 ``make folds`` (signoff's ``area_um2`` figures in
-build/signoff/folds/report.json) and, for count 1,
-``signoff run signoff/odrel.toml``:
+build/signoff/folds/report.json):
 
 .. list-table::
    :header-rows: 1
@@ -355,11 +438,6 @@ build/signoff/folds/report.json) and, for count 1,
      - count 2
      - count 3
      - count 4
-   * - aoi_n or aoi_p (three gates, the widest)
-     - 7 sites, 3.22 um, 17.52 um2
-     - refused
-     - not drawn
-     - not drawn
    * - nor_n
      - 7 sites, 3.22 um, 17.52 um2
      - 9 sites, 4.14 um, 22.52 um2
@@ -370,10 +448,20 @@ build/signoff/folds/report.json) and, for count 1,
      - 9 sites, 4.14 um, 22.52 um2
      - not drawn
      - not drawn
+   * - aoi_n (three gates)
+     - 7 sites, 3.22 um, 17.52 um2
+     - 10 sites, 4.60 um, 25.02 um2
+     - not drawn
+     - not drawn
+   * - aoi_p (three gates)
+     - 7 sites, 3.22 um, 17.52 um2
+     - refused
+     - not drawn
+     - not drawn
 
 Each area is the site count times 0.46 um times 5.44 um, and a test checks
-this on the GDS and the LEF of each NOR2 fold. Counts 3 and 4 of the AOI21
-were not drawn, because count 2 is refused already.
+this on the GDS and the LEF of the NOR2 folds and of aoi_n at two. Counts 3
+and 4 of the AOI21 and of nor_p are not drawn.
 
 Where the kit differs from the architecture
 -------------------------------------------
@@ -442,14 +530,14 @@ can go to different halves. Line positions 0 to 6 hold:
 
 Net n leaves the NOR2 in met1: a strap in the nfet row joins the two nfet
 drains to column 1, and a strap in the pfet row joins the pfet drain to it.
-Column 1 climbs in li1 into the upper half, where its strap runs at the
-gap-p height (3.88 um from the cell edge) to the pad on line 4, below the
-pad track, so that the B pin keeps the tracks at 4.25 and 4.59 um. An
+Column 1 climbs in li1 into the upper half, where its strap runs at
+3.88 um from the cell edge to the pad on line 4, below the pad track, so
+that the B pin keeps the tracks at 4.25 and 4.59 um. An
 earlier xor2_1 ran this strap over the B pad on the pad track, and OpenROAD
 found no access point for B (DRT-0073). In the upper half, column 6 joins the
 nfet and pfet drains of X and carries the X pin. In the lower half, a strap
-on the pad track joins A's pad to column 6, which carries the A pin with the
-tracks at 1.87 and 2.21 um. An earlier xor2_1 had the A pin on its pad line;
+at 1.115 um, inside the li1 of A's pad, joins it to column 6, which carries
+the A pin with the tracks at 1.53 and 1.87 um. An earlier xor2_1 had the A pin on its pad line;
 the pads and joins that a fold of the NOR2 adds in the lower gap take every
 track of a pin there (see Folding).
 
@@ -488,8 +576,8 @@ Measured on the 8-core development machine, wall clock:
      - 3.1 s
    * - ``signoff run signoff/odrel.toml`` (both variants, whole run)
      - 16 s
-   * - ``make folds`` (twelve fold cases drawn, eight judged by drc and lvs)
-     - 12 s
+   * - ``make folds`` (36 fold cases tried, 16 drawn and judged by drc and lvs)
+     - 45 s
    * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases included)
      - 18 s
    * - ``.ci/run`` on a clean clone, with pip install, build, tests, fold cases and sign-off

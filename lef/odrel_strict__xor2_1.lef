@@ -15,7 +15,7 @@ MACRO odrel_strict__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.675 1.105 2.845 2.295 ;
+        RECT 2.675 1.030 2.845 1.955 ;
     END
   END A
   PIN B
@@ -93,7 +93,7 @@ MACRO odrel_strict__xor2_1
         RECT 2.215 4.855 2.385 5.185 ;
       LAYER met1 ;
         RECT 0.315 0.615 1.985 0.845 ;
-        RECT 1.465 1.075 2.905 1.305 ;
+        RECT 1.465 1.000 2.905 1.230 ;
         RECT 0.315 2.110 1.065 2.340 ;
         RECT 0.775 3.100 1.985 3.330 ;
         RECT 2.155 3.100 2.905 3.330 ;

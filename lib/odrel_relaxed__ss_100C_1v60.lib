@@ -94,9 +94,9 @@ library (odrel_relaxed__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00410773;
-      rise_capacitance : 0.00409045;
-      fall_capacitance : 0.00412501;
+      capacitance : 0.00408443;
+      rise_capacitance : 0.00406724;
+      fall_capacitance : 0.00410163;
       max_transition : 1.5;
     }
     pin (B) {
@@ -104,8 +104,8 @@ library (odrel_relaxed__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.0037567;
-      rise_capacitance : 0.00377128;
-      fall_capacitance : 0.00374212;
+      rise_capacitance : 0.00377127;
+      fall_capacitance : 0.00374213;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_relaxed__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0541379;
+      max_capacitance : 0.0541364;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175868, 0.203341, 0.308011, 0.688232, 1.90759", \
-            "0.187939, 0.215286, 0.319949, 0.700444, 1.91955", \
-            "0.232387, 0.259758, 0.365663, 0.747548, 1.9668", \
-            "0.350977, 0.378936, 0.486093, 0.871844, 2.09226", \
-            "0.560784, 0.591498, 0.700025, 1.08772, 2.31014" \
+            "0.176108, 0.203587, 0.308278, 0.68849, 1.90794", \
+            "0.188172, 0.215522, 0.320209, 0.700709, 1.91983", \
+            "0.232616, 0.259991, 0.365905, 0.747787, 1.9671", \
+            "0.351251, 0.379217, 0.486382, 0.87213, 2.09256", \
+            "0.561154, 0.591883, 0.700426, 1.08813, 2.31058" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0948254, 0.132545, 0.283202, 0.833944, 2.58365", \
-            "0.0948394, 0.132555, 0.283188, 0.833966, 2.58366", \
-            "0.0950438, 0.132687, 0.283197, 0.834013, 2.58373", \
-            "0.0932734, 0.131051, 0.28155, 0.834111, 2.58371", \
-            "0.101595, 0.135273, 0.276897, 0.828088, 2.58346" \
+            "0.0948043, 0.132506, 0.283098, 0.833888, 2.58365", \
+            "0.0948096, 0.132509, 0.283122, 0.833901, 2.58348", \
+            "0.0950084, 0.132636, 0.28313, 0.833956, 2.5837", \
+            "0.0932757, 0.131042, 0.281513, 0.834056, 2.58365", \
+            "0.101592, 0.135277, 0.276876, 0.828046, 2.58341" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.194794, 0.21136, 0.25976, 0.391223, 0.767928", \
-            "0.205192, 0.221762, 0.269714, 0.401328, 0.777865", \
-            "0.238832, 0.255416, 0.304102, 0.435665, 0.811835", \
-            "0.325009, 0.34318, 0.395654, 0.531274, 0.907883", \
-            "0.443541, 0.466249, 0.529496, 0.680043, 1.06491" \
+            "0.19521, 0.211784, 0.260243, 0.391835, 0.768475", \
+            "0.205579, 0.222169, 0.270163, 0.401844, 0.778273", \
+            "0.239162, 0.25577, 0.304519, 0.436124, 0.812462", \
+            "0.325361, 0.34355, 0.396063, 0.531736, 0.90837", \
+            "0.444046, 0.466774, 0.530046, 0.680657, 1.06556" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0430612, 0.0558235, 0.100372, 0.250169, 0.749079", \
-            "0.0430342, 0.0558532, 0.100179, 0.250082, 0.748882", \
-            "0.0432049, 0.0560265, 0.100572, 0.250291, 0.749157", \
-            "0.0493682, 0.0623351, 0.106144, 0.253564, 0.749866", \
-            "0.0677167, 0.0819742, 0.127239, 0.273216, 0.755696" \
+            "0.0430736, 0.0558915, 0.100419, 0.250241, 0.749076", \
+            "0.0430804, 0.055862, 0.100441, 0.250056, 0.748732", \
+            "0.0432111, 0.0560847, 0.100632, 0.25028, 0.749166", \
+            "0.0493825, 0.0623661, 0.106186, 0.2536, 0.749862", \
+            "0.0677162, 0.0819989, 0.127275, 0.27327, 0.755865" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0925239, 0.118333, 0.217876, 0.578348, 1.72337", \
-            "0.102347, 0.128687, 0.229032, 0.59041, 1.73563", \
-            "0.137657, 0.164083, 0.265213, 0.627164, 1.77351", \
-            "0.19674, 0.237932, 0.364687, 0.732851, 1.88097", \
-            "0.250346, 0.323706, 0.533336, 1.01856, 2.18342" \
+            "0.0923657, 0.118176, 0.217715, 0.578186, 1.72319", \
+            "0.102214, 0.128552, 0.228884, 0.590257, 1.73548", \
+            "0.137542, 0.163966, 0.26509, 0.627043, 1.77336", \
+            "0.196623, 0.237822, 0.364581, 0.732739, 1.88085", \
+            "0.250213, 0.323584, 0.533233, 1.01846, 2.18332" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0702941, 0.105711, 0.246595, 0.761056, 2.39616", \
-            "0.0704447, 0.105757, 0.246639, 0.760966, 2.39598", \
-            "0.0751353, 0.108058, 0.246712, 0.760971, 2.396", \
-            "0.125518, 0.1586, 0.277776, 0.762115, 2.39638", \
-            "0.251651, 0.294561, 0.438737, 0.870227, 2.40007" \
+            "0.0702223, 0.105631, 0.246504, 0.760997, 2.39607", \
+            "0.0703779, 0.105698, 0.246577, 0.760889, 2.39608", \
+            "0.0750837, 0.108002, 0.246665, 0.760915, 2.39595", \
+            "0.125464, 0.158549, 0.277722, 0.762057, 2.39632", \
+            "0.25157, 0.294492, 0.438678, 0.870158, 2.40001" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0615726, 0.0778298, 0.138431, 0.350903, 1.01922", \
-            "0.0714484, 0.0877349, 0.148334, 0.361011, 1.02934", \
-            "0.113417, 0.129962, 0.190404, 0.402693, 1.07112", \
-            "0.198566, 0.227968, 0.317753, 0.541057, 1.20645", \
-            "0.325732, 0.375363, 0.529465, 0.891868, 1.6051" \
+            "0.0615157, 0.0777822, 0.138356, 0.35084, 1.01912", \
+            "0.0713827, 0.0876723, 0.148264, 0.36095, 1.02924", \
+            "0.113353, 0.129901, 0.190345, 0.402635, 1.07106", \
+            "0.198493, 0.227899, 0.31769, 0.540997, 1.20639", \
+            "0.325634, 0.375272, 0.52939, 0.891804, 1.60504" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0575765, 0.0767572, 0.153755, 0.437235, 1.34121", \
-            "0.057098, 0.0765733, 0.153676, 0.437409, 1.34128", \
-            "0.0652306, 0.0815987, 0.153772, 0.437481, 1.34129", \
-            "0.118388, 0.140562, 0.209039, 0.447257, 1.34109", \
-            "0.226077, 0.263814, 0.373262, 0.631545, 1.37485" \
+            "0.0575979, 0.0767532, 0.153727, 0.437334, 1.3412", \
+            "0.0570794, 0.0765536, 0.153774, 0.437398, 1.34112", \
+            "0.0652197, 0.0815897, 0.153766, 0.437459, 1.34127", \
+            "0.118377, 0.140553, 0.209034, 0.447219, 1.34103", \
+            "0.226058, 0.263803, 0.373259, 0.631542, 1.37489" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.133745, 0.160475, 0.2622, 0.624385, 1.76987", \
-            "0.146167, 0.172782, 0.274303, 0.63661, 1.782", \
-            "0.191849, 0.218201, 0.319301, 0.681503, 1.82734", \
-            "0.303769, 0.330581, 0.431159, 0.793655, 1.94008", \
-            "0.49135, 0.523687, 0.627153, 0.988557, 2.1342" \
+            "0.133883, 0.160627, 0.262344, 0.624564, 1.77004", \
+            "0.146309, 0.172929, 0.274428, 0.636693, 1.78215", \
+            "0.191998, 0.218354, 0.31946, 0.68166, 1.82747", \
+            "0.303985, 0.330809, 0.431387, 0.793887, 1.94035", \
+            "0.491694, 0.524048, 0.627542, 0.988942, 2.13458" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0718759, 0.10649, 0.246644, 0.761054, 2.39597", \
-            "0.0718651, 0.106487, 0.246657, 0.761068, 2.39625", \
-            "0.0720641, 0.106634, 0.246701, 0.760968, 2.39603", \
-            "0.0788879, 0.111008, 0.247558, 0.761175, 2.39637", \
-            "0.102523, 0.131671, 0.255004, 0.76197, 2.39638" \
+            "0.0718498, 0.106464, 0.246577, 0.760944, 2.39598", \
+            "0.0718381, 0.106453, 0.246593, 0.760988, 2.39618", \
+            "0.0720375, 0.106598, 0.246644, 0.760905, 2.39622", \
+            "0.0788715, 0.110975, 0.247512, 0.761115, 2.39632", \
+            "0.102526, 0.131659, 0.254984, 0.761921, 2.39633" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175413, 0.192043, 0.240809, 0.3731, 0.750074", \
-            "0.183336, 0.199894, 0.248662, 0.38103, 0.758088", \
-            "0.219402, 0.235987, 0.284877, 0.417357, 0.794338", \
-            "0.320177, 0.338147, 0.390589, 0.527005, 0.903494", \
-            "0.444975, 0.468335, 0.531362, 0.679536, 1.06504" \
+            "0.175634, 0.19228, 0.241076, 0.373424, 0.750487", \
+            "0.183561, 0.200137, 0.248943, 0.381358, 0.758433", \
+            "0.219621, 0.236222, 0.285151, 0.417681, 0.79464", \
+            "0.320479, 0.338459, 0.390932, 0.527388, 0.903888", \
+            "0.445468, 0.468839, 0.53191, 0.680149, 1.06575" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0430875, 0.0559119, 0.0999445, 0.249778, 0.748918", \
-            "0.0430777, 0.0558514, 0.100199, 0.250153, 0.748617", \
-            "0.0432418, 0.0560961, 0.100113, 0.249888, 0.748596", \
-            "0.0502435, 0.0629772, 0.106603, 0.254245, 0.749966", \
-            "0.0739474, 0.0872005, 0.128653, 0.271962, 0.758968" \
+            "0.0431279, 0.0559102, 0.100127, 0.249861, 0.748813", \
+            "0.0431095, 0.0558929, 0.100233, 0.250188, 0.748604", \
+            "0.0432758, 0.0561235, 0.100181, 0.249802, 0.748824", \
+            "0.0502622, 0.063001, 0.106672, 0.254263, 0.749955", \
+            "0.0739503, 0.087214, 0.12869, 0.272037, 0.758898" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.118517, 0.145888, 0.252467, 0.638081, 1.86125", \
-            "0.129324, 0.156909, 0.263608, 0.649726, 1.87299", \
-            "0.164404, 0.192244, 0.299923, 0.686146, 1.90963", \
-            "0.235389, 0.272907, 0.397716, 0.787507, 2.01302", \
-            "0.319846, 0.382946, 0.576653, 1.06454, 2.30102" \
+            "0.118451, 0.145833, 0.252405, 0.638015, 1.86119", \
+            "0.129271, 0.156857, 0.263556, 0.649659, 1.87294", \
+            "0.164359, 0.1922, 0.299879, 0.686104, 1.90958", \
+            "0.235339, 0.272863, 0.397681, 0.787472, 2.01293", \
+            "0.319783, 0.382891, 0.576611, 1.06451, 2.30107" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0940118, 0.13208, 0.283099, 0.833958, 2.58363", \
-            "0.0941098, 0.132144, 0.283138, 0.833929, 2.58356", \
-            "0.0962048, 0.133114, 0.283369, 0.834037, 2.58372", \
-            "0.139501, 0.175092, 0.307376, 0.834659, 2.58361", \
-            "0.260081, 0.305536, 0.457553, 0.928384, 2.58607" \
+            "0.0939545, 0.132025, 0.283046, 0.833898, 2.58357", \
+            "0.0940549, 0.13209, 0.283086, 0.833874, 2.58349", \
+            "0.0961468, 0.133058, 0.283314, 0.83398, 2.58362", \
+            "0.139448, 0.175046, 0.307326, 0.834599, 2.58378", \
+            "0.260005, 0.305467, 0.457498, 0.928335, 2.58627" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0670914, 0.0833165, 0.143882, 0.356393, 1.02465", \
-            "0.0780792, 0.0943218, 0.154556, 0.366989, 1.03531", \
-            "0.114235, 0.131106, 0.192059, 0.404263, 1.07273", \
-            "0.194835, 0.219889, 0.299557, 0.523004, 1.19246", \
-            "0.321963, 0.366162, 0.500913, 0.819749, 1.53059" \
+            "0.0670752, 0.0832979, 0.14387, 0.356379, 1.02464", \
+            "0.0780702, 0.0943199, 0.154541, 0.366987, 1.03531", \
+            "0.114225, 0.131098, 0.192052, 0.40426, 1.07271", \
+            "0.194821, 0.219878, 0.29955, 0.522998, 1.19245", \
+            "0.321928, 0.366133, 0.500896, 0.81974, 1.53059" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.057528, 0.0767931, 0.153802, 0.437389, 1.34126", \
-            "0.0572729, 0.0766572, 0.15379, 0.437238, 1.34073", \
-            "0.061463, 0.0794037, 0.15402, 0.437439, 1.34101", \
-            "0.0991502, 0.118532, 0.188012, 0.445113, 1.34133", \
-            "0.193493, 0.221753, 0.311222, 0.565338, 1.36781" \
+            "0.057518, 0.0767845, 0.153794, 0.437375, 1.34125", \
+            "0.0572642, 0.0766211, 0.153777, 0.437282, 1.34099", \
+            "0.0614565, 0.0793983, 0.154012, 0.437488, 1.34066", \
+            "0.0991428, 0.118525, 0.188004, 0.445104, 1.34134", \
+            "0.193482, 0.221744, 0.311215, 0.56533, 1.3678" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00804516, 0.00806847, 0.00796882, 0.00760847, 0.00744097", \
-            "0.00790908, 0.0079145, 0.00782756, 0.00749899, 0.00727296", \
-            "0.00748988, 0.00751101, 0.00751065, 0.00732158, 0.00709193", \
-            "0.00700353, 0.00702821, 0.00711001, 0.00720364, 0.0070982", \
-            "0.00772476, 0.00772018, 0.00774532, 0.00789558, 0.00794516" \
+            "0.00811311, 0.00813805, 0.00804047, 0.00767668, 0.0075131", \
+            "0.00797068, 0.00797781, 0.00789305, 0.0075648, 0.00733802", \
+            "0.00755107, 0.00757247, 0.00757307, 0.00738431, 0.00715657", \
+            "0.00706212, 0.00708683, 0.00716884, 0.00726278, 0.00715889", \
+            "0.00778206, 0.00777748, 0.00780269, 0.00795267, 0.00800244" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0180288, 0.0181432, 0.0182066, 0.0180734, 0.0178925", \
-            "0.0178814, 0.0179801, 0.01805, 0.0178968, 0.0177637", \
-            "0.0176729, 0.0177658, 0.0178838, 0.0177465, 0.0176196", \
-            "0.0174557, 0.0175315, 0.0177364, 0.0178508, 0.017785", \
-            "0.0180336, 0.0180327, 0.0181595, 0.0184054, 0.0184431" \
+            "0.017995, 0.0181112, 0.0181806, 0.0180413, 0.0178643", \
+            "0.0178458, 0.0179449, 0.0180347, 0.0178674, 0.0177321", \
+            "0.0176339, 0.0177276, 0.0178489, 0.0177123, 0.0175922", \
+            "0.0174156, 0.0174917, 0.0176976, 0.0178136, 0.017749", \
+            "0.0179942, 0.0179934, 0.0181206, 0.0183676, 0.0184065" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0121067, 0.0121645, 0.0122332, 0.0122773, 0.0122563", \
-            "0.0118963, 0.0120073, 0.0121824, 0.01229, 0.01231", \
-            "0.011671, 0.0117416, 0.0119242, 0.012112, 0.012219", \
-            "0.0116056, 0.0116304, 0.0117168, 0.011935, 0.012188", \
-            "0.0125579, 0.0124201, 0.0121876, 0.0120206, 0.0120794" \
+            "0.0120305, 0.0120891, 0.012156, 0.0122011, 0.0121811", \
+            "0.0118208, 0.0119332, 0.0120987, 0.0122142, 0.0122338", \
+            "0.0115959, 0.0116664, 0.0118493, 0.0120362, 0.0121431", \
+            "0.0115309, 0.0115556, 0.0116418, 0.0118596, 0.0121118", \
+            "0.0124834, 0.0123455, 0.0121129, 0.0119456, 0.0120031" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000293913, 0.000327975, 0.000426928, 0.000580172, 0.00081117", \
-            "-0.000112162, -6.28514e-05, 6.41658e-05, 0.000259922, 0.00046372", \
-            "-0.000486349, -0.000414414, -0.000238533, 6.66323e-06, 0.000205917", \
-            "-0.000448394, -0.000439211, -0.000354066, -0.000130598, 0.000120576", \
-            "0.00101313, 0.000867188, 0.00053875, 0.000252282, 0.000235488" \
+            "0.000367593, 0.000401735, 0.000498352, 0.000653004, 0.000881202", \
+            "-4.13777e-05, 6.47656e-06, 0.00013495, 0.000330482, 0.000533608", \
+            "-0.000415021, -0.00034299, -0.000167141, 7.77032e-05, 0.000277533", \
+            "-0.000376554, -0.000367355, -0.000282514, -5.89657e-05, 0.000192784", \
+            "0.00108473, 0.0009389, 0.000610702, 0.000324282, 0.000307168" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00480013, 0.00491689, 0.00516789, 0.0053171, 0.00538365", \
-            "0.00471797, 0.00481851, 0.00506131, 0.00522345, 0.00525408", \
-            "0.0043975, 0.00448356, 0.00467359, 0.00487839, 0.0049366", \
-            "0.00430078, 0.00433483, 0.00445998, 0.00466956, 0.00484921", \
-            "0.00542857, 0.00540682, 0.00541078, 0.00557778, 0.00571297" \
+            "0.00479585, 0.00491488, 0.00516313, 0.00531435, 0.00538133", \
+            "0.00471451, 0.00481496, 0.00505292, 0.0052191, 0.00524981", \
+            "0.00439492, 0.00448103, 0.00467137, 0.00487628, 0.00494091", \
+            "0.00429818, 0.00433225, 0.00445735, 0.00466739, 0.00484914", \
+            "0.00542548, 0.00540377, 0.00540783, 0.00557461, 0.00570845" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0156721, 0.0157847, 0.0159426, 0.0159914, 0.0159592", \
-            "0.0155308, 0.0156421, 0.0158177, 0.0158464, 0.0158277", \
-            "0.0153526, 0.0154542, 0.0156394, 0.0156984, 0.0157062", \
-            "0.0155143, 0.0155758, 0.0157796, 0.01602, 0.0161048", \
-            "0.0169453, 0.0169117, 0.0169908, 0.0172541, 0.0174219" \
+            "0.0156925, 0.0158078, 0.0159694, 0.0160147, 0.0159793", \
+            "0.0155526, 0.0156643, 0.0158407, 0.0158695, 0.0158518", \
+            "0.0153747, 0.0154765, 0.0156625, 0.0157221, 0.0157303", \
+            "0.0155362, 0.0155979, 0.015802, 0.0160433, 0.0161283", \
+            "0.016967, 0.0169334, 0.0170127, 0.0172767, 0.0174453" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0132986, 0.0133344, 0.0133983, 0.0134931, 0.0135465", \
-            "0.0131373, 0.0131928, 0.0132892, 0.0134141, 0.0134949", \
-            "0.0129844, 0.0130322, 0.0131506, 0.0133077, 0.0134152", \
-            "0.0129321, 0.0129627, 0.0130522, 0.0132423, 0.0135213", \
-            "0.0137298, 0.013657, 0.0135174, 0.0134153, 0.0134641" \
+            "0.0132953, 0.0133308, 0.0133945, 0.0134887, 0.013543", \
+            "0.0131338, 0.013189, 0.0132856, 0.0134102, 0.0134898", \
+            "0.0129809, 0.0130287, 0.013147, 0.0133041, 0.0134117", \
+            "0.0129286, 0.0129592, 0.0130486, 0.0132386, 0.0135151", \
+            "0.0137265, 0.0136539, 0.0135141, 0.0134118, 0.0134609" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00153828, 0.0015579, 0.00161374, 0.00171413, 0.00186496", \
-            "0.00136132, 0.00140396, 0.00148672, 0.00161661, 0.0017481", \
-            "0.00114315, 0.00120097, 0.00134394, 0.00151345, 0.00166649", \
-            "0.0010678, 0.00110269, 0.0012222, 0.00143847, 0.00164594", \
-            "0.00197764, 0.00189993, 0.00174725, 0.00166614, 0.00173097" \
+            "0.00153973, 0.00155816, 0.00161495, 0.00171604, 0.00186666", \
+            "0.00136291, 0.00140076, 0.00148874, 0.00161794, 0.00174974", \
+            "0.00114499, 0.00120286, 0.00134593, 0.0015149, 0.00166834", \
+            "0.00106933, 0.0011046, 0.00122398, 0.00144034, 0.0016478", \
+            "0.00197854, 0.00190098, 0.0017486, 0.00166782, 0.00173286" \
           );
         }
       }

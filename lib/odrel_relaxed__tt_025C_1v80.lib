@@ -94,9 +94,9 @@ library (odrel_relaxed__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00415814;
-      rise_capacitance : 0.0041377;
-      fall_capacitance : 0.00417857;
+      capacitance : 0.00413565;
+      rise_capacitance : 0.00411617;
+      fall_capacitance : 0.00415513;
       max_transition : 1.5;
     }
     pin (B) {
@@ -104,8 +104,8 @@ library (odrel_relaxed__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       capacitance : 0.00383449;
-      rise_capacitance : 0.00384739;
-      fall_capacitance : 0.00382158;
+      rise_capacitance : 0.00384734;
+      fall_capacitance : 0.00382163;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_relaxed__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0698617;
+      max_capacitance : 0.0698639;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.11987, 0.141304, 0.222957, 0.520508, 1.47513", \
-            "0.130231, 0.151484, 0.233274, 0.531301, 1.48585", \
-            "0.163974, 0.185333, 0.268461, 0.568775, 1.52359", \
-            "0.227505, 0.249274, 0.333372, 0.63526, 1.59194", \
-            "0.308102, 0.332595, 0.416851, 0.719308, 1.67612" \
+            "0.120023, 0.141479, 0.22316, 0.520706, 1.47529", \
+            "0.130371, 0.151635, 0.233451, 0.531475, 1.48602", \
+            "0.16414, 0.1855, 0.268628, 0.568942, 1.52378", \
+            "0.227708, 0.249487, 0.333589, 0.635483, 1.59216", \
+            "0.308379, 0.33289, 0.417164, 0.719628, 1.6766" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0724606, 0.102387, 0.221476, 0.656287, 2.03819", \
-            "0.0724806, 0.102381, 0.221442, 0.656276, 2.03815", \
-            "0.0729629, 0.102605, 0.221482, 0.656376, 2.03797", \
-            "0.0674584, 0.096445, 0.216173, 0.654441, 2.03832", \
-            "0.0778692, 0.10396, 0.213896, 0.647914, 2.03418" \
+            "0.0724449, 0.102294, 0.221458, 0.656318, 2.03811", \
+            "0.072437, 0.102311, 0.221422, 0.656213, 2.03809", \
+            "0.0729275, 0.102562, 0.22144, 0.656318, 2.03798", \
+            "0.0674537, 0.0964311, 0.216148, 0.654379, 2.03821", \
+            "0.0778541, 0.103964, 0.213862, 0.64788, 2.03407" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.13612, 0.14796, 0.18187, 0.272695, 0.52633", \
-            "0.145386, 0.157119, 0.190717, 0.281668, 0.535393", \
-            "0.177926, 0.189716, 0.22422, 0.315359, 0.569188", \
-            "0.252878, 0.266413, 0.30487, 0.401117, 0.656079", \
-            "0.375048, 0.392136, 0.439512, 0.547757, 0.808332" \
+            "0.136391, 0.148261, 0.18222, 0.273081, 0.526508", \
+            "0.145631, 0.157379, 0.190935, 0.282044, 0.535722", \
+            "0.178142, 0.189945, 0.224471, 0.315488, 0.56945", \
+            "0.253138, 0.26668, 0.305165, 0.401492, 0.656627", \
+            "0.375427, 0.39253, 0.439918, 0.548226, 0.808854" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0298588, 0.038864, 0.0697731, 0.170471, 0.502836", \
-            "0.0298592, 0.0388925, 0.0696416, 0.170332, 0.502571", \
-            "0.0301542, 0.0392758, 0.0699476, 0.170278, 0.501397", \
-            "0.0368272, 0.0462667, 0.0772856, 0.175157, 0.503292", \
-            "0.0518564, 0.062569, 0.0950636, 0.193261, 0.512894" \
+            "0.029865, 0.0388844, 0.0698793, 0.170091, 0.50236", \
+            "0.0298914, 0.0389579, 0.0696177, 0.170338, 0.502146", \
+            "0.0301676, 0.0392921, 0.070017, 0.170221, 0.501507", \
+            "0.0368355, 0.0462988, 0.0773148, 0.176052, 0.503329", \
+            "0.0518701, 0.0625876, 0.0951342, 0.193124, 0.512931" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0700313, 0.0902813, 0.16747, 0.445667, 1.32874", \
-            "0.079188, 0.0995271, 0.177492, 0.456719, 1.33995", \
-            "0.110966, 0.133191, 0.211325, 0.491258, 1.37577", \
-            "0.160546, 0.19695, 0.304603, 0.596579, 1.48338", \
-            "0.239848, 0.297225, 0.467483, 0.869799, 1.789" \
+            "0.0698982, 0.090151, 0.167345, 0.445515, 1.32859", \
+            "0.0790801, 0.0994119, 0.177372, 0.456566, 1.33983", \
+            "0.110864, 0.133091, 0.211221, 0.491161, 1.37566", \
+            "0.160433, 0.196846, 0.30451, 0.596485, 1.48326", \
+            "0.239726, 0.297114, 0.467388, 0.869716, 1.78891" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0520876, 0.0795837, 0.189114, 0.588963, 1.86002", \
-            "0.0522742, 0.079617, 0.189161, 0.589036, 1.86018", \
-            "0.0612597, 0.0854419, 0.189643, 0.589012, 1.86018", \
-            "0.110238, 0.13688, 0.231712, 0.594923, 1.86026", \
-            "0.212736, 0.247697, 0.370214, 0.72226, 1.8774" \
+            "0.0520365, 0.0795335, 0.18902, 0.588939, 1.86004", \
+            "0.0522218, 0.0795726, 0.189114, 0.58896, 1.86012", \
+            "0.061218, 0.0853904, 0.189584, 0.588975, 1.86013", \
+            "0.110182, 0.13683, 0.231654, 0.594873, 1.86022", \
+            "0.212644, 0.247615, 0.370149, 0.722209, 1.87735" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0380248, 0.0483157, 0.0861058, 0.217445, 0.629823", \
-            "0.0474599, 0.0576737, 0.0954824, 0.226893, 0.639315", \
-            "0.0792163, 0.092904, 0.13401, 0.264846, 0.677204", \
-            "0.120438, 0.144408, 0.217832, 0.389249, 0.799707", \
-            "0.154081, 0.193228, 0.315233, 0.607657, 1.15715" \
+            "0.0379562, 0.048266, 0.0860511, 0.217397, 0.629787", \
+            "0.0474031, 0.057627, 0.095433, 0.226835, 0.639257", \
+            "0.0791604, 0.0928502, 0.133959, 0.264795, 0.677236", \
+            "0.120366, 0.144343, 0.217774, 0.389193, 0.799654", \
+            "0.153974, 0.193133, 0.315157, 0.6076, 1.1571" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0351918, 0.04719, 0.0948286, 0.270637, 0.832688", \
-            "0.034287, 0.0463019, 0.0947938, 0.270792, 0.832633", \
-            "0.0513677, 0.062531, 0.101734, 0.270849, 0.832597", \
-            "0.0972744, 0.115263, 0.169379, 0.310978, 0.83268", \
-            "0.189535, 0.220491, 0.309331, 0.514797, 0.959376" \
+            "0.0352086, 0.0471314, 0.0947068, 0.270592, 0.832791", \
+            "0.0342926, 0.0463331, 0.094764, 0.27079, 0.832586", \
+            "0.0513595, 0.0625251, 0.101748, 0.270859, 0.832888", \
+            "0.0972671, 0.115258, 0.169376, 0.310995, 0.832689", \
+            "0.189508, 0.220473, 0.309325, 0.514796, 0.959331" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0899589, 0.110548, 0.18911, 0.468499, 1.35189", \
-            "0.100718, 0.121105, 0.199586, 0.479181, 1.36259", \
-            "0.135974, 0.155988, 0.233708, 0.513367, 1.39764", \
-            "0.193583, 0.214151, 0.291185, 0.5707, 1.45452", \
-            "0.257838, 0.283758, 0.36403, 0.642733, 1.52662" \
+            "0.0900638, 0.110654, 0.189222, 0.468606, 1.352", \
+            "0.100824, 0.121216, 0.199685, 0.47929, 1.3627", \
+            "0.136092, 0.156115, 0.233835, 0.513486, 1.39777", \
+            "0.193763, 0.214343, 0.291379, 0.570891, 1.45471", \
+            "0.258112, 0.28405, 0.364346, 0.643045, 1.52694" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0523691, 0.0795872, 0.189111, 0.588979, 1.85975", \
-            "0.052384, 0.0796171, 0.189148, 0.589013, 1.85977", \
-            "0.0532862, 0.0800796, 0.189189, 0.588931, 1.86009", \
-            "0.0603303, 0.0846398, 0.189871, 0.589281, 1.86024", \
-            "0.0798173, 0.103418, 0.198051, 0.59043, 1.86067" \
+            "0.052338, 0.0795533, 0.189062, 0.588921, 1.85969", \
+            "0.0523579, 0.0795717, 0.189072, 0.588947, 1.8597", \
+            "0.053264, 0.080042, 0.189134, 0.588866, 1.86004", \
+            "0.0603179, 0.0846097, 0.189827, 0.589226, 1.86019", \
+            "0.07982, 0.103413, 0.19801, 0.590375, 1.86062" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121609, 0.133427, 0.167629, 0.258894, 0.512709", \
-            "0.129304, 0.14104, 0.175232, 0.266482, 0.520421", \
-            "0.166475, 0.178251, 0.212632, 0.30383, 0.55771", \
-            "0.253262, 0.267016, 0.305379, 0.401927, 0.65696", \
-            "0.376104, 0.394129, 0.443097, 0.550786, 0.810779" \
+            "0.121761, 0.133592, 0.167828, 0.259145, 0.512947", \
+            "0.129462, 0.14121, 0.175428, 0.266701, 0.520645", \
+            "0.166625, 0.178418, 0.212828, 0.304075, 0.557967", \
+            "0.253507, 0.267266, 0.305657, 0.402247, 0.657296", \
+            "0.376471, 0.394503, 0.443505, 0.551254, 0.811275" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0298546, 0.0388646, 0.0694102, 0.16992, 0.502599", \
-            "0.0298739, 0.0388895, 0.0697194, 0.17035, 0.502672", \
-            "0.0301421, 0.0392223, 0.0698216, 0.170206, 0.501595", \
-            "0.0396785, 0.0484122, 0.0780694, 0.176649, 0.504697", \
-            "0.0584466, 0.0689587, 0.099715, 0.193903, 0.511694" \
+            "0.0298772, 0.0388971, 0.0696038, 0.169931, 0.502519", \
+            "0.0298911, 0.038929, 0.069734, 0.170389, 0.502614", \
+            "0.0301735, 0.0392381, 0.0698246, 0.169929, 0.501571", \
+            "0.0396837, 0.0484091, 0.0780822, 0.176729, 0.504641", \
+            "0.0584582, 0.0689727, 0.099755, 0.193945, 0.511652" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.090426, 0.111769, 0.195126, 0.496885, 1.45423", \
-            "0.100435, 0.122011, 0.205753, 0.507879, 1.4654", \
-            "0.133179, 0.15505, 0.239146, 0.541746, 1.49965", \
-            "0.194415, 0.226599, 0.331477, 0.641808, 1.60206", \
-            "0.296111, 0.345971, 0.504189, 0.907679, 1.89066" \
+            "0.0903759, 0.111716, 0.195075, 0.49683, 1.45418", \
+            "0.100389, 0.121967, 0.205711, 0.507844, 1.46536", \
+            "0.133138, 0.155009, 0.239106, 0.541707, 1.4996", \
+            "0.194364, 0.226554, 0.331442, 0.641761, 1.60179", \
+            "0.296054, 0.34592, 0.504149, 0.907651, 1.89065" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0723128, 0.10228, 0.221458, 0.656252, 2.03805", \
-            "0.0723822, 0.102357, 0.221494, 0.656225, 2.03821", \
-            "0.0775846, 0.105747, 0.221855, 0.656343, 2.03793", \
-            "0.122043, 0.150594, 0.254838, 0.660663, 2.03845", \
-            "0.219288, 0.257881, 0.387412, 0.771032, 2.05115" \
+            "0.0722364, 0.10223, 0.221407, 0.656186, 2.03804", \
+            "0.0723326, 0.102305, 0.221437, 0.656209, 2.03816", \
+            "0.0775324, 0.105695, 0.2218, 0.656283, 2.03791", \
+            "0.121992, 0.15055, 0.254798, 0.6606, 2.0384", \
+            "0.219204, 0.257806, 0.387355, 0.770985, 2.05112" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.040798, 0.0511104, 0.0888295, 0.220171, 0.632541", \
-            "0.0499746, 0.0602307, 0.0979238, 0.229132, 0.641592", \
-            "0.0773919, 0.0896996, 0.130486, 0.261858, 0.67436", \
-            "0.11903, 0.140202, 0.204428, 0.363986, 0.780286", \
-            "0.151758, 0.188317, 0.300108, 0.559999, 1.07096" \
+            "0.0408035, 0.0510864, 0.0888319, 0.220164, 0.632533", \
+            "0.0499694, 0.0602289, 0.0979154, 0.229151, 0.641593", \
+            "0.0773854, 0.089694, 0.13048, 0.261891, 0.674362", \
+            "0.119014, 0.14019, 0.204421, 0.363981, 0.780279", \
+            "0.151711, 0.188279, 0.300086, 0.559991, 1.07095" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350877, 0.0470858, 0.0948043, 0.270692, 0.832799", \
-            "0.0345854, 0.0466145, 0.0946673, 0.270458, 0.831987", \
-            "0.0453105, 0.0561143, 0.0988837, 0.270755, 0.832906", \
-            "0.0840167, 0.0982345, 0.145562, 0.295672, 0.832996", \
-            "0.169418, 0.192251, 0.262266, 0.442368, 0.913367" \
+            "0.0350996, 0.047076, 0.094789, 0.270733, 0.832802", \
+            "0.0345726, 0.0466179, 0.0946875, 0.270529, 0.832057", \
+            "0.0453056, 0.0561094, 0.0988664, 0.270738, 0.832906", \
+            "0.0840115, 0.0982301, 0.145559, 0.295669, 0.833055", \
+            "0.169403, 0.192241, 0.26226, 0.442363, 0.913386" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00961497, 0.0096576, 0.00949097, 0.00905809, 0.00883397", \
-            "0.0094036, 0.00940192, 0.00927832, 0.00889609, 0.00862347", \
-            "0.00855141, 0.00858856, 0.0086297, 0.00856333, 0.00831673", \
-            "0.00836378, 0.00838054, 0.00847463, 0.00862749, 0.00861887", \
-            "0.0109903, 0.0109546, 0.0109167, 0.0110177, 0.0111276" \
+            "0.00970707, 0.00974571, 0.00958956, 0.00914635, 0.00891894", \
+            "0.0094755, 0.00947538, 0.00935946, 0.00897769, 0.00870415", \
+            "0.00862829, 0.0086656, 0.00870677, 0.00864154, 0.00839639", \
+            "0.00843824, 0.00845494, 0.00854868, 0.00870178, 0.00869515", \
+            "0.0110638, 0.0110283, 0.0109906, 0.0110924, 0.0112175" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0225191, 0.0226505, 0.0226827, 0.0224612, 0.0222496", \
-            "0.0222425, 0.0223467, 0.0223908, 0.022141, 0.0219988", \
-            "0.0219219, 0.0220138, 0.0221554, 0.0220058, 0.0218969", \
-            "0.0219843, 0.0220393, 0.022278, 0.0224093, 0.0223481", \
-            "0.0245852, 0.0244866, 0.0245565, 0.0248221, 0.0248549" \
+            "0.0224692, 0.0226083, 0.0226419, 0.0224207, 0.0222087", \
+            "0.022195, 0.0223004, 0.0223412, 0.0221011, 0.0219567", \
+            "0.0218706, 0.0219634, 0.0221074, 0.0219443, 0.0218482", \
+            "0.021933, 0.0219883, 0.0222281, 0.0223593, 0.0223043", \
+            "0.024534, 0.0244354, 0.0245058, 0.0247727, 0.0248074" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149894, 0.0151394, 0.0152808, 0.0153699, 0.0153473", \
-            "0.0146511, 0.0147992, 0.0150883, 0.015306, 0.0153697", \
-            "0.0144357, 0.0144981, 0.0147133, 0.015031, 0.0152615", \
-            "0.0145829, 0.0145662, 0.0145849, 0.014774, 0.0152333", \
-            "0.0177462, 0.0173407, 0.0165514, 0.0157317, 0.0153639" \
+            "0.0148926, 0.0150435, 0.0151846, 0.0152738, 0.0152514", \
+            "0.0145555, 0.0147031, 0.0149822, 0.0152086, 0.0152722", \
+            "0.0143409, 0.0144034, 0.0146182, 0.0149359, 0.015165", \
+            "0.0144885, 0.0144718, 0.0144905, 0.0146791, 0.0151369", \
+            "0.0176525, 0.0172468, 0.0164572, 0.0156372, 0.0152674" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000151377, -0.000114709, -1.26751e-05, 0.000146109, 0.000374522", \
-            "-0.000719387, -0.000666446, -0.000520942, -0.000319535, -0.000106637", \
-            "-0.00110635, -0.00103041, -0.000862437, -0.000613294, -0.000377734", \
-            "-0.000677491, -0.000738779, -0.000787225, -0.000652993, -0.000456385", \
-            "0.002797, 0.00242439, 0.00150162, 0.000450303, 2.85253e-06" \
+            "-5.77053e-05, -2.19549e-05, 7.78289e-05, 0.000238791, 0.000466898", \
+            "-0.000629333, -0.000575996, -0.000432004, -0.000230417, -1.82751e-05", \
+            "-0.00101579, -0.000939775, -0.000773409, -0.000522826, -0.000292216", \
+            "-0.000587239, -0.000648239, -0.000696469, -0.000562183, -0.000365719", \
+            "0.00288592, 0.00251359, 0.00159161, 0.000541167, 9.45445e-05" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00562784, 0.00580426, 0.00612867, 0.00635284, 0.00644804", \
-            "0.00549231, 0.00563224, 0.00596376, 0.00621588, 0.00628871", \
-            "0.00511363, 0.00520868, 0.00543388, 0.00575897, 0.00591516", \
-            "0.00550009, 0.00551459, 0.00563543, 0.00593384, 0.00612894", \
-            "0.009096, 0.00903321, 0.00895854, 0.00915657, 0.00931411" \
+            "0.00562203, 0.00579771, 0.00612361, 0.00634715, 0.00644259", \
+            "0.00548768, 0.0056276, 0.00595957, 0.00621107, 0.00628373", \
+            "0.00511011, 0.00520516, 0.00543092, 0.00575563, 0.00591375", \
+            "0.00549658, 0.00551128, 0.00563238, 0.00593066, 0.00612746", \
+            "0.00909087, 0.00902819, 0.00895396, 0.00915143, 0.00931086" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0195755, 0.0197039, 0.0198874, 0.0198942, 0.0198513", \
-            "0.0193227, 0.0194464, 0.0196369, 0.0196456, 0.0196298", \
-            "0.0191947, 0.0192995, 0.0195316, 0.0196228, 0.0196583", \
-            "0.020218, 0.0202406, 0.02046, 0.0207259, 0.0208219", \
-            "0.0244191, 0.0242402, 0.0242104, 0.0244998, 0.024669" \
+            "0.0196027, 0.019732, 0.019914, 0.0199248, 0.0198823", \
+            "0.0193504, 0.0194747, 0.0196671, 0.0196753, 0.0196612", \
+            "0.0192227, 0.019328, 0.0195613, 0.0196499, 0.0196888", \
+            "0.0202455, 0.0202683, 0.0204885, 0.0207557, 0.0208518", \
+            "0.0244457, 0.0242671, 0.0242374, 0.024528, 0.0246978" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0164405, 0.0164987, 0.0165738, 0.0166683, 0.0167169", \
-            "0.016177, 0.016235, 0.016393, 0.0165427, 0.0166431", \
-            "0.0160142, 0.016062, 0.0162166, 0.016435, 0.0165995", \
-            "0.0161026, 0.01611, 0.0161566, 0.0163335, 0.0167618", \
-            "0.0189412, 0.0186796, 0.0180696, 0.0173476, 0.0169545" \
+            "0.0164364, 0.0164943, 0.0165694, 0.0166632, 0.0167124", \
+            "0.0161724, 0.0162304, 0.0163885, 0.0165384, 0.0166387", \
+            "0.0160096, 0.0160575, 0.016212, 0.0164304, 0.0165935", \
+            "0.0160982, 0.0161056, 0.0161522, 0.0163282, 0.0166561", \
+            "0.0189375, 0.0186759, 0.0180657, 0.0173434, 0.0169502" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00141494, 0.00143989, 0.00147886, 0.00156623, 0.00171481", \
-            "0.00119247, 0.00121997, 0.00131409, 0.00143537, 0.00156871", \
-            "0.000915111, 0.000981444, 0.00113683, 0.00131786, 0.00147614", \
-            "0.0010445, 0.00104058, 0.00109657, 0.00129176, 0.00147646", \
-            "0.00368502, 0.0033999, 0.0027315, 0.0020454, 0.00180936" \
+            "0.00141947, 0.00143581, 0.00148173, 0.0015685, 0.00171675", \
+            "0.00119473, 0.00122331, 0.00131668, 0.00143955, 0.00157112", \
+            "0.000917212, 0.000983687, 0.0011393, 0.00132127, 0.00147891", \
+            "0.00104573, 0.00104205, 0.00109855, 0.00129408, 0.0014787", \
+            "0.00368462, 0.00339974, 0.00273216, 0.00204719, 0.0018117" \
           );
         }
       }

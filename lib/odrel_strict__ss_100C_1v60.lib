@@ -94,18 +94,18 @@ library (odrel_strict__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00394926;
-      rise_capacitance : 0.00393408;
-      fall_capacitance : 0.00396445;
+      capacitance : 0.00392594;
+      rise_capacitance : 0.00391074;
+      fall_capacitance : 0.00394114;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00355255;
-      rise_capacitance : 0.00356468;
-      fall_capacitance : 0.00354042;
+      capacitance : 0.00355253;
+      rise_capacitance : 0.00356462;
+      fall_capacitance : 0.00354043;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0496384;
+      max_capacitance : 0.0496405;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.171742, 0.201487, 0.315335, 0.731301, 2.0644", \
-            "0.183813, 0.213446, 0.327286, 0.743526, 2.07625", \
-            "0.228183, 0.257968, 0.373331, 0.790621, 2.12336", \
-            "0.345647, 0.376107, 0.493019, 0.914338, 2.24736", \
-            "0.55246, 0.585732, 0.703749, 1.12718, 2.4625" \
+            "0.171982, 0.201733, 0.315602, 0.731574, 2.06453", \
+            "0.184038, 0.213685, 0.327544, 0.743759, 2.07658", \
+            "0.228411, 0.258201, 0.373569, 0.790818, 2.12361", \
+            "0.345927, 0.376395, 0.493311, 0.914636, 2.24767", \
+            "0.552836, 0.586124, 0.704163, 1.12761, 2.46288" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0942748, 0.135469, 0.300022, 0.901553, 2.81326", \
-            "0.0942625, 0.135475, 0.300051, 0.901615, 2.81318", \
-            "0.0944935, 0.135584, 0.300057, 0.901619, 2.81326", \
-            "0.0928623, 0.134022, 0.298443, 0.901763, 2.81308", \
-            "0.102015, 0.138473, 0.293995, 0.896576, 2.81346" \
+            "0.0942474, 0.135422, 0.299954, 0.901493, 2.8132", \
+            "0.0942541, 0.135429, 0.299995, 0.901525, 2.81322", \
+            "0.0944463, 0.135542, 0.299981, 0.901605, 2.8132", \
+            "0.0928572, 0.13401, 0.298412, 0.901708, 2.81304", \
+            "0.102025, 0.138475, 0.293971, 0.896433, 2.81336" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.195579, 0.214252, 0.269119, 0.423937, 0.882446", \
-            "0.205948, 0.224622, 0.278949, 0.433933, 0.892256", \
-            "0.23951, 0.258193, 0.313414, 0.468148, 0.926294", \
-            "0.325008, 0.345501, 0.4048, 0.563528, 1.02196", \
-            "0.441649, 0.467128, 0.537761, 0.710732, 1.17593" \
+            "0.196, 0.214684, 0.269613, 0.424483, 0.883007", \
+            "0.20634, 0.225035, 0.279412, 0.434447, 0.892777", \
+            "0.239845, 0.25855, 0.313821, 0.468592, 0.926858", \
+            "0.325368, 0.345884, 0.405224, 0.563998, 1.02246", \
+            "0.442171, 0.467666, 0.538326, 0.711366, 1.17659" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0448346, 0.0596927, 0.112156, 0.295504, 0.906776", \
-            "0.0448356, 0.0596547, 0.112161, 0.295304, 0.906909", \
-            "0.0450008, 0.059882, 0.112409, 0.295281, 0.906446", \
-            "0.0512, 0.0662351, 0.117797, 0.298086, 0.907432", \
-            "0.0694927, 0.0859031, 0.138482, 0.31513, 0.912487" \
+            "0.0448563, 0.0596983, 0.11219, 0.295507, 0.90674", \
+            "0.0448531, 0.059692, 0.11222, 0.295312, 0.907176", \
+            "0.0450326, 0.0599424, 0.11243, 0.295366, 0.906361", \
+            "0.0512124, 0.0662731, 0.117813, 0.298115, 0.907447", \
+            "0.0694947, 0.0859076, 0.138492, 0.315179, 0.912615" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0927115, 0.120893, 0.229944, 0.625962, 1.88444", \
-            "0.102974, 0.13167, 0.241423, 0.638124, 1.89678", \
-            "0.138618, 0.167487, 0.278217, 0.675395, 1.93497", \
-            "0.19871, 0.243131, 0.379178, 0.781466, 2.04256", \
-            "0.248699, 0.328982, 0.553742, 1.07127, 2.34459" \
+            "0.0925521, 0.120704, 0.229785, 0.625796, 1.88426", \
+            "0.102833, 0.131528, 0.24128, 0.637981, 1.89663", \
+            "0.138501, 0.167367, 0.278089, 0.675252, 1.93481", \
+            "0.19859, 0.243019, 0.379068, 0.781348, 2.04242", \
+            "0.24856, 0.328856, 0.553637, 1.07117, 2.34448" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0719081, 0.11076, 0.265615, 0.831085, 2.62889", \
-            "0.0720139, 0.110808, 0.265578, 0.831117, 2.62889", \
-            "0.0765592, 0.112812, 0.265609, 0.831106, 2.62884", \
-            "0.126706, 0.162786, 0.293912, 0.831374, 2.62869", \
-            "0.255108, 0.301722, 0.456693, 0.929307, 2.6301" \
+            "0.0718468, 0.110688, 0.265542, 0.83094, 2.62879", \
+            "0.0719596, 0.110753, 0.265536, 0.831029, 2.62883", \
+            "0.0765022, 0.112758, 0.265549, 0.831049, 2.62877", \
+            "0.12665, 0.162733, 0.293856, 0.831319, 2.6289", \
+            "0.255028, 0.301651, 0.456633, 0.929233, 2.63004" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0695202, 0.0892807, 0.163334, 0.424388, 1.24697", \
-            "0.0793821, 0.0992206, 0.1733, 0.434511, 1.25722", \
-            "0.121918, 0.14134, 0.215681, 0.476548, 1.29933", \
-            "0.216195, 0.249592, 0.350444, 0.616227, 1.43589", \
-            "0.362413, 0.418775, 0.591961, 0.995054, 1.83834" \
+            "0.0694488, 0.0892246, 0.163269, 0.424359, 1.24693", \
+            "0.0793145, 0.0991511, 0.173234, 0.43445, 1.2571", \
+            "0.121852, 0.141274, 0.215614, 0.476483, 1.29927", \
+            "0.21612, 0.249518, 0.350377, 0.616162, 1.43583", \
+            "0.36231, 0.418682, 0.591881, 0.994986, 1.83827" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0647042, 0.0883553, 0.18293, 0.531058, 1.63961", \
-            "0.0644637, 0.088198, 0.182933, 0.531149, 1.63953", \
-            "0.070181, 0.0910663, 0.182616, 0.531162, 1.63964", \
-            "0.124664, 0.150201, 0.228734, 0.534632, 1.63936", \
-            "0.235492, 0.278438, 0.402056, 0.695412, 1.65246" \
+            "0.0647193, 0.0882936, 0.182878, 0.530986, 1.63961", \
+            "0.0644505, 0.0881932, 0.182974, 0.531135, 1.63954", \
+            "0.0701724, 0.0910625, 0.182579, 0.531134, 1.63962", \
+            "0.124655, 0.150194, 0.228739, 0.534658, 1.63937", \
+            "0.235473, 0.278425, 0.40205, 0.695383, 1.65249" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.132224, 0.161445, 0.272614, 0.669913, 1.92869", \
-            "0.144627, 0.173688, 0.284699, 0.682082, 1.94081", \
-            "0.190048, 0.218812, 0.329491, 0.726935, 1.98615", \
-            "0.29987, 0.329103, 0.439427, 0.83714, 2.09689", \
-            "0.48383, 0.518691, 0.631352, 1.02859, 2.2881" \
+            "0.132362, 0.161588, 0.272766, 0.67019, 1.92881", \
+            "0.144768, 0.173835, 0.28484, 0.682241, 1.94096", \
+            "0.190196, 0.218967, 0.329642, 0.727023, 1.98631", \
+            "0.30009, 0.329333, 0.439661, 0.837379, 2.09713", \
+            "0.484179, 0.519064, 0.631748, 1.02894, 2.28848" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0731257, 0.111316, 0.265632, 0.831046, 2.62882", \
-            "0.0731138, 0.111337, 0.265619, 0.831041, 2.62873", \
-            "0.0733292, 0.111429, 0.265633, 0.831133, 2.62889", \
-            "0.0799646, 0.115405, 0.266367, 0.831207, 2.62893", \
-            "0.103502, 0.135247, 0.272508, 0.832121, 2.62912" \
+            "0.073106, 0.111263, 0.265573, 0.830997, 2.62857", \
+            "0.073089, 0.111295, 0.265559, 0.830979, 2.62867", \
+            "0.0733043, 0.11139, 0.265586, 0.831062, 2.62883", \
+            "0.0799472, 0.115381, 0.266311, 0.831147, 2.62888", \
+            "0.103504, 0.135249, 0.27246, 0.832062, 2.62903" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175938, 0.194683, 0.249925, 0.40559, 0.864533", \
-            "0.183842, 0.202502, 0.257773, 0.413399, 0.872247", \
-            "0.219904, 0.238595, 0.294073, 0.449774, 0.909105", \
-            "0.319246, 0.339495, 0.398854, 0.558361, 1.01669", \
-            "0.441721, 0.467609, 0.537253, 0.707657, 1.17356" \
+            "0.176177, 0.194927, 0.250205, 0.405852, 0.864899", \
+            "0.184073, 0.202753, 0.258065, 0.413729, 0.872695", \
+            "0.220128, 0.23884, 0.294356, 0.450106, 0.909444", \
+            "0.319556, 0.339823, 0.399216, 0.558755, 1.0171", \
+            "0.44223, 0.468129, 0.537824, 0.708294, 1.17423" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0448369, 0.0597126, 0.11194, 0.2953, 0.906542", \
-            "0.0448565, 0.0597775, 0.111848, 0.295162, 0.906995", \
-            "0.0450131, 0.0599618, 0.112191, 0.294995, 0.90657", \
-            "0.0519063, 0.0667152, 0.118704, 0.298584, 0.907373", \
-            "0.0747317, 0.0897762, 0.138573, 0.313737, 0.91473" \
+            "0.0448887, 0.0597674, 0.111988, 0.295097, 0.907069", \
+            "0.0448754, 0.0598072, 0.111922, 0.295181, 0.907072", \
+            "0.0450551, 0.0599924, 0.112242, 0.295042, 0.906453", \
+            "0.0519285, 0.0667309, 0.118744, 0.298602, 0.90738", \
+            "0.0747477, 0.0897989, 0.138604, 0.313742, 0.914909" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116381, 0.14622, 0.262502, 0.683646, 2.01969", \
-            "0.127556, 0.157562, 0.273797, 0.695366, 2.03144", \
-            "0.16312, 0.193434, 0.310711, 0.732217, 2.06846", \
-            "0.234181, 0.275056, 0.409687, 0.834194, 2.17253", \
-            "0.313708, 0.383489, 0.593086, 1.11502, 2.46111" \
+            "0.116323, 0.146162, 0.262445, 0.683588, 2.01963", \
+            "0.127504, 0.15751, 0.273745, 0.695314, 2.03139", \
+            "0.163076, 0.19339, 0.310667, 0.732176, 2.06841", \
+            "0.234131, 0.275011, 0.409651, 0.834165, 2.17245", \
+            "0.313641, 0.383432, 0.593044, 1.11499, 2.46108" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0935678, 0.135097, 0.29994, 0.901627, 2.81302", \
-            "0.0936578, 0.135149, 0.299952, 0.901625, 2.81328", \
-            "0.0958361, 0.136144, 0.300212, 0.901614, 2.81317", \
-            "0.139275, 0.177971, 0.322526, 0.902064, 2.81313", \
-            "0.262189, 0.311288, 0.47445, 0.987645, 2.81391" \
+            "0.0935087, 0.135043, 0.299888, 0.901569, 2.81295", \
+            "0.0935996, 0.135095, 0.299891, 0.901565, 2.81323", \
+            "0.0957759, 0.136086, 0.300155, 0.901558, 2.81311", \
+            "0.139221, 0.177923, 0.322474, 0.901983, 2.81316", \
+            "0.262113, 0.311221, 0.474398, 0.987593, 2.81385" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0752876, 0.0950308, 0.169045, 0.430145, 1.25268", \
-            "0.0863681, 0.10611, 0.17968, 0.440863, 1.26354", \
-            "0.123166, 0.143112, 0.217721, 0.478653, 1.30063", \
-            "0.209978, 0.238622, 0.330407, 0.598447, 1.42204", \
-            "0.354326, 0.404128, 0.554597, 0.914744, 1.76401" \
+            "0.0752528, 0.0950193, 0.169026, 0.430125, 1.25267", \
+            "0.0863574, 0.106101, 0.179683, 0.440843, 1.26352", \
+            "0.123156, 0.143103, 0.217714, 0.478622, 1.30062", \
+            "0.209963, 0.238609, 0.330398, 0.598439, 1.42204", \
+            "0.35429, 0.404099, 0.55458, 0.914735, 1.764" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0646866, 0.0883807, 0.182949, 0.531144, 1.63949", \
-            "0.0645376, 0.0882755, 0.183018, 0.531039, 1.63953", \
-            "0.0675253, 0.0900081, 0.182809, 0.531201, 1.63964", \
-            "0.104645, 0.127785, 0.211306, 0.534449, 1.63971", \
-            "0.200297, 0.233035, 0.336557, 0.639172, 1.65196" \
+            "0.0647096, 0.0883671, 0.182884, 0.531132, 1.63948", \
+            "0.0645297, 0.0882647, 0.183003, 0.530981, 1.63953", \
+            "0.0675122, 0.0899965, 0.182792, 0.531189, 1.63963", \
+            "0.104636, 0.127776, 0.211299, 0.53444, 1.63973", \
+            "0.200284, 0.233025, 0.336549, 0.639162, 1.65184" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00727264, 0.00728063, 0.00715411, 0.00684191, 0.00672615", \
-            "0.00713287, 0.00712537, 0.00701088, 0.00673162, 0.00654352", \
-            "0.00672057, 0.00673707, 0.00672121, 0.00654974, 0.00634551", \
-            "0.00629777, 0.00632328, 0.00640108, 0.00648306, 0.00635352", \
-            "0.00703759, 0.00703593, 0.00706916, 0.00722581, 0.00723149" \
+            "0.00734058, 0.00734963, 0.00723399, 0.00691082, 0.00678655", \
+            "0.00719542, 0.00718741, 0.00707677, 0.00679579, 0.00661075", \
+            "0.00678155, 0.00679842, 0.00677994, 0.00660974, 0.00640895", \
+            "0.00635626, 0.0063818, 0.00645972, 0.00654197, 0.00641395", \
+            "0.00709481, 0.00709316, 0.0071265, 0.00728374, 0.00728791" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.017266, 0.0173842, 0.0174362, 0.0173117, 0.0171649", \
-            "0.0171114, 0.0172131, 0.017276, 0.0171278, 0.0170284", \
-            "0.0168992, 0.0169953, 0.0171044, 0.0169753, 0.016858", \
-            "0.0166855, 0.01677, 0.0169737, 0.0170737, 0.0170535", \
-            "0.0172343, 0.0172528, 0.0174015, 0.0176333, 0.0176692" \
+            "0.0172322, 0.017351, 0.0174079, 0.0172816, 0.0171346", \
+            "0.0170756, 0.0171778, 0.0172436, 0.0170974, 0.0169895", \
+            "0.0168601, 0.016957, 0.0170679, 0.0169402, 0.0168363", \
+            "0.0166453, 0.01673, 0.0169347, 0.0170364, 0.0170176", \
+            "0.0171949, 0.0172134, 0.0173626, 0.0175955, 0.0176321" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0112559, 0.0113036, 0.0113529, 0.0113871, 0.011354", \
-            "0.0110872, 0.0111867, 0.0113276, 0.0114066, 0.0114029", \
-            "0.0108898, 0.0109587, 0.011125, 0.011258, 0.0113272", \
-            "0.0108225, 0.0108484, 0.0109353, 0.0111349, 0.0113386", \
-            "0.0115402, 0.0114292, 0.0112553, 0.0111535, 0.0112314" \
+            "0.0111799, 0.0112273, 0.0112783, 0.0113139, 0.0112792", \
+            "0.011012, 0.0111107, 0.011251, 0.0113303, 0.0113258", \
+            "0.0108148, 0.0108836, 0.0110496, 0.0111813, 0.0112504", \
+            "0.0107477, 0.0107736, 0.0108602, 0.0110594, 0.0112642", \
+            "0.0114657, 0.0113547, 0.0111807, 0.0110786, 0.0111568" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000116429, 0.000146626, 0.000242357, 0.000385483, 0.000606441", \
-            "-0.000268599, -0.000216818, -0.000101759, 7.58468e-05, 0.000270677", \
-            "-0.000619499, -0.000550294, -0.000385827, -0.000176301, 2.56967e-05", \
-            "-0.000623471, -0.000609242, -0.000516615, -0.000297201, -6.37795e-05", \
-            "0.000544993, 0.000418725, 0.000152168, -4.06578e-05, -3.02786e-06" \
+            "0.000189101, 0.00022205, 0.000315109, 0.000467371, 0.000680249", \
+            "-0.000197943, -0.00014805, -3.0959e-05, 0.000146727, 0.000344357", \
+            "-0.000548171, -0.000478982, -0.000314499, -0.000104957, 9.72647e-05", \
+            "-0.000551551, -0.000537354, -0.000444807, -0.000225713, 7.61255e-06", \
+            "0.000616817, 0.000490629, 0.0002242, 3.13102e-05, 6.85561e-05" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00440907, 0.00453545, 0.00474683, 0.00484389, 0.00487616", \
-            "0.00432661, 0.00442595, 0.00462516, 0.0047395, 0.00475149", \
-            "0.00399346, 0.00407789, 0.00424354, 0.00440444, 0.00443455", \
-            "0.00389206, 0.00393014, 0.00405664, 0.00424201, 0.0043648", \
-            "0.00499919, 0.00498519, 0.00500649, 0.0051787, 0.00530087" \
+            "0.00440463, 0.00453218, 0.00474398, 0.0048376, 0.00487669", \
+            "0.00432326, 0.00442261, 0.0046216, 0.00473726, 0.00474883", \
+            "0.00399093, 0.00407553, 0.00424099, 0.00440111, 0.00443356", \
+            "0.0038895, 0.00392761, 0.00405403, 0.00423966, 0.00436205", \
+            "0.00499601, 0.0049821, 0.00500355, 0.00515815, 0.00529782" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149485, 0.0150654, 0.0152094, 0.0152407, 0.0152075", \
-            "0.0148058, 0.0149156, 0.0150793, 0.0150901, 0.0150772", \
-            "0.0146276, 0.0147323, 0.0149046, 0.0149573, 0.0149555", \
-            "0.0147842, 0.0148551, 0.0150638, 0.0152766, 0.0153551", \
-            "0.0161589, 0.0161514, 0.0162638, 0.0165249, 0.016676" \
+            "0.0149724, 0.0150869, 0.0152319, 0.0152675, 0.0152283", \
+            "0.0148274, 0.0149378, 0.0151021, 0.0151132, 0.0150903", \
+            "0.0146496, 0.0147544, 0.0149275, 0.0149808, 0.0149795", \
+            "0.014806, 0.0148771, 0.0150862, 0.0152997, 0.0153785", \
+            "0.0161804, 0.0161729, 0.0162855, 0.0165472, 0.0166988" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0120811, 0.0121163, 0.0121713, 0.0122554, 0.0122755", \
-            "0.0119564, 0.0120028, 0.0120872, 0.0121904, 0.0122371", \
-            "0.011828, 0.0118729, 0.0119774, 0.0121081, 0.0121759", \
-            "0.0117798, 0.011809, 0.0118933, 0.0120594, 0.0123043", \
-            "0.0123877, 0.012328, 0.0122247, 0.0121692, 0.0122282" \
+            "0.0120773, 0.0121125, 0.0121674, 0.0122517, 0.012272", \
+            "0.0119529, 0.0119992, 0.0120836, 0.0121868, 0.0122336", \
+            "0.0118245, 0.0118694, 0.0119739, 0.0121045, 0.0121725", \
+            "0.0117763, 0.0118054, 0.0118898, 0.0120557, 0.0122996", \
+            "0.0123844, 0.0123246, 0.0122212, 0.0121657, 0.0122247" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00135342, 0.00136938, 0.00142191, 0.00151674, 0.00165681", \
-            "0.00119719, 0.00123158, 0.00131057, 0.00142813, 0.00155277", \
-            "0.000996802, 0.00105209, 0.00118415, 0.00133577, 0.00147218", \
-            "0.000913999, 0.000949321, 0.00106663, 0.00126788, 0.0014602", \
-            "0.00163963, 0.00157447, 0.00145781, 0.00142427, 0.00151296" \
+            "0.00135391, 0.00137047, 0.00142323, 0.0015173, 0.00165826", \
+            "0.00119915, 0.00123342, 0.00131212, 0.00142957, 0.0015545", \
+            "0.000998594, 0.00105403, 0.00118621, 0.00133738, 0.00147427", \
+            "0.000915588, 0.000951207, 0.0010684, 0.00126974, 0.00146197", \
+            "0.00164076, 0.00157572, 0.00145929, 0.001426, 0.00151469" \
           );
         }
       }

@@ -94,18 +94,18 @@ library (odrel_strict__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00399682;
-      rise_capacitance : 0.00397885;
-      fall_capacitance : 0.00401479;
+      capacitance : 0.00397342;
+      rise_capacitance : 0.00395493;
+      fall_capacitance : 0.00399191;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00362516;
-      rise_capacitance : 0.00363547;
-      fall_capacitance : 0.00361484;
+      capacitance : 0.00362517;
+      rise_capacitance : 0.00363544;
+      fall_capacitance : 0.0036149;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0644625;
+      max_capacitance : 0.0644659;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116637, 0.13962, 0.227501, 0.549991, 1.58346", \
-            "0.126958, 0.149781, 0.237915, 0.560639, 1.59415", \
-            "0.160663, 0.183733, 0.27348, 0.598227, 1.63177", \
-            "0.222907, 0.246396, 0.337224, 0.663682, 1.69867", \
-            "0.301156, 0.327449, 0.418295, 0.745611, 1.78086" \
+            "0.116778, 0.139781, 0.227695, 0.550217, 1.58367", \
+            "0.127106, 0.14994, 0.23809, 0.560821, 1.59427", \
+            "0.160831, 0.183901, 0.273647, 0.598393, 1.63194", \
+            "0.223114, 0.246609, 0.337445, 0.663905, 1.69887", \
+            "0.301439, 0.32775, 0.418612, 0.745925, 1.78121" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0716283, 0.10402, 0.232989, 0.703924, 2.20058", \
-            "0.0716593, 0.104026, 0.232974, 0.703905, 2.2009", \
-            "0.0720495, 0.104217, 0.233026, 0.703991, 2.20082", \
-            "0.0672517, 0.0985863, 0.228196, 0.702523, 2.20085", \
-            "0.0782543, 0.106237, 0.225906, 0.696502, 2.19737" \
+            "0.0715801, 0.103951, 0.232896, 0.703785, 2.20084", \
+            "0.0716189, 0.103985, 0.232916, 0.703825, 2.20055", \
+            "0.0720235, 0.104174, 0.232958, 0.703908, 2.20084", \
+            "0.0672385, 0.0985675, 0.228161, 0.702497, 2.20093", \
+            "0.078261, 0.106238, 0.225881, 0.696469, 2.19736" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.135916, 0.149095, 0.187074, 0.292257, 0.596639", \
-            "0.145162, 0.158228, 0.195915, 0.301101, 0.605641", \
-            "0.17762, 0.190781, 0.229424, 0.334744, 0.639486", \
-            "0.251639, 0.266736, 0.309592, 0.420074, 0.725502", \
-            "0.372275, 0.391321, 0.4436, 0.565798, 0.875027" \
+            "0.136238, 0.149399, 0.18742, 0.292573, 0.597064", \
+            "0.145409, 0.158496, 0.196224, 0.301368, 0.605972", \
+            "0.177838, 0.191015, 0.229661, 0.334919, 0.639787", \
+            "0.251902, 0.267011, 0.309902, 0.420439, 0.725811", \
+            "0.372665, 0.391722, 0.444024, 0.566261, 0.875543" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0309027, 0.0413538, 0.0772867, 0.198431, 0.603215", \
-            "0.030943, 0.0413935, 0.0772181, 0.198626, 0.603234", \
-            "0.0312465, 0.0416233, 0.0772696, 0.198741, 0.60241", \
-            "0.0380094, 0.0488091, 0.0846473, 0.203851, 0.604245", \
-            "0.0530113, 0.0652959, 0.102452, 0.219939, 0.610632" \
+            "0.0309505, 0.0413857, 0.0773235, 0.198508, 0.603208", \
+            "0.0309771, 0.0414148, 0.077223, 0.198652, 0.603231", \
+            "0.031241, 0.0416227, 0.077455, 0.198482, 0.602878", \
+            "0.03804, 0.0488066, 0.0846809, 0.20398, 0.604295", \
+            "0.0530144, 0.0652958, 0.102459, 0.219971, 0.610668" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0698435, 0.0916947, 0.175425, 0.47828, 1.43998", \
-            "0.0793295, 0.101351, 0.185823, 0.489497, 1.45155", \
-            "0.111318, 0.135211, 0.220028, 0.524543, 1.48741", \
-            "0.160965, 0.200021, 0.314632, 0.629634, 1.59501", \
-            "0.233049, 0.29596, 0.479182, 0.906499, 1.89889" \
+            "0.0697074, 0.0915487, 0.175293, 0.478152, 1.43987", \
+            "0.0792212, 0.10124, 0.185739, 0.489372, 1.45145", \
+            "0.111216, 0.135109, 0.219923, 0.524433, 1.48729", \
+            "0.160851, 0.199917, 0.314538, 0.629539, 1.59491", \
+            "0.232925, 0.295847, 0.479085, 0.906415, 1.8988" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0530615, 0.0830558, 0.20249, 0.638643, 2.02523", \
-            "0.0532263, 0.083091, 0.202513, 0.638549, 2.02527", \
-            "0.0620139, 0.0884924, 0.202863, 0.638596, 2.02524", \
-            "0.11097, 0.139785, 0.242267, 0.642963, 2.02496", \
-            "0.216883, 0.254545, 0.385012, 0.763197, 2.03748" \
+            "0.053004, 0.0829696, 0.202449, 0.638586, 2.02521", \
+            "0.0531789, 0.0830412, 0.202401, 0.638461, 2.02517", \
+            "0.0619616, 0.0884378, 0.202808, 0.638543, 2.0252", \
+            "0.110916, 0.139736, 0.242212, 0.642898, 2.02534", \
+            "0.216794, 0.254462, 0.384945, 0.763137, 2.03743" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0425845, 0.0550266, 0.100935, 0.26178, 0.767863", \
-            "0.0518972, 0.0643, 0.110248, 0.271247, 0.777336", \
-            "0.0856238, 0.101125, 0.148705, 0.309138, 0.815378", \
-            "0.133242, 0.160439, 0.242965, 0.434797, 0.937932", \
-            "0.180583, 0.224723, 0.361479, 0.687255, 1.29926" \
+            "0.0425334, 0.0549521, 0.100876, 0.261728, 0.767849", \
+            "0.0518379, 0.0642454, 0.110193, 0.271169, 0.7773", \
+            "0.0855661, 0.101069, 0.148651, 0.309088, 0.815308", \
+            "0.13317, 0.160372, 0.242906, 0.434744, 0.937893", \
+            "0.180475, 0.224627, 0.361403, 0.687195, 1.29921" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397425, 0.0543914, 0.112898, 0.329251, 1.0193", \
-            "0.0386903, 0.0537249, 0.112948, 0.329106, 1.01932", \
-            "0.0550256, 0.0677604, 0.117351, 0.32903, 1.01932", \
-            "0.10262, 0.123313, 0.185148, 0.358394, 1.01886", \
-            "0.19742, 0.2326, 0.333145, 0.565877, 1.11102" \
+            "0.0397522, 0.0543914, 0.112964, 0.329163, 1.01918", \
+            "0.0386839, 0.0537029, 0.112954, 0.32908, 1.01927", \
+            "0.0550181, 0.0677565, 0.11735, 0.328989, 1.01935", \
+            "0.102612, 0.123307, 0.185145, 0.358319, 1.019", \
+            "0.197393, 0.232582, 0.333138, 0.565881, 1.11104" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0889084, 0.111228, 0.196358, 0.500042, 1.46208", \
-            "0.0996339, 0.12173, 0.206841, 0.510733, 1.47277", \
-            "0.134211, 0.155943, 0.240483, 0.544806, 1.50731", \
-            "0.189925, 0.212178, 0.296041, 0.600203, 1.56272", \
-            "0.251357, 0.279172, 0.365833, 0.669462, 1.63151" \
+            "0.089013, 0.111337, 0.196468, 0.500143, 1.46219", \
+            "0.0997378, 0.12184, 0.206944, 0.510842, 1.47288", \
+            "0.134333, 0.156067, 0.240606, 0.544879, 1.50741", \
+            "0.19011, 0.212374, 0.296241, 0.600393, 1.56292", \
+            "0.251638, 0.279474, 0.366157, 0.669782, 1.63184" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0531925, 0.0829965, 0.202513, 0.638504, 2.02526", \
-            "0.0531798, 0.0829921, 0.202468, 0.638652, 2.0252", \
-            "0.0541274, 0.0833686, 0.202543, 0.638647, 2.025", \
-            "0.0609632, 0.0875481, 0.20302, 0.638882, 2.02533", \
-            "0.0805559, 0.105874, 0.210224, 0.639997, 2.02567" \
+            "0.0531602, 0.0829574, 0.20245, 0.638465, 2.02518", \
+            "0.0531458, 0.0829528, 0.202426, 0.638596, 2.02514", \
+            "0.0541011, 0.0833349, 0.202488, 0.638562, 2.02507", \
+            "0.0609487, 0.0875247, 0.202968, 0.638825, 2.02527", \
+            "0.0805504, 0.105884, 0.210188, 0.639939, 2.02561" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121223, 0.134401, 0.17272, 0.278239, 0.58308", \
-            "0.128919, 0.141999, 0.180304, 0.285897, 0.590765", \
-            "0.166097, 0.179226, 0.217747, 0.323248, 0.628156", \
-            "0.251452, 0.266682, 0.309326, 0.420233, 0.725055", \
-            "0.372798, 0.392746, 0.446168, 0.566887, 0.875498" \
+            "0.121378, 0.13456, 0.172923, 0.278549, 0.583324", \
+            "0.129079, 0.142175, 0.180507, 0.286118, 0.591061", \
+            "0.166252, 0.179396, 0.217964, 0.323485, 0.628358", \
+            "0.251699, 0.266941, 0.309617, 0.420565, 0.725364", \
+            "0.373173, 0.393128, 0.446596, 0.567369, 0.87608" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0309318, 0.0412895, 0.0770291, 0.198348, 0.603117", \
-            "0.0309835, 0.0413905, 0.0771283, 0.198501, 0.603232", \
-            "0.0312497, 0.04161, 0.0773228, 0.198637, 0.603167", \
-            "0.0405554, 0.0505863, 0.0852522, 0.205016, 0.604196", \
-            "0.0590164, 0.0709049, 0.105407, 0.21887, 0.611134" \
+            "0.0309431, 0.0413989, 0.0770949, 0.198383, 0.603127", \
+            "0.0310032, 0.0414167, 0.0771734, 0.198535, 0.603209", \
+            "0.0313004, 0.0416362, 0.0774251, 0.198582, 0.602925", \
+            "0.0405642, 0.0505879, 0.0852856, 0.205038, 0.604086", \
+            "0.0590283, 0.0709392, 0.105493, 0.218902, 0.610825" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0883385, 0.111408, 0.201406, 0.52765, 1.56337", \
-            "0.0986333, 0.121879, 0.212198, 0.538936, 1.57471", \
-            "0.131591, 0.155243, 0.246044, 0.573019, 1.6092", \
-            "0.192084, 0.226998, 0.339403, 0.673419, 1.71171", \
-            "0.286002, 0.341126, 0.512477, 0.9425, 2.00017" \
+            "0.088285, 0.111356, 0.201354, 0.5276, 1.56331", \
+            "0.0985889, 0.121835, 0.212154, 0.538892, 1.57468", \
+            "0.131551, 0.155202, 0.246004, 0.572978, 1.60915", \
+            "0.192033, 0.226953, 0.339368, 0.673389, 1.71168", \
+            "0.285943, 0.341073, 0.512436, 0.942473, 2.00014" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0715335, 0.103958, 0.232948, 0.703906, 2.2008", \
-            "0.0716332, 0.104027, 0.232976, 0.703974, 2.20083", \
-            "0.0768763, 0.107323, 0.233332, 0.703959, 2.20091", \
-            "0.121524, 0.15235, 0.264894, 0.707112, 2.20103", \
-            "0.22195, 0.26334, 0.401061, 0.811815, 2.20965" \
+            "0.0714818, 0.103907, 0.232889, 0.703855, 2.20075", \
+            "0.0715795, 0.103973, 0.232923, 0.70392, 2.20081", \
+            "0.076827, 0.107281, 0.233278, 0.703903, 2.20083", \
+            "0.121475, 0.152303, 0.264848, 0.70706, 2.20089", \
+            "0.221867, 0.263267, 0.401006, 0.811739, 2.20959" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0455647, 0.0579555, 0.103835, 0.264673, 0.770796", \
-            "0.0546669, 0.0671079, 0.112787, 0.273764, 0.779922", \
-            "0.0831377, 0.0974703, 0.145499, 0.306333, 0.812714", \
-            "0.13006, 0.15393, 0.226121, 0.410328, 0.919096", \
-            "0.175486, 0.216427, 0.340634, 0.628629, 1.215" \
+            "0.0455536, 0.0579468, 0.103825, 0.264666, 0.770731", \
+            "0.0546603, 0.067101, 0.112795, 0.273758, 0.779915", \
+            "0.0831303, 0.0974638, 0.145494, 0.306319, 0.812704", \
+            "0.130044, 0.153917, 0.226114, 0.410322, 0.919091", \
+            "0.175439, 0.216388, 0.340613, 0.628622, 1.21499" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397085, 0.0543645, 0.112935, 0.329069, 1.01879", \
-            "0.0390599, 0.0539272, 0.112972, 0.329089, 1.0188", \
-            "0.0488269, 0.0618841, 0.11578, 0.329337, 1.01889", \
-            "0.0880403, 0.104661, 0.16046, 0.34772, 1.01958", \
-            "0.174703, 0.200967, 0.280979, 0.4904, 1.07808" \
+            "0.0397046, 0.0543595, 0.112934, 0.329049, 1.01924", \
+            "0.0390473, 0.0539268, 0.112965, 0.329053, 1.01885", \
+            "0.048821, 0.0618782, 0.115798, 0.329087, 1.01888", \
+            "0.0880345, 0.104656, 0.160455, 0.347716, 1.01957", \
+            "0.174687, 0.200955, 0.280974, 0.490394, 1.07807" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00868657, 0.00870917, 0.0084989, 0.00813936, 0.0079844", \
-            "0.00846583, 0.00844644, 0.00829605, 0.00795606, 0.00775915", \
-            "0.00768544, 0.00772208, 0.00774929, 0.00767037, 0.00748013", \
-            "0.0075673, 0.00758752, 0.00767879, 0.00780981, 0.00779954", \
-            "0.0102052, 0.0101746, 0.0101555, 0.0102745, 0.0103578" \
+            "0.00876695, 0.00879203, 0.00858494, 0.00822919, 0.00807451", \
+            "0.00854609, 0.00852507, 0.0083753, 0.00803812, 0.00784325", \
+            "0.00776213, 0.00779897, 0.00782644, 0.00774642, 0.00755549", \
+            "0.00764169, 0.00766195, 0.00775364, 0.00788494, 0.00787681", \
+            "0.0102786, 0.0102481, 0.0102296, 0.0103483, 0.0104324" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0215396, 0.0216768, 0.0217014, 0.0214904, 0.0213249", \
-            "0.0212565, 0.0213612, 0.0213921, 0.0211676, 0.0210612", \
-            "0.0209381, 0.0210382, 0.021171, 0.0210119, 0.0209476", \
-            "0.0209984, 0.0210719, 0.0213139, 0.0214293, 0.021372", \
-            "0.0235435, 0.0234911, 0.0236082, 0.0238708, 0.0238684" \
+            "0.0214989, 0.0216344, 0.021663, 0.0214555, 0.0212889", \
+            "0.0212101, 0.0213193, 0.0213498, 0.0211204, 0.0210197", \
+            "0.0208864, 0.0209872, 0.0211229, 0.0209708, 0.0208955", \
+            "0.0209469, 0.0210207, 0.0212568, 0.0213816, 0.0213291", \
+            "0.0234923, 0.0234398, 0.0235575, 0.0238213, 0.0238213" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0139873, 0.0141118, 0.014227, 0.0142961, 0.0142616", \
-            "0.0137044, 0.0138416, 0.0140847, 0.0142452, 0.0142887", \
-            "0.0135068, 0.0135692, 0.0137764, 0.0140483, 0.0142152", \
-            "0.0136038, 0.0135957, 0.0136288, 0.0138339, 0.0141787", \
-            "0.0162029, 0.015831, 0.0151496, 0.0144995, 0.0142631" \
+            "0.0138894, 0.0140207, 0.0141308, 0.0141999, 0.0141656", \
+            "0.0136089, 0.0137454, 0.01398, 0.0141481, 0.0141936", \
+            "0.013412, 0.0134744, 0.0136812, 0.0139526, 0.014119", \
+            "0.0135093, 0.0135012, 0.0135342, 0.0137388, 0.0140633", \
+            "0.0161091, 0.0157372, 0.0150555, 0.0144049, 0.0141681" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000334172, -0.000297896, -0.000204668, -4.87655e-05, 0.000170348", \
-            "-0.000871166, -0.000820382, -0.000687968, -0.000500602, -0.000300749", \
-            "-0.00123766, -0.00116634, -0.00100577, -0.000777959, -0.000560646", \
-            "-0.000901435, -0.000951559, -0.000975511, -0.000846141, -0.000660076", \
-            "0.00203056, 0.00168613, 0.00087408, 2.59063e-05, -0.000323133" \
+            "-0.000236774, -0.000209894, -0.000112796, 4.27285e-05, 0.00026141", \
+            "-0.000781238, -0.000730022, -0.000597968, -0.000411862, -0.000211919", \
+            "-0.00114714, -0.00107567, -0.000915717, -0.000688193, -0.000470412", \
+            "-0.000810877, -0.000860857, -0.000885007, -0.000755385, -0.000569392", \
+            "0.00211997, 0.00177582, 0.00096449, 0.00011686, -0.000232287" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00518845, 0.00535747, 0.00563592, 0.00579057, 0.00586045", \
-            "0.00503926, 0.00517564, 0.00546331, 0.00564307, 0.00568951", \
-            "0.00464211, 0.00474065, 0.00496285, 0.00524268, 0.00532431", \
-            "0.00501742, 0.00504026, 0.00517212, 0.00543889, 0.00560573", \
-            "0.00859182, 0.00854056, 0.00849869, 0.00865379, 0.00882333" \
+            "0.00518276, 0.00535198, 0.00563089, 0.00578528, 0.0058549", \
+            "0.00503477, 0.00517134, 0.00545893, 0.0056391, 0.00568634", \
+            "0.00463873, 0.0047373, 0.00495978, 0.00523546, 0.00532015", \
+            "0.00501408, 0.00503702, 0.00516903, 0.00543541, 0.00560426", \
+            "0.00858662, 0.00853542, 0.00849394, 0.00864949, 0.00882048" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0186485, 0.0187755, 0.0189459, 0.0189375, 0.0189048", \
-            "0.0183961, 0.0185184, 0.0186916, 0.0186893, 0.0186857", \
-            "0.0182758, 0.0183882, 0.0186061, 0.0186886, 0.018709", \
-            "0.0192769, 0.0193234, 0.0195555, 0.0198004, 0.019894", \
-            "0.0233694, 0.0232527, 0.0232966, 0.0235787, 0.0237263" \
+            "0.0186756, 0.0188016, 0.0189749, 0.0189666, 0.0189363", \
+            "0.0184237, 0.0185464, 0.0187208, 0.0187206, 0.0187147", \
+            "0.0183038, 0.0184166, 0.0186348, 0.018719, 0.0187405", \
+            "0.0193046, 0.019351, 0.019584, 0.0198301, 0.0199236", \
+            "0.0233959, 0.0232793, 0.0233235, 0.023607, 0.0237527" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.014983, 0.0150283, 0.0150888, 0.0151744, 0.0152168", \
-            "0.0147613, 0.0148164, 0.014943, 0.0150714, 0.0151574", \
-            "0.0146214, 0.0146656, 0.01481, 0.0149903, 0.0151236", \
-            "0.0146825, 0.0146924, 0.0147421, 0.0149061, 0.0151997", \
-            "0.0170271, 0.0167792, 0.0162383, 0.0156552, 0.0153875" \
+            "0.0149786, 0.0150237, 0.0150841, 0.01517, 0.0152108", \
+            "0.0147568, 0.0148121, 0.0149384, 0.0150667, 0.0151533", \
+            "0.0146168, 0.0146611, 0.0148052, 0.0149856, 0.0151195", \
+            "0.0146781, 0.014688, 0.0147375, 0.0149014, 0.0151913", \
+            "0.0170233, 0.0167753, 0.0162343, 0.015651, 0.0153832" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00122713, 0.00124053, 0.00128327, 0.00136667, 0.00150704", \
-            "0.00102641, 0.00105637, 0.00113589, 0.00125729, 0.00137422", \
-            "0.000768365, 0.000832016, 0.000981478, 0.00115299, 0.0012906", \
-            "0.000861541, 0.000862574, 0.000924788, 0.00110322, 0.00127883", \
-            "0.00308883, 0.00282556, 0.00224119, 0.00169996, 0.00152609" \
+            "0.001229, 0.00124158, 0.0012839, 0.00136858, 0.00151013", \
+            "0.00102868, 0.00105887, 0.00113854, 0.00125977, 0.00137671", \
+            "0.000770559, 0.000834356, 0.000983132, 0.00115641, 0.00129314", \
+            "0.000862999, 0.000864278, 0.000926858, 0.00110556, 0.00128124", \
+            "0.0030889, 0.00282589, 0.00224228, 0.00170192, 0.00152846" \
           );
         }
       }

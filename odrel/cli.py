@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from odrel import block, characterize, kit, library, licon9, logic
 from odrel.fabric import rules
@@ -51,18 +52,23 @@ def verilog(args):
 
 
 def folds(args):
-    """Every fold case in both variants; a refused case is printed with its reason, and
-    signoff/folds.toml, which lists the cases that build, fails on a missing one."""
-    for cell, region, count in library.FOLDS:
-        for variant in rules.VARIANTS:
-            name = library.fold_name(variant, cell, region, count)
-            try:
-                gds, _ = library.build_fold(cell, variant, region, count, args.out)
-                print(gds)
-            except PlacementError as error:
-                print(f"refused {name}: {error}")
+    """Every fold case in both variants; a refused case is printed with its reason. The cases
+    that build must be those that signoff/folds.toml lists."""
+    outcomes = library.fold_cases(args.out, args.jobs)
+    for outcome in outcomes:
+        verdict = "built" if outcome.built else "refused"
+        print(f"{verdict} {outcome.name} ({outcome.seconds:.1f} s): {outcome.text}")
     print(library.build_site(args.out))
-    return 0
+    if args.table:
+        command = f"python -m odrel folds --table {args.table}"
+        Path(args.table).write_text(library.fold_table(outcomes, command))
+        print(args.table)
+    unlisted, missing = library.fold_list_differences(outcomes, library.listed_folds())
+    for name in unlisted:
+        print(f"odrel: {name} builds, and signoff/folds.toml does not list it", file=sys.stderr)
+    for name in missing:
+        print(f"odrel: signoff/folds.toml lists {name}, which does not build", file=sys.stderr)
+    return 1 if unlisted or missing else 0
 
 
 def block_report(args):
@@ -120,6 +126,8 @@ def parser():
     verb = verbs.add_parser("folds", help="draw the fold cases of signoff/folds.toml with their CDL")
     verb.add_argument("--out", default=library.FOLDS_BUILD, metavar="DIR",
                       help="folder that receives gds/, cdl/ and lef/ (default build/folds/)")
+    verb.add_argument("--jobs", type=int, metavar="N", help="cases drawn at once (default: one per core)")
+    verb.add_argument("--table", metavar="FILE", help="also write the outcome table to FILE")
     verb.set_defaults(run=folds)
 
     verb = verbs.add_parser("block-report", help="write doc/block.rst from the routed block of make block")

@@ -9,13 +9,22 @@ class FoldError(ValueError):
     pass
 
 
-def fold_chain(chain, count):
-    """n, B, m, A, VPWR at two fingers is n, B, m, A, VPWR, A, m, B, n."""
+ORDERS = ("mirrored", "repeated")
+
+
+def fold_chain(chain, count, order="mirrored"):
+    """n, B, m, A, VPWR at two fingers is n, B, m, A, VPWR, A, m, B, n when mirrored. A chain
+    whose ends are one net may repeat instead: n, B, VGND, A, n, B, VGND, A, n."""
     if not isinstance(count, int) or isinstance(count, bool) or not 1 <= count <= 4:
         raise FoldError(f"finger count {count!r} is not 1 to 4")
+    if order not in ORDERS:
+        raise FoldError(f"order '{order}' is not mirrored or repeated")
+    if order == "repeated" and chain[0] != chain[-1]:
+        raise FoldError(f"a chain from {chain[0]} to {chain[-1]} cannot repeat; its copies would "
+                        f"share no diffusion column")
     folded = list(chain)
     for copy in range(1, count):
-        piece = chain[::-1] if copy % 2 else chain
+        piece = chain[::-1] if copy % 2 and order == "mirrored" else chain
         folded += piece[1:]
     return folded
 
@@ -56,6 +65,7 @@ class Placed:
     chain: list
     per_finger: int
     series: set
+    order: str = "mirrored"
 
     @property
     def gates(self):
@@ -77,7 +87,9 @@ class Placed:
     def gate_copy(self, index):
         """Finger copy and one-finger device index of gate `index`."""
         copy, position = divmod(index, self.per_finger)
-        return copy, (self.per_finger - 1 - position) if copy % 2 else position
+        if copy % 2 and self.order == "mirrored":
+            return copy, self.per_finger - 1 - position
+        return copy, position
 
 
 @dataclass
@@ -112,8 +124,10 @@ class Folded:
         raise FoldError(f"no region {name}")
 
 
-def expand(placement, sizes):
-    """Fold every region by its finger count and shift the regions to its right in its row."""
+def expand(placement, sizes, orders=None):
+    """Fold every region by its finger count, mirrored unless orders names it, and shift the
+    regions to its right in its row."""
+    orders = orders or {}
     series = series_nodes(placement)
     growth = {}
     placed = []
@@ -124,11 +138,12 @@ def expand(placement, sizes):
                                  key=lambda r: r.column)
             for region in row_regions:
                 size = sizes[region.name]
-                chain = fold_chain(region.chain, size.fingers)
+                order = orders.get(region.name, "mirrored")
+                chain = fold_chain(region.chain, size.fingers, order)
                 placed.append(Placed(
                     name=region.name, half=half, row=row, column=region.column + offset,
                     fingers=size.fingers, width=size.width, chain=chain,
-                    per_finger=len(region.gates), series=series[region.name]))
+                    per_finger=len(region.gates), series=series[region.name], order=order))
                 grown = len(region.gates) * (size.fingers - 1)
                 growth[region.name] = (region, grown)
                 offset += grown

@@ -1,13 +1,14 @@
 """One cell's layout from its placement and sizes, in one variant."""
 
+import itertools
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odrel import fold, pads as padding, source, wiring
+from odrel import assign, fold, pads as padding, source, wiring
 from odrel.fabric import rules
 from odrel.fabric.rules import nm
-from odrel.wiring import col_x, line_x
+from odrel.wiring import apart, col_x, flip, line_x
 
 H = nm(rules.HEIGHT)
 HALF = nm(rules.HALF)
@@ -16,10 +17,6 @@ P = nm(rules.PITCH)
 
 class PlacementError(ValueError):
     pass
-
-
-def flip(y, half):
-    return y if half == "lower" else H - y
 
 
 def span(a, b):
@@ -33,10 +30,6 @@ def tracks(low, high):
     first = -(-(low + half - offset) // pitch)
     last = (high - half - offset) // pitch
     return [offset + k * pitch for k in range(first, last + 1)]
-
-
-def apart(a, b, space):
-    return max(b[0] - a[2], a[0] - b[2]) >= space or max(b[1] - a[3], a[1] - b[3]) >= space
 
 
 def blockers(x, y, net, metal):
@@ -97,6 +90,7 @@ class Geometry:
     width: int
     elements: list
     devices: list
+    orders: dict = field(default_factory=dict)   # region -> "repeated" where a fold repeats
 
 
 class Builder:
@@ -107,6 +101,7 @@ class Builder:
         self.placement = placement or source.read_placement(folder / "placement.toml")
         self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
         self.elements = []
+        self.orders = {}
 
     # geometry of one region's diffusion in its half, in lower-half y
     def diff_span(self, region):
@@ -120,7 +115,7 @@ class Builder:
     def expand(self):
         """Fold every region, then its gates, columns, dummies and empty positions."""
         try:
-            self.folded = fold.expand(self.placement, self.sizes)
+            self.folded = fold.expand(self.placement, self.sizes, self.orders)
         except fold.FoldError as error:
             raise PlacementError(str(error)) from None
         self.sites = self.folded.sites
@@ -322,20 +317,18 @@ class Builder:
                     raise PlacementError(f"VPWR on an nfet column {column} of region {region.name}")
                 self.mcon.append((col_x(column), HALF, net))
 
-        levels = {"n": nm(rules.STRAP_N), "gap-n": nm(rules.STRAP_GAP_N), "pad": nm(rules.PAD_Y),
-                  "gap-p": nm(rules.STRAP_GAP_P), "p": nm(rules.STRAP_P)}
         m1_space = nm(rules.v("m1_space"))
         self.straps = []
         for strap in plan.straps:
-            y = flip(levels[strap.level], strap.half)
+            y = strap.y
             for x in strap.xs:
                 self.mcon.append((x, y, strap.net))
             box = (strap.xs[0] - strap_end, y - strap_half, strap.xs[-1] + strap_end, y + strap_half)
             for other_box, other_net in self.straps:
                 if other_net != strap.net and not apart(box, other_box, m1_space):
                     raise PlacementError(
-                        f"straps of {strap.net} and {other_net} in the {strap.half} half come closer "
-                        f"than m1.2 at level {strap.level}")
+                        f"straps of {strap.net} and {other_net} come closer than m1.2 at "
+                        f"y = {y / 1000:.3f}")
             self.straps.append((box, strap.net))
 
         space = nm(rules.v("mcon_space")) + nm(rules.MCON)
@@ -354,41 +347,6 @@ class Builder:
         """met1 of rails, skirts and straps, as (box, net)"""
         rails = [(box, net) for box, net, _ in rules.rail_metal(self.sites * P)]
         return rails + self.straps
-
-    def pin_reach(self, port, half, x, low, high, blocked):
-        """li1 of a pin, grown along its line or column to the nearest tracks of its half where a
-        landing is clear of all other met1"""
-        mcon_half = nm(rules.MCON) // 2
-        floor = nm(rules.LI_FLOOR)
-        bottom, top = (floor, HALF) if half == "lower" else (HALF, H - floor)
-        metal = self.metal()
-        inside = set(tracks(low, high))
-        candidates = sorted(tracks(bottom, top),
-                            key=lambda y: (0 if y in inside else min(abs(y - low), abs(y - high)), y))
-        chosen, seen, stopped = [], {}, set()
-        span_low, span_high = low, high
-        for y in candidates:
-            side = "down" if y < low else "up" if y > high else "in"
-            if side in stopped:
-                continue
-            seen[y] = blockers(x, y, port, metal)
-            if seen[y]:
-                continue
-            new_low, new_high = min(span_low, y - mcon_half), max(span_high, y + mcon_half)
-            if (new_low, new_high) != (span_low, span_high) and blocked(x, port, new_low, new_high):
-                seen[y] = ["li1"]
-                stopped.add(side)
-                continue
-            chosen.append(y)
-            span_low, span_high = new_low, new_high
-            if len(chosen) == rules.PIN_ACCESS:
-                break
-        if len(chosen) < rules.PIN_ACCESS:
-            stops = ", ".join(f"{y / 1000:.2f} ({' and '.join(seen[y])})" for y in seen if seen[y])
-            raise PlacementError(
-                f"pin {port} keeps {len(chosen)} access point(s), {rules.PIN_ACCESS} needed; "
-                f"tracks at y = {stops} are taken")
-        return span_low, span_high
 
     def check_access(self, plan):
         """Every pin keeps its access points once the li1 is final"""
@@ -449,8 +407,12 @@ class Builder:
                      if ((a + b) // 2 < HALF) == (pin.half == "lower")]
             if not spans:
                 continue
-            low, high = min(a for a, _ in spans), max(b for _, b in spans)
-            fixed[(pin.x, port)].append(self.pin_reach(port, pin.half, pin.x, low, high, blocked))
+            low = min([a for a, _ in spans] + [y - mcon_half for y in pin.tracks])
+            high = max([b for _, b in spans] + [y + mcon_half for y in pin.tracks])
+            if blocked(pin.x, port, low, high):
+                raise PlacementError(f"pin {port} at {pin.kind}{pin.number} cannot reach its tracks "
+                                     f"in li1 without coming closer than li.3 to li1 of another net")
+            fixed[(pin.x, port)].append((low, high))
 
         floor = nm(rules.LI_FLOOR)
         self.contacts = []
@@ -485,13 +447,13 @@ class Builder:
         # li1: one strip per line and net, and per named column and net; on a region's column,
         # one strip per group of contacts and mcons, so that a column never crosses a gap
         # unless the placement names it
-        named = {pin.x for pin in plan.pins.values() if pin.kind == "c"}
-        named.update(x for strap in plan.straps for x in strap.crossings)
+        named = {(pin.x, port) for port, pin in plan.pins.items() if pin.kind == "c"}
+        named.update((x, strap.net) for strap in plan.straps for x in strap.crossings)
         pad_only = {(line_x(line), net) for (half, line), (net, _) in self.pads.items()
                     if len(fixed[(line_x(line), net)]) == 1}
         self.li_spans = []
         for (x, net), spans in fixed.items():
-            if x in named:
+            if (x, net) in named:
                 self.li_spans.append((x, net, min(a for a, _ in spans), max(b for _, b in spans)))
                 continue
             # a line's li1 stays in its gap, a region column's in its row
@@ -651,47 +613,55 @@ class Builder:
                            height=(band[3] - band[1]) / 1000)
         return self.sites * P
 
-    def attempt(self, plan):
-        """Run the checks of one plan in order; self.reached counts the steps it passed"""
+    def attempt(self, plan, early=False):
+        """Run the checks of one plan in order, or with early only those of its pad levels"""
         self.elements = []
-        self.reached = 0
-        for step in (lambda: self.check_widths(plan.levels), lambda: self.poly(plan.levels),
-                     lambda: self.mcons(plan), lambda: self.li1(plan),
-                     lambda: self.check_access(plan), lambda: self.connect(plan), self.check_npc):
+        steps = [lambda: self.check_widths(plan.levels), lambda: self.poly(plan.levels)]
+        if not early:
+            steps += [lambda: self.mcons(plan), lambda: self.li1(plan),
+                      lambda: self.check_access(plan), lambda: self.connect(plan), self.check_npc]
+        for step in steps:
             step()
-            self.reached += 1
 
-    def build(self):
+    def find_pads(self):
+        segments = padding.segments({key: net for key, (net, _) in self.gates.items()}, self.sites)
+        self.pad_sites = padding.sites_of(segments, {pad.net: pad.half
+                                                     for pad in self.placement.pads})
+
+    def order_plans(self):
+        """Chain orders to try: every fold mirrored, then each choice of repeated copies for the
+        folded regions whose chain ends are one net"""
+        can_repeat = [region.name for region in self.placement.regions
+                      if self.sizes[region.name].fingers > 1 and region.chain[0] == region.chain[-1]]
+        for choice in itertools.product(fold.ORDERS, repeat=len(can_repeat)):
+            yield {name: order for name, order in zip(can_repeat, choice) if order != "mirrored"}
+
+    def wire(self):
         self.expand()
         self.check_rows()
-        try:
-            segments = padding.segments({key: net for key, (net, _) in self.gates.items()},
-                                        self.sites)
-            self.pad_sites = padding.sites_of(segments, {pad.net: pad.half
-                                                         for pad in self.placement.pads})
-            plans = wiring.plans(self.placement, self.folded, self.pad_sites)
-            best, tried = None, 0
-            for plan in plans:
-                tried += 1
-                try:
-                    self.attempt(plan)
-                except PlacementError as error:
-                    # report the plan that came furthest, the first of those
-                    if best is None or self.reached > best[0]:
-                        best = (self.reached, error)
-                    continue
+        self.find_pads()
+        self.plan = assign.assign(self, self.attempt)
+
+    def build(self):
+        refusals = []
+        for orders in self.order_plans():
+            self.orders = orders
+            try:
+                self.wire()
                 break
-            else:
-                if best is None:
-                    raise PlacementError("no wiring plan to try")
-                raise PlacementError(f"{best[1]} (none of {tried} wiring plans fits; this one "
-                                     f"came furthest)")
-        except (padding.PadError, wiring.WiringError, fold.FoldError) as error:
-            raise PlacementError(str(error)) from None
-        self.plan = plan
-        width = self.draw(plan)
+            except (padding.PadError, wiring.WiringError, fold.FoldError,
+                    assign.WiringError) as error:
+                refusals.append((orders, str(error)))
+        else:
+            message = refusals[0][1]
+            for orders, reason in refusals[1:]:
+                repeated = " and ".join(sorted(orders))
+                message += f"; with {repeated} repeated: {reason}"
+            raise PlacementError(message)
+        width = self.draw(self.plan)
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
-                        width=width, elements=self.elements, devices=self.devices)
+                        width=width, elements=self.elements, devices=self.devices,
+                        orders=dict(self.orders))
 
 
 def build(cell, variant, placement=None, sizes=None):

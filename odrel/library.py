@@ -1,15 +1,19 @@
 """The cells and variants of the library as built so far, the build of their views, and the
 fold cases that signoff/folds.toml judges."""
 
+import itertools
 import math
 import os
 import re
+import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from odrel import characterize, generate, source
 from odrel.fabric import rules
+from odrel.fabric.rules import nm
 from odrel.views import cdl, lef, liberty, verilog
 
 BUILD = source.ROOT / "build"
@@ -93,43 +97,43 @@ def build_site(out=BUILD):
     return lef.write_site(Path(out) / "lef" / f"{lef.SITE}.lef")
 
 
-# fold cases: (cell, region, finger count); count 1 of every region is the committed cell
-FOLDS = [
-    ("xor2_1", region, count)
-    for region, counts in (("nor_n", (2, 3, 4)), ("nor_p", (2,)), ("aoi_n", (2,)), ("aoi_p", (2,)))
-    for count in counts
-]
+# fold cases: (cell, finger count of each region in placement order); every combination of one
+# and two fingers, and nor_n at three and four
+FOLDS = [("xor2_1", counts) for counts in itertools.product((1, 2), repeat=4)]
+FOLDS += [("xor2_1", (3, 1, 1, 1)), ("xor2_1", (4, 1, 1, 1))]
 
 
-def fold_name(variant, cell, region, count):
-    return f"{source.full_name(variant, cell)}_{region}{count}"
+def fold_name(variant, cell, counts):
+    return f"{source.full_name(variant, cell)}_f{''.join(str(count) for count in counts)}"
 
 
-def fold_sizes(cell, variant, region, count):
-    """Sizes of a fold case: the region at count fingers of its committed width divided by the
-    count (rounded up to the 0.01 um grid, never below the minimum), and every region of its half
-    inside the limits of a gap with staggered pads, which a fold of xor2_1 always needs."""
+def fold_sizes(cell, variant, counts):
+    """Sizes of a fold case: each region at its count of fingers of its committed width divided
+    by the count (rounded up to the 0.01 um grid, never below the minimum), and every region of a
+    half that folds inside the limits of a gap with staggered pads, which a fold of xor2_1 needs"""
     placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
     sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placement)
-    folded = next(entry for entry in placement.regions if entry.name == region)
+    if len(counts) != len(placement.regions):
+        raise ValueError(f"{cell} has {len(placement.regions)} regions, and {len(counts)} counts "
+                         f"were given")
+    folding = {entry.half for entry, count in zip(placement.regions, counts) if count > 1}
     lim = rules.limits(variant, stagger=True)
-    for entry in placement.regions:
-        if entry.half != folded.half:
-            continue
+    for entry, count in zip(placement.regions, counts):
         low, high = (lim.nfet_min, lim.nfet_max) if entry.row == "n" else (lim.pfet_min, lim.pfet_max)
         size = sizes[entry.name]
-        if entry.name == region:
-            share = math.ceil(round(size.width / count * 100, 6)) / 100
-            size = replace(size, width=round(max(low, share), 2), fingers=count)
-        sizes[entry.name] = replace(size, width=min(size.width, high))
+        share = math.ceil(round(size.width / count * 100, 6)) / 100
+        size = replace(size, width=round(max(low, share), 2), fingers=count)
+        if entry.half in folding:
+            size = replace(size, width=min(size.width, high))
+        sizes[entry.name] = size
     return sizes
 
 
-def build_fold(cell, variant, region, count, out=FOLDS_BUILD):
-    """GDS, CDL and LEF of one fold case under out/gds, out/cdl and out/lef"""
+def build_fold(cell, variant, counts, out=FOLDS_BUILD):
+    """GDS, CDL and LEF of one fold case under out/gds, out/cdl and out/lef, and its geometry"""
     out = Path(out)
-    name = fold_name(variant, cell, region, count)
-    sizes = fold_sizes(cell, variant, region, count)
+    name = fold_name(variant, cell, counts)
+    sizes = fold_sizes(cell, variant, counts)
     geometry = generate.build(cell, variant, sizes=sizes)
     geometry.name = name
     gds = generate.write_gds(geometry, out / "gds" / f"{name}.gds")
@@ -138,4 +142,71 @@ def build_fold(cell, variant, region, count, out=FOLDS_BUILD):
     netlist.write_text(cdl.render(cell, variant, sizes=sizes, name=name))
     placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
     lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
-    return gds, netlist
+    return gds, netlist, geometry
+
+
+@dataclass
+class FoldOutcome:
+    name: str
+    variant: str
+    counts: tuple
+    built: bool
+    text: str        # repeated regions where built, the refusal where not
+    seconds: float
+    sites: int = 0
+
+
+def _fold_case(task):
+    cell, variant, counts, out = task
+    start = time.perf_counter()
+    name = fold_name(variant, cell, counts)
+    try:
+        _, _, geometry = build_fold(cell, variant, counts, out)
+    except generate.PlacementError as error:
+        return FoldOutcome(name, variant, counts, False, str(error), time.perf_counter() - start)
+    repeated = ", ".join(f"{region} repeated" for region in sorted(geometry.orders))
+    return FoldOutcome(name, variant, counts, True, repeated or "mirrored",
+                       time.perf_counter() - start, geometry.width // nm(rules.PITCH))
+
+
+def fold_cases(out=FOLDS_BUILD, jobs=None):
+    """Every fold case in both variants, drawn in parallel, in the order of FOLDS"""
+    tasks = [(cell, variant, counts, Path(out)) for cell, counts in FOLDS for variant in rules.VARIANTS]
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        return list(pool.map(_fold_case, tasks))
+
+
+def listed_folds(path=source.ROOT / "signoff" / "folds.toml"):
+    return tomllib.loads(Path(path).read_text())["library"]["cells"]
+
+
+def fold_list_differences(outcomes, listed):
+    """Cases that build and are not listed, and listed cases that do not build"""
+    built = {outcome.name for outcome in outcomes if outcome.built}
+    return sorted(built - set(listed)), sorted(set(listed) - built)
+
+
+def fold_table(outcomes, command):
+    """reStructuredText table of the fold cases, one row per combination of counts"""
+    regions = [region.name for region in
+               source.read_placement(source.cell_dir("xor2_1") / "placement.toml").regions]
+    lines = [f".. Generated by {command}; do not edit.", "", ".. list-table::", "   :header-rows: 1",
+             "", "   * - " + "\n     - ".join(regions + [f"{variant}" for variant in rules.VARIANTS]
+                                                  + ["time (s)"])]
+    rows = {}
+    for outcome in outcomes:
+        rows.setdefault(outcome.counts, {})[outcome.variant] = outcome
+    for counts, by_variant in rows.items():
+        cells = [str(count) for count in counts]
+        for variant in rules.VARIANTS:
+            outcome = by_variant[variant]
+            if outcome.built:
+                cells.append(f"built, {outcome.sites} sites, {outcome.text}")
+            else:
+                cells.append("refused: " + outcome.text.replace(NO_WIRING, ""))
+        cells.append(" / ".join(f"{by_variant[variant].seconds:.1f}" for variant in rules.VARIANTS))
+        lines.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+NO_WIRING = "no wiring exists for this placement: "

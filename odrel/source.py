@@ -10,7 +10,6 @@ from odrel.fabric import rules
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 RAILS = {"VGND": "n", "VPWR": "p"}
-STRAP_LEVELS = ("n", "gap-n", "pad", "gap-p", "p")
 
 
 class SourceError(ValueError):
@@ -43,12 +42,11 @@ class Pad:
 
 @dataclass
 class Strap:
-    """met1 at one level of a half, joining places: a region (the net's columns in it, every
-    finger), 'pad' (the net's pad lines in that half), or a column cN or line lN given at one
-    finger and shifted by the regions that fold to its left"""
+    """met1 joining places of a half: a region (the net's columns in it, every finger), 'pad'
+    (the net's pad lines in that half), or a column cN or line lN given at one finger and shifted
+    by the regions that fold to its left. The wiring assignment picks its height."""
     net: str
     half: str
-    level: str
     at: list
 
 
@@ -168,11 +166,12 @@ def read_placement(path):
     for index, entry in enumerate(data.get("strap", [])):
         where = f"{path}:{_slot(text, index, 'strap')}"
         try:
-            strap = Strap(net=entry["net"], half=entry["half"], level=entry["level"], at=list(entry["at"]))
+            strap = Strap(net=entry["net"], half=entry["half"], at=list(entry["at"]))
         except KeyError as missing:
             raise SourceError(f"{where}: strap has no {missing}") from None
-        if strap.level not in STRAP_LEVELS:
-            raise SourceError(f"{where}: level must be one of {', '.join(STRAP_LEVELS)}")
+        if "level" in entry:
+            raise SourceError(f"{where}: a strap names no level; the wiring assignment picks "
+                              f"its height")
         if strap.half not in ("lower", "upper"):
             raise SourceError(f"{where}: half must be lower or upper")
         if len(strap.at) < 2 and not (strap.at and strap.at[0] in names + ["pad"]):

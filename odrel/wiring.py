@@ -1,18 +1,26 @@
 """Straps, pad joins and pin places of a folded cell."""
 
-import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from odrel import fold, pads as padding, source
 from odrel.fabric import rules
 from odrel.fabric.rules import nm
 
 P = nm(rules.PITCH)
-JOIN_LEVELS = ("pad", "gap-p", "gap-n")
+H = nm(rules.HEIGHT)
 
 
 class WiringError(ValueError):
     pass
+
+
+def flip(y, half):
+    """y of the lower half in the given half"""
+    return y if half == "lower" else H - y
+
+
+def apart(a, b, space):
+    return max(b[0] - a[2], a[0] - b[2]) >= space or max(b[1] - a[3], a[1] - b[3]) >= space
 
 
 def col_x(column):
@@ -27,13 +35,18 @@ def line_x(line):
 class Strap:
     net: str
     half: str
-    level: str
     xs: list
     origin: str
     crossings: tuple = ()   # columns named by number, whose li1 may cross a gap
+    y: int = None           # met1 centre in nm from the cell's lower edge, set by the assignment
+    ends: dict = field(default_factory=dict)   # x -> (half, row) of a region, (half, None) of pads
 
     def __post_init__(self):
         self.xs = sorted(set(self.xs))
+
+    @property
+    def name(self):
+        return f"{self.origin} strap of {self.net} in the {self.half} half"
 
 
 @dataclass
@@ -42,6 +55,7 @@ class Pin:
     half: str
     kind: str      # "c" or "l"
     number: int
+    tracks: tuple = ()   # access tracks in nm, set by the assignment
 
     @property
     def x(self):
@@ -53,6 +67,8 @@ class Plan:
     levels: dict   # (half, line) -> "low" or "high"
     straps: list
     pins: dict     # port -> Pin
+    cost: int = 0
+    notes: list = field(default_factory=list)
 
 
 def fixed(folded, half, place):
@@ -64,7 +80,7 @@ def listed_straps(placement, folded, pad_sites):
     """The placement's straps at the positions of the folded cell."""
     result = []
     for strap in placement.straps:
-        xs, crossings = [], []
+        xs, crossings, ends = [], [], {}
         for place in strap.at:
             if place == "pad":
                 lines = [line for (half, line), net in pad_sites.items()
@@ -73,6 +89,7 @@ def listed_straps(placement, folded, pad_sites):
                     raise WiringError(f"strap of {strap.net} in the {strap.half} half names 'pad', "
                                       f"but {strap.net} has no pad in that gap")
                 xs += [line_x(line) for line in lines]
+                ends.update((line_x(line), (strap.half, None)) for line in lines)
             elif fold.fixed_place(place):
                 kind, number = fixed(folded, strap.half, place)
                 xs.append(col_x(number) if kind == "c" else line_x(number))
@@ -89,17 +106,17 @@ def listed_straps(placement, folded, pad_sites):
                     raise WiringError(f"strap of {strap.net} names region {place}, which has no "
                                       f"column of {strap.net}")
                 xs += [col_x(column) for column in columns]
+                ends.update((col_x(column), (region.half, region.row)) for column in columns)
         if len(set(xs)) < 2:
             raise WiringError(f"strap of {strap.net} in the {strap.half} half joins fewer than two "
                               f"places")
-        result.append(Strap(net=strap.net, half=strap.half, level=strap.level, xs=xs,
-                            origin="placement", crossings=tuple(crossings)))
+        result.append(Strap(net=strap.net, half=strap.half, xs=xs, origin="placement",
+                            crossings=tuple(crossings), ends=ends))
     return result
 
 
 def copy_straps(placement, folded):
-    """A folded region's copies of a net that no listed strap joins, at the row's strap level
-    (level n or p, named as the row)"""
+    """A folded region's copies of a net that no listed strap joins"""
     result = []
     for region in folded.regions:
         if region.fingers == 1:
@@ -113,8 +130,9 @@ def copy_straps(placement, folded):
             if any(strap.net == net and strap.half == region.half and region.name in strap.at
                    for strap in placement.straps):
                 continue
-            result.append(Strap(net=net, half=region.half, level=region.row,
-                                xs=[col_x(column) for column in columns], origin="copies"))
+            result.append(Strap(net=net, half=region.half, xs=[col_x(column) for column in columns],
+                                origin="copy",
+                                ends={col_x(column): (region.half, region.row) for column in columns}))
     return result
 
 
@@ -158,18 +176,7 @@ def pin_choices(placement, folded, pad_sites):
     return choices
 
 
-def plans(placement, folded, pad_sites):
-    """Every wiring plan: pad levels, the level of each pad join, and the place of each pin"""
-    listed = listed_straps(placement, folded, pad_sites)
-    copies = copy_straps(placement, folded)
-    needs = join_needs(placement, pad_sites)
-    pins = pin_choices(placement, folded, pad_sites)
-    ports = list(pins)
-    for levels in padding.level_plans(pad_sites):
-        for join_levels in itertools.product(JOIN_LEVELS, repeat=len(needs)):
-            joins = [Strap(net=net, half=half, level=level, xs=[line_x(line) for line in lines],
-                           origin="join")
-                     for (half, net, lines), level in zip(needs, join_levels)]
-            for chosen in itertools.product(*(pins[port] for port in ports)):
-                yield Plan(levels=levels, straps=listed + copies + joins,
-                           pins=dict(zip(ports, chosen)))
+def joins(needs):
+    return [Strap(net=net, half=half, xs=[line_x(line) for line in lines], origin="join",
+                  ends={line_x(line): (half, None) for line in lines})
+            for half, net, lines in needs]

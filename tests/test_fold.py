@@ -16,10 +16,15 @@ DIFFERENT_ENDS = ["n", "B", "m", "A", "VPWR"]
 SAME_ENDS = ["n", "B", "VGND", "A", "n"]
 VARIANTS = ("strict", "relaxed")
 
-# a fold of the AOI21 needs three pad joins nested in the upper gap (aoi_n), or X and r both on
-# the pfet row's one strap level (aoi_p); signoff/pending lists both as fabric:fold-aoi21
-AOI21_MISS = pytest.mark.xfail(strict=True, raises=PlacementError,
+# aoi_p at two fingers has no wiring: B's pin in the upper gap loses its tracks to the straps of
+# n, r and X; signoff/pending lists it as fabric:fold-aoi21
+AOI_P_MISS = pytest.mark.xfail(strict=True, raises=PlacementError,
                                reason="listed miss fabric:fold-aoi21 in signoff/pending")
+REGIONS = ("nor_n", "nor_p", "aoi_n", "aoi_p")
+
+
+def counts_of(**fingers):
+    return tuple(fingers.get(region, 1) for region in REGIONS)
 
 
 def mentions(message, *words):
@@ -77,7 +82,7 @@ def test_series_nodes_of_xor2(xor2_placement):
 
 
 def test_a_strapped_node_is_not_series(placement):
-    placement.straps.append(Strap(net="m", half="lower", level="p", at=["c1", "nor_p"]))
+    placement.straps.append(Strap(net="m", half="lower", at=["c1", "nor_p"]))
     assert fold.series_nodes(placement)["nor_p"] == set()
 
 
@@ -88,7 +93,7 @@ def test_series_copies_are_named_per_finger(xor2_placement, strict_sizes):
 
 
 def test_cdl_stack_per_finger_through_series_node():
-    sizes = library.fold_sizes("xor2_1", "strict", "nor_p", 2)
+    sizes = library.fold_sizes("xor2_1", "strict", counts_of(nor_p=2))
     lines = cdl.render("xor2_1", "strict", sizes=sizes, name="x").splitlines()
     stacks = [line.split()[:4] for line in lines if line.startswith("XP_nor")]
     assert stacks == [["XP_nor_a_0", "m", "A", "VPWR"], ["XP_nor_a_1", "m_1", "A", "VPWR"],
@@ -97,7 +102,7 @@ def test_cdl_stack_per_finger_through_series_node():
 
 
 def test_cdl_parallel_fingers_take_m():
-    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 3)
+    sizes = library.fold_sizes("xor2_1", "strict", counts_of(nor_n=3))
     lines = cdl.render("xor2_1", "strict", sizes=sizes, name="x").splitlines()
     nfets = [line for line in lines if line.startswith("XN_nor")]
     assert len(nfets) == 2 and all(line.endswith(" m=3") for line in nfets)
@@ -185,37 +190,44 @@ def test_npc_band_keeps_licon4_from_diffusion_licons():
 
 # fold cases of xor2_1
 
-def fold_case(variant, region, count):
-    builder = generate.Builder("xor2_1", variant,
-                               sizes=library.fold_sizes("xor2_1", variant, region, count))
+def fold_case(variant, counts):
+    builder = generate.Builder("xor2_1", variant, sizes=library.fold_sizes("xor2_1", variant, counts))
     return builder, builder.build()
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-@pytest.mark.parametrize("region", ["nor_n", "nor_p",
-                                    pytest.param("aoi_n", marks=AOI21_MISS),
-                                    pytest.param("aoi_p", marks=AOI21_MISS)])
+@pytest.mark.parametrize("region", ["nor_n", "nor_p", "aoi_n",
+                                    pytest.param("aoi_p", marks=AOI_P_MISS)])
 def test_every_region_folds_to_two(variant, region):
-    builder, geometry = fold_case(variant, region, 2)
+    builder, geometry = fold_case(variant, counts_of(**{region: 2}))
     assert len(geometry.devices) > 10
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
 @pytest.mark.parametrize("count", [3, 4])
 def test_nor_n_folds_to_three_and_four(variant, count):
-    builder, geometry = fold_case(variant, "nor_n", count)
+    builder, geometry = fold_case(variant, counts_of(nor_n=count))
     nfets = [device for device in geometry.devices if device.region == "nor_n"]
     assert len(nfets) == 2 * count
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-@pytest.mark.parametrize("region", ["aoi_n", "aoi_p"])
-def test_aoi21_fold_is_refused_with_net_and_rule(variant, region):
+def test_aoi_p_fold_is_refused_with_net_and_rule(variant):
     with pytest.raises(PlacementError) as caught:
-        fold_case(variant, region, 2)
+        fold_case(variant, counts_of(aoi_p=2))
     message = str(caught.value)
-    assert re.search(r"\b(m1\.2|poly\.2|li\.3)\b", message), message
-    assert re.search(r"\b(A|B|n|X|r)\b", message), message
+    assert message.startswith("no wiring exists for this placement: ")
+    assert re.search(r"\b(m1\.2|li\.3|pin access)\b", message), message
+    assert mentions(message, "B", "r")
+
+
+def test_refusal_names_each_chain_order_tried():
+    # aoi_n's chain runs from VGND to VGND, so its fold may repeat; nor_p's may not
+    with pytest.raises(PlacementError) as caught:
+        fold_case("strict", counts_of(nor_p=2, aoi_n=2))
+    message = str(caught.value)
+    assert message.startswith("no wiring exists for this placement: ")
+    assert "; with aoi_n repeated: " in message
 
 
 def test_fold_at_committed_widths_is_refused():
@@ -230,19 +242,24 @@ def test_fold_at_committed_widths_is_refused():
 
 
 def test_fold_case_sizes():
-    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 2)
+    sizes = library.fold_sizes("xor2_1", "strict", counts_of(nor_n=2))
     assert sizes["nor_n"] == source.Size(width=0.36, fingers=2)
     assert sizes["nor_p"] == source.Size(width=0.54, fingers=1)
     assert sizes["aoi_p"] == source.Size(width=0.88, fingers=1)
-    sizes = library.fold_sizes("xor2_1", "relaxed", "nor_p", 2)
+    sizes = library.fold_sizes("xor2_1", "relaxed", counts_of(nor_p=2))
     assert sizes["nor_p"] == source.Size(width=0.42, fingers=2)
 
 
+def test_fold_case_needs_a_count_per_region():
+    with pytest.raises(ValueError, match="4 regions, and 3 counts"):
+        library.fold_sizes("xor2_1", "strict", (2, 1, 1))
+
+
 @pytest.mark.parametrize("region, count, sites", [
-    ("nor_n", 2, 9), ("nor_n", 3, 11), ("nor_n", 4, 13), ("nor_p", 2, 9)])
+    ("nor_n", 2, 9), ("nor_n", 3, 11), ("nor_n", 4, 13), ("nor_p", 2, 9), ("aoi_n", 2, 10)])
 def test_fold_area_is_sites_by_pitch_by_height(tmp_path, region, count, sites):
-    # a count adds two gates to the NOR2 row, and the A pin column moves right with it
-    gds, _ = library.build_fold("xor2_1", "strict", region, count, tmp_path)
+    # a count adds the region's gates to its row, and the pin column right of it moves with it
+    gds, _, _ = library.build_fold("xor2_1", "strict", counts_of(**{region: count}), tmp_path)
     layout = db.Layout()
     layout.read(str(gds))
     boundary = layout.top_cell().dbbox_per_layer(layout.find_layer(*layers.BOUNDARY))
@@ -254,7 +271,7 @@ def test_fold_area_is_sites_by_pitch_by_height(tmp_path, region, count, sites):
 
 
 def test_staggered_pads_share_one_npc_band(tmp_path):
-    gds, _ = library.build_fold("xor2_1", "strict", "nor_n", 2, tmp_path)
+    gds, _, _ = library.build_fold("xor2_1", "strict", counts_of(nor_n=2), tmp_path)
     layout = db.Layout()
     layout.read(str(gds))
     npc = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*layers.NPC))).merged()
@@ -265,18 +282,18 @@ def test_staggered_pads_share_one_npc_band(tmp_path):
 
 
 def test_fold_views_read_back(tmp_path):
-    gds, netlist = library.build_fold("xor2_1", "relaxed", "nor_p", 2, tmp_path)
-    assert ".subckt odrel_relaxed__xor2_1_nor_p2 " in netlist.read_text()
+    gds, netlist, _ = library.build_fold("xor2_1", "relaxed", counts_of(nor_p=2), tmp_path)
+    assert ".subckt odrel_relaxed__xor2_1_f1211 " in netlist.read_text()
     text = lef.macro_lef(gds, source.read_placement(source.CELLS / "xor2_1" /
                                                     "placement.toml").ports)
-    assert "MACRO odrel_relaxed__xor2_1_nor_p2" in text
+    assert "MACRO odrel_relaxed__xor2_1_f1211" in text
 
 
 # limits just past
 
 @pytest.mark.parametrize("width, refused", [(0.54, False), (0.55, True)])
 def test_pfet_just_past_the_staggered_limit(width, refused):
-    sizes = library.fold_sizes("xor2_1", "strict", "nor_n", 2)
+    sizes = library.fold_sizes("xor2_1", "strict", counts_of(nor_n=2))
     sizes["nor_p"] = source.Size(width=width, fingers=1)
     builder = generate.Builder("xor2_1", "strict", sizes=sizes)
     if not refused:
@@ -345,9 +362,10 @@ def test_gate_piece_keeps_poly4_from_an_empty_position(edge, refused):
 @pytest.mark.parametrize("text, words", [
     ('sites = 7\n', "sites"),
     ('[[pad]]\nnet = "A"\nhalf = "lower"\nline = 3\n', "names no line"),
-    ('[[strap]]\nnet = "n"\nhalf = "lower"\nlevel = "n"\nat = ["c1", "x2"]\n', "x2"),
+    ('[[strap]]\nnet = "n"\nhalf = "lower"\nat = ["c1", "x2"]\n', "x2"),
+    ('[[strap]]\nnet = "n"\nhalf = "lower"\nlevel = "n"\nat = ["c1", "c2"]\n', "names no level"),
     ('[pins]\nB = "pad"\n', "no [[pad]]"),
-], ids=["sites", "pad line", "strap place", "pin pad"])
+], ids=["sites", "pad line", "strap place", "strap level", "pin pad"])
 def test_old_or_garbled_placement_is_refused(tmp_path, text, words):
     region = ('[[region]]\nname = "inv_n"\nhalf = "lower"\nrow = "n"\ncolumn = 2\n'
               'chain = ["VGND", "A", "Y"]\n\n')
@@ -357,23 +375,6 @@ def test_old_or_garbled_placement_is_refused(tmp_path, text, words):
         source.read_placement(path)
     assert str(caught.value).startswith(f"{path}:")
     assert words in str(caught.value)
-
-
-# refusal after the plan search
-
-@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
-def test_refusal_reports_the_plan_that_came_furthest(monkeypatch, order):
-    steps = {"early": 1, "late": 4}
-    monkeypatch.setattr(generate.wiring, "plans", lambda *arguments: iter(order))
-
-    def attempt(builder, plan):
-        builder.reached = steps[plan]
-        raise PlacementError(f"{plan} step fails")
-
-    monkeypatch.setattr(generate.Builder, "attempt", attempt)
-    with pytest.raises(PlacementError) as caught:
-        generate.build("xor2_1", "strict")
-    assert str(caught.value).startswith("late step fails (none of 2 wiring plans fits")
 
 
 @pytest.mark.parametrize("spans, expected", [

@@ -33,30 +33,10 @@ def test_adjacent_pads_need_narrow_pfets(placement, strict_sizes):
 
 def test_net_left_in_pieces(placement, strict_sizes):
     placement.straps = [strap for strap in placement.straps
-                        if not (strap.net == "n" and strap.half == "lower" and strap.level == "p")]
+                        if not (strap.net == "n" and strap.half == "lower" and "nor_p" in strap.at)]
 
     message = refusal(placement, strict_sizes)
     assert re.search(r"\bn\b.* in \d+ pieces", message)
-
-
-def test_strap_too_close_to_pad_on_next_line(placement, strict_sizes):
-    # n's drain strap one level up brings its li1 on column 4 within li.3 of A's pad on line 3
-    strap = next(strap for strap in placement.straps
-                 if strap.net == "n" and strap.half == "lower" and strap.level == "n")
-    strap.level = "gap-n"
-
-    message = refusal(placement, strict_sizes)
-    assert "li.3" in message
-    assert mentions(message, "A", "n")
-
-
-def test_strap_over_pin_is_refused(placement, strict_sizes):
-    strap = next(strap for strap in placement.straps if strap.net == "n" and strap.half == "upper")
-    strap.level = "pad"
-
-    message = refusal(placement, strict_sizes)
-    assert message.startswith("pin B ")
-    assert "access point" in message
 
 
 def test_full_line_without_pad(placement, strict_sizes):
@@ -142,9 +122,12 @@ def pin_points(builder, port):
     return generate.access_points(pin.x, port, low, high, builder.metal())
 
 
-@pytest.mark.parametrize("port, tracks", [("A", [1870, 2210]), ("B", [4250, 4590])])
-def test_input_pins_keep_two_tracks(port, tracks):
-    assert pin_points(built_builder(), port) == tracks
+@pytest.mark.parametrize("port", ["A", "B"])
+def test_input_pins_keep_their_assigned_tracks(port):
+    builder = built_builder()
+    points = pin_points(builder, port)
+    assert len(points) >= 2
+    assert set(builder.plan.pins[port].tracks) <= set(points)
 
 
 def test_output_pin_keeps_two_or_more():

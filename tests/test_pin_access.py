@@ -123,12 +123,7 @@ def built_lef(tmp_path_factory):
 def built_fold_lef(tmp_path_factory):
     """Fold cases that the generator builds; tests/test_fold.py covers the refused ones"""
     out = tmp_path_factory.mktemp("folds")
-    for cell, region, count in library.FOLDS:
-        for variant in ("strict", "relaxed"):
-            try:
-                library.build_fold(cell, variant, region, count, out)
-            except generate.PlacementError:
-                continue
+    library.fold_cases(out)
     lef.write_site(out / "lef" / f"{lef.SITE}.lef")
     return out / "lef"
 

@@ -87,3 +87,29 @@ def test_pfet_limits_keep_psd5a_inside_psdm():
     edge = rules.psdm_edge([rules.PAD_Y + rules.LICON / 2])
     for variant in rules.VARIANTS:
         assert rules.limits(variant).pdiff_bottom >= edge + 0.125 - 1e-9
+
+
+# strap heights
+
+def test_strap_heights_hold_their_anchors_and_stay_in_range():
+    heights = rules.HEIGHTS
+    anchors = [rules.STRAP_N, rules.STRAP_P, rules.PAD_Y, rules.PAD_HIGH]
+    anchors += [rules.track_y(k) for k in range(2, 7)]
+    assert {rules.nm(y) for y in anchors} <= set(heights)
+    assert min(heights) == rules.nm(rules.STRAP_N) == 730
+    assert max(heights) == rules.nm(rules.STRAP_P) == 2225
+    assert all(y % 5 == 0 and reason for y, reason in heights.items())
+
+
+def test_a_strap_pitch_keeps_m1_2_and_the_enclosures():
+    # 0.17 um mcon, 0.03 um of met1 on each side (m1.4), 0.14 um between straps (m1.2)
+    assert rules.STRAP_PITCH == pytest.approx(0.17 + 2 * 0.03 + 0.14)
+    assert rules.HEIGHTS[1560] == "low pad licon +1 strap pitch"
+
+
+def test_strap_heights_leave_the_finger_limits_alone():
+    # the limits come from the pad levels and the wells, which the heights do not move
+    strict = rules.limits("strict")
+    assert (strict.nfet_max, strict.pfet_max) == (0.54, 0.88)
+    assert rules.HEIGHTS[rules.nm(rules.PAD_Y)] == "low pad licon"
+    assert rules.PAD_LEVELS == {"low": rules.PAD_Y, "high": rules.PAD_HIGH}

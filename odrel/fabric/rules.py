@@ -120,9 +120,10 @@ MCON_FLOOR = v("rail_mcon_half") + v("mcon_space")
 SKIRT_TOP = MCON_FLOOR + MCON + v("m1_enclose_mcon")
 SKIRT_INSET = PITCH - STRAP_END
 
-# straps: one level in the nfet row, one at the pad, one in the pfet row
+# lowest and highest strap centre of a half, clear of the VGND skirt and the VPWR rail
 STRAP_N = SKIRT_TOP + v("m1_space") + STRAP_H / 2
 STRAP_P = HALF - v("rail_width") / 2 - v("m1_space") - STRAP_H / 2
+STRAP_PITCH = STRAP_H + v("m1_space")
 
 # pad row on an hd met1 track
 PAD_TRACK = 3
@@ -134,14 +135,30 @@ PAD_STAGGER = round(PAD_H + _ceil_grid((v("poly_space") ** 2 - (PITCH - PAD_W) *
 PAD_HIGH = round(PAD_Y + PAD_STAGGER, 4)
 PAD_LEVELS = {"low": PAD_Y, "high": PAD_HIGH}
 
-# straps one strap pitch beside the pad track, clear of a landing on it
-STRAP_GAP_N = PAD_Y - STRAP_H - v("m1_space")
-STRAP_GAP_P = PAD_Y + STRAP_H + v("m1_space")
-
 # router's mcon landing on a pin (L1M1_PR), and the access points a pin keeps
 LANDING_X = STRAP_END
 LANDING_Y = STRAP_H / 2
 PIN_ACCESS = 2
+
+
+def _strap_heights():
+    """met1 heights of a half, from its VGND edge, each with the rule that places it: the ends of
+    the range, the hd tracks where pins are landed, the pad licons that carry an mcon, and each of
+    these moved by whole strap pitches (m1.2 between straps on m1.4 and m1.5 enclosures)"""
+    anchors = {STRAP_N: "skirt, m1.2", STRAP_P: "VPWR rail, m1.2",
+               PAD_Y: "low pad licon", PAD_HIGH: "high pad licon"}
+    for k in range(1, 7):
+        anchors.setdefault(round(track_y(k), 4), f"hd track {k}")
+    heights = {}
+    for step in sorted(range(-6, 7), key=abs):
+        for base, rule in sorted(anchors.items()):
+            y = round(base + step * STRAP_PITCH, 4)
+            if STRAP_N - 1e-9 <= y <= STRAP_P + 1e-9 and nm(y) % 5 == 0:
+                reason = rule if step == 0 else f"{rule} {step:+d} strap pitch"
+                heights.setdefault(nm(y), reason)
+    return dict(sorted(heights.items()))
+
+
 
 DIFF_N_BOTTOM = v("diff_from_rail")
 DIFF_P_TOP = HALF - v("diff_from_rail")
@@ -236,3 +253,7 @@ def nfet_model(width):
 
 
 PFET_MODEL = "sky130_fd_pr__pfet_01v8"
+
+
+# allowed strap heights of a half in nm from its VGND edge -> rule
+HEIGHTS = _strap_heights()

@@ -50,12 +50,12 @@ The command line takes one verb at a time.
 | `python3 -m odrel characterize [CELL ...] [--variant V] [--corner C ...] [--jobs N]` | one ngspice session per cell and corner on `build/extracted/CELL.spice`, and one Liberty file per variant and corner in `build/lib`; it prints the time of each session |
 | `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
-| `python3 -m odrel folds [--out DIR]` | the fold cases of xor2_1 (one region at two to four fingers) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a case the generator refuses is printed with its reason |
+| `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and nor_n at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a refused case is printed with its reason, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` |
 | `python3 -m odrel block-report [--results DIR] [--out FILE]` | the report of the routed block from the flow's results (default `build/block/results/sky130hd/odrel_check/base`) as reStructuredText (default `doc/block.rst`) |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
-A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and places its pads, straps and pins again, or refuses the count and names the net and the rule (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
+A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
 
