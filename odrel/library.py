@@ -3,6 +3,7 @@ fold cases that signoff/folds.toml judges."""
 
 import itertools
 import math
+import multiprocessing
 import os
 import re
 import time
@@ -172,7 +173,10 @@ def _fold_case(task):
 def fold_cases(out=FOLDS_BUILD, jobs=None):
     """Every fold case in both variants, drawn in parallel, in the order of FOLDS"""
     tasks = [(cell, variant, counts, Path(out)) for cell, counts in FOLDS for variant in rules.VARIANTS]
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    # Workers are spawned, not forked: a child forked from a process that has run HiGHS inherits
+    # its thread pool without the threads and spins in the next solve.
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1, mp_context=context) as pool:
         return list(pool.map(_fold_case, tasks))
 
 

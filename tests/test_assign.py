@@ -1,17 +1,18 @@
 """The wiring program on small problems of its own, and the rules that it compares shapes by."""
 
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from odrel import assign, generate
 from odrel.assign import Item, Option, Program, Shape, WiringError
 
-CASES = assign.__file__.rsplit("/", 2)[0] + "/tests/cases/wiring"
+CASES = Path(__file__).parent / "cases" / "wiring"
 
 
 def load(name):
-    with open(f"{CASES}/{name}", "rb") as handle:
+    with open(CASES / name, "rb") as handle:
         data = tomllib.load(handle)
     program = Program()
     for entry in data.get("fixed", []):

@@ -52,6 +52,28 @@ def test_chain_with_same_ends(count):
     assert folded[2::4] == ["VGND"] * count
 
 
+def test_chain_with_same_ends_repeats():
+    assert fold.fold_chain(SAME_ENDS, 2, "repeated") == SAME_ENDS + SAME_ENDS[1:]
+
+
+def test_chain_with_different_ends_cannot_repeat():
+    with pytest.raises(fold.FoldError, match="cannot repeat"):
+        fold.fold_chain(DIFFERENT_ENDS, 2, "repeated")
+    with pytest.raises(fold.FoldError, match="mirrored or repeated"):
+        fold.fold_chain(SAME_ENDS, 2, "shuffled")
+
+
+def test_repeated_copies_keep_their_device_order(xor2_placement, strict_sizes):
+    sizes = dict(strict_sizes, aoi_n=source.Size(width=0.36, fingers=2))
+    aoi_n = fold.expand(xor2_placement, sizes, {"aoi_n": "repeated"}).region("aoi_n")
+    assert aoi_n.gates == ["B", "A", "n", "B", "A", "n"]
+    assert [aoi_n.gate_copy(index) for index in range(6)] == [
+        (0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2)]
+    mirrored = fold.expand(xor2_placement, sizes).region("aoi_n")
+    assert mirrored.gates == ["B", "A", "n", "n", "A", "B"]
+    assert mirrored.gate_copy(3) == (1, 2)
+
+
 @pytest.mark.parametrize("count", [0, 5, "2", True, 2.0])
 def test_bad_count_is_refused(count):
     with pytest.raises(fold.FoldError, match="1 to 4"):
@@ -386,3 +408,30 @@ def test_old_or_garbled_placement_is_refused(tmp_path, text, words):
 ], ids=["apart", "apart, other order", "li.3 apart", "just inside li.3", "one row"])
 def test_column_li1_splits_at_the_gap(spans, expected):
     assert generate.strips(spans, (1190, 4250), 170) == expected
+
+
+# the list of signoff/folds.toml against what builds
+
+def outcome(name, built):
+    return library.FoldOutcome(name=name, variant="strict", counts=(1, 1, 1, 1), built=built,
+                               text="", seconds=0.0)
+
+
+def test_fold_list_differences_both_ways():
+    outcomes = [outcome("a", True), outcome("b", True), outcome("c", False)]
+    assert library.fold_list_differences(outcomes, ["a", "b"]) == ([], [])
+    assert library.fold_list_differences(outcomes, ["a"]) == (["b"], [])
+    assert library.fold_list_differences(outcomes, ["a", "b", "c"]) == ([], ["c"])
+
+
+def test_committed_fold_list_is_read():
+    listed = library.listed_folds()
+    assert "odrel_strict__xor2_1_f1121" in listed
+    assert all(name.startswith("odrel_") for name in listed)
+
+
+def test_garbled_fold_list_fails(tmp_path):
+    path = tmp_path / "folds.toml"
+    path.write_text("[library]\ncells = [\"a\"\n")
+    with pytest.raises(ValueError):
+        library.listed_folds(path)
