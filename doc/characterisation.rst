@@ -175,15 +175,15 @@ read from the committed libraries that ``make commit-views`` wrote.
      - tt
      - 238
      - 196
-     - 4.00
-     - 3.62
+     - 3.97
+     - 3.63
      - 330
      - 64.5
    * - strict
      - ss
-     - 327
+     - 328
      - 279
-     - 3.95
+     - 3.93
      - 3.55
      - 2267
      - 49.6
@@ -191,7 +191,7 @@ read from the committed libraries that ``make commit-views`` wrote.
      - tt
      - 233
      - 191
-     - 4.16
+     - 4.14
      - 3.83
      - 357
      - 69.9
@@ -199,7 +199,7 @@ read from the committed libraries that ``make commit-views`` wrote.
      - ss
      - 320
      - 270
-     - 4.11
+     - 4.08
      - 3.76
      - 2397
      - 54.1
@@ -211,7 +211,7 @@ review R11).
 In ``signoff run signoff/odrel.toml`` (report in
 ``build/signoff/odrel/report.json``), the arcs check passed all 103 items on
 both variants at both corners. Its largest difference from our tables was
-0.65 % (0.55 ps), on the fall slew from B (A at 1) of the relaxed cell at tt.
+0.66 % (0.56 ps), on the fall slew from B (A at 1) of the relaxed cell at tt.
 
 Cross-check
 -----------
@@ -233,21 +233,21 @@ or twice the value) would fail.
      - library
      - wrong readings
    * - delay, A rising with B at 0 (ps)
+     - 560.9
      - 560.8
-     - 560.6
-     - fall 301.1, from B 510.8
+     - fall 301.4, from B 510.8
    * - output slew of that edge (ps)
      - 703.7
-     - 703.9
-     - fall 198.6, from B 638.6
+     - 703.8
+     - fall 198.7, from B 638.6
    * - internal energy of that edge (fJ)
-     - 7.95
-     - 7.96
-     - fall 21.2, from B 5.64
+     - 8.03
+     - 8.04
+     - fall 21.1, from B 5.64
    * - rise capacitance of A (fF)
-     - 3.98
-     - 3.98
-     - B 3.62
+     - 3.96
+     - 3.95
+     - B 3.64
 
 The rise and fall capacitances of A differ by about 1 %, so the test does not
 claim to catch a swap of those two. The figures above come from running
@@ -280,16 +280,16 @@ can see the effect it guards against.
      - deck
      - library
      - bound
-   * - slowest slew at 64.46 fF, B falling with A at 1 (ps)
+   * - slowest slew at 64.47 fF, B falling with A at 1 (ps)
      - 1477.2
      - 1500 (``max_transition``)
      - within 5 %
-   * - slowest fall at 64.46 fF, A rising with B at 1 (ps)
+   * - slowest fall at 64.47 fF, A rising with B at 1 (ps)
      - 827.6
      - 1500
      - not within 5 %
    * - slowest slew at 32.23 fF (ps)
-     - 852.1
+     - 852.0
      - 1500
      - not within 5 %
    * - ``A&!B`` leakage at gmin 1e-15 S (nW)

@@ -267,7 +267,7 @@ limits. signoff passed the cells with every one of these faults.
      - signoff does not simulate max_capacitance. For strict xor2_1 at ss the rise slew reaches 1.5 ns at 49.6 fF, while the fall slew would give 88.9 fF, so a limit taken from the wrong edge would pass every check.
      - serious
      - The limit is taken from the slowest edge (P4), and one tt value is compared with a second simulation at that load.
-     - ``tests/test_characterize.py::test_max_capacitance_of_strict_xor2_at_ss`` gives 49.6 fF from the committed tables, and 88.9 fF from the fall tables alone. ``tests/test_crosscheck_limits.py`` simulates the tt limit of 64.46 fF in a hand-written deck. The slowest slew there is 1477 ps, within 5 % of 1.5 ns, while the slowest fall (828 ps) and the slowest slew at half the load (852 ps) are not.
+     - ``tests/test_characterize.py::test_max_capacitance_of_strict_xor2_at_ss`` gives 49.6 fF from the committed tables, and 88.9 fF from the fall tables alone. ``tests/test_crosscheck_limits.py`` simulates the tt limit of 64.47 fF in a hand-written deck. The slowest slew there is 1477 ps, within 5 % of 1.5 ns, while the slowest fall (828 ps) and the slowest slew at half the load (852 ps) are not.
    * - T4
      - hd xor2_2's max_capacitance is 1.69 times that of xor2_1, so our xor2_2 would land near 110 fF, past the 0.1 pF end of the load axis.
      - minor

@@ -574,11 +574,11 @@ Measured on the 8-core development machine, wall clock:
      - time
    * - ``signoff extract signoff/odrel.toml`` (both xor2_1 variants)
      - 3.1 s
-   * - ``signoff run signoff/odrel.toml`` (both variants, whole run)
-     - 16 s
+   * - ``signoff run signoff/odrel.toml`` (both variants and the routed block, whole run with the planted fault)
+     - 114 s
    * - ``make folds`` (36 fold cases tried, 16 drawn and judged by drc and lvs)
      - 45 s
-   * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases included)
-     - 18 s
-   * - ``.ci/run`` on a clean clone, with pip install, build, tests, fold cases and sign-off
-     - 53 s
+   * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases drawn on every core)
+     - 72 s
+   * - ``.ci/run`` on a clean clone, with pip install, build, routed block, tests, fold cases and sign-off
+     - 9 min 14 s

@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 7 minutes on eight cores. Of that, the tests took 2 minutes and signoff's run of the planted fault in the block (`pdn_rails`, which places and routes a copy of the block) 2 minutes. `make block` alone takes about 75 s and characterisation about 35 s.
+`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 9 minutes on eight cores. Of that, the tests took 4 minutes, the fold cases (`make folds`) about 45 s and signoff's run of the planted fault in the block (`pdn_rails`, which places and routes a copy of the block) 97 s. `make block` alone takes about 75 s and characterisation about 35 s.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
 
