@@ -34,6 +34,8 @@ LANDING = (nm(rules.LANDING_X), nm(rules.LANDING_Y))
 ATTEMPTS = 25
 NODES = 200000
 
+NO_WIRING = "no wiring exists for this placement: "
+
 
 class WiringError(ValueError):
     def __init__(self, message, binding=()):
@@ -302,7 +304,7 @@ def least(program, structural=()):
     chosen = solve(program, groups, conflicts, list(structural))
     if chosen is None:
         bound = binding(program, conflicts, list(structural))
-        raise WiringError(f"no wiring exists for this placement: {'; '.join(bound)}", binding=bound)
+        raise WiringError(NO_WIRING + "; ".join(bound), binding=bound)
     return {item.name: item.options[item.vars.index(var)].label
             for item in program.items for var in item.vars if var in chosen}
 
@@ -627,4 +629,4 @@ def assign(builder, check):
     text = "; ".join(shown) if shown else "the full checks alone"
     if drawn:
         text += f"; and {drawn} drawn assignment(s) turned down, the first with: {turned_down[0]}"
-    raise WiringError(f"no wiring exists for this placement: {text}", binding=bound)
+    raise WiringError(NO_WIRING + text, binding=bound)
