@@ -1,10 +1,23 @@
-PYTHON ?= python3
+# The package runs in its own virtual environment under build/, made from pyproject.toml with the
+# exact versions of constraints.txt, so that nothing left on the machine decides a build.
+BASE_PYTHON ?= python3
+VENV ?= build/venv
+PYTHON ?= $(VENV)/bin/python
+INSTALLED = $(VENV)/.installed
 
-.PHONY: all cells views liberty folds block commit-views test signoff check clean
+.PHONY: all venv cells views liberty folds block commit-views test signoff check clean
 
 all: cells views liberty
 
-cells:
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml constraints.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
+	touch $@
+
+cells: $(INSTALLED)
 	$(PYTHON) -m odrel build
 	$(PYTHON) -m odrel check
 
@@ -17,9 +30,9 @@ liberty: views
 	$(PYTHON) -m odrel characterize
 	$(PYTHON) -m odrel verilog
 
-# fold cases of xor2_1 (every combination of one and two fingers, nor_n at three and four),
+# fold cases of xor2_1 (every combination of one and two fingers, each region alone at three and four),
 # the built ones judged by drc and lvs
-folds:
+folds: $(INSTALLED)
 	$(PYTHON) -m odrel folds
 	$(PYTHON) -m odrel check build/folds/gds/*.gds
 	signoff run signoff/folds.toml --only drc,lvs
@@ -29,7 +42,7 @@ folds:
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 
-block:
+block: $(INSTALLED)
 	@for view in build/lef/odrel_dh.lef build/lib build/gds; do \
 	    [ -e $$view ] || { echo "make block: $$view is missing; run make first" >&2; exit 1; }; \
 	done
@@ -44,12 +57,7 @@ commit-views: liberty
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m odrel verilog --out .
 
-# test extra, installed once per change of pyproject.toml
-build/.deps: pyproject.toml
-	$(PYTHON) -m pip install --quiet -e ".[test]"
-	mkdir -p build && touch $@
-
-test: build/.deps
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

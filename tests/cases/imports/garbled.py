@@ -1,0 +1,2 @@
+import numpy as
+from scipy import

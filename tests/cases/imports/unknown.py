@@ -1,0 +1,3 @@
+import re
+
+from nokit_tools.drc import deck

@@ -1,0 +1,7 @@
+import json
+
+
+def hooks():
+    import pluggy
+
+    return pluggy.HookimplMarker("odrel")
