@@ -1,12 +1,24 @@
-"""Folding of a cell's regions and the shift of what lies to their right."""
+"""Folding of a cell's regions, the shift of what lies to their right, and the finger limits
+of each half at given counts."""
 
+import itertools
+import math
 from dataclasses import dataclass
 
-from odrel import source
+from odrel import pads, source
+from odrel.fabric import rules
 
 
 class FoldError(ValueError):
     pass
+
+
+class SizeError(ValueError):
+    """Sizes that do not fit the placement; region names the region at fault, where there is one"""
+
+    def __init__(self, message, region=None):
+        super().__init__(message)
+        self.region = region
 
 
 ORDERS = ("mirrored", "repeated")
@@ -197,3 +209,92 @@ def sites_needed(placement, folded):
         position = folded.shift(half, kind, number)
         needed = max(needed, position + (1 if kind == "c" else 2))
     return needed
+
+
+# finger limits of each half
+
+def chain_orders(placement, counts):
+    """Chain orders the generator tries: every fold mirrored, then each choice of repeated copies
+    for the folded regions whose chain ends are one net"""
+    can_repeat = [region.name for region in placement.regions
+                  if counts[region.name] > 1 and region.chain[0] == region.chain[-1]]
+    for choice in itertools.product(ORDERS, repeat=len(can_repeat)):
+        yield {name: order for name, order in zip(can_repeat, choice) if order != "mirrored"}
+
+
+def check_counts(placement, counts):
+    names = [region.name for region in placement.regions]
+    for name in counts:
+        if name not in names:
+            raise SizeError(f"'{name}' is no region of the placement", name)
+    for name in names:
+        if name not in counts:
+            raise SizeError(f"region {name} has no finger count", name)
+        count = counts[name]
+        if not isinstance(count, int) or isinstance(count, bool) or not 1 <= count <= 4:
+            raise SizeError(f"{name}: finger count {count!r} is not 1 to 4", name)
+
+
+def staggered(placement, counts):
+    """Halves whose gap takes pads on two adjacent lines at these finger counts, in every chain
+    order the generator may try.
+
+    counts maps each region to its fingers. Only folding and the pad sites are needed, no wiring.
+    An order that cannot fold or take its pads is left out, because the generator refuses it
+    with its own reason; if none is left, no half counts as staggered."""
+    check_counts(placement, counts)
+    sizes = {name: source.Size(width=0.0, fingers=count) for name, count in counts.items()}
+    pad_half = {pad.net: pad.half for pad in placement.pads}
+    result = None
+    for orders in chain_orders(placement, counts):
+        try:
+            folded = expand(placement, sizes, orders)
+            gates = {(region.half, region.row, region.column + index): net
+                     for region in folded.regions for index, net in enumerate(region.gates)}
+            sites = pads.sites_of(pads.segments(gates, folded.sites), pad_half)
+        except (FoldError, pads.PadError):
+            continue
+        halves = {half for half in pads.HALVES
+                  if any(len(run) > 1 for run in pads.runs([line for gap, line in sites
+                                                            if gap == half]))}
+        result = halves if result is None else result & halves
+    return result or set()
+
+
+def half_limits(placement, variant, counts):
+    """Half -> finger limits of that half at these counts"""
+    stagger = staggered(placement, counts)
+    return {half: rules.limits(variant, stagger=half in stagger) for half in pads.HALVES}
+
+
+def check_sizes(placement, variant, sizes):
+    """Refuse sizes that miss a region, or put a finger off the grid or outside the limits of
+    its half at the asked counts. Returns the staggered halves."""
+    check_counts(placement, {name: getattr(size, "fingers", None) for name, size in sizes.items()})
+    for region in placement.regions:
+        width = sizes[region.name].width
+        if not isinstance(width, (int, float)) or isinstance(width, bool) or not math.isfinite(width):
+            raise SizeError(f"{region.name}: width {width!r} is not a number of um", region.name)
+        try:
+            rules.check_width(variant, region.row, width)
+        except ValueError as error:
+            raise SizeError(f"{region.name} in the {region.half} half: {error}", region.name) from None
+
+    stagger = staggered(placement, {name: size.fingers for name, size in sizes.items()})
+    limits = rules.limits(variant, stagger=True)
+    for region in placement.regions:
+        if region.half not in stagger:
+            continue
+        top = limits.nfet_max if region.row == "n" else limits.pfet_max
+        width = round(sizes[region.name].width, 3)
+        if width > top + 1e-9:
+            message = (f"{region.name}: a {region.row}fet finger of {width} um is wider than the "
+                       f"{top} um limit of the {region.half} half in {variant}, whose gap staggers "
+                       f"its pads at these counts")
+            if region.row == "p":
+                cause = f"staggered pads at {rules.PAD_HIGH} um move psdm up by licon.9 with psd.5a"
+                if variant == "strict":
+                    cause += ", and the band free of diffusion under the pad tracks with it"
+                message += f" ({cause})"
+            raise SizeError(message, region.name)
+    return stagger

@@ -5,7 +5,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odrel.fabric import rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -214,18 +213,22 @@ def read_sizes(path, variant, placement):
         if not isinstance(width, (int, float)) or isinstance(width, bool) \
                 or not isinstance(fingers, int) or isinstance(fingers, bool):
             raise SourceError(f"{where}: width must be a number and fingers a whole number")
-        try:
-            rules.check_width(variant, region.row, float(width))
-        except ValueError as error:
-            raise SourceError(f"{where}: {region.name}: {error}") from None
         if not 1 <= fingers <= 4:
             raise SourceError(f"{where}: {region.name}: fingers must be 1 to 4")
-        sizes[region.name] = Size(width=round(float(width), 3), fingers=fingers)
+        sizes[region.name] = Size(width=float(width), fingers=fingers)
     extra = set(table) - {region.name for region in placement.regions}
     if extra:
         name = sorted(extra)[0]
         raise SourceError(f"{path}:{_line_of(text, name, start)}: '{name}' is no region of the placement")
-    return sizes
+
+    # fold imports this module, so it is imported here
+    from odrel import fold
+    try:
+        fold.check_sizes(placement, variant, sizes)
+    except fold.SizeError as error:
+        line = _line_of(text, error.region, start) if error.region else 0
+        raise SourceError(f"{path}:{line or start}: {error}") from None
+    return {name: Size(width=round(size.width, 3), fingers=size.fingers) for name, size in sizes.items()}
 
 
 def cell_dir(cell):
