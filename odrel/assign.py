@@ -4,6 +4,7 @@ import contextlib
 import itertools
 import os
 import sys
+import zlib
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -30,9 +31,13 @@ SPACE = {"met1": nm(rules.v("m1_space")), "li1": nm(rules.v("li_space")),
 LANDING = (nm(rules.LANDING_X), nm(rules.LANDING_Y))
 
 # Limits by count: drawn assignments that the full checks may turn down, and branch-and-bound
-# nodes per solve. Past either the program is undecided, which is a refusal.
+# nodes for the whole decision of one case. Past either the case is undecided, which is a refusal.
 ATTEMPTS = 25
-NODES = 200000
+NODES = 5000
+
+# Each option's cost is its length in nm times TIE_SCALE plus a tie-break below TIE, fixed by its
+# item and label, so that wirings of equal length are ordered the same by any HiGHS release.
+TIE = 1024
 
 NO_WIRING = "no wiring exists for this placement: "
 
@@ -41,6 +46,28 @@ class WiringError(ValueError):
     def __init__(self, message, binding=()):
         super().__init__(message)
         self.binding = list(binding)
+
+
+class Undecided(WiringError):
+    """The node budget ran out before the program was solved or proven to have no solution"""
+
+
+class Budget:
+    """Branch-and-bound nodes left for one case, over every solve it makes. A solve counts at
+    least one node, so that a case of many small solves runs out too."""
+
+    def __init__(self, nodes=NODES):
+        if not isinstance(nodes, int) or isinstance(nodes, bool) or nodes < 1:
+            raise ValueError(f"node budget {nodes!r} is not a whole number of at least 1")
+        self.nodes = nodes
+        self.used = 0
+
+    @property
+    def left(self):
+        return self.nodes - self.used
+
+    def spend(self, count):
+        self.used += max(1, count)
 
 
 @dataclass(frozen=True)
@@ -115,6 +142,7 @@ class Program:
         self.var_owner = []       # var -> {item: option}
         self.var_shapes = defaultdict(list)
         self.costs = []
+        self.ties = []
         self.fixed = []
         self.pairs = {}
         self.cuts = []            # (vars, group) of assignments turned down
@@ -129,6 +157,7 @@ class Program:
             var = len(self.var_owner)
             self.var_owner.append({index: number})
             self.costs.append(option.cost)
+            self.ties.append(tie_break(item.name, option.label))
             self.var_shapes[var].extend(option.shapes)
             item.vars.append(var)
         return index
@@ -144,6 +173,7 @@ class Program:
             self.pairs[key] = len(self.var_owner)
             self.var_owner.append(owner)
             self.costs.append(0)
+            self.ties.append(0)
         return self.pairs[key]
 
     def together(self, first, second):
@@ -220,9 +250,20 @@ class Program:
             active[0 if same else side].append((var, shape))
 
 
-def solve(program, groups, conflicts, structural, costs=True):
+def tie_break(item, label):
+    return zlib.crc32(f"{item}|{label}".encode()) % TIE
+
+
+def objective(program):
+    """Length first, then the tie-breaks, whose sum over every item stays below one nm of length"""
+    scale = TIE * (len(program.items) + 1)
+    return np.array([cost * scale + tie for cost, tie in zip(program.costs, program.ties)],
+                    dtype=float)
+
+
+def solve(program, groups, conflicts, structural, budget, costs=True):
     """Least-cost assignment under the named groups of rows, or None where none exists; without
-    costs, any assignment"""
+    costs, any assignment. Raises Undecided when the budget runs out first."""
     count = len(program.var_owner)
     rows, cols, values, upper = [], [], [], []
 
@@ -254,13 +295,19 @@ def solve(program, groups, conflicts, structural, costs=True):
             row([(var, 1) for var in variables], len(variables) - 1)
             lower.append(-np.inf)
     matrix = coo_matrix((values, (rows, cols)), shape=(len(upper), count)).tocsr()
+    weights = objective(program) if costs else np.zeros(count)
     for presolve in (True, False):
+        if budget.left < 1:
+            raise Undecided(f"the wiring program is undecided: its budget of {budget.nodes} "
+                            f"branch-and-bound nodes is spent")
+        # a gap of zero, so that the least cost is proven and the tie-breaks decide
         with quiet():
-            objective = np.array(program.costs if costs else [0] * count, dtype=float)
-            result = milp(objective,
+            result = milp(weights,
                           constraints=LinearConstraint(matrix, np.array(lower), np.array(upper)),
                           integrality=np.ones(count), bounds=Bounds(0, 1),
-                          options={"node_limit": NODES, "presolve": presolve})
+                          options={"node_limit": budget.left, "presolve": presolve,
+                                   "mip_rel_gap": 0})
+        budget.spend(result.get("mip_node_count") or 0)
         # HiGHS's presolve ends some infeasible programs in a solve error; without it they are
         # proven infeasible
         if result.status != 4:
@@ -268,7 +315,8 @@ def solve(program, groups, conflicts, structural, costs=True):
     if result.status == 2:
         return None
     if result.status != 0:
-        raise WiringError(f"the wiring program is undecided after {NODES} nodes ({result.message})")
+        raise Undecided(f"the wiring program is undecided after {budget.used} of its "
+                        f"{budget.nodes} branch-and-bound nodes ({result.message})")
     return [var for var in range(count) if result.x[var] > 0.5]
 
 
@@ -286,24 +334,35 @@ def quiet():
             os.close(saved)
 
 
-def binding(program, conflicts, structural):
-    """Groups of rows that leave no assignment even on their own (a deletion filter)"""
+def binding(program, conflicts, structural, budget):
+    """Groups of rows that leave no assignment even on their own (a deletion filter). Where the
+    budget runs out, the refusal is undecided and names the groups found to bind so far."""
     needed = sorted({group for group, _, _ in conflicts} | {group for _, group in program.cuts})
+    kept = []
     for group in list(needed):
         trial = [other for other in needed if other != group]
-        if solve(program, set(trial), conflicts, structural, costs=False) is None:
+        try:
+            found = solve(program, set(trial), conflicts, structural, budget, costs=False)
+        except Undecided as error:
+            shown = "; ".join(kept) if kept else "none yet"
+            raise Undecided(f"{error}, while searching the binding groups (found so far: "
+                            f"{shown})", binding=kept) from None
+        if found is None:
             needed = trial
+        else:
+            kept.append(group)
     return needed
 
 
-def least(program, structural=()):
+def least(program, structural=(), budget=None):
     """Labels of the least-cost assignment of a program on its own, or a refusal that names the
     groups of rows that bind"""
+    budget = budget or Budget()
     conflicts = program.clashes()
     groups = {group for group, _, _ in conflicts} | {group for _, group in program.cuts}
-    chosen = solve(program, groups, conflicts, list(structural))
+    chosen = solve(program, groups, conflicts, list(structural), budget)
     if chosen is None:
-        bound = binding(program, conflicts, list(structural))
+        bound = binding(program, conflicts, list(structural), budget)
         raise WiringError(NO_WIRING + "; ".join(bound), binding=bound)
     return {item.name: item.options[item.vars.index(var)].label
             for item in program.items for var in item.vars if var in chosen}
@@ -588,11 +647,13 @@ class Wiring:
         return [var for item in self.program.items for var in item.vars if var in chosen]
 
 
-def assign(builder, check):
+def assign(builder, check, budget=None):
     """The least-cost wiring that passes check(plan), or a refusal naming the rows that bind.
 
     check raises the builder's error for a plan that fails the full checks; that assignment is
-    then turned down and the program solved again, up to ATTEMPTS times."""
+    then turned down and the program solved again, up to ATTEMPTS times. Every solve draws on
+    budget, which a caller may share between the placements and orders of one case."""
+    budget = budget or Budget()
     problem = Wiring(builder)
     problem.build()
     failures = []
@@ -605,7 +666,7 @@ def assign(builder, check):
     groups = {group for group, _, _ in problem.conflicts} | {group for _, group in problem.program.cuts}
     turned_down = []
     for _ in range(ATTEMPTS):
-        chosen = solve(problem.program, groups, problem.conflicts, problem.structural)
+        chosen = solve(problem.program, groups, problem.conflicts, problem.structural, budget)
         if chosen is None:
             break
         plan = problem.plan(set(chosen))
@@ -621,9 +682,9 @@ def assign(builder, check):
                           f"{len(turned_down)} assignment(s) turned down by the full checks")
         return plan
     else:
-        raise WiringError(f"the wiring program is undecided: {ATTEMPTS} assignments were drawn and "
-                          f"each failed the full checks, the last with: {turned_down[-1]}")
-    bound = binding(problem.program, problem.conflicts, problem.structural)
+        raise Undecided(f"the wiring program is undecided: {ATTEMPTS} assignments were drawn and "
+                        f"each failed the full checks, the last with: {turned_down[-1]}")
+    bound = binding(problem.program, problem.conflicts, problem.structural, budget)
     shown = [group for group in bound if not group.startswith("drawn")]
     drawn = len(bound) - len(shown)
     text = "; ".join(shown) if shown else "the full checks alone"

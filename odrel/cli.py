@@ -54,21 +54,28 @@ def verilog(args):
 def folds(args):
     """Every fold case in both variants; a refused case is printed with its reason. The cases
     that build must be those that signoff/folds.toml lists."""
+    versions = library.solver_versions()
+    print(versions)
     outcomes = library.fold_cases(args.out, args.jobs)
     for outcome in outcomes:
-        verdict = "built" if outcome.built else "refused"
-        print(f"{verdict} {outcome.name} ({outcome.seconds:.1f} s): {outcome.text}")
+        verdict = "built" if outcome.built else "undecided" if outcome.undecided else "refused"
+        print(f"{verdict} {outcome.name} ({outcome.seconds:.1f} s, {outcome.nodes} nodes): "
+              f"{outcome.text}")
     print(library.build_site(args.out))
     if args.table:
         command = f"python -m odrel folds --table {args.table}"
-        Path(args.table).write_text(library.fold_table(outcomes, command))
+        Path(args.table).write_text(library.fold_table(outcomes, command, versions))
         print(args.table)
     unlisted, missing = library.fold_list_differences(outcomes, library.listed_folds())
     for name in unlisted:
         print(f"odrel: {name} builds, and signoff/folds.toml does not list it", file=sys.stderr)
     for name in missing:
         print(f"odrel: signoff/folds.toml lists {name}, which does not build", file=sys.stderr)
-    return 1 if unlisted or missing else 0
+    # an undecided case proves nothing, so the table cannot stand
+    undecided = [outcome.name for outcome in outcomes if outcome.undecided]
+    for name in undecided:
+        print(f"odrel: {name} is undecided within its node budget", file=sys.stderr)
+    return 1 if unlisted or missing or undecided else 0
 
 
 def block_report(args):

@@ -1,6 +1,5 @@
 """One cell's layout from its placement and sizes, in one variant."""
 
-import itertools
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,7 +15,13 @@ P = nm(rules.PITCH)
 
 
 class PlacementError(ValueError):
-    pass
+    def __init__(self, message, nodes=0):
+        super().__init__(message)
+        self.nodes = nodes
+
+
+class Undecided(PlacementError):
+    """The case's node budget ran out; nothing about its wiring is proven"""
 
 
 def span(a, b):
@@ -91,15 +96,27 @@ class Geometry:
     elements: list
     devices: list
     orders: dict = field(default_factory=dict)   # region -> "repeated" where a fold repeats
+    nodes: int = 0                               # branch-and-bound nodes of the wiring decision
 
 
 class Builder:
-    def __init__(self, cell, variant, placement=None, sizes=None):
+    def __init__(self, cell, variant, placement=None, sizes=None, nodes=assign.NODES):
         self.cell = cell
+        try:
+            self.budget = assign.Budget(nodes)
+        except ValueError as error:
+            raise PlacementError(str(error)) from None
         self.variant = variant
         folder = source.CELLS / cell
         self.placement = placement or source.read_placement(folder / "placement.toml")
-        self.sizes = sizes or source.read_sizes(folder / "sizes.toml", variant, self.placement)
+        if sizes is None:
+            self.sizes = source.read_sizes(folder / "sizes.toml", variant, self.placement)
+        else:
+            try:
+                fold.check_sizes(self.placement, variant, sizes)
+            except fold.SizeError as error:
+                raise PlacementError(str(error)) from None
+            self.sizes = sizes
         self.elements = []
         self.orders = {}
 
@@ -629,26 +646,26 @@ class Builder:
                                                      for pad in self.placement.pads})
 
     def order_plans(self):
-        """Chain orders to try: every fold mirrored, then each choice of repeated copies for the
-        folded regions whose chain ends are one net"""
-        can_repeat = [region.name for region in self.placement.regions
-                      if self.sizes[region.name].fingers > 1 and region.chain[0] == region.chain[-1]]
-        for choice in itertools.product(fold.ORDERS, repeat=len(can_repeat)):
-            yield {name: order for name, order in zip(can_repeat, choice) if order != "mirrored"}
+        return fold.chain_orders(self.placement, {name: size.fingers
+                                                  for name, size in self.sizes.items()})
 
     def wire(self):
         self.expand()
         self.check_rows()
         self.find_pads()
-        self.plan = assign.assign(self, self.attempt)
+        self.plan = assign.assign(self, self.attempt, self.budget)
 
     def build(self):
+        """The first chain order that wires. Every order draws on one node budget, and an order
+        left undecided ends the case, because a later order proves nothing about it."""
         refusals = []
         for orders in self.order_plans():
             self.orders = orders
             try:
                 self.wire()
                 break
+            except assign.Undecided as error:
+                raise Undecided(str(error), nodes=self.budget.used) from None
             except (padding.PadError, wiring.WiringError, fold.FoldError,
                     assign.WiringError) as error:
                 refusals.append((orders, str(error)))
@@ -657,15 +674,15 @@ class Builder:
             for orders, reason in refusals[1:]:
                 repeated = " and ".join(sorted(orders))
                 message += f"; with {repeated} repeated: {reason}"
-            raise PlacementError(message)
+            raise PlacementError(message, nodes=self.budget.used)
         width = self.draw(self.plan)
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
                         width=width, elements=self.elements, devices=self.devices,
-                        orders=dict(self.orders))
+                        orders=dict(self.orders), nodes=self.budget.used)
 
 
-def build(cell, variant, placement=None, sizes=None):
-    return Builder(cell, variant, placement, sizes).build()
+def build(cell, variant, placement=None, sizes=None, nodes=assign.NODES):
+    return Builder(cell, variant, placement, sizes, nodes).build()
 
 
 def write_gds(geometry, path):

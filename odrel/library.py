@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from odrel import assign, characterize, generate, source
+from odrel import assign, characterize, fold, generate, source
 from odrel.fabric import rules
 from odrel.fabric.rules import nm
 from odrel.views import cdl, lef, liberty, verilog
@@ -99,9 +99,10 @@ def build_site(out=BUILD):
 
 
 # fold cases: (cell, finger count of each region in placement order); every combination of one
-# and two fingers, and nor_n at three and four
+# and two fingers, and each region alone at three and four
 FOLDS = [("xor2_1", counts) for counts in itertools.product((1, 2), repeat=4)]
-FOLDS += [("xor2_1", (3, 1, 1, 1)), ("xor2_1", (4, 1, 1, 1))]
+FOLDS += [("xor2_1", tuple(count if index == region else 1 for index in range(4)))
+          for region in range(4) for count in (3, 4)]
 
 
 def fold_name(variant, cell, counts):
@@ -110,23 +111,21 @@ def fold_name(variant, cell, counts):
 
 def fold_sizes(cell, variant, counts):
     """Sizes of a fold case: each region at its count of fingers of its committed width divided
-    by the count (rounded up to the 0.01 um grid, never below the minimum), and every region of a
-    half that folds inside the limits of a gap with staggered pads, which a fold of xor2_1 needs"""
+    by the count (rounded up to the 0.01 um grid, never below the minimum), and no wider than the
+    limit of its half at these counts, which is lower where the half's gap staggers its pads"""
     placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
     sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placement)
     if len(counts) != len(placement.regions):
         raise ValueError(f"{cell} has {len(placement.regions)} regions, and {len(counts)} counts "
                          f"were given")
-    folding = {entry.half for entry, count in zip(placement.regions, counts) if count > 1}
-    lim = rules.limits(variant, stagger=True)
+    limits = fold.half_limits(placement, variant, {entry.name: count for entry, count
+                                                   in zip(placement.regions, counts)})
     for entry, count in zip(placement.regions, counts):
+        lim = limits[entry.half]
         low, high = (lim.nfet_min, lim.nfet_max) if entry.row == "n" else (lim.pfet_min, lim.pfet_max)
         size = sizes[entry.name]
         share = math.ceil(round(size.width / count * 100, 6)) / 100
-        size = replace(size, width=round(max(low, share), 2), fingers=count)
-        if entry.half in folding:
-            size = replace(size, width=min(size.width, high))
-        sizes[entry.name] = size
+        sizes[entry.name] = replace(size, width=min(round(max(low, share), 2), high), fingers=count)
     return sizes
 
 
@@ -155,6 +154,8 @@ class FoldOutcome:
     text: str        # repeated regions where built, the refusal where not
     seconds: float
     sites: int = 0
+    nodes: int = 0
+    undecided: bool = False
 
 
 def _fold_case(task):
@@ -164,10 +165,21 @@ def _fold_case(task):
     try:
         _, _, geometry = build_fold(cell, variant, counts, out)
     except generate.PlacementError as error:
-        return FoldOutcome(name, variant, counts, False, str(error), time.perf_counter() - start)
+        return FoldOutcome(name, variant, counts, False, str(error), time.perf_counter() - start,
+                           nodes=error.nodes, undecided=isinstance(error, generate.Undecided))
     repeated = ", ".join(f"{region} repeated" for region in sorted(geometry.orders))
     return FoldOutcome(name, variant, counts, True, repeated or "mirrored",
-                       time.perf_counter() - start, geometry.width // nm(rules.PITCH))
+                       time.perf_counter() - start, geometry.width // nm(rules.PITCH),
+                       nodes=geometry.nodes)
+
+
+def _one_core(counter):
+    """Pin a worker to a core of its own, so that each case's time is that of one core"""
+    cores = sorted(os.sched_getaffinity(0))
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    os.sched_setaffinity(0, {cores[index % len(cores)]})
 
 
 def fold_cases(out=FOLDS_BUILD, jobs=None):
@@ -176,8 +188,20 @@ def fold_cases(out=FOLDS_BUILD, jobs=None):
     # Workers are spawned, not forked: a child forked from a process that has run HiGHS inherits
     # its thread pool without the threads and spins in the next solve.
     context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1, mp_context=context) as pool:
+    workers = min(jobs or len(os.sched_getaffinity(0)), len(os.sched_getaffinity(0)))
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=_one_core,
+                             initargs=(context.Value("i", 0),)) as pool:
         return list(pool.map(_fold_case, tasks))
+
+
+def solver_versions():
+    """scipy's version and that of the HiGHS inside it, which decide the node counts"""
+    import scipy
+    from scipy.optimize._highspy import _core
+
+    highs = ".".join(str(getattr(_core, f"HIGHS_VERSION_{part}"))
+                     for part in ("MAJOR", "MINOR", "PATCH"))
+    return f"scipy {scipy.__version__}, HiGHS {highs}"
 
 
 def listed_folds(path=source.ROOT / "signoff" / "folds.toml"):
@@ -190,13 +214,29 @@ def fold_list_differences(outcomes, listed):
     return sorted(built - set(listed)), sorted(set(listed) - built)
 
 
-def fold_table(outcomes, command):
+def slowest(outcomes, built):
+    """The slowest case that builds (built True) or the slowest refusal, or None"""
+    chosen = [outcome for outcome in outcomes if outcome.built == built]
+    return max(chosen, key=lambda outcome: outcome.seconds, default=None)
+
+
+def fold_table(outcomes, command, versions):
     """reStructuredText table of the fold cases, one row per combination of counts"""
     cell, _ = FOLDS[0]
     regions = [region.name for region in
                source.read_placement(source.cell_dir(cell) / "placement.toml").regions]
-    lines = [f".. Generated by {command}; do not edit.", "", ".. list-table::", "   :header-rows: 1",
-             "", "   * - " + "\n     - ".join(regions + list(rules.VARIANTS) + ["time (s)"])]
+    lines = [f".. Generated by {command}; do not edit.", "",
+             f"Drawn with {versions}, each case in a worker pinned to one core, with a budget of "
+             f"{assign.NODES} branch-and-bound nodes per case.", ""]
+    for built, what in ((True, "case that builds"), (False, "refusal")):
+        outcome = slowest(outcomes, built)
+        if outcome:
+            nodes = "1 node" if outcome.nodes == 1 else f"{outcome.nodes} nodes"
+            lines.append(f"The slowest {what} is {outcome.name}, {outcome.seconds:.1f} s and "
+                         f"{nodes}.")
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - " + "\n     - ".join(regions + list(rules.VARIANTS)
+                                         + ["time (s)", "nodes"])]
     rows = {}
     for outcome in outcomes:
         rows.setdefault(outcome.counts, {})[outcome.variant] = outcome
@@ -206,9 +246,12 @@ def fold_table(outcomes, command):
             outcome = by_variant[variant]
             if outcome.built:
                 cells.append(f"built, {outcome.sites} sites, {outcome.text}")
+            elif outcome.undecided:
+                cells.append("undecided: " + outcome.text)
             else:
                 cells.append("refused: " + outcome.text.replace(assign.NO_WIRING, ""))
         cells.append(" / ".join(f"{by_variant[variant].seconds:.1f}" for variant in rules.VARIANTS))
+        cells.append(" / ".join(str(by_variant[variant].nodes) for variant in rules.VARIANTS))
         lines.append("   * - " + "\n     - ".join(cells))
     return "\n".join(lines) + "\n"
 

@@ -131,3 +131,100 @@ def test_committed_xor2_plan_names_every_strap_and_pin():
         "pin A", "pin B", "pin X"}
     for strap in builder.plan.straps:
         assert strap.y is not None
+
+
+# equal lengths
+
+def equal_program(order):
+    """Two straps whose two heights each give the same length, options in the given order"""
+    program = Program()
+    for net, lows in (("a", (615, 1300)), ("b", (2400, 3100))):
+        options = [Option(label=f"{net} at {low}", value=low, cost=2000,
+                          shapes=[strap(net, low)]) for low in lows]
+        program.add(Item(name=f"strap of {net}", kind="strap", options=options[::order]))
+    return program
+
+
+def test_equal_wirings_give_one_winner_in_either_order():
+    first, second = (assign.least(equal_program(order)) for order in (1, -1))
+    assert first == second
+    for item in equal_program(1).items:
+        least_tie = min(item.options, key=lambda option: assign.tie_break(item.name, option.label))
+        assert first[item.name] == least_tie.label
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_nm_of_length_outweighs_every_tie_break(order):
+    # the longer option of b has the smaller tie-break, and a and c may add theirs as they like
+    labels = [f"b {number}" for number in range(50)]
+    short, long = next((first, second) for first in labels for second in labels
+                       if assign.tie_break("strap of b", second) + assign.TIE // 2
+                       < assign.tie_break("strap of b", first))
+    program = Program()
+    for net, low in (("a", 300), ("c", 3000)):
+        program.add(Item(name=f"strap of {net}", kind="strap", options=[
+            Option(label=f"{net} {number}", value=number, cost=2000, shapes=[strap(net, low)])
+            for number in range(2)]))
+    options = [Option(label=short, value=0, cost=2000, shapes=[strap("b", 1300)]),
+               Option(label=long, value=1, cost=2001, shapes=[strap("b", 1300)])]
+    program.add(Item(name="strap of b", kind="strap", options=options[::order]))
+    assert assign.least(program)["strap of b"] == short
+
+
+# node budget
+
+@pytest.mark.parametrize("nodes", [0, -1, 1.5, "100", True, None])
+def test_garbled_or_empty_budget_is_refused(nodes):
+    with pytest.raises(ValueError, match="node budget"):
+        assign.Budget(nodes)
+    with pytest.raises(generate.PlacementError, match="node budget"):
+        generate.Builder("xor2_1", "strict", nodes=nodes)
+
+
+def test_budget_counts_every_solve():
+    program, _ = load("strap_conflict.toml")
+    budget = assign.Budget(1000)
+    with pytest.raises(WiringError) as caught:
+        assign.least(program, budget=budget)
+    assert not isinstance(caught.value, assign.Undecided)
+    # one solve of the whole program and one per group in the deletion filter, a node at least each
+    groups = len({group for group, _, _ in program.clashes()})
+    assert budget.used >= 1 + groups
+
+
+def test_refusal_past_its_budget_is_undecided():
+    # the first solve proves that no wiring exists, and nothing is left for the binding groups
+    program, _ = load("strap_conflict.toml")
+    with pytest.raises(assign.Undecided, match="budget of 1 branch-and-bound nodes") as caught:
+        assign.least(program, budget=assign.Budget(1))
+    assert caught.value.binding == []
+
+
+# aoi_p at two fingers is refused after about 35 nodes (doc/folds.rst)
+AOI_P = {"nor_n": (0.42, 1), "nor_p": (0.84, 1), "aoi_n": (0.54, 1), "aoi_p": (0.54, 2)}
+
+
+def aoi_p_case(nodes):
+    from odrel import source
+    sizes = {name: source.Size(width, fingers) for name, (width, fingers) in AOI_P.items()}
+    return generate.build("xor2_1", "strict", sizes=sizes, nodes=nodes)
+
+
+def test_case_past_its_budget_is_undecided_and_not_built():
+    with pytest.raises(generate.Undecided) as caught:
+        aoi_p_case(10)
+    assert caught.value.nodes == 10
+    assert not str(caught.value).startswith(assign.NO_WIRING)
+
+
+def test_case_within_its_budget_is_decided():
+    with pytest.raises(generate.PlacementError) as caught:
+        aoi_p_case(1000)
+    assert not isinstance(caught.value, generate.Undecided)
+    assert str(caught.value).startswith(assign.NO_WIRING)
+    assert 10 < caught.value.nodes <= 1000
+
+
+def test_built_case_reports_its_nodes():
+    geometry = generate.build("xor2_1", "strict")
+    assert 1 <= geometry.nodes <= assign.NODES
