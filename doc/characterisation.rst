@@ -120,7 +120,7 @@ end of the input slew axis, as in hd. ``max_capacitance`` is the load at
 which the slowest output slew of any timing group, output edge and input
 slew reaches 1.5 ns, interpolated linearly between load points as a timer
 reads the table. For strict xor2_1 at ss the rise slew gets there at
-49.6 fF, while the fall slew would allow 88.9 fF, so the limit always comes
+49.7 fF, while the fall slew would allow 88.9 fF, so the limit always comes
 from the slower edge. A cell whose slew stays under 1.5 ns up to the last
 load point is refused, because its limit would lie past the table. A
 drive-2 cell will need a longer load axis for that reason.
@@ -151,7 +151,7 @@ defined.
 
 .. code-block:: verilog
 
-   if (!B) (A +=> X) = (0.238, 0.196);
+   if (!B) (A +=> X) = (0.238, 0.195);
    if (B) (A -=> X) = (0.186, 0.110);
 
 Results for xor2_1
@@ -174,32 +174,32 @@ read from the committed libraries that ``make commit-views`` wrote.
    * - strict
      - tt
      - 238
-     - 196
-     - 3.97
-     - 3.63
+     - 195
+     - 4.00
+     - 3.62
      - 330
      - 64.5
    * - strict
      - ss
-     - 328
-     - 279
-     - 3.93
+     - 327
+     - 278
+     - 3.96
      - 3.55
      - 2267
-     - 49.6
+     - 49.7
    * - relaxed
      - tt
      - 233
-     - 191
-     - 4.14
+     - 190
+     - 4.16
      - 3.83
      - 357
      - 69.9
    * - relaxed
      - ss
      - 320
-     - 270
-     - 4.08
+     - 269
+     - 4.11
      - 3.76
      - 2397
      - 54.1
@@ -210,8 +210,10 @@ review R11).
 
 In ``signoff run signoff/odrel.toml`` (report in
 ``build/signoff/odrel/report.json``), the arcs check passed all 103 items on
-both variants at both corners. Its largest difference from our tables was
-0.66 % (0.56 ps), on the fall slew from B (A at 1) of the relaxed cell at tt.
+both variants at both corners. Its largest difference from our delay and
+slew tables was 0.66 % (0.56 ps), on the fall slew from B (A at 1) of the
+relaxed cell at tt. The largest difference in switching energy was 0.82 %
+(0.12 fJ), on the relaxed cell at ss.
 
 Cross-check
 -----------
@@ -233,20 +235,20 @@ or twice the value) would fail.
      - library
      - wrong readings
    * - delay, A rising with B at 0 (ps)
-     - 560.9
-     - 560.8
-     - fall 301.4, from B 510.8
+     - 560.5
+     - 560.4
+     - fall 300.7, from B 510.4
    * - output slew of that edge (ps)
-     - 703.7
-     - 703.8
-     - fall 198.7, from B 638.6
+     - 703.5
+     - 703.6
+     - fall 198.6, from B 638.5
    * - internal energy of that edge (fJ)
-     - 8.03
-     - 8.04
-     - fall 21.1, from B 5.64
+     - 7.86
+     - 7.87
+     - fall 21.2, from B 5.55
    * - rise capacitance of A (fF)
-     - 3.96
-     - 3.95
+     - 3.99
+     - 3.98
      - B 3.64
 
 The rise and fall capacitances of A differ by about 1 %, so the test does not
@@ -280,15 +282,15 @@ can see the effect it guards against.
      - deck
      - library
      - bound
-   * - slowest slew at 64.47 fF, B falling with A at 1 (ps)
+   * - slowest slew at 64.48 fF, B falling with A at 1 (ps)
      - 1477.2
      - 1500 (``max_transition``)
      - within 5 %
-   * - slowest fall at 64.47 fF, A rising with B at 1 (ps)
+   * - slowest fall at 64.48 fF, A rising with B at 1 (ps)
      - 827.6
      - 1500
      - not within 5 %
-   * - slowest slew at 32.23 fF (ps)
+   * - slowest slew at 32.24 fF (ps)
      - 852.0
      - 1500
      - not within 5 %

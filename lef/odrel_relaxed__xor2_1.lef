@@ -15,7 +15,7 @@ MACRO odrel_relaxed__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.675 1.030 2.845 1.955 ;
+        RECT 2.675 1.075 2.845 2.295 ;
     END
   END A
   PIN B
@@ -71,7 +71,7 @@ MACRO odrel_relaxed__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.675 3.130 2.845 4.795 ;
+        RECT 2.675 3.145 2.845 4.795 ;
     END
   END X
   OBS
@@ -81,22 +81,22 @@ MACRO odrel_relaxed__xor2_1
         RECT 1.755 0.255 1.925 0.815 ;
         RECT 0.375 0.645 0.545 3.965 ;
         RECT 1.525 1.025 1.695 1.355 ;
-        RECT 0.835 1.625 1.005 2.310 ;
+        RECT 0.835 1.625 1.005 2.295 ;
         RECT 1.755 1.625 1.925 2.805 ;
         RECT 1.295 2.635 1.465 3.915 ;
         RECT 2.215 2.955 2.385 3.625 ;
-        RECT 0.835 3.130 1.005 3.915 ;
-        RECT 1.755 3.130 1.925 3.625 ;
+        RECT 0.835 3.145 1.005 3.915 ;
+        RECT 1.755 3.145 1.925 3.625 ;
         RECT 1.985 3.795 2.155 4.415 ;
         RECT 1.755 4.625 1.925 5.185 ;
         RECT 0.835 4.855 1.005 5.185 ;
         RECT 2.215 4.855 2.385 5.185 ;
       LAYER met1 ;
         RECT 0.315 0.615 1.985 0.845 ;
-        RECT 1.465 1.000 2.905 1.230 ;
-        RECT 0.315 2.110 1.065 2.340 ;
-        RECT 0.775 3.100 1.985 3.330 ;
-        RECT 2.155 3.100 2.905 3.330 ;
+        RECT 1.465 1.045 2.905 1.275 ;
+        RECT 0.315 1.875 1.065 2.105 ;
+        RECT 0.775 3.115 1.985 3.345 ;
+        RECT 2.155 3.115 2.905 3.345 ;
         RECT 0.315 3.765 2.215 3.995 ;
         RECT 1.695 4.595 2.905 4.825 ;
   END

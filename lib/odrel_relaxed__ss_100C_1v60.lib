@@ -94,18 +94,18 @@ library (odrel_relaxed__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00408443;
-      rise_capacitance : 0.00406724;
-      fall_capacitance : 0.00410163;
+      capacitance : 0.00411407;
+      rise_capacitance : 0.0040969;
+      fall_capacitance : 0.00413124;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0037567;
-      rise_capacitance : 0.00377127;
-      fall_capacitance : 0.00374213;
+      capacitance : 0.0037565;
+      rise_capacitance : 0.0037711;
+      fall_capacitance : 0.00374191;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_relaxed__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0541364;
+      max_capacitance : 0.0541478;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.176108, 0.203587, 0.308278, 0.68849, 1.90794", \
-            "0.188172, 0.215522, 0.320209, 0.700709, 1.91983", \
-            "0.232616, 0.259991, 0.365905, 0.747787, 1.9671", \
-            "0.351251, 0.379217, 0.486382, 0.87213, 2.09256", \
-            "0.561154, 0.591883, 0.700426, 1.08813, 2.31058" \
+            "0.175569, 0.203034, 0.307681, 0.687811, 1.9071", \
+            "0.187624, 0.214964, 0.319598, 0.700035, 1.91896", \
+            "0.232051, 0.259416, 0.365301, 0.747106, 1.96622", \
+            "0.350458, 0.378411, 0.485555, 0.871227, 2.09146", \
+            "0.559899, 0.590593, 0.699085, 1.08672, 2.30896" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0948043, 0.132506, 0.283098, 0.833888, 2.58365", \
-            "0.0948096, 0.132509, 0.283122, 0.833901, 2.58348", \
-            "0.0950084, 0.132636, 0.28313, 0.833956, 2.5837", \
-            "0.0932757, 0.131042, 0.281513, 0.834056, 2.58365", \
-            "0.101592, 0.135277, 0.276876, 0.828046, 2.58341" \
+            "0.0946905, 0.132395, 0.282974, 0.833682, 2.58312", \
+            "0.0946739, 0.132396, 0.28302, 0.833701, 2.58306", \
+            "0.094898, 0.132525, 0.283027, 0.83374, 2.58321", \
+            "0.0930815, 0.130863, 0.281342, 0.833847, 2.58318", \
+            "0.10138, 0.13502, 0.276663, 0.827808, 2.58288" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.19521, 0.211784, 0.260243, 0.391835, 0.768475", \
-            "0.205579, 0.222169, 0.270163, 0.401844, 0.778273", \
-            "0.239162, 0.25577, 0.304519, 0.436124, 0.812462", \
-            "0.325361, 0.34355, 0.396063, 0.531736, 0.90837", \
-            "0.444046, 0.466774, 0.530046, 0.680657, 1.06556" \
+            "0.194345, 0.210891, 0.259237, 0.390732, 0.767124", \
+            "0.20472, 0.221268, 0.269128, 0.400696, 0.777056", \
+            "0.238333, 0.254894, 0.303544, 0.435006, 0.811238", \
+            "0.32437, 0.342528, 0.394963, 0.530523, 0.907079", \
+            "0.442485, 0.465184, 0.528404, 0.678858, 1.06368" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0430736, 0.0558915, 0.100419, 0.250241, 0.749076", \
-            "0.0430804, 0.055862, 0.100441, 0.250056, 0.748732", \
-            "0.0432111, 0.0560847, 0.100632, 0.25028, 0.749166", \
-            "0.0493825, 0.0623661, 0.106186, 0.2536, 0.749862", \
-            "0.0677162, 0.0819989, 0.127275, 0.27327, 0.755865" \
+            "0.0429645, 0.0557499, 0.100241, 0.250218, 0.749024", \
+            "0.0429386, 0.0557588, 0.100279, 0.249934, 0.748694", \
+            "0.0431127, 0.0558878, 0.100408, 0.250163, 0.749023", \
+            "0.0492757, 0.0622148, 0.106022, 0.253456, 0.749583", \
+            "0.0676127, 0.0818829, 0.1271, 0.273071, 0.755506" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0923657, 0.118176, 0.217715, 0.578186, 1.72319", \
-            "0.102214, 0.128552, 0.228884, 0.590257, 1.73548", \
-            "0.137542, 0.163966, 0.26509, 0.627043, 1.77336", \
-            "0.196623, 0.237822, 0.364581, 0.732739, 1.88085", \
-            "0.250213, 0.323584, 0.533233, 1.01846, 2.18332" \
+            "0.0923948, 0.118202, 0.217744, 0.578215, 1.72323", \
+            "0.102219, 0.128559, 0.228899, 0.590275, 1.73548", \
+            "0.137509, 0.163939, 0.265066, 0.627013, 1.77334", \
+            "0.196485, 0.237715, 0.364525, 0.732704, 1.88082", \
+            "0.250028, 0.323427, 0.533128, 1.01841, 2.18328" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0702223, 0.105631, 0.246504, 0.760997, 2.39607", \
-            "0.0703779, 0.105698, 0.246577, 0.760889, 2.39608", \
-            "0.0750837, 0.108002, 0.246665, 0.760915, 2.39595", \
-            "0.125464, 0.158549, 0.277722, 0.762057, 2.39632", \
-            "0.25157, 0.294492, 0.438678, 0.870158, 2.40001" \
+            "0.0701628, 0.10559, 0.246458, 0.760938, 2.396", \
+            "0.07031, 0.105632, 0.246514, 0.760831, 2.39597", \
+            "0.0750448, 0.107952, 0.246588, 0.760836, 2.39584", \
+            "0.125458, 0.158548, 0.27771, 0.761988, 2.39623", \
+            "0.251523, 0.29446, 0.438667, 0.870144, 2.39993" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0615157, 0.0777822, 0.138356, 0.35084, 1.01912", \
-            "0.0713827, 0.0876723, 0.148264, 0.36095, 1.02924", \
-            "0.113353, 0.129901, 0.190345, 0.402635, 1.07106", \
-            "0.198493, 0.227899, 0.31769, 0.540997, 1.20639", \
-            "0.325634, 0.375272, 0.52939, 0.891804, 1.60504" \
+            "0.0615555, 0.07782, 0.138382, 0.350863, 1.01916", \
+            "0.0714169, 0.0877028, 0.148296, 0.360963, 1.02924", \
+            "0.113371, 0.129924, 0.190362, 0.402637, 1.07106", \
+            "0.198448, 0.227867, 0.317682, 0.541002, 1.20638", \
+            "0.325491, 0.375151, 0.529315, 0.891779, 1.60503" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0575979, 0.0767532, 0.153727, 0.437334, 1.3412", \
-            "0.0570794, 0.0765536, 0.153774, 0.437398, 1.34112", \
-            "0.0652197, 0.0815897, 0.153766, 0.437459, 1.34127", \
-            "0.118377, 0.140553, 0.209034, 0.447219, 1.34103", \
-            "0.226058, 0.263803, 0.373259, 0.631542, 1.37489" \
+            "0.0575345, 0.0766811, 0.15366, 0.43725, 1.34113", \
+            "0.0570295, 0.0765002, 0.15364, 0.437321, 1.34076", \
+            "0.0651709, 0.0815315, 0.153693, 0.437397, 1.34116", \
+            "0.118304, 0.140488, 0.208983, 0.447143, 1.34095", \
+            "0.225942, 0.263706, 0.373189, 0.631482, 1.37479" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.133883, 0.160627, 0.262344, 0.624564, 1.77004", \
-            "0.146309, 0.172929, 0.274428, 0.636693, 1.78215", \
-            "0.191998, 0.218354, 0.31946, 0.68166, 1.82747", \
-            "0.303985, 0.330809, 0.431387, 0.793887, 1.94035", \
-            "0.491694, 0.524048, 0.627542, 0.988942, 2.13458" \
+            "0.133411, 0.160141, 0.261859, 0.62407, 1.76954", \
+            "0.145822, 0.172437, 0.273946, 0.636202, 1.78162", \
+            "0.191486, 0.21784, 0.318928, 0.681127, 1.82696", \
+            "0.303177, 0.329984, 0.430555, 0.793042, 1.93928", \
+            "0.49035, 0.522673, 0.626089, 0.987501, 2.13314" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0718498, 0.106464, 0.246577, 0.760944, 2.39598", \
-            "0.0718381, 0.106453, 0.246593, 0.760988, 2.39618", \
-            "0.0720375, 0.106598, 0.246644, 0.760905, 2.39622", \
-            "0.0788715, 0.110975, 0.247512, 0.761115, 2.39632", \
-            "0.102526, 0.131659, 0.254984, 0.761921, 2.39633" \
+            "0.071728, 0.106363, 0.246492, 0.76088, 2.39591", \
+            "0.0717224, 0.106341, 0.246508, 0.760931, 2.39614", \
+            "0.0719258, 0.10649, 0.246575, 0.760846, 2.39589", \
+            "0.0787401, 0.110872, 0.247411, 0.761048, 2.39624", \
+            "0.102358, 0.1315, 0.254795, 0.761839, 2.39621" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175634, 0.19228, 0.241076, 0.373424, 0.750487", \
-            "0.183561, 0.200137, 0.248943, 0.381358, 0.758433", \
-            "0.219621, 0.236222, 0.285151, 0.417681, 0.79464", \
-            "0.320479, 0.338459, 0.390932, 0.527388, 0.903888", \
-            "0.445468, 0.468839, 0.53191, 0.680149, 1.06575" \
+            "0.174843, 0.191447, 0.240155, 0.372361, 0.749348", \
+            "0.182766, 0.199299, 0.248014, 0.380296, 0.757263", \
+            "0.218835, 0.235401, 0.284233, 0.41663, 0.793701", \
+            "0.319393, 0.337351, 0.389743, 0.526097, 0.902569", \
+            "0.443706, 0.467045, 0.530005, 0.678052, 1.06328" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0431279, 0.0559102, 0.100127, 0.249861, 0.748813", \
-            "0.0431095, 0.0558929, 0.100233, 0.250188, 0.748604", \
-            "0.0432758, 0.0561235, 0.100181, 0.249802, 0.748824", \
-            "0.0502622, 0.063001, 0.106672, 0.254263, 0.749955", \
-            "0.0739503, 0.087214, 0.12869, 0.272037, 0.758898" \
+            "0.0429625, 0.0557064, 0.0998693, 0.249736, 0.748761", \
+            "0.0429372, 0.0556999, 0.100069, 0.250014, 0.748006", \
+            "0.0431146, 0.0559801, 0.0999334, 0.249783, 0.748357", \
+            "0.0501336, 0.0628422, 0.106383, 0.254145, 0.749886", \
+            "0.0738288, 0.0870668, 0.128484, 0.27171, 0.758948" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.118451, 0.145833, 0.252405, 0.638015, 1.86119", \
-            "0.129271, 0.156857, 0.263556, 0.649659, 1.87294", \
-            "0.164359, 0.1922, 0.299879, 0.686104, 1.90958", \
-            "0.235339, 0.272863, 0.397681, 0.787472, 2.01293", \
-            "0.319783, 0.382891, 0.576611, 1.06451, 2.30107" \
+            "0.11834, 0.145715, 0.252269, 0.637821, 1.8608", \
+            "0.129154, 0.156736, 0.263416, 0.649455, 1.87255", \
+            "0.164216, 0.192053, 0.299714, 0.685876, 1.90916", \
+            "0.235135, 0.272673, 0.397507, 0.787247, 2.01258", \
+            "0.319537, 0.382665, 0.576415, 1.06431, 2.3007" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0939545, 0.132025, 0.283046, 0.833898, 2.58357", \
-            "0.0940549, 0.13209, 0.283086, 0.833874, 2.58349", \
-            "0.0961468, 0.133058, 0.283314, 0.83398, 2.58362", \
-            "0.139448, 0.175046, 0.307326, 0.834599, 2.58378", \
-            "0.260005, 0.305467, 0.457498, 0.928335, 2.58627" \
+            "0.0938655, 0.131932, 0.282934, 0.833688, 2.58307", \
+            "0.093967, 0.131996, 0.282972, 0.83366, 2.58295", \
+            "0.0960736, 0.132975, 0.283199, 0.833768, 2.58311", \
+            "0.139411, 0.175015, 0.30725, 0.834383, 2.58303", \
+            "0.259937, 0.305409, 0.457448, 0.928189, 2.58576" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0670752, 0.0832979, 0.14387, 0.356379, 1.02464", \
-            "0.0780702, 0.0943199, 0.154541, 0.366987, 1.03531", \
-            "0.114225, 0.131098, 0.192052, 0.40426, 1.07271", \
-            "0.194821, 0.219878, 0.29955, 0.522998, 1.19245", \
-            "0.321928, 0.366133, 0.500896, 0.81974, 1.53059" \
+            "0.0670333, 0.0832511, 0.143815, 0.356314, 1.02456", \
+            "0.0780248, 0.0942764, 0.154484, 0.366918, 1.03524", \
+            "0.114173, 0.131045, 0.191994, 0.404192, 1.07264", \
+            "0.194722, 0.219789, 0.299475, 0.522928, 1.19237", \
+            "0.321737, 0.365961, 0.500768, 0.819652, 1.53051" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.057518, 0.0767845, 0.153794, 0.437375, 1.34125", \
-            "0.0572642, 0.0766211, 0.153777, 0.437282, 1.34099", \
-            "0.0614565, 0.0793983, 0.154012, 0.437488, 1.34066", \
-            "0.0991428, 0.118525, 0.188004, 0.445104, 1.34134", \
-            "0.193482, 0.221744, 0.311215, 0.56533, 1.3678" \
+            "0.0574525, 0.0767125, 0.15372, 0.437291, 1.34113", \
+            "0.0571961, 0.0765307, 0.153705, 0.437211, 1.34089", \
+            "0.0614006, 0.0793372, 0.153943, 0.437405, 1.34103", \
+            "0.0990811, 0.11846, 0.187951, 0.445026, 1.34124", \
+            "0.193394, 0.221665, 0.311153, 0.565271, 1.3677" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00811311, 0.00813805, 0.00804047, 0.00767668, 0.0075131", \
-            "0.00797068, 0.00797781, 0.00789305, 0.0075648, 0.00733802", \
-            "0.00755107, 0.00757247, 0.00757307, 0.00738431, 0.00715657", \
-            "0.00706212, 0.00708683, 0.00716884, 0.00726278, 0.00715889", \
-            "0.00778206, 0.00777748, 0.00780269, 0.00795267, 0.00800244" \
+            "0.00798145, 0.00800605, 0.00790645, 0.0075406, 0.00737789", \
+            "0.0078391, 0.00784293, 0.00775814, 0.00742782, 0.00720255", \
+            "0.00741791, 0.00743922, 0.00743924, 0.00724924, 0.00702271", \
+            "0.00693159, 0.00695642, 0.0070387, 0.00713164, 0.00702745", \
+            "0.00765432, 0.00764994, 0.00767541, 0.00782666, 0.00787455" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.017995, 0.0181112, 0.0181806, 0.0180413, 0.0178643", \
-            "0.0178458, 0.0179449, 0.0180347, 0.0178674, 0.0177321", \
-            "0.0176339, 0.0177276, 0.0178489, 0.0177123, 0.0175922", \
-            "0.0174156, 0.0174917, 0.0176976, 0.0178136, 0.017749", \
-            "0.0179942, 0.0179934, 0.0181206, 0.0183676, 0.0184065" \
+            "0.0180356, 0.0181508, 0.0182168, 0.0180758, 0.0179001", \
+            "0.0178867, 0.0179864, 0.0180708, 0.0179035, 0.01777", \
+            "0.0176768, 0.0177705, 0.0178905, 0.0177513, 0.0176253", \
+            "0.0174593, 0.0175357, 0.0177418, 0.0178575, 0.01779", \
+            "0.0180385, 0.018038, 0.0181657, 0.0184118, 0.01845" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0120305, 0.0120891, 0.012156, 0.0122011, 0.0121811", \
-            "0.0118208, 0.0119332, 0.0120987, 0.0122142, 0.0122338", \
-            "0.0115959, 0.0116664, 0.0118493, 0.0120362, 0.0121431", \
-            "0.0115309, 0.0115556, 0.0116418, 0.0118596, 0.0121118", \
-            "0.0124834, 0.0123455, 0.0121129, 0.0119456, 0.0120031" \
+            "0.0121041, 0.0121622, 0.0122288, 0.0122726, 0.0122536", \
+            "0.0118932, 0.012004, 0.0121797, 0.0122942, 0.0123075", \
+            "0.0116684, 0.011739, 0.0119216, 0.0121093, 0.0122172", \
+            "0.011603, 0.0116278, 0.0117142, 0.0119323, 0.012185", \
+            "0.0125585, 0.0124202, 0.0121867, 0.012019, 0.0120764" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000367593, 0.000401735, 0.000498352, 0.000653004, 0.000881202", \
-            "-4.13777e-05, 6.47656e-06, 0.00013495, 0.000330482, 0.000533608", \
-            "-0.000415021, -0.00034299, -0.000167141, 7.77032e-05, 0.000277533", \
-            "-0.000376554, -0.000367355, -0.000282514, -5.89657e-05, 0.000192784", \
-            "0.00108473, 0.0009389, 0.000610702, 0.000324282, 0.000307168" \
+            "0.000284905, 0.000318039, 0.000416864, 0.000569836, 0.000800082", \
+            "-0.000126322, -7.60834e-05, 5.04378e-05, 0.000245938, 0.0004486", \
+            "-0.000500381, -0.000428302, -0.000252293, -7.16077e-06, 0.000191693", \
+            "-0.000462666, -0.000453531, -0.000368338, -0.000145014, 0.000105936", \
+            "0.000998886, 0.000852836, 0.000524174, 0.000237482, 0.000220352" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00479585, 0.00491488, 0.00516313, 0.00531435, 0.00538133", \
-            "0.00471451, 0.00481496, 0.00505292, 0.0052191, 0.00524981", \
-            "0.00439492, 0.00448103, 0.00467137, 0.00487628, 0.00494091", \
-            "0.00429818, 0.00433225, 0.00445735, 0.00466739, 0.00484914", \
-            "0.00542548, 0.00540377, 0.00540783, 0.00557461, 0.00570845" \
+            "0.00472882, 0.00484781, 0.00509663, 0.00524703, 0.00531459", \
+            "0.00464648, 0.00474754, 0.0049862, 0.00515355, 0.00518236", \
+            "0.00432561, 0.00441187, 0.00460199, 0.00480678, 0.00486627", \
+            "0.00423022, 0.00426456, 0.00439003, 0.00459886, 0.00476905", \
+            "0.00536071, 0.0053392, 0.00534369, 0.00551193, 0.00564605" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0156925, 0.0158078, 0.0159694, 0.0160147, 0.0159793", \
-            "0.0155526, 0.0156643, 0.0158407, 0.0158695, 0.0158518", \
-            "0.0153747, 0.0154765, 0.0156625, 0.0157221, 0.0157303", \
-            "0.0155362, 0.0155979, 0.015802, 0.0160433, 0.0161283", \
-            "0.016967, 0.0169334, 0.0170127, 0.0172767, 0.0174453" \
+            "0.0156731, 0.0157887, 0.0159497, 0.0159937, 0.0159612", \
+            "0.0155321, 0.0156439, 0.0158203, 0.0158487, 0.0158303", \
+            "0.0153542, 0.0154564, 0.0156424, 0.0157014, 0.0157093", \
+            "0.0155174, 0.015579, 0.0157841, 0.0160249, 0.0161101", \
+            "0.0169494, 0.0169163, 0.0169961, 0.0172604, 0.0174271" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_relaxed__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0132953, 0.0133308, 0.0133945, 0.0134887, 0.013543", \
-            "0.0131338, 0.013189, 0.0132856, 0.0134102, 0.0134898", \
-            "0.0129809, 0.0130287, 0.013147, 0.0133041, 0.0134117", \
-            "0.0129286, 0.0129592, 0.0130486, 0.0132386, 0.0135151", \
-            "0.0137265, 0.0136539, 0.0135141, 0.0134118, 0.0134609" \
+            "0.0132985, 0.0133339, 0.0133971, 0.0134919, 0.0135447", \
+            "0.0131369, 0.0131922, 0.0132885, 0.0134133, 0.0134929", \
+            "0.0129843, 0.013032, 0.0131504, 0.0133073, 0.0134149", \
+            "0.0129318, 0.0129624, 0.0130519, 0.0132418, 0.0135211", \
+            "0.0137322, 0.0136593, 0.0135189, 0.0134158, 0.0134641" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00153973, 0.00155816, 0.00161495, 0.00171604, 0.00186666", \
-            "0.00136291, 0.00140076, 0.00148874, 0.00161794, 0.00174974", \
-            "0.00114499, 0.00120286, 0.00134593, 0.0015149, 0.00166834", \
-            "0.00106933, 0.0011046, 0.00122398, 0.00144034, 0.0016478", \
-            "0.00197854, 0.00190098, 0.0017486, 0.00166782, 0.00173286" \
+            "0.0015212, 0.00153959, 0.00159613, 0.00169669, 0.00184658", \
+            "0.00134434, 0.00138161, 0.00146996, 0.0015986, 0.00172984", \
+            "0.00112638, 0.00118421, 0.00132707, 0.00149555, 0.00164869", \
+            "0.00105088, 0.00108606, 0.00120516, 0.00142102, 0.00162781", \
+            "0.00196061, 0.00188285, 0.00173001, 0.00164858, 0.00171295" \
           );
         }
       }

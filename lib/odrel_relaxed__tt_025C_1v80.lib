@@ -94,18 +94,18 @@ library (odrel_relaxed__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00413565;
-      rise_capacitance : 0.00411617;
-      fall_capacitance : 0.00415513;
+      capacitance : 0.00416472;
+      rise_capacitance : 0.00414464;
+      fall_capacitance : 0.00418479;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00383449;
-      rise_capacitance : 0.00384734;
-      fall_capacitance : 0.00382163;
+      capacitance : 0.00383427;
+      rise_capacitance : 0.00384714;
+      fall_capacitance : 0.0038214;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_relaxed__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0698639;
+      max_capacitance : 0.0698815;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.120023, 0.141479, 0.22316, 0.520706, 1.47529", \
-            "0.130371, 0.151635, 0.233451, 0.531475, 1.48602", \
-            "0.16414, 0.1855, 0.268628, 0.568942, 1.52378", \
-            "0.227708, 0.249487, 0.333589, 0.635483, 1.59216", \
-            "0.308379, 0.33289, 0.417164, 0.719628, 1.6766" \
+            "0.119699, 0.141133, 0.222782, 0.520257, 1.47466", \
+            "0.130044, 0.151287, 0.233057, 0.531023, 1.48539", \
+            "0.163732, 0.185089, 0.268201, 0.568464, 1.52309", \
+            "0.227087, 0.248846, 0.332931, 0.634729, 1.59125", \
+            "0.307432, 0.331906, 0.416123, 0.718523, 1.6753" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0724449, 0.102294, 0.221458, 0.656318, 2.03811", \
-            "0.072437, 0.102311, 0.221422, 0.656213, 2.03809", \
-            "0.0729275, 0.102562, 0.22144, 0.656318, 2.03798", \
-            "0.0674537, 0.0964311, 0.216148, 0.654379, 2.03821", \
-            "0.0778541, 0.103964, 0.213862, 0.64788, 2.03407" \
+            "0.0723613, 0.102219, 0.221362, 0.656125, 2.03764", \
+            "0.0723594, 0.102245, 0.221309, 0.656025, 2.03761", \
+            "0.0728429, 0.102464, 0.221352, 0.656119, 2.03743", \
+            "0.0672889, 0.0962993, 0.21598, 0.65425, 2.03772", \
+            "0.0777325, 0.103746, 0.21372, 0.647656, 2.03355" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.136391, 0.148261, 0.18222, 0.273081, 0.526508", \
-            "0.145631, 0.157379, 0.190935, 0.282044, 0.535722", \
-            "0.178142, 0.189945, 0.224471, 0.315488, 0.56945", \
-            "0.253138, 0.26668, 0.305165, 0.401492, 0.656627", \
-            "0.375427, 0.39253, 0.439918, 0.548226, 0.808854" \
+            "0.135805, 0.147646, 0.181515, 0.272254, 0.525871", \
+            "0.145059, 0.156776, 0.190264, 0.28124, 0.534797", \
+            "0.177581, 0.189356, 0.223825, 0.314711, 0.568642", \
+            "0.252391, 0.265923, 0.304349, 0.400499, 0.655512", \
+            "0.374304, 0.391373, 0.438742, 0.546898, 0.807467" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.029865, 0.0388844, 0.0698793, 0.170091, 0.50236", \
-            "0.0298914, 0.0389579, 0.0696177, 0.170338, 0.502146", \
-            "0.0301676, 0.0392921, 0.070017, 0.170221, 0.501507", \
-            "0.0368355, 0.0462988, 0.0773148, 0.176052, 0.503329", \
-            "0.0518701, 0.0625876, 0.0951342, 0.193124, 0.512931" \
+            "0.0297646, 0.0387862, 0.0697066, 0.170095, 0.502702", \
+            "0.0297518, 0.0387638, 0.0695718, 0.170184, 0.501383", \
+            "0.0300809, 0.0391908, 0.0698282, 0.169934, 0.50127", \
+            "0.0367525, 0.0461574, 0.0771943, 0.175226, 0.503042", \
+            "0.0517478, 0.0625082, 0.0949794, 0.193607, 0.512812" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0698982, 0.090151, 0.167345, 0.445515, 1.32859", \
-            "0.0790801, 0.0994119, 0.177372, 0.456566, 1.33983", \
-            "0.110864, 0.133091, 0.211221, 0.491161, 1.37566", \
-            "0.160433, 0.196846, 0.30451, 0.596485, 1.48326", \
-            "0.239726, 0.297114, 0.467388, 0.869716, 1.78891" \
+            "0.0699233, 0.0901817, 0.167372, 0.445558, 1.32863", \
+            "0.079085, 0.0994189, 0.177412, 0.456585, 1.3399", \
+            "0.110831, 0.133073, 0.211208, 0.491151, 1.37566", \
+            "0.160337, 0.196773, 0.304473, 0.596472, 1.48327", \
+            "0.239657, 0.297057, 0.467346, 0.869695, 1.7889" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0520365, 0.0795335, 0.18902, 0.588939, 1.86004", \
-            "0.0522218, 0.0795726, 0.189114, 0.58896, 1.86012", \
-            "0.061218, 0.0853904, 0.189584, 0.588975, 1.86013", \
-            "0.110182, 0.13683, 0.231654, 0.594873, 1.86022", \
-            "0.212644, 0.247615, 0.370149, 0.722209, 1.87735" \
+            "0.0519756, 0.0794772, 0.188993, 0.588861, 1.8598", \
+            "0.0521705, 0.079524, 0.189058, 0.588895, 1.85997", \
+            "0.0612029, 0.0853642, 0.189529, 0.588924, 1.86005", \
+            "0.110174, 0.136825, 0.231659, 0.594826, 1.86013", \
+            "0.212551, 0.247536, 0.370103, 0.722196, 1.87727" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0379562, 0.048266, 0.0860511, 0.217397, 0.629787", \
-            "0.0474031, 0.057627, 0.095433, 0.226835, 0.639257", \
-            "0.0791604, 0.0928502, 0.133959, 0.264795, 0.677236", \
-            "0.120366, 0.144343, 0.217774, 0.389193, 0.799654", \
-            "0.153974, 0.193133, 0.315157, 0.6076, 1.1571" \
+            "0.0380113, 0.0483158, 0.0860962, 0.217435, 0.629812", \
+            "0.0474487, 0.0576664, 0.0954474, 0.226865, 0.639282", \
+            "0.0791822, 0.0928769, 0.133991, 0.264816, 0.677158", \
+            "0.120338, 0.144327, 0.217777, 0.389224, 0.799658", \
+            "0.153879, 0.193054, 0.31511, 0.60759, 1.15709" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0352086, 0.0471314, 0.0947068, 0.270592, 0.832791", \
-            "0.0342926, 0.0463331, 0.094764, 0.27079, 0.832586", \
-            "0.0513595, 0.0625251, 0.101748, 0.270859, 0.832888", \
-            "0.0972671, 0.115258, 0.169376, 0.310995, 0.832689", \
-            "0.189508, 0.220473, 0.309325, 0.514796, 0.959331" \
+            "0.0351701, 0.0470861, 0.0946738, 0.270559, 0.832693", \
+            "0.0342569, 0.0462716, 0.0947283, 0.270739, 0.832558", \
+            "0.0513168, 0.062487, 0.101689, 0.270675, 0.832426", \
+            "0.0972097, 0.115211, 0.169336, 0.310924, 0.833082", \
+            "0.189418, 0.220396, 0.309267, 0.514753, 0.959193" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0900638, 0.110654, 0.189222, 0.468606, 1.352", \
-            "0.100824, 0.121216, 0.199685, 0.47929, 1.3627", \
-            "0.136092, 0.156115, 0.233835, 0.513486, 1.39777", \
-            "0.193763, 0.214343, 0.291379, 0.570891, 1.45471", \
-            "0.258112, 0.28405, 0.364346, 0.643045, 1.52694" \
+            "0.0897629, 0.110345, 0.188918, 0.468288, 1.35168", \
+            "0.100509, 0.120901, 0.199413, 0.478974, 1.36238", \
+            "0.135705, 0.155712, 0.23344, 0.513106, 1.39735", \
+            "0.193116, 0.21368, 0.29071, 0.570218, 1.45405", \
+            "0.257084, 0.283002, 0.363247, 0.641966, 1.52584" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.052338, 0.0795533, 0.189062, 0.588921, 1.85969", \
-            "0.0523579, 0.0795717, 0.189072, 0.588947, 1.8597", \
-            "0.053264, 0.080042, 0.189134, 0.588866, 1.86004", \
-            "0.0603179, 0.0846097, 0.189827, 0.589226, 1.86019", \
-            "0.07982, 0.103413, 0.19801, 0.590375, 1.86062" \
+            "0.0522427, 0.0794964, 0.189011, 0.588874, 1.85973", \
+            "0.0522683, 0.0795176, 0.189058, 0.58891, 1.85963", \
+            "0.0531846, 0.0799799, 0.189096, 0.588845, 1.85993", \
+            "0.0602149, 0.0845276, 0.189763, 0.589159, 1.86011", \
+            "0.0796613, 0.103286, 0.197934, 0.590296, 1.86053" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121761, 0.133592, 0.167828, 0.259145, 0.512947", \
-            "0.129462, 0.14121, 0.175428, 0.266701, 0.520645", \
-            "0.166625, 0.178418, 0.212828, 0.304075, 0.557967", \
-            "0.253507, 0.267266, 0.305657, 0.402247, 0.657296", \
-            "0.376471, 0.394503, 0.443505, 0.551254, 0.811275" \
+            "0.12121, 0.133018, 0.167174, 0.258373, 0.512184", \
+            "0.12891, 0.140634, 0.174783, 0.265956, 0.519865", \
+            "0.166092, 0.177848, 0.212184, 0.303306, 0.557156", \
+            "0.25267, 0.266422, 0.30474, 0.401218, 0.656228", \
+            "0.375231, 0.393253, 0.442162, 0.549731, 0.80957" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0298772, 0.0388971, 0.0696038, 0.169931, 0.502519", \
-            "0.0298911, 0.038929, 0.069734, 0.170389, 0.502614", \
-            "0.0301735, 0.0392381, 0.0698246, 0.169929, 0.501571", \
-            "0.0396837, 0.0484091, 0.0780822, 0.176729, 0.504641", \
-            "0.0584582, 0.0689727, 0.099755, 0.193945, 0.511652" \
+            "0.0297705, 0.0387479, 0.0693628, 0.16982, 0.502601", \
+            "0.0298063, 0.0387664, 0.0696194, 0.170249, 0.502634", \
+            "0.030039, 0.0391431, 0.0697663, 0.170191, 0.50153", \
+            "0.0396071, 0.0483604, 0.0780065, 0.17648, 0.504657", \
+            "0.0583206, 0.0688314, 0.0995405, 0.193686, 0.511457" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0903759, 0.111716, 0.195075, 0.49683, 1.45418", \
-            "0.100389, 0.121967, 0.205711, 0.507844, 1.46536", \
-            "0.133138, 0.155009, 0.239106, 0.541707, 1.4996", \
-            "0.194364, 0.226554, 0.331442, 0.641761, 1.60179", \
-            "0.296054, 0.34592, 0.504149, 0.907651, 1.89065" \
+            "0.0902817, 0.111618, 0.194962, 0.496656, 1.45383", \
+            "0.100289, 0.121864, 0.205593, 0.507678, 1.465", \
+            "0.133017, 0.15489, 0.238976, 0.541511, 1.49922", \
+            "0.194202, 0.226406, 0.331305, 0.64157, 1.60142", \
+            "0.295914, 0.345786, 0.504023, 0.907503, 1.89033" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0722364, 0.10223, 0.221407, 0.656186, 2.03804", \
-            "0.0723326, 0.102305, 0.221437, 0.656209, 2.03816", \
-            "0.0775324, 0.105695, 0.2218, 0.656283, 2.03791", \
-            "0.121992, 0.15055, 0.254798, 0.6606, 2.0384", \
-            "0.219204, 0.257806, 0.387355, 0.770985, 2.05112" \
+            "0.0721612, 0.102155, 0.221303, 0.655996, 2.03758", \
+            "0.0722658, 0.102226, 0.221334, 0.656063, 2.0377", \
+            "0.0774778, 0.105629, 0.221695, 0.656102, 2.03747", \
+            "0.121965, 0.150522, 0.254746, 0.660362, 2.03792", \
+            "0.219097, 0.257711, 0.387279, 0.770845, 2.05066" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0408035, 0.0510864, 0.0888319, 0.220164, 0.632533", \
-            "0.0499694, 0.0602289, 0.0979154, 0.229151, 0.641593", \
-            "0.0773854, 0.089694, 0.13048, 0.261891, 0.674362", \
-            "0.119014, 0.14019, 0.204421, 0.363981, 0.780279", \
-            "0.151711, 0.188279, 0.300086, 0.559991, 1.07095" \
+            "0.0407815, 0.0510629, 0.0888016, 0.220124, 0.632483", \
+            "0.0499452, 0.0602015, 0.0978831, 0.229107, 0.641541", \
+            "0.0773456, 0.0896571, 0.130445, 0.26185, 0.674318", \
+            "0.118931, 0.140113, 0.204363, 0.363936, 0.780228", \
+            "0.151553, 0.188141, 0.299981, 0.559921, 1.0709" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0350996, 0.047076, 0.094789, 0.270733, 0.832802", \
-            "0.0345726, 0.0466179, 0.0946875, 0.270529, 0.832057", \
-            "0.0453056, 0.0561094, 0.0988664, 0.270738, 0.832906", \
-            "0.0840115, 0.0982301, 0.145559, 0.295669, 0.833055", \
-            "0.169403, 0.192241, 0.26226, 0.442363, 0.913386" \
+            "0.0350575, 0.0470303, 0.0946295, 0.270673, 0.832717", \
+            "0.0345301, 0.0465771, 0.0946393, 0.270411, 0.831976", \
+            "0.0452677, 0.0560733, 0.0988189, 0.270682, 0.832818", \
+            "0.0839577, 0.0981818, 0.145518, 0.295619, 0.832974", \
+            "0.169331, 0.192178, 0.262209, 0.442324, 0.913304" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00970707, 0.00974571, 0.00958956, 0.00914635, 0.00891894", \
-            "0.0094755, 0.00947538, 0.00935946, 0.00897769, 0.00870415", \
-            "0.00862829, 0.0086656, 0.00870677, 0.00864154, 0.00839639", \
-            "0.00843824, 0.00845494, 0.00854868, 0.00870178, 0.00869515", \
-            "0.0110638, 0.0110283, 0.0109906, 0.0110924, 0.0112175" \
+            "0.00954123, 0.00957609, 0.00941859, 0.00897426, 0.0087463", \
+            "0.00931242, 0.00930868, 0.00918673, 0.00880606, 0.00853512", \
+            "0.00845989, 0.00849744, 0.00853874, 0.00847335, 0.0082281", \
+            "0.00827412, 0.00829104, 0.00838537, 0.00853837, 0.00853135", \
+            "0.010905, 0.0108697, 0.0108331, 0.0109339, 0.0110592" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0224692, 0.0226083, 0.0226419, 0.0224207, 0.0222087", \
-            "0.022195, 0.0223004, 0.0223412, 0.0221011, 0.0219567", \
-            "0.0218706, 0.0219634, 0.0221074, 0.0219443, 0.0218482", \
-            "0.021933, 0.0219883, 0.0222281, 0.0223593, 0.0223043", \
-            "0.024534, 0.0244354, 0.0245058, 0.0247727, 0.0248074" \
+            "0.02252, 0.0226587, 0.0226932, 0.0224642, 0.02226", \
+            "0.0222475, 0.0223534, 0.0223912, 0.0221466, 0.0220114", \
+            "0.0219254, 0.0220186, 0.0221616, 0.0219963, 0.0219013", \
+            "0.021989, 0.0220451, 0.0222855, 0.0224166, 0.0223565", \
+            "0.0245937, 0.0244956, 0.0245671, 0.0248347, 0.0248669" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0148926, 0.0150435, 0.0151846, 0.0152738, 0.0152514", \
-            "0.0145555, 0.0147031, 0.0149822, 0.0152086, 0.0152722", \
-            "0.0143409, 0.0144034, 0.0146182, 0.0149359, 0.015165", \
-            "0.0144885, 0.0144718, 0.0144905, 0.0146791, 0.0151369", \
-            "0.0176525, 0.0172468, 0.0164572, 0.0156372, 0.0152674" \
+            "0.0149851, 0.0151332, 0.015278, 0.0153669, 0.0153411", \
+            "0.0146471, 0.0147958, 0.015079, 0.0153023, 0.0153688", \
+            "0.014432, 0.0144947, 0.0147101, 0.0150278, 0.0152588", \
+            "0.0145807, 0.0145639, 0.0145822, 0.0147708, 0.0152282", \
+            "0.0177498, 0.0173436, 0.0165528, 0.015731, 0.0153606" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-5.77053e-05, -2.19549e-05, 7.78289e-05, 0.000238791, 0.000466898", \
-            "-0.000629333, -0.000575996, -0.000432004, -0.000230417, -1.82751e-05", \
-            "-0.00101579, -0.000939775, -0.000773409, -0.000522826, -0.000292216", \
-            "-0.000587239, -0.000648239, -0.000696469, -0.000562183, -0.000365719", \
-            "0.00288592, 0.00251359, 0.00159161, 0.000541167, 9.45445e-05" \
+            "-0.000161763, -0.000126949, -2.68051e-05, 0.000133707, 0.000360698", \
+            "-0.000736019, -0.000681278, -0.000537106, -0.000336995, -0.000124763", \
+            "-0.00112419, -0.00104801, -0.000881625, -0.000627388, -0.00039442", \
+            "-0.000695851, -0.000757049, -0.000805333, -0.000670921, -0.000473467", \
+            "0.00277869, 0.00240593, 0.00148298, 0.000431781, -1.49315e-05" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00562203, 0.00579771, 0.00612361, 0.00634715, 0.00644259", \
-            "0.00548768, 0.0056276, 0.00595957, 0.00621107, 0.00628373", \
-            "0.00511011, 0.00520516, 0.00543092, 0.00575563, 0.00591375", \
-            "0.00549658, 0.00551128, 0.00563238, 0.00593066, 0.00612746", \
-            "0.00909087, 0.00902819, 0.00895396, 0.00915143, 0.00931086" \
+            "0.0055372, 0.00571336, 0.00604002, 0.00626198, 0.00635667", \
+            "0.00540154, 0.00554225, 0.00587502, 0.00612662, 0.00619627", \
+            "0.00502279, 0.00511821, 0.00534367, 0.00566946, 0.00582673", \
+            "0.0054129, 0.00542789, 0.00554945, 0.00584773, 0.00604924", \
+            "0.00901586, 0.00895351, 0.00888012, 0.00908152, 0.00923655" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0196027, 0.019732, 0.019914, 0.0199248, 0.0198823", \
-            "0.0193504, 0.0194747, 0.0196671, 0.0196753, 0.0196612", \
-            "0.0192227, 0.019328, 0.0195613, 0.0196499, 0.0196888", \
-            "0.0202455, 0.0202683, 0.0204885, 0.0207557, 0.0208518", \
-            "0.0244457, 0.0242671, 0.0242374, 0.024528, 0.0246978" \
+            "0.0195765, 0.0197058, 0.0198881, 0.0198972, 0.0198554", \
+            "0.0193238, 0.0194481, 0.0196398, 0.0196485, 0.0196341", \
+            "0.0191953, 0.0193028, 0.0195367, 0.0196287, 0.0196651", \
+            "0.0202233, 0.0202468, 0.020468, 0.0207342, 0.020831", \
+            "0.0244262, 0.0242482, 0.0242201, 0.0245109, 0.0246803" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_relaxed__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0164364, 0.0164943, 0.0165694, 0.0166632, 0.0167124", \
-            "0.0161724, 0.0162304, 0.0163885, 0.0165384, 0.0166387", \
-            "0.0160096, 0.0160575, 0.016212, 0.0164304, 0.0165935", \
-            "0.0160982, 0.0161056, 0.0161522, 0.0163282, 0.0166561", \
-            "0.0189375, 0.0186759, 0.0180657, 0.0173434, 0.0169502" \
+            "0.0164405, 0.0164979, 0.0165734, 0.0166671, 0.0167166", \
+            "0.0161766, 0.0162344, 0.0163921, 0.0165426, 0.0166438", \
+            "0.0160139, 0.0160617, 0.016218, 0.0164344, 0.0165987", \
+            "0.016103, 0.0161102, 0.0161567, 0.016331, 0.0166601", \
+            "0.0189472, 0.0186852, 0.0180739, 0.01735, 0.0169538" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00141947, 0.00143581, 0.00148173, 0.0015685, 0.00171675", \
-            "0.00119473, 0.00122331, 0.00131668, 0.00143955, 0.00157112", \
-            "0.000917212, 0.000983687, 0.0011393, 0.00132127, 0.00147891", \
-            "0.00104573, 0.00104205, 0.00109855, 0.00129408, 0.0014787", \
-            "0.00368462, 0.00339974, 0.00273216, 0.00204719, 0.0018117" \
+            "0.00139589, 0.00141228, 0.00145779, 0.00154413, 0.00169167", \
+            "0.00117105, 0.00119948, 0.00129274, 0.00141519, 0.00154622", \
+            "0.000893675, 0.000960147, 0.00111554, 0.0012972, 0.00145429", \
+            "0.00102271, 0.00101886, 0.00107497, 0.00126994, 0.00145398", \
+            "0.00366328, 0.00337801, 0.00270949, 0.00202334, 0.00178701" \
           );
         }
       }

@@ -94,18 +94,18 @@ library (odrel_strict__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00392594;
-      rise_capacitance : 0.00391074;
-      fall_capacitance : 0.00394114;
+      capacitance : 0.0039558;
+      rise_capacitance : 0.00394071;
+      fall_capacitance : 0.00397089;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00355253;
-      rise_capacitance : 0.00356462;
-      fall_capacitance : 0.00354043;
+      capacitance : 0.00355232;
+      rise_capacitance : 0.00356442;
+      fall_capacitance : 0.00354021;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0496405;
+      max_capacitance : 0.0496506;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.171982, 0.201733, 0.315602, 0.731574, 2.06453", \
-            "0.184038, 0.213685, 0.327544, 0.743759, 2.07658", \
-            "0.228411, 0.258201, 0.373569, 0.790818, 2.12361", \
-            "0.345927, 0.376395, 0.493311, 0.914636, 2.24767", \
-            "0.552836, 0.586124, 0.704163, 1.12761, 2.46288" \
+            "0.171426, 0.201168, 0.314994, 0.730882, 2.06366", \
+            "0.183482, 0.213115, 0.326937, 0.743123, 2.07554", \
+            "0.227842, 0.257622, 0.372969, 0.79018, 2.12275", \
+            "0.345125, 0.375572, 0.492468, 0.913722, 2.24683", \
+            "0.551574, 0.584814, 0.702773, 1.12617, 2.46118" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0942474, 0.135422, 0.299954, 0.901493, 2.8132", \
-            "0.0942541, 0.135429, 0.299995, 0.901525, 2.81322", \
-            "0.0944463, 0.135542, 0.299981, 0.901605, 2.8132", \
-            "0.0928572, 0.13401, 0.298412, 0.901708, 2.81304", \
-            "0.102025, 0.138475, 0.293971, 0.896433, 2.81336" \
+            "0.0941107, 0.135295, 0.29982, 0.901285, 2.81268", \
+            "0.0941146, 0.135295, 0.299862, 0.90134, 2.81272", \
+            "0.0943215, 0.135396, 0.299871, 0.901281, 2.81272", \
+            "0.0926367, 0.133801, 0.29826, 0.901491, 2.8125", \
+            "0.101741, 0.138241, 0.293753, 0.896307, 2.81276" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.196, 0.214684, 0.269613, 0.424483, 0.883007", \
-            "0.20634, 0.225035, 0.279412, 0.434447, 0.892777", \
-            "0.239845, 0.25855, 0.313821, 0.468592, 0.926858", \
-            "0.325368, 0.345884, 0.405224, 0.563998, 1.02246", \
-            "0.442171, 0.467666, 0.538326, 0.711366, 1.17659" \
+            "0.195099, 0.213768, 0.268628, 0.423389, 0.88191", \
+            "0.205434, 0.224107, 0.278416, 0.433363, 0.891721", \
+            "0.238964, 0.257644, 0.312856, 0.467562, 0.925779", \
+            "0.324283, 0.344774, 0.404089, 0.562828, 1.02131", \
+            "0.440492, 0.465962, 0.536586, 0.709498, 1.17474" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0448563, 0.0596983, 0.11219, 0.295507, 0.90674", \
-            "0.0448531, 0.059692, 0.11222, 0.295312, 0.907176", \
-            "0.0450326, 0.0599424, 0.11243, 0.295366, 0.906361", \
-            "0.0512124, 0.0662731, 0.117813, 0.298115, 0.907447", \
-            "0.0694947, 0.0859076, 0.138492, 0.315179, 0.912615" \
+            "0.0447574, 0.0596573, 0.112069, 0.295446, 0.906654", \
+            "0.044763, 0.0596072, 0.112002, 0.295257, 0.906875", \
+            "0.0449087, 0.0597633, 0.112357, 0.295218, 0.906445", \
+            "0.051153, 0.0661708, 0.117823, 0.298045, 0.907434", \
+            "0.0693918, 0.0858241, 0.138443, 0.314835, 0.912774" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0925521, 0.120704, 0.229785, 0.625796, 1.88426", \
-            "0.102833, 0.131528, 0.24128, 0.637981, 1.89663", \
-            "0.138501, 0.167367, 0.278089, 0.675252, 1.93481", \
-            "0.19859, 0.243019, 0.379068, 0.781348, 2.04242", \
-            "0.24856, 0.328856, 0.553637, 1.07117, 2.34448" \
+            "0.092581, 0.120745, 0.229808, 0.625795, 1.88429", \
+            "0.102832, 0.131525, 0.241273, 0.637955, 1.89662", \
+            "0.138456, 0.167325, 0.278049, 0.675218, 1.93484", \
+            "0.198428, 0.242892, 0.378998, 0.781297, 2.04238", \
+            "0.248325, 0.32866, 0.553506, 1.0711, 2.34442" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0718468, 0.110688, 0.265542, 0.83094, 2.62879", \
-            "0.0719596, 0.110753, 0.265536, 0.831029, 2.62883", \
-            "0.0765022, 0.112758, 0.265549, 0.831049, 2.62877", \
-            "0.12665, 0.162733, 0.293856, 0.831319, 2.6289", \
-            "0.255028, 0.301651, 0.456633, 0.929233, 2.63004" \
+            "0.0717644, 0.110624, 0.265424, 0.830924, 2.62873", \
+            "0.0718757, 0.110668, 0.265452, 0.830969, 2.62872", \
+            "0.0764505, 0.112698, 0.265466, 0.830959, 2.6286", \
+            "0.126646, 0.162734, 0.293837, 0.831235, 2.62854", \
+            "0.254994, 0.301627, 0.456624, 0.929211, 2.62994" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0694488, 0.0892246, 0.163269, 0.424359, 1.24693", \
-            "0.0793145, 0.0991511, 0.173234, 0.43445, 1.2571", \
-            "0.121852, 0.141274, 0.215614, 0.476483, 1.29927", \
-            "0.21612, 0.249518, 0.350377, 0.616162, 1.43583", \
-            "0.36231, 0.418682, 0.591881, 0.994986, 1.83827" \
+            "0.069483, 0.0892578, 0.163291, 0.424368, 1.24692", \
+            "0.0793417, 0.0991767, 0.173234, 0.43445, 1.25708", \
+            "0.121866, 0.14129, 0.215621, 0.476475, 1.29925", \
+            "0.216063, 0.249474, 0.350361, 0.616152, 1.43581", \
+            "0.362132, 0.418534, 0.591786, 0.994949, 1.83825" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0647193, 0.0882936, 0.182878, 0.530986, 1.63961", \
-            "0.0644505, 0.0881932, 0.182974, 0.531135, 1.63954", \
-            "0.0701724, 0.0910625, 0.182579, 0.531134, 1.63962", \
-            "0.124655, 0.150194, 0.228739, 0.534658, 1.63937", \
-            "0.235473, 0.278425, 0.40205, 0.695383, 1.65249" \
+            "0.0646217, 0.0882138, 0.182797, 0.530856, 1.63948", \
+            "0.0643683, 0.088095, 0.182885, 0.531028, 1.63938", \
+            "0.0701034, 0.0909874, 0.182491, 0.53104, 1.63951", \
+            "0.12457, 0.150116, 0.228673, 0.53456, 1.63924", \
+            "0.235333, 0.278308, 0.401965, 0.69531, 1.65236" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.132362, 0.161588, 0.272766, 0.67019, 1.92881", \
-            "0.144768, 0.173835, 0.28484, 0.682241, 1.94096", \
-            "0.190196, 0.218967, 0.329642, 0.727023, 1.98631", \
-            "0.30009, 0.329333, 0.439661, 0.837379, 2.09713", \
-            "0.484179, 0.519064, 0.631748, 1.02894, 2.28848" \
+            "0.131818, 0.161022, 0.272187, 0.669596, 1.92822", \
+            "0.144226, 0.173265, 0.284267, 0.681623, 1.94038", \
+            "0.189652, 0.218396, 0.329049, 0.726411, 1.98572", \
+            "0.299297, 0.328489, 0.438781, 0.836495, 2.09624", \
+            "0.482863, 0.517689, 0.63026, 1.02749, 2.28683" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.073106, 0.111263, 0.265573, 0.830997, 2.62857", \
-            "0.073089, 0.111295, 0.265559, 0.830979, 2.62867", \
-            "0.0733043, 0.11139, 0.265586, 0.831062, 2.62883", \
-            "0.0799472, 0.115381, 0.266311, 0.831147, 2.62888", \
-            "0.103504, 0.135249, 0.27246, 0.832062, 2.62903" \
+            "0.0728975, 0.111135, 0.265486, 0.830929, 2.62851", \
+            "0.0728756, 0.111144, 0.265464, 0.830881, 2.6286", \
+            "0.0730863, 0.111217, 0.265493, 0.830964, 2.62871", \
+            "0.07976, 0.115187, 0.266207, 0.83103, 2.62876", \
+            "0.103288, 0.134972, 0.272298, 0.83196, 2.62908" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.176177, 0.194927, 0.250205, 0.405852, 0.864899", \
-            "0.184073, 0.202753, 0.258065, 0.413729, 0.872695", \
-            "0.220128, 0.23884, 0.294356, 0.450106, 0.909444", \
-            "0.319556, 0.339823, 0.399216, 0.558755, 1.0171", \
-            "0.44223, 0.468129, 0.537824, 0.708294, 1.17423" \
+            "0.175372, 0.194095, 0.249318, 0.404982, 0.863932", \
+            "0.183236, 0.201889, 0.257151, 0.412729, 0.871771", \
+            "0.219282, 0.237974, 0.293446, 0.449133, 0.908424", \
+            "0.318366, 0.338609, 0.397964, 0.557559, 1.01581", \
+            "0.440347, 0.466201, 0.53579, 0.706164, 1.17199" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0448887, 0.0597674, 0.111988, 0.295097, 0.907069", \
-            "0.0448754, 0.0598072, 0.111922, 0.295181, 0.907072", \
-            "0.0450551, 0.0599924, 0.112242, 0.295042, 0.906453", \
-            "0.0519285, 0.0667309, 0.118744, 0.298602, 0.90738", \
-            "0.0747477, 0.0897989, 0.138604, 0.313742, 0.914909" \
+            "0.0447625, 0.0596, 0.111845, 0.295251, 0.907016", \
+            "0.0447971, 0.0597127, 0.111788, 0.295131, 0.906969", \
+            "0.044924, 0.0598896, 0.1121, 0.294909, 0.906439", \
+            "0.0517928, 0.0666918, 0.118624, 0.298562, 0.907276", \
+            "0.0746169, 0.0897032, 0.138457, 0.313722, 0.914645" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116323, 0.146162, 0.262445, 0.683588, 2.01963", \
-            "0.127504, 0.15751, 0.273745, 0.695314, 2.03139", \
-            "0.163076, 0.19339, 0.310667, 0.732176, 2.06841", \
-            "0.234131, 0.275011, 0.409651, 0.834165, 2.17245", \
-            "0.313641, 0.383432, 0.593044, 1.11499, 2.46108" \
+            "0.116194, 0.146027, 0.26229, 0.683371, 2.01921", \
+            "0.127373, 0.157372, 0.273586, 0.695087, 2.03101", \
+            "0.16292, 0.193228, 0.310484, 0.731929, 2.06801", \
+            "0.233905, 0.274801, 0.409463, 0.833923, 2.1721", \
+            "0.31335, 0.383169, 0.592824, 1.11477, 2.46068" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0935087, 0.135043, 0.299888, 0.901569, 2.81295", \
-            "0.0935996, 0.135095, 0.299891, 0.901565, 2.81323", \
-            "0.0957759, 0.136086, 0.300155, 0.901558, 2.81311", \
-            "0.139221, 0.177923, 0.322474, 0.901983, 2.81316", \
-            "0.262113, 0.311221, 0.474398, 0.987593, 2.81385" \
+            "0.0934061, 0.134941, 0.299765, 0.901349, 2.81246", \
+            "0.093496, 0.134993, 0.299768, 0.90135, 2.8127", \
+            "0.0956901, 0.135988, 0.300028, 0.90134, 2.81259", \
+            "0.139182, 0.177887, 0.322388, 0.901752, 2.8126", \
+            "0.262053, 0.311173, 0.474354, 0.987429, 2.81333" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0752528, 0.0950193, 0.169026, 0.430125, 1.25267", \
-            "0.0863574, 0.106101, 0.179683, 0.440843, 1.26352", \
-            "0.123156, 0.143103, 0.217714, 0.478622, 1.30062", \
-            "0.209963, 0.238609, 0.330398, 0.598439, 1.42204", \
-            "0.35429, 0.404099, 0.55458, 0.914735, 1.764" \
+            "0.0751974, 0.0949592, 0.168954, 0.430038, 1.25257", \
+            "0.0863003, 0.106039, 0.179611, 0.440754, 1.26341", \
+            "0.123093, 0.14304, 0.21764, 0.478526, 1.30052", \
+            "0.209854, 0.238508, 0.330311, 0.598351, 1.42194", \
+            "0.354068, 0.403906, 0.554435, 0.914631, 1.7639" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0647096, 0.0883671, 0.182884, 0.531132, 1.63948", \
-            "0.0645297, 0.0882647, 0.183003, 0.530981, 1.63953", \
-            "0.0675122, 0.0899965, 0.182792, 0.531189, 1.63963", \
-            "0.104636, 0.127776, 0.211299, 0.53444, 1.63973", \
-            "0.200284, 0.233025, 0.336549, 0.639162, 1.65184" \
+            "0.0646228, 0.0882781, 0.182797, 0.53103, 1.63935", \
+            "0.0644466, 0.0881732, 0.182908, 0.530878, 1.63941", \
+            "0.0674313, 0.0899123, 0.182696, 0.531083, 1.6395", \
+            "0.104559, 0.127701, 0.211229, 0.534347, 1.6396", \
+            "0.200175, 0.232935, 0.336476, 0.639089, 1.65176" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00734058, 0.00734963, 0.00723399, 0.00691082, 0.00678655", \
-            "0.00719542, 0.00718741, 0.00707677, 0.00679579, 0.00661075", \
-            "0.00678155, 0.00679842, 0.00677994, 0.00660974, 0.00640895", \
-            "0.00635626, 0.0063818, 0.00645972, 0.00654197, 0.00641395", \
-            "0.00709481, 0.00709316, 0.0071265, 0.00728374, 0.00728791" \
+            "0.00720886, 0.00721808, 0.00710003, 0.00677524, 0.00665231", \
+            "0.00706222, 0.00705439, 0.00694291, 0.00666204, 0.00647391", \
+            "0.00664928, 0.00666627, 0.00664769, 0.00648088, 0.0062755", \
+            "0.00622614, 0.00625181, 0.00633007, 0.00641156, 0.00629361", \
+            "0.00696713, 0.00696566, 0.00699937, 0.00715719, 0.00716257" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0172322, 0.017351, 0.0174079, 0.0172816, 0.0171346", \
-            "0.0170756, 0.0171778, 0.0172436, 0.0170974, 0.0169895", \
-            "0.0168601, 0.016957, 0.0170679, 0.0169402, 0.0168363", \
-            "0.0166453, 0.01673, 0.0169347, 0.0170364, 0.0170176", \
-            "0.0171949, 0.0172134, 0.0173626, 0.0175955, 0.0176321" \
+            "0.0172729, 0.0173912, 0.017444, 0.0173176, 0.0171679", \
+            "0.0171172, 0.0172195, 0.0172843, 0.0171319, 0.0170252", \
+            "0.0169035, 0.0169998, 0.0171096, 0.0169793, 0.0168731", \
+            "0.0166896, 0.0167745, 0.016979, 0.0170827, 0.0170563", \
+            "0.0172405, 0.0172591, 0.0174087, 0.0176401, 0.0176768" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0111799, 0.0112273, 0.0112783, 0.0113139, 0.0112792", \
-            "0.011012, 0.0111107, 0.011251, 0.0113303, 0.0113258", \
-            "0.0108148, 0.0108836, 0.0110496, 0.0111813, 0.0112504", \
-            "0.0107477, 0.0107736, 0.0108602, 0.0110594, 0.0112642", \
-            "0.0114657, 0.0113547, 0.0111807, 0.0110786, 0.0111568" \
+            "0.0112532, 0.0113004, 0.011367, 0.0114007, 0.0113526", \
+            "0.0110849, 0.0111821, 0.0113246, 0.0114036, 0.0114009", \
+            "0.0108871, 0.0109562, 0.0111225, 0.0112548, 0.0113245", \
+            "0.0108197, 0.0108457, 0.0109326, 0.011132, 0.0113347", \
+            "0.0115403, 0.0114289, 0.0112542, 0.0111516, 0.0112302" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000189101, 0.00022205, 0.000315109, 0.000467371, 0.000680249", \
-            "-0.000197943, -0.00014805, -3.0959e-05, 0.000146727, 0.000344357", \
-            "-0.000548171, -0.000478982, -0.000314499, -0.000104957, 9.72647e-05", \
-            "-0.000551551, -0.000537354, -0.000444807, -0.000225713, 7.61255e-06", \
-            "0.000616817, 0.000490629, 0.0002242, 3.13102e-05, 6.85561e-05" \
+            "0.000104269, 0.000138802, 0.000232117, 0.000384011, 0.000595465", \
+            "-0.000282503, -0.000230066, -0.000114399, 6.22628e-05, 0.000258965", \
+            "-0.000633547, -0.000564262, -0.000399699, -0.000190317, 1.09127e-05", \
+            "-0.000637791, -0.000623642, -0.000531015, -0.000311825, -7.87715e-05", \
+            "0.000530673, 0.000404277, 0.000137464, -5.56498e-05, -1.83879e-05" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00440463, 0.00453218, 0.00474398, 0.0048376, 0.00487669", \
-            "0.00432326, 0.00442261, 0.0046216, 0.00473726, 0.00474883", \
-            "0.00399093, 0.00407553, 0.00424099, 0.00440111, 0.00443356", \
-            "0.0038895, 0.00392761, 0.00405403, 0.00423966, 0.00436205", \
-            "0.00499601, 0.0049821, 0.00500355, 0.00515815, 0.00529782" \
+            "0.0043339, 0.00446177, 0.00467319, 0.00476714, 0.00480422", \
+            "0.00425268, 0.00435259, 0.00455216, 0.00466458, 0.00467848", \
+            "0.0039206, 0.00400536, 0.00417061, 0.00433105, 0.00436274", \
+            "0.003821, 0.0038594, 0.00398639, 0.00417007, 0.004295", \
+            "0.00493094, 0.00491722, 0.00493924, 0.0051123, 0.00523408" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149724, 0.0150869, 0.0152319, 0.0152675, 0.0152283", \
-            "0.0148274, 0.0149378, 0.0151021, 0.0151132, 0.0150903", \
-            "0.0146496, 0.0147544, 0.0149275, 0.0149808, 0.0149795", \
-            "0.014806, 0.0148771, 0.0150862, 0.0152997, 0.0153785", \
-            "0.0161804, 0.0161729, 0.0162855, 0.0165472, 0.0166988" \
+            "0.0149545, 0.0150692, 0.0152136, 0.0152443, 0.0152088", \
+            "0.014808, 0.0149183, 0.0150819, 0.0150845, 0.0150682", \
+            "0.0146295, 0.0147348, 0.0149074, 0.0149602, 0.014959", \
+            "0.0147882, 0.014859, 0.0150689, 0.0152836, 0.0153607", \
+            "0.0161645, 0.0161573, 0.0162703, 0.0165325, 0.0166835" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0120773, 0.0121125, 0.0121674, 0.0122517, 0.012272", \
-            "0.0119529, 0.0119992, 0.0120836, 0.0121868, 0.0122336", \
-            "0.0118245, 0.0118694, 0.0119739, 0.0121045, 0.0121725", \
-            "0.0117763, 0.0118054, 0.0118898, 0.0120557, 0.0122996", \
-            "0.0123844, 0.0123246, 0.0122212, 0.0121657, 0.0122247" \
+            "0.0120803, 0.0121154, 0.0121701, 0.0122542, 0.0122738", \
+            "0.011956, 0.0120022, 0.0120862, 0.0121894, 0.0122367", \
+            "0.0118278, 0.0118727, 0.0119772, 0.0121075, 0.0121774", \
+            "0.0117795, 0.0118086, 0.011893, 0.0120585, 0.0123064", \
+            "0.0123898, 0.0123298, 0.0122257, 0.0121695, 0.0122279" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00135391, 0.00137047, 0.00142323, 0.0015173, 0.00165826", \
-            "0.00119915, 0.00123342, 0.00131212, 0.00142957, 0.0015545", \
-            "0.000998594, 0.00105403, 0.00118621, 0.00133738, 0.00147427", \
-            "0.000915588, 0.000951207, 0.0010684, 0.00126974, 0.00146197", \
-            "0.00164076, 0.00157572, 0.00145929, 0.001426, 0.00151469" \
+            "0.00133508, 0.00135157, 0.00140413, 0.00149763, 0.00163786", \
+            "0.00118048, 0.00121466, 0.00129307, 0.00141005, 0.00153431", \
+            "0.000979837, 0.00103519, 0.00116718, 0.00131767, 0.00145408", \
+            "0.000896965, 0.000932476, 0.0010494, 0.00125028, 0.0014418", \
+            "0.00162256, 0.00155732, 0.00144047, 0.00140655, 0.00149454" \
           );
         }
       }

@@ -94,18 +94,18 @@ library (odrel_strict__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00397342;
-      rise_capacitance : 0.00395493;
-      fall_capacitance : 0.00399191;
+      capacitance : 0.00400325;
+      rise_capacitance : 0.00398487;
+      fall_capacitance : 0.00402163;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00362517;
-      rise_capacitance : 0.00363544;
-      fall_capacitance : 0.0036149;
+      capacitance : 0.00362497;
+      rise_capacitance : 0.00363526;
+      fall_capacitance : 0.00361468;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0644659;
+      max_capacitance : 0.0644777;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116778, 0.139781, 0.227695, 0.550217, 1.58367", \
-            "0.127106, 0.14994, 0.23809, 0.560821, 1.59427", \
-            "0.160831, 0.183901, 0.273647, 0.598393, 1.63194", \
-            "0.223114, 0.246609, 0.337445, 0.663905, 1.69887", \
-            "0.301439, 0.32775, 0.418612, 0.745925, 1.78121" \
+            "0.116449, 0.139417, 0.227286, 0.549756, 1.58303", \
+            "0.12676, 0.149581, 0.237697, 0.560374, 1.59362", \
+            "0.160419, 0.183486, 0.273216, 0.597901, 1.63124", \
+            "0.222485, 0.245962, 0.336773, 0.663165, 1.69786", \
+            "0.300484, 0.326749, 0.417548, 0.744809, 1.78022" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0715801, 0.103951, 0.232896, 0.703785, 2.20084", \
-            "0.0716189, 0.103985, 0.232916, 0.703825, 2.20055", \
-            "0.0720235, 0.104174, 0.232958, 0.703908, 2.20084", \
-            "0.0672385, 0.0985675, 0.228161, 0.702497, 2.20093", \
-            "0.078261, 0.106238, 0.225881, 0.696469, 2.19736" \
+            "0.0715072, 0.103848, 0.232858, 0.70359, 2.2001", \
+            "0.0715094, 0.103876, 0.232808, 0.703614, 2.20005", \
+            "0.0719031, 0.104061, 0.232853, 0.703711, 2.2003", \
+            "0.0670745, 0.0984047, 0.227993, 0.702289, 2.20033", \
+            "0.0780942, 0.106004, 0.225684, 0.696235, 2.19688" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.136238, 0.149399, 0.18742, 0.292573, 0.597064", \
-            "0.145409, 0.158496, 0.196224, 0.301368, 0.605972", \
-            "0.177838, 0.191015, 0.229661, 0.334919, 0.639787", \
-            "0.251902, 0.267011, 0.309902, 0.420439, 0.725811", \
-            "0.372665, 0.391722, 0.444024, 0.566261, 0.875543" \
+            "0.135558, 0.148743, 0.18673, 0.291905, 0.596305", \
+            "0.144777, 0.157842, 0.195423, 0.30069, 0.60528", \
+            "0.177204, 0.190363, 0.229, 0.334176, 0.639133", \
+            "0.25106, 0.266163, 0.309018, 0.419513, 0.724925", \
+            "0.371443, 0.390487, 0.442767, 0.564939, 0.874182" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0309505, 0.0413857, 0.0773235, 0.198508, 0.603208", \
-            "0.0309771, 0.0414148, 0.077223, 0.198652, 0.603231", \
-            "0.031241, 0.0416227, 0.077455, 0.198482, 0.602878", \
-            "0.03804, 0.0488066, 0.0846809, 0.20398, 0.604295", \
-            "0.0530144, 0.0652958, 0.102459, 0.219971, 0.610668" \
+            "0.0308894, 0.0412982, 0.077225, 0.198346, 0.603163", \
+            "0.0308779, 0.0413474, 0.0772131, 0.1986, 0.603155", \
+            "0.0312406, 0.0416164, 0.077034, 0.198529, 0.603277", \
+            "0.0379294, 0.0488105, 0.0845835, 0.203713, 0.603943", \
+            "0.0529307, 0.0652367, 0.10241, 0.21989, 0.610588" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0697074, 0.0915487, 0.175293, 0.478152, 1.43987", \
-            "0.0792212, 0.10124, 0.185739, 0.489372, 1.45145", \
-            "0.111216, 0.135109, 0.219923, 0.524433, 1.48729", \
-            "0.160851, 0.199917, 0.314538, 0.629539, 1.59491", \
-            "0.232925, 0.295847, 0.479085, 0.906415, 1.8988" \
+            "0.0697271, 0.0915892, 0.175322, 0.478166, 1.43985", \
+            "0.07922, 0.101236, 0.185704, 0.489369, 1.45144", \
+            "0.111171, 0.135079, 0.2199, 0.524413, 1.48727", \
+            "0.160731, 0.199825, 0.314487, 0.629513, 1.59487", \
+            "0.23283, 0.295766, 0.479024, 0.90638, 1.89878" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.053004, 0.0829696, 0.202449, 0.638586, 2.02521", \
-            "0.0531789, 0.0830412, 0.202401, 0.638461, 2.02517", \
-            "0.0619616, 0.0884378, 0.202808, 0.638543, 2.0252", \
-            "0.110916, 0.139736, 0.242212, 0.642898, 2.02534", \
-            "0.216794, 0.254462, 0.384945, 0.763137, 2.03743" \
+            "0.0529348, 0.0829275, 0.202379, 0.638519, 2.02509", \
+            "0.0531129, 0.0829745, 0.202395, 0.638425, 2.02506", \
+            "0.0619369, 0.0884045, 0.202751, 0.638478, 2.02509", \
+            "0.110915, 0.139735, 0.242208, 0.64284, 2.02481", \
+            "0.216702, 0.254383, 0.384899, 0.763124, 2.03735" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0425334, 0.0549521, 0.100876, 0.261728, 0.767849", \
-            "0.0518379, 0.0642454, 0.110193, 0.271169, 0.7773", \
-            "0.0855661, 0.101069, 0.148651, 0.309088, 0.815308", \
-            "0.13317, 0.160372, 0.242906, 0.434744, 0.937893", \
-            "0.180475, 0.224627, 0.361403, 0.687195, 1.29921" \
+            "0.0425887, 0.0550166, 0.100914, 0.261756, 0.767866", \
+            "0.0518815, 0.0642851, 0.110229, 0.271191, 0.777283", \
+            "0.0855848, 0.10109, 0.148677, 0.3091, 0.815313", \
+            "0.13313, 0.160344, 0.242899, 0.434757, 0.937897", \
+            "0.180349, 0.224524, 0.361338, 0.687173, 1.29921" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397522, 0.0543914, 0.112964, 0.329163, 1.01918", \
-            "0.0386839, 0.0537029, 0.112954, 0.32908, 1.01927", \
-            "0.0550181, 0.0677565, 0.11735, 0.328989, 1.01935", \
-            "0.102612, 0.123307, 0.185145, 0.358319, 1.019", \
-            "0.197393, 0.232582, 0.333138, 0.565881, 1.11104" \
+            "0.0397318, 0.054326, 0.112906, 0.329088, 1.01907", \
+            "0.0386386, 0.0536424, 0.112828, 0.328979, 1.01922", \
+            "0.0549687, 0.0677119, 0.117305, 0.328921, 1.01925", \
+            "0.10254, 0.123243, 0.185098, 0.358281, 1.01888", \
+            "0.19728, 0.232487, 0.333069, 0.565833, 1.11094" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.089013, 0.111337, 0.196468, 0.500143, 1.46219", \
-            "0.0997378, 0.12184, 0.206944, 0.510842, 1.47288", \
-            "0.134333, 0.156067, 0.240606, 0.544879, 1.50741", \
-            "0.19011, 0.212374, 0.296241, 0.600393, 1.56292", \
-            "0.251638, 0.279474, 0.366157, 0.669782, 1.63184" \
+            "0.0886449, 0.110951, 0.196079, 0.499757, 1.46179", \
+            "0.099371, 0.121447, 0.206556, 0.51044, 1.47248", \
+            "0.133918, 0.155636, 0.240171, 0.544432, 1.50699", \
+            "0.18949, 0.211703, 0.295532, 0.599697, 1.56219", \
+            "0.250647, 0.278442, 0.365031, 0.668629, 1.63073" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0531602, 0.0829574, 0.20245, 0.638465, 2.02518", \
-            "0.0531458, 0.0829528, 0.202426, 0.638596, 2.02514", \
-            "0.0541011, 0.0833349, 0.202488, 0.638562, 2.02507", \
-            "0.0609487, 0.0875247, 0.202968, 0.638825, 2.02527", \
-            "0.0805504, 0.105884, 0.210188, 0.639939, 2.02561" \
+            "0.0529926, 0.0828559, 0.202368, 0.638365, 2.02509", \
+            "0.0530121, 0.0828236, 0.20238, 0.638518, 2.02504", \
+            "0.0539355, 0.0832119, 0.202423, 0.638423, 2.02488", \
+            "0.0607716, 0.0873395, 0.202868, 0.638749, 2.0252", \
+            "0.0803979, 0.105673, 0.210021, 0.639845, 2.02554" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.121378, 0.13456, 0.172923, 0.278549, 0.583324", \
-            "0.129079, 0.142175, 0.180507, 0.286118, 0.591061", \
-            "0.166252, 0.179396, 0.217964, 0.323485, 0.628358", \
-            "0.251699, 0.266941, 0.309617, 0.420565, 0.725364", \
-            "0.373173, 0.393128, 0.446596, 0.567369, 0.87608" \
+            "0.120794, 0.133962, 0.1723, 0.277879, 0.582655", \
+            "0.128471, 0.141549, 0.179852, 0.285447, 0.590315", \
+            "0.165635, 0.178778, 0.217309, 0.322787, 0.627744", \
+            "0.250781, 0.266014, 0.308639, 0.419545, 0.724413", \
+            "0.371883, 0.391816, 0.445182, 0.565864, 0.874451" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0309431, 0.0413989, 0.0770949, 0.198383, 0.603127", \
-            "0.0310032, 0.0414167, 0.0771734, 0.198535, 0.603209", \
-            "0.0313004, 0.0416362, 0.0774251, 0.198582, 0.602925", \
-            "0.0405642, 0.0505879, 0.0852856, 0.205038, 0.604086", \
-            "0.0590283, 0.0709392, 0.105493, 0.218902, 0.610825" \
+            "0.030914, 0.0413311, 0.0770298, 0.198329, 0.603061", \
+            "0.0309364, 0.041359, 0.0770923, 0.19847, 0.603176", \
+            "0.0312385, 0.0415778, 0.0773264, 0.198524, 0.603263", \
+            "0.0404696, 0.0505499, 0.0851814, 0.204987, 0.604268", \
+            "0.0588856, 0.0707501, 0.105313, 0.218896, 0.611128" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.088285, 0.111356, 0.201354, 0.5276, 1.56331", \
-            "0.0985889, 0.121835, 0.212154, 0.538892, 1.57468", \
-            "0.131551, 0.155202, 0.246004, 0.572978, 1.60915", \
-            "0.192033, 0.226953, 0.339368, 0.673389, 1.71168", \
-            "0.285943, 0.341073, 0.512436, 0.942473, 2.00014" \
+            "0.0881792, 0.111243, 0.201222, 0.52741, 1.56293", \
+            "0.0984791, 0.121719, 0.212026, 0.538698, 1.57429", \
+            "0.131422, 0.155075, 0.245854, 0.572776, 1.60878", \
+            "0.191854, 0.226788, 0.339217, 0.673192, 1.7113", \
+            "0.285783, 0.340919, 0.512291, 0.94231, 1.9998" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0714818, 0.103907, 0.232889, 0.703855, 2.20075", \
-            "0.0715795, 0.103973, 0.232923, 0.70392, 2.20081", \
-            "0.076827, 0.107281, 0.233278, 0.703903, 2.20083", \
-            "0.121475, 0.152303, 0.264848, 0.70706, 2.20089", \
-            "0.221867, 0.263267, 0.401006, 0.811739, 2.20959" \
+            "0.0713994, 0.103821, 0.232785, 0.70365, 2.20027", \
+            "0.0714982, 0.103884, 0.232819, 0.70372, 2.20028", \
+            "0.0767759, 0.107246, 0.233169, 0.703672, 2.20038", \
+            "0.121452, 0.15227, 0.264778, 0.706868, 2.20041", \
+            "0.221755, 0.263176, 0.400937, 0.811734, 2.20912" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0455536, 0.0579468, 0.103825, 0.264666, 0.770731", \
-            "0.0546603, 0.067101, 0.112795, 0.273758, 0.779915", \
-            "0.0831303, 0.0974638, 0.145494, 0.306319, 0.812704", \
-            "0.130044, 0.153917, 0.226114, 0.410322, 0.919091", \
-            "0.175439, 0.216388, 0.340613, 0.628622, 1.21499" \
+            "0.0455276, 0.0579147, 0.103783, 0.264615, 0.770649", \
+            "0.0546319, 0.067068, 0.112756, 0.273704, 0.779847", \
+            "0.0830871, 0.0974203, 0.145451, 0.306264, 0.812641", \
+            "0.129949, 0.153831, 0.226049, 0.41024, 0.919028", \
+            "0.17526, 0.216228, 0.340496, 0.628542, 1.21493" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397046, 0.0543595, 0.112934, 0.329049, 1.01924", \
-            "0.0390473, 0.0539268, 0.112965, 0.329053, 1.01885", \
-            "0.048821, 0.0618782, 0.115798, 0.329087, 1.01888", \
-            "0.0880345, 0.104656, 0.160455, 0.347716, 1.01957", \
-            "0.174687, 0.200955, 0.280974, 0.490394, 1.07807" \
+            "0.0396523, 0.0543038, 0.112874, 0.329001, 1.01919", \
+            "0.0389926, 0.0538742, 0.112904, 0.329027, 1.01881", \
+            "0.048772, 0.0618316, 0.115753, 0.329046, 1.01886", \
+            "0.0879739, 0.1046, 0.16041, 0.347778, 1.01948", \
+            "0.174601, 0.200879, 0.280916, 0.490345, 1.07798" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00876695, 0.00879203, 0.00858494, 0.00822919, 0.00807451", \
-            "0.00854609, 0.00852507, 0.0083753, 0.00803812, 0.00784325", \
-            "0.00776213, 0.00779897, 0.00782644, 0.00774642, 0.00755549", \
-            "0.00764169, 0.00766195, 0.00775364, 0.00788494, 0.00787681", \
-            "0.0102786, 0.0102481, 0.0102296, 0.0103483, 0.0104324" \
+            "0.00861219, 0.00862073, 0.00841619, 0.00805851, 0.00789995", \
+            "0.00837779, 0.00835798, 0.00820596, 0.00786814, 0.00767246", \
+            "0.00759486, 0.00763212, 0.00766012, 0.00757976, 0.00738942", \
+            "0.00747778, 0.0074983, 0.00759064, 0.00772157, 0.00771084", \
+            "0.0101193, 0.0100892, 0.0100713, 0.0101909, 0.0102966" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0214989, 0.0216344, 0.021663, 0.0214555, 0.0212889", \
-            "0.0212101, 0.0213193, 0.0213498, 0.0211204, 0.0210197", \
-            "0.0208864, 0.0209872, 0.0211229, 0.0209708, 0.0208955", \
-            "0.0209469, 0.0210207, 0.0212568, 0.0213816, 0.0213291", \
-            "0.0234923, 0.0234398, 0.0235575, 0.0238213, 0.0238213" \
+            "0.0215449, 0.0216848, 0.0217056, 0.0214964, 0.0213345", \
+            "0.0212639, 0.0213726, 0.0213848, 0.0211714, 0.021058", \
+            "0.0209421, 0.0210429, 0.0211781, 0.0210219, 0.0209465", \
+            "0.0210049, 0.021079, 0.0213167, 0.0214377, 0.0213837", \
+            "0.023555, 0.0235031, 0.0236213, 0.0238725, 0.0238823" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0138894, 0.0140207, 0.0141308, 0.0141999, 0.0141656", \
-            "0.0136089, 0.0137454, 0.01398, 0.0141481, 0.0141936", \
-            "0.013412, 0.0134744, 0.0136812, 0.0139526, 0.014119", \
-            "0.0135093, 0.0135012, 0.0135342, 0.0137388, 0.0140633", \
-            "0.0161091, 0.0157372, 0.0150555, 0.0144049, 0.0141681" \
+            "0.013981, 0.014111, 0.014224, 0.0142929, 0.014257", \
+            "0.0137006, 0.0138374, 0.0140811, 0.0142418, 0.0142871", \
+            "0.013503, 0.0135659, 0.0137731, 0.0140455, 0.0142126", \
+            "0.0136013, 0.0135929, 0.0136259, 0.0138308, 0.0141755", \
+            "0.0162063, 0.0158336, 0.0151505, 0.0144984, 0.0142615" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000236774, -0.000209894, -0.000112796, 4.27285e-05, 0.00026141", \
-            "-0.000781238, -0.000730022, -0.000597968, -0.000411862, -0.000211919", \
-            "-0.00114714, -0.00107567, -0.000915717, -0.000688193, -0.000470412", \
-            "-0.000810877, -0.000860857, -0.000885007, -0.000755385, -0.000569392", \
-            "0.00211997, 0.00177582, 0.00096449, 0.00011686, -0.000232287" \
+            "-0.000345818, -0.000311792, -0.000217844, -6.27335e-05, 0.000154958", \
+            "-0.00088778, -0.00083687, -0.000704924, -0.000518242, -0.000319289", \
+            "-0.00125544, -0.00118389, -0.00102343, -0.000796355, -0.000578412", \
+            "-0.000919795, -0.000969883, -0.000994051, -0.000864087, -0.000678292", \
+            "0.00201225, 0.00166767, 0.000855396, 7.22226e-06, -0.000341835" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00518276, 0.00535198, 0.00563089, 0.00578528, 0.0058549", \
-            "0.00503477, 0.00517134, 0.00545893, 0.0056391, 0.00568634", \
-            "0.00463873, 0.0047373, 0.00495978, 0.00523546, 0.00532015", \
-            "0.00501408, 0.00503702, 0.00516903, 0.00543541, 0.00560426", \
-            "0.00858662, 0.00853542, 0.00849394, 0.00864949, 0.00882048" \
+            "0.00509198, 0.00526205, 0.00554187, 0.00569565, 0.00576474", \
+            "0.00494445, 0.00508189, 0.0053702, 0.00554868, 0.00559656", \
+            "0.00454963, 0.00464865, 0.00487182, 0.00514656, 0.00523465", \
+            "0.00492939, 0.0049527, 0.00508557, 0.00535266, 0.00551928", \
+            "0.00851108, 0.00846026, 0.00841975, 0.00857572, 0.00874875" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0186756, 0.0188016, 0.0189749, 0.0189666, 0.0189363", \
-            "0.0184237, 0.0185464, 0.0187208, 0.0187206, 0.0187147", \
-            "0.0183038, 0.0184166, 0.0186348, 0.018719, 0.0187405", \
-            "0.0193046, 0.019351, 0.019584, 0.0198301, 0.0199236", \
-            "0.0233959, 0.0232793, 0.0233235, 0.023607, 0.0237527" \
+            "0.0186529, 0.0187784, 0.0189515, 0.0189412, 0.0189101", \
+            "0.0183977, 0.0185203, 0.0186945, 0.0186917, 0.0186884", \
+            "0.0182798, 0.0183927, 0.0186112, 0.0186948, 0.0187173", \
+            "0.0192848, 0.0193319, 0.0195652, 0.0198102, 0.0199042", \
+            "0.0233804, 0.0232643, 0.0233096, 0.0235942, 0.0237405" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149786, 0.0150237, 0.0150841, 0.01517, 0.0152108", \
-            "0.0147568, 0.0148121, 0.0149384, 0.0150667, 0.0151533", \
-            "0.0146168, 0.0146611, 0.0148052, 0.0149856, 0.0151195", \
-            "0.0146781, 0.014688, 0.0147375, 0.0149014, 0.0151913", \
-            "0.0170233, 0.0167753, 0.0162343, 0.015651, 0.0153832" \
+            "0.0149819, 0.0150274, 0.0150877, 0.0151742, 0.0152153", \
+            "0.0147607, 0.0148159, 0.0149422, 0.0150705, 0.0151583", \
+            "0.014621, 0.0146656, 0.0148093, 0.0149904, 0.0151236", \
+            "0.0146828, 0.0146925, 0.014742, 0.0149052, 0.0151952", \
+            "0.0170328, 0.0167843, 0.016242, 0.0156575, 0.0153872" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.001229, 0.00124158, 0.0012839, 0.00136858, 0.00151013", \
-            "0.00102868, 0.00105887, 0.00113854, 0.00125977, 0.00137671", \
-            "0.000770559, 0.000834356, 0.000983132, 0.00115641, 0.00129314", \
-            "0.000862999, 0.000864278, 0.000926858, 0.00110556, 0.00128124", \
-            "0.0030889, 0.00282589, 0.00224228, 0.00170192, 0.00152846" \
+            "0.00120508, 0.00121745, 0.0012599, 0.00134409, 0.00148469", \
+            "0.00100479, 0.0010349, 0.00111479, 0.00123531, 0.00135151", \
+            "0.000746741, 0.000810588, 0.000957572, 0.00113193, 0.00126763", \
+            "0.000839676, 0.000840709, 0.000903024, 0.00108083, 0.00125622", \
+            "0.00306712, 0.00280371, 0.00221916, 0.00167777, 0.00150352" \
           );
         }
       }

@@ -21,9 +21,9 @@ module odrel_relaxed__xor2_1 (A, B, X
 `endif
   assign X = A ^ B;
   specify
-    if (!B) (A +=> X) = (0.233, 0.191);
+    if (!B) (A +=> X) = (0.233, 0.190);
     if (B) (A -=> X) = (0.177, 0.095);
-    if (!A) (B +=> X) = (0.200, 0.175);
+    if (!A) (B +=> X) = (0.199, 0.175);
     if (A) (B -=> X) = (0.206, 0.098);
   endspecify
 endmodule

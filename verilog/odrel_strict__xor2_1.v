@@ -21,9 +21,9 @@ module odrel_strict__xor2_1 (A, B, X
 `endif
   assign X = A ^ B;
   specify
-    if (!B) (A +=> X) = (0.238, 0.196);
+    if (!B) (A +=> X) = (0.238, 0.195);
     if (B) (A -=> X) = (0.186, 0.110);
-    if (!A) (B +=> X) = (0.207, 0.181);
+    if (!A) (B +=> X) = (0.207, 0.180);
     if (A) (B -=> X) = (0.212, 0.113);
   endspecify
 endmodule
