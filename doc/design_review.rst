@@ -302,3 +302,41 @@ that a wiring program per half cannot fold the AOI21 (T2).
      - One program per cell, with the stagger order of each run of pads, the height of every strap in either half (so a pfet-row strap may cross VPWR in li1) and each pin's place and tracks as variables, over the heights of ``rules.HEIGHTS``. The repeated chain order is tried where the mirrored fold has no wiring. Poly lines through the middle are not cut by the program.
      - The fold outcome table: aoi_n at two builds mirrored in both variants and passes signoff drc and lvs. aoi_p at two is refused with the binding groups named, and fabric:fold-aoi21 in ``signoff/pending`` keeps the track arithmetic (B's pin keeps one access point).
 
+
+A fresh machine and the solver
+------------------------------
+
+A review of the fold work on a new machine, and 80 random sizes of xor2_1,
+found that the build leant on packages left from earlier sessions, that a
+width limit was reported as a wiring refusal, and that the wiring depended
+on the HiGHS release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P9
+     - On a machine whose ``python3`` has klayout and numpy but no scipy, ``make`` stopped at ``python3 -m odrel build`` with ModuleNotFoundError, because ``odrel/assign.py`` imports scipy and the package was installed only by ``make test``, after the build.
+     - serious
+     - Every target that runs the package depends on ``make venv``, which makes ``build/venv`` without the machine's site packages and installs the package with its test extra. ``.ci/run`` makes that environment anew in every run.
+     - ``.ci/run`` on a clean clone, on a machine whose ``python3`` has no scipy or pytest. ``tests/test_imports.py`` fails on any import that ``pyproject.toml`` does not list, with an unlisted, an unknown and a garbled case.
+   * - P10
+     - 56 of 80 random sizes put a pfet finger between 0.55 and 0.88 um into a half whose gap staggers its pads. ``read_sizes`` passed them, and the generator refused each after 4 to 40 s as a wiring refusal.
+     - serious
+     - The limits of a half follow from the variant and from whether its gap staggers at the asked counts, and sizes are checked against them when they are read, with the region, width and limit named. ``library.fold_sizes`` uses the same limits.
+     - ``tests/test_limits.py``: a pfet finger at the staggered limit of each half builds in both variants, 0.01 um past it is refused when read, and an unfolded half keeps the single-finger limit at and just past it.
+   * - P14
+     - Some fold refusals took up to 110 s, and a trial placement ran two workers for 14 minutes without a decision, because the node limit held per solve while the re-solves and the binding-group search multiplied it. aoi_n built at two and four fingers but never at three.
+     - minor
+     - One budget of 5000 branch-and-bound nodes for the whole decision of a case, every solve counting at least one, with the re-solves, the chain orders and the binding-group search included. Past it the case is undecided (``generate.Undecided``), never refused as having no wiring. The fold cases include each region alone at three and four fingers.
+     - ``tests/test_assign.py``: the aoi_p case at a budget of 10 nodes is undecided and not built, and at 1000 it is refused with no wiring. A budget of zero or a garbled one is refused. ``doc/folds.rst`` gives each case's node count, and aoi_n at three is refused there with its binding groups.
+   * - T8
+     - With numpy and scipy unpinned and a new environment in every CI run, a new HiGHS may return the other of two wirings of equal cost, which changes the GDS and the LEF and fails signoff rebuilt. It also counts nodes differently.
+     - serious
+     - Exact versions of every Python package in ``constraints.txt``, used by every install. Each option carries a fixed tie-break, below one nm of length over the whole program, taken from its item and label, and the solve runs with a MIP gap of zero. The fold table prints the scipy and HiGHS versions. The tie-break moved the straps of A, n, X and r of the committed xor2_1, whose views were written again.
+     - ``tests/test_assign.py``: two wirings of equal length give the same winner in either order of the options, and a 1 nm longer option loses whatever its tie-break. signoff rebuilt on the committed views.

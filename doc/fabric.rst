@@ -165,9 +165,16 @@ Finger limits
 
 The strict variant keeps diffusion away from the pad's met1 track and from
 the track on each side of it. The relaxed variant keeps only licon.14 and the
-implant edges. A half whose gap holds staggered pads (see Folding) has the
-second pad level at 1.61 um, which moves psdm and the strict band up, and the
-generator checks its fingers against the lower pfet limit.
+implant edges. A gap staggers its pads when folding puts pads on two adjacent
+lines of it (see Folding). The second pad level at 1.61 um then moves psdm and
+the strict band up, and the pfets of that half take the staggered rows below.
+In xor2_1 a half staggers as soon as one of its regions folds, and the other
+half keeps the one-finger limits. Sizes are checked against the limits of
+their half when they are read. We fold the cell at the given counts and find
+its pad sites for this, without wiring it, so nor_p at 0.84 um beside nor_n
+at two fingers is refused at once, with nor_p, the lower half and its 0.54 um
+limit named. Sizes handed to the generator directly are checked the same way,
+and the fold cases are sized to these limits.
 
 .. list-table::
    :header-rows: 1
@@ -333,32 +340,45 @@ Fold cases of xor2_1
 ~~~~~~~~~~~~~~~~~~~~
 
 ``python -m odrel folds`` draws every combination of one and two fingers of
-the four regions of xor2_1, and nor_n also at three and four, in both
+the four regions of xor2_1, and each region alone at three and four, in both
 variants, into ``build/folds/``. A case is named by its counts in the order
 nor_n, nor_p, aoi_n, aoi_p, so odrel_strict__xor2_1_f1121 has aoi_n at two
 fingers. Each region takes its committed width divided by its count, rounded
-up to the 0.01 um grid and never below the minimum, and the regions of a
-half that folds are held inside the staggered-pad limits. ``make folds``
+up to the 0.01 um grid and never below the minimum, and no wider than the
+limit of its half at those counts (see Finger limits). ``make folds``
 then runs ``signoff run signoff/folds.toml --only drc,lvs`` on the cases that
 build, and the folds command fails when those differ from the list in
-``signoff/folds.toml``.
+``signoff/folds.toml`` or when a case is left undecided.
+
+Each case is decided within one budget of 5000 branch-and-bound nodes
+(``assign.NODES``). Every solve counts at least one node, and the budget
+covers the re-solves after the full checks, every chain order and the
+deletion filter that finds the binding groups. A case that spends it is
+refused as undecided (``generate.Undecided``), which the table would show as
+such. The node counts depend on the HiGHS release, so the table names the
+scipy and HiGHS versions that ``constraints.txt`` pins.
 
 The table below was written by ``python -m odrel folds --table doc/folds.rst``
-on the 8-core development machine, with one case per core. The time is the
-generator's wall-clock time per case (strict / relaxed), including the GDS,
-CDL and LEF.
+on the 8-core development machine, with each worker pinned to one core. The
+time is the generator's wall-clock time per case (strict / relaxed),
+including the GDS, CDL and LEF, and the first case of each worker also
+carries the worker's start (about 1 s). The node count is that of the whole
+decision.
 
 .. include:: folds.rst
 
-Eight of the eighteen cases build in each variant, including aoi_n at two
-fingers (review T2), with every fold mirrored. In the run of ``make folds``
-named under Run times, all sixteen passed signoff's drc and lvs. Two kinds
-of case are refused:
+Eleven of the twenty-four cases build in each variant, including aoi_n at two
+and four fingers (review T2) and nor_n and nor_p at three and four, with every
+fold mirrored. A case that builds takes one node, because its first solve is
+decided in HiGHS's presolve or at the root and passes the full checks. A
+refusal takes 34 to 106 nodes, almost all in the deletion filter. In the run
+of ``make folds`` named under Run times, all twenty-two passed signoff's drc
+and lvs. Three kinds of case are refused:
 
-* aoi_p at two fingers (eight cases). B's pin sits on a B pad in the upper
-  gap, on line 2 or line 7. Over line 2 pass the strap of n (from column 1
-  to its pads), the strap of r (joining its four copies) and B's own join.
-  Over line 7 pass both straps of X, the strap of r and B's join. The
+* aoi_p at two, three or four fingers (ten cases). B's pin sits on a B pad in
+  the upper gap, on line 2 or line 7. Over line 2 pass the strap of n (from
+  column 1 to its pads), the strap of r (joining its copies) and B's own
+  join. Over line 7 pass both straps of X, the strap of r and B's join. The
   landing on a track needs 0.37 um from every strap centre, and the straps
   0.37 um from each other, so three straps leave at most two of the five
   tracks of a half (0.85 to 2.21 um), and only with the straps at 0.73,
@@ -370,6 +390,11 @@ of case are refused:
   has no solution with aoi_n mirrored or repeated. With nor_p folded the
   lower gap holds the pads of B, A, A and B, and the binding groups include
   m1.2 and li.3 between A, B, n and X, which the table lists.
+* aoi_n at three fingers. The upper gap then holds one run of nine pads,
+  B A n n A B B A n on lines 2 to 10, and the binding groups are m1.2
+  between A, B and n and the pin access of B, which the table lists. At two
+  and four fingers the run holds six and twelve pads and ends on B, and
+  both cases build.
 
 ``tests/test_fold.py`` keeps the aoi_p cases as listed misses, and
 ``signoff/pending`` holds the row fabric:fold-aoi21.
@@ -422,8 +447,8 @@ column 1):
      - dummy
 
 Lines 4 and 5 are cut in the gap. The dummy of nor_p on line 5 starts
-0.21 um above B's pad. The program put A's strap at 1.47 um, joining lines
-3 and 4 to column 8, and B's join at 1.855 um, joining lines 2 and 5. Line 2
+0.21 um above B's pad. The program put A's strap at 1.16 um, joining lines
+3 and 4 to column 8, and B's join at 1.56 um, joining lines 2 and 5. Line 2
 carries B's pad in both gaps.
 
 Width and area of xor2_1 by the finger count of one region, from
@@ -446,22 +471,22 @@ build/signoff/folds/report.json):
    * - nor_p
      - 7 sites, 3.22 um, 17.52 um2
      - 9 sites, 4.14 um, 22.52 um2
-     - not drawn
-     - not drawn
+     - 11 sites, 5.06 um, 27.53 um2
+     - 13 sites, 5.98 um, 32.53 um2
    * - aoi_n (three gates)
      - 7 sites, 3.22 um, 17.52 um2
      - 10 sites, 4.60 um, 25.02 um2
-     - not drawn
-     - not drawn
+     - refused
+     - 16 sites, 7.36 um, 40.04 um2
    * - aoi_p (three gates)
      - 7 sites, 3.22 um, 17.52 um2
      - refused
-     - not drawn
-     - not drawn
+     - refused
+     - refused
 
 Each area is the site count times 0.46 um times 5.44 um, and a test checks
-this on the GDS and the LEF of the NOR2 folds and of aoi_n at two. Counts 3
-and 4 of the AOI21 and of nor_p are not drawn.
+this on the GDS and the LEF of the NOR2 folds and of aoi_n at two. aoi_p is
+refused at every count above one.
 
 Where the kit differs from the architecture
 -------------------------------------------

@@ -13,15 +13,18 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), installs the package with its test extra through pip when `pyproject.toml` has changed, then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 9 minutes on eight cores. Of that, the tests took 4 minutes, the fold cases (`make folds`) about 45 s and signoff's run of the planted fault in the block (`pdn_rails`, which places and routes a copy of the block) 97 s. `make block` alone takes about 75 s and characterisation about 35 s.
+`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 9 minutes on eight cores. Of that, the tests took 4 minutes, the fold cases (`make folds`) about 45 s and signoff's run of the planted fault in the block (`pdn_rails`, which places and routes a copy of the block) 97 s. `make block` alone takes about 75 s and characterisation about 35 s.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which checks that the tools are on the path, runs `make check` and prints `signoff/pending` at the end.
+Nothing is installed outside the work tree. The EDA tools and the PDK are taken from the machine (see Tools), and a package that the code imports but `pyproject.toml` does not list fails `tests/test_imports.py`. The makefiles use `build/venv/bin/python` unless `PYTHON` is given, and `make clean` removes the environment with the rest of `build/`.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` with its reason, so the run is clean apart from known open work. CI runs `.ci/run`, which installs make, rsync and patch from Debian where they are missing, checks that the tools are on the path, makes `build/venv` anew, runs `make check` and prints `signoff/pending` at the end.
 
 ## Tools
 
 | Tool | Version | Where |
 |---|---|---|
-| Python | 3.11 with klayout 0.30, numpy, scipy, pytest | installed by pip from `pyproject.toml` |
+| Python | 3.11 (`python3` on PATH) | on PATH |
+| klayout, numpy, scipy, pytest | exact versions in `constraints.txt` (klayout 0.30.12, numpy 2.4.6, scipy 1.17.1 with HiGHS 1.12.0, pytest 9.2.0) | installed by `make venv` into `build/venv` from PyPI |
 | Magic | 8.3 | on PATH |
 | Netgen | 1.5 | on PATH |
 | ngspice | 45 | on PATH |
@@ -40,7 +43,7 @@ If `$PDK_ROOT` holds no sky130A, `python3 -m odrel build` stops with a message t
 
 ## Working on a cell
 
-The command line takes one verb at a time.
+The command line takes one verb at a time. It runs in the environment that `make venv` makes, so either activate it (`. build/venv/bin/activate`) or call `build/venv/bin/python -m odrel VERB`.
 
 | Command | Result |
 |---|---|
@@ -50,12 +53,12 @@ The command line takes one verb at a time.
 | `python3 -m odrel characterize [CELL ...] [--variant V] [--corner C ...] [--jobs N]` | one ngspice session per cell and corner on `build/extracted/CELL.spice`, and one Liberty file per variant and corner in `build/lib`; it prints the time of each session |
 | `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
-| `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and nor_n at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`); a refused case is printed with its reason, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` |
+| `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and each region alone at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`), each drawn in a worker pinned to one core; a refused case is printed with its reason and its node count, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` or when a case is left undecided |
 | `python3 -m odrel block-report [--results DIR] [--out FILE]` | the report of the routed block from the flow's results (default `build/block/results/sky130hd/odrel_check/base`) as reStructuredText (default `doc/block.rst`) |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
-A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
+A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Each option of the program carries a fixed tie-break below one nm of length, so wirings of equal length come out the same under any HiGHS release. Width limits depend on the half: a half whose gap staggers its pads at the asked counts has the narrower pfet limit, and `sizes.toml` is checked against it when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
 
