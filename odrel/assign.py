@@ -52,6 +52,22 @@ class Undecided(WiringError):
     """The node budget ran out before the program was solved or proven to have no solution"""
 
 
+class NoWiring(WiringError):
+    """Proven: no wiring of the placement keeps the rules. Where the binding groups were put off,
+    search() finds them and gives the full message, drawing on the same budget."""
+
+    def __init__(self, message, binding=(), search=None):
+        super().__init__(message, binding)
+        self.search = search
+
+    def explained(self):
+        if self.search:
+            message, self.binding = self.search()
+            self.args = (message,)
+            self.search = None
+        return str(self)
+
+
 class Budget:
     """Branch-and-bound nodes left for one case, over every solve it makes. A solve counts at
     least one node, so that a case of many small solves runs out too."""
@@ -363,7 +379,7 @@ def least(program, structural=(), budget=None):
     chosen = solve(program, groups, conflicts, list(structural), budget)
     if chosen is None:
         bound = binding(program, conflicts, list(structural), budget)
-        raise WiringError(NO_WIRING + "; ".join(bound), binding=bound)
+        raise NoWiring(NO_WIRING + "; ".join(bound), binding=bound)
     return {item.name: item.options[item.vars.index(var)].label
             for item in program.items for var in item.vars if var in chosen}
 
@@ -647,12 +663,13 @@ class Wiring:
         return [var for item in self.program.items for var in item.vars if var in chosen]
 
 
-def assign(builder, check, budget=None):
+def assign(builder, check, budget=None, search=True):
     """The least-cost wiring that passes check(plan), or a refusal naming the rows that bind.
 
     check raises the builder's error for a plan that fails the full checks; that assignment is
     then turned down and the program solved again, up to ATTEMPTS times. Every solve draws on
-    budget, which a caller may share between the placements and orders of one case."""
+    budget, which a caller may share between the placements and orders of one case. Without
+    search, a refusal leaves the binding groups to NoWiring.explained()."""
     budget = budget or Budget()
     problem = Wiring(builder)
     problem.build()
@@ -684,10 +701,16 @@ def assign(builder, check, budget=None):
     else:
         raise Undecided(f"the wiring program is undecided: {ATTEMPTS} assignments were drawn and "
                         f"each failed the full checks, the last with: {turned_down[-1]}")
-    bound = binding(problem.program, problem.conflicts, problem.structural, budget)
-    shown = [group for group in bound if not group.startswith("drawn")]
-    drawn = len(bound) - len(shown)
-    text = "; ".join(shown) if shown else "the full checks alone"
-    if drawn:
-        text += f"; and {drawn} drawn assignment(s) turned down, the first with: {turned_down[0]}"
-    raise WiringError(NO_WIRING + text, binding=bound)
+
+    def reason():
+        bound = binding(problem.program, problem.conflicts, problem.structural, budget)
+        shown = [group for group in bound if not group.startswith("drawn")]
+        drawn = len(bound) - len(shown)
+        text = "; ".join(shown) if shown else "the full checks alone"
+        if drawn:
+            text += f"; and {drawn} drawn assignment(s) turned down, the first with: {turned_down[0]}"
+        return NO_WIRING + text, bound
+
+    if not search:
+        raise NoWiring(NO_WIRING + "binding groups not searched", search=reason)
+    raise NoWiring(*reason())

@@ -59,7 +59,8 @@ def folds(args):
     outcomes = library.fold_cases(args.out, args.jobs)
     for outcome in outcomes:
         verdict = "built" if outcome.built else "undecided" if outcome.undecided else "refused"
-        print(f"{verdict} {outcome.name} ({outcome.seconds:.1f} s, {outcome.nodes} nodes): "
+        where = f", placement {outcome.placement}" if outcome.built else ""
+        print(f"{verdict} {outcome.name} ({outcome.seconds:.1f} s, {outcome.nodes} nodes{where}): "
               f"{outcome.text}")
     print(library.build_site(args.out))
     if args.table:

@@ -15,9 +15,17 @@ P = nm(rules.PITCH)
 
 
 class PlacementError(ValueError):
-    def __init__(self, message, nodes=0):
+    def __init__(self, message, nodes=0, refusals=()):
         super().__init__(message)
         self.nodes = nodes
+        self.refusals = list(refusals)   # (chain orders, error) whose binding groups may wait
+
+    def explained(self):
+        """The full refusal, with the binding groups of every chain order searched"""
+        if self.refusals:
+            self.args = (refusal_text(self.refusals),)
+            self.refusals = []
+        return str(self)
 
 
 class Undecided(PlacementError):
@@ -97,15 +105,23 @@ class Geometry:
     devices: list
     orders: dict = field(default_factory=dict)   # region -> "repeated" where a fold repeats
     nodes: int = 0                               # branch-and-bound nodes of the wiring decision
+    placement: str = ""                          # name of the placement that built
+
+
+def budget_of(nodes):
+    try:
+        return assign.Budget(nodes)
+    except ValueError as error:
+        raise PlacementError(str(error)) from None
 
 
 class Builder:
-    def __init__(self, cell, variant, placement=None, sizes=None, nodes=assign.NODES):
+    """One placement of a cell at given sizes. Every chain order it tries draws on one node
+    budget, which build() shares between the placements of a case."""
+
+    def __init__(self, cell, variant, placement=None, sizes=None, nodes=assign.NODES, budget=None):
         self.cell = cell
-        try:
-            self.budget = assign.Budget(nodes)
-        except ValueError as error:
-            raise PlacementError(str(error)) from None
+        self.budget = budget or budget_of(nodes)
         self.variant = variant
         folder = source.CELLS / cell
         self.placement = placement or source.read_placement(folder / "placement.toml")
@@ -649,40 +665,91 @@ class Builder:
         return fold.chain_orders(self.placement, {name: size.fingers
                                                   for name, size in self.sizes.items()})
 
-    def wire(self):
+    def wire(self, search=True):
         self.expand()
         self.check_rows()
         self.find_pads()
-        self.plan = assign.assign(self, self.attempt, self.budget)
+        self.plan = assign.assign(self, self.attempt, self.budget, search)
 
-    def build(self):
-        """The first chain order that wires. Every order draws on one node budget, and an order
-        left undecided ends the case, because a later order proves nothing about it."""
+    def build(self, search=True):
+        """The first chain order that wires. An order left undecided ends the case, because a
+        later order proves nothing about it. Without search, a refusal leaves the binding groups
+        to PlacementError.explained()."""
         refusals = []
         for orders in self.order_plans():
             self.orders = orders
             try:
-                self.wire()
+                self.wire(search)
                 break
             except assign.Undecided as error:
                 raise Undecided(str(error), nodes=self.budget.used) from None
             except (padding.PadError, wiring.WiringError, fold.FoldError,
                     assign.WiringError) as error:
-                refusals.append((orders, str(error)))
+                refusals.append((orders, error))
         else:
-            message = refusals[0][1]
-            for orders, reason in refusals[1:]:
-                repeated = " and ".join(sorted(orders))
-                message += f"; with {repeated} repeated: {reason}"
-            raise PlacementError(message, nodes=self.budget.used)
+            refusal = PlacementError("", nodes=self.budget.used, refusals=refusals)
+            if search:
+                explain(refusal, self.budget)
+            else:
+                refusal.args = (refusal_text(refusals, searched=False),)
+            raise refusal
         width = self.draw(self.plan)
         return Geometry(name=source.full_name(self.variant, self.cell), variant=self.variant,
                         width=width, elements=self.elements, devices=self.devices,
-                        orders=dict(self.orders), nodes=self.budget.used)
+                        orders=dict(self.orders), nodes=self.budget.used,
+                        placement=self.placement.name)
 
 
-def build(cell, variant, placement=None, sizes=None, nodes=assign.NODES):
-    return Builder(cell, variant, placement, sizes, nodes).build()
+def refusal_text(refusals, searched=True):
+    """One line for the refusals of every chain order, the mirrored one first"""
+    texts = []
+    for orders, error in refusals:
+        if searched and isinstance(error, assign.NoWiring):
+            error.explained()
+        texts.append(str(error))
+    message = texts[0]
+    for (orders, _), text in zip(refusals[1:], texts[1:]):
+        message += f"; with {' and '.join(sorted(orders))} repeated: {text}"
+    return message
+
+
+def explain(refusal, budget):
+    """Search the binding groups of a refusal; where the budget runs out first, the case is
+    undecided"""
+    try:
+        refusal.explained()
+    except assign.Undecided as error:
+        raise Undecided(str(error), nodes=budget.used) from None
+    refusal.nodes = budget.used
+
+
+def build(cell, variant, placements=None, sizes=None, nodes=assign.NODES):
+    """The first placement that wires at these sizes, drawn. Only a proven refusal moves on to
+    the next placement, and the binding groups are searched once the last one is refused, so the
+    refusal gives every placement's reason."""
+    folder = source.CELLS / cell
+    if placements is None:
+        placements = source.read_placements(folder / "placement.toml")
+    elif isinstance(placements, source.Placement):
+        placements = [placements]
+    if sizes is None:
+        sizes = source.read_sizes(folder / "sizes.toml", variant, placements)
+    budget = budget_of(nodes)
+    refused = []
+    for placement in placements:
+        try:
+            builder = Builder(cell, variant, placement, sizes, budget=budget)
+            return builder.build(search=len(placements) == 1)
+        except Undecided:
+            raise
+        except PlacementError as error:
+            refused.append((placement, error))
+    if len(refused) == 1:
+        raise refused[0][1]
+    for _, error in refused:
+        explain(error, budget)
+    reasons = "; ".join(f"placement '{placement.name}': {error}" for placement, error in refused)
+    raise PlacementError(f"no placement wires at these sizes. {reasons}", nodes=budget.used)
 
 
 def write_gds(geometry, path):

@@ -112,17 +112,20 @@ def fold_name(variant, cell, counts):
 def fold_sizes(cell, variant, counts):
     """Sizes of a fold case: each region at its count of fingers of its committed width divided
     by the count (rounded up to the 0.01 um grid, never below the minimum), and no wider than the
-    limit of its half at these counts, which is lower where the half's gap staggers its pads"""
-    placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
-    sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placement)
-    if len(counts) != len(placement.regions):
-        raise ValueError(f"{cell} has {len(placement.regions)} regions, and {len(counts)} counts "
-                         f"were given")
-    limits = fold.half_limits(placement, variant, {entry.name: count for entry, count
-                                                   in zip(placement.regions, counts)})
-    for entry, count in zip(placement.regions, counts):
-        lim = limits[entry.half]
-        low, high = (lim.nfet_min, lim.nfet_max) if entry.row == "n" else (lim.pfet_min, lim.pfet_max)
+    limit of its half at these counts in every placement of the cell, which is lower where the
+    half's gap staggers its pads"""
+    placements = source.read_placements(source.cell_dir(cell) / "placement.toml")
+    sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placements)
+    regions = placements[0].regions
+    if len(counts) != len(regions):
+        raise ValueError(f"{cell} has {len(regions)} regions, and {len(counts)} counts were given")
+    by_name = {entry.name: count for entry, count in zip(regions, counts)}
+    limits = [fold.half_limits(placement, variant, by_name) for placement in placements]
+    for entry, count in zip(regions, counts):
+        lim = limits[0][entry.half]
+        low = lim.nfet_min if entry.row == "n" else lim.pfet_min
+        high = min(each[entry.half].nfet_max if entry.row == "n" else each[entry.half].pfet_max
+                   for each in limits)
         size = sizes[entry.name]
         share = math.ceil(round(size.width / count * 100, 6)) / 100
         sizes[entry.name] = replace(size, width=min(round(max(low, share), 2), high), fingers=count)
@@ -156,6 +159,7 @@ class FoldOutcome:
     sites: int = 0
     nodes: int = 0
     undecided: bool = False
+    placement: str = ""
 
 
 def _fold_case(task):
@@ -170,7 +174,7 @@ def _fold_case(task):
     repeated = ", ".join(f"{region} repeated" for region in sorted(geometry.orders))
     return FoldOutcome(name, variant, counts, True, repeated or "mirrored",
                        time.perf_counter() - start, geometry.width // nm(rules.PITCH),
-                       nodes=geometry.nodes)
+                       nodes=geometry.nodes, placement=geometry.placement)
 
 
 def _one_core(counter):
@@ -234,6 +238,8 @@ def fold_table(outcomes, command, versions):
             nodes = "1 node" if outcome.nodes == 1 else f"{outcome.nodes} nodes"
             lines.append(f"The slowest {what} is {outcome.name}, {outcome.seconds:.1f} s and "
                          f"{nodes}.")
+        elif not built:
+            lines.append("No case is refused.")
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
               "   * - " + "\n     - ".join(regions + list(rules.VARIANTS)
                                          + ["time (s)", "nodes"])]
@@ -245,7 +251,7 @@ def fold_table(outcomes, command, versions):
         for variant in rules.VARIANTS:
             outcome = by_variant[variant]
             if outcome.built:
-                cells.append(f"built, {outcome.sites} sites, {outcome.text}")
+                cells.append(f"built, {outcome.placement}, {outcome.sites} sites, {outcome.text}")
             elif outcome.undecided:
                 cells.append("undecided: " + outcome.text)
             else:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from odrel import assign, generate
+from odrel import assign, generate, source
 from odrel.assign import Item, Option, Program, Shape, WiringError
 
 CASES = Path(__file__).parent / "cases" / "wiring"
@@ -200,14 +200,14 @@ def test_refusal_past_its_budget_is_undecided():
     assert caught.value.binding == []
 
 
-# aoi_p at two fingers is refused after about 35 nodes (doc/folds.rst)
+# aoi_p at two fingers in the narrow placement of xor2_1 alone is refused after about 35 nodes
 AOI_P = {"nor_n": (0.42, 1), "nor_p": (0.84, 1), "aoi_n": (0.54, 1), "aoi_p": (0.54, 2)}
 
 
 def aoi_p_case(nodes):
-    from odrel import source
+    narrow = source.read_placement(source.CELLS / "xor2_1" / "placement.toml")
     sizes = {name: source.Size(width, fingers) for name, (width, fingers) in AOI_P.items()}
-    return generate.build("xor2_1", "strict", sizes=sizes, nodes=nodes)
+    return generate.build("xor2_1", "strict", placements=[narrow], sizes=sizes, nodes=nodes)
 
 
 def test_case_past_its_budget_is_undecided_and_not_built():

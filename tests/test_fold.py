@@ -16,10 +16,6 @@ DIFFERENT_ENDS = ["n", "B", "m", "A", "VPWR"]
 SAME_ENDS = ["n", "B", "VGND", "A", "n"]
 VARIANTS = ("strict", "relaxed")
 
-# aoi_p at two fingers has no wiring: B's pin in the upper gap loses its tracks to the straps of
-# n, r and X; signoff/pending lists it as fabric:fold-aoi21
-AOI_P_MISS = pytest.mark.xfail(strict=True, raises=PlacementError,
-                               reason="listed miss fabric:fold-aoi21 in signoff/pending")
 REGIONS = ("nor_n", "nor_p", "aoi_n", "aoi_p")
 
 
@@ -212,41 +208,43 @@ def test_npc_band_keeps_licon4_from_diffusion_licons():
 
 # fold cases of xor2_1
 
-def fold_case(variant, counts):
-    builder = generate.Builder("xor2_1", variant, sizes=library.fold_sizes("xor2_1", variant, counts))
+PLACEMENTS = source.read_placements(source.CELLS / "xor2_1" / "placement.toml")
+NARROW = PLACEMENTS[0]
+GATES = {region.name: len(region.gates) for region in NARROW.regions}
+
+
+def fold_case(variant, counts, placements=None):
+    return generate.build("xor2_1", variant, placements=placements,
+                          sizes=library.fold_sizes("xor2_1", variant, counts))
+
+
+def narrow_case(variant, counts):
+    builder = generate.Builder("xor2_1", variant, NARROW,
+                               sizes=library.fold_sizes("xor2_1", variant, counts))
     return builder, builder.build()
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-@pytest.mark.parametrize("region", ["nor_n", "nor_p", "aoi_n",
-                                    pytest.param("aoi_p", marks=AOI_P_MISS)])
+@pytest.mark.parametrize("region", REGIONS)
 def test_every_region_folds_to_two(variant, region):
-    builder, geometry = fold_case(variant, counts_of(**{region: 2}))
-    assert len(geometry.devices) > 10
-
-
-# aoi_n at three has no wiring (m1.2 between A, B and n, and the pin access of B); signoff/pending
-# lists it under fabric:fold-aoi21
-AOI_N_MISS = pytest.mark.xfail(strict=True, raises=PlacementError,
-                               reason="listed miss fabric:fold-aoi21 in signoff/pending")
-
-
-@pytest.mark.parametrize("variant", VARIANTS)
-@pytest.mark.parametrize("region, count", [
-    ("nor_n", 3), ("nor_n", 4), ("nor_p", 3), ("nor_p", 4),
-    pytest.param("aoi_n", 3, marks=AOI_N_MISS), ("aoi_n", 4),
-    pytest.param("aoi_p", 3, marks=AOI_P_MISS), pytest.param("aoi_p", 4, marks=AOI_P_MISS)])
-def test_region_alone_folds_to_three_and_four(variant, region, count):
-    builder, geometry = fold_case(variant, counts_of(**{region: count}))
+    geometry = fold_case(variant, counts_of(**{region: 2}))
     devices = [device for device in geometry.devices if device.region == region]
-    gates = len([entry for entry in builder.placement.regions if entry.name == region][0].gates)
-    assert len(devices) == gates * count
+    assert len(devices) == GATES[region] * 2
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_aoi_p_fold_is_refused_with_net_and_rule(variant):
+@pytest.mark.parametrize("region", REGIONS)
+@pytest.mark.parametrize("count", [3, 4])
+def test_region_alone_folds_to_three_and_four(variant, region, count):
+    geometry = fold_case(variant, counts_of(**{region: count}))
+    devices = [device for device in geometry.devices if device.region == region]
+    assert len(devices) == GATES[region] * count
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_narrow_placement_refuses_aoi_p_with_net_and_rule(variant):
     with pytest.raises(PlacementError) as caught:
-        fold_case(variant, counts_of(aoi_p=2))
+        narrow_case(variant, counts_of(aoi_p=2))
     message = str(caught.value)
     assert message.startswith(assign.NO_WIRING)
     assert re.search(r"\b(m1\.2|li\.3|pin access)\b", message), message
@@ -256,7 +254,7 @@ def test_aoi_p_fold_is_refused_with_net_and_rule(variant):
 def test_refusal_names_each_chain_order_tried():
     # aoi_n's chain runs from VGND to VGND, so its fold may repeat; nor_p's may not
     with pytest.raises(PlacementError) as caught:
-        fold_case("strict", counts_of(nor_p=2, aoi_n=2))
+        narrow_case("strict", counts_of(nor_p=2, aoi_n=2))
     message = str(caught.value)
     assert message.startswith(assign.NO_WIRING)
     assert "; with aoi_n repeated: " in message
@@ -450,7 +448,7 @@ def test_fold_table_rows(tmp_path):
     def case(variant, built, text, seconds, nodes, undecided=False):
         return library.FoldOutcome(name=f"x_{variant}", variant=variant, counts=(1, 1, 1, 2),
                                    built=built, text=text, seconds=seconds, sites=7, nodes=nodes,
-                                   undecided=undecided)
+                                   undecided=undecided, placement="narrow" if built else "")
     outcomes = [case("strict", True, "mirrored", 1.5, 3),
                 case("relaxed", False, assign.NO_WIRING + "m1.2 between B and r", 4.25, 40)]
     text = library.fold_table(outcomes, "python -m odrel folds --table t.rst", "scipy 0, HiGHS 0")
@@ -458,8 +456,12 @@ def test_fold_table_rows(tmp_path):
     assert "Drawn with scipy 0, HiGHS 0," in text
     assert "The slowest case that builds is x_strict, 1.5 s and 3 nodes." in text
     assert "The slowest refusal is x_relaxed, 4.2 s and 40 nodes." in text
-    assert "     - built, 7 sites, mirrored\n     - refused: m1.2 between B and r\n" in text
+    assert "     - built, narrow, 7 sites, mirrored\n     - refused: m1.2 between B and r\n" in text
     assert "     - 1.5 / 4.2\n     - 3 / 40\n" in text
+
+    built = [outcomes[0], case("relaxed", True, "mirrored", 1.0, 2)]
+    text = library.fold_table(built, "python -m odrel folds", "scipy 0, HiGHS 0")
+    assert "The slowest case that builds is x_strict, 1.5 s and 3 nodes.\nNo case is refused.\n" in text
 
     outcomes[1] = case("relaxed", False, "the wiring program is undecided", 9.0, 5000, True)
     text = library.fold_table(outcomes, "python -m odrel folds", "scipy 0, HiGHS 0")
@@ -479,3 +481,69 @@ def test_slowest_case_in_either_order(built):
 
 def test_solver_versions_are_named():
     assert re.fullmatch(r"scipy \d+\.\d+\.\d+, HiGHS \d+\.\d+\.\d+", library.solver_versions())
+
+
+# placements tried in order
+
+def test_one_finger_takes_the_first_placement_and_a_fold_the_second():
+    assert [placement.name for placement in PLACEMENTS] == ["narrow", "wide"]
+    first = fold_case("strict", counts_of())
+    second = fold_case("strict", counts_of(aoi_p=2))
+    assert (first.placement, first.width // 460) == ("narrow", 7)
+    assert (second.placement, second.width // 460) == ("wide", 11)
+
+
+def test_no_placement_wires_gives_each_reason():
+    again = source.Placement(**{**NARROW.__dict__, "name": "narrow again"})
+    with pytest.raises(PlacementError) as caught:
+        fold_case("strict", counts_of(aoi_p=2), placements=[NARROW, again])
+    message = str(caught.value)
+    assert not isinstance(caught.value, generate.Undecided)
+    assert message.startswith("no placement wires at these sizes. ")
+    for name in ("narrow", "narrow again"):
+        reason = message.split(f"placement '{name}': ")[1]
+        assert reason.startswith(assign.NO_WIRING + "m1.2 between B and n")
+    assert "not searched" not in message
+
+
+def test_undecided_first_placement_ends_the_case(monkeypatch):
+    # nor_p and aoi_n at two: the narrow placement spends one node on each of its two chain
+    # orders before it is proven to have no wiring, and the wide one wires with one more
+    tried = []
+    init = generate.Builder.__init__
+
+    def spy(self, cell, variant, placement=None, *args, **kwargs):
+        tried.append(placement.name)
+        init(self, cell, variant, placement, *args, **kwargs)
+
+    monkeypatch.setattr(generate.Builder, "__init__", spy)
+    sizes = library.fold_sizes("xor2_1", "strict", counts_of(nor_p=2, aoi_n=2))
+    with pytest.raises(generate.Undecided) as caught:
+        generate.build("xor2_1", "strict", sizes=sizes, nodes=1)
+    assert tried == ["narrow"]
+    assert caught.value.nodes == 1
+
+    tried.clear()
+    geometry = generate.build("xor2_1", "strict", sizes=sizes, nodes=3)
+    assert tried == ["narrow", "wide"]
+    assert (geometry.placement, geometry.nodes) == ("wide", 3)
+
+
+@pytest.mark.parametrize("name, words, entry", [
+    ("unknown_net", "placement 'wide': [[strap]] names s, which is no net of its regions",
+     ["[[placement.strap]]", 'net = "s"']),
+    ("unknown_region", "placement 'wide': place 'aoi_q' is not a region",
+     ["[[placement.strap]]", 'net = "X"', 'half = "upper"', 'at = ["aoi_q", "c7"]']),
+    ("moved_row", "placement 'wide': the regions must be those of the first placement",
+     ["[[placement]]", 'name = "wide"']),
+])
+def test_faulty_second_placement_is_refused_with_file_and_entry(name, words, entry):
+    path = source.ROOT / "tests" / "cases" / "placements" / f"{name}.toml"
+    with pytest.raises(SourceError) as caught:
+        source.read_placements(path)
+    message = str(caught.value)
+    match = re.match(rf"{re.escape(str(path))}:(\d+): ", message)
+    assert match, message
+    assert words in message
+    line = int(match.group(1))
+    assert path.read_text().splitlines()[line - 1:line - 1 + len(entry)] == entry

@@ -14,7 +14,7 @@ def mentions(message, *nets):
 
 def refusal(placement, sizes):
     with pytest.raises(PlacementError) as caught:
-        generate.build("xor2_1", "strict", placement=placement, sizes=sizes)
+        generate.build("xor2_1", "strict", placements=placement, sizes=sizes)
     return str(caught.value)
 
 

@@ -112,7 +112,7 @@ def test_no_half_staggers_when_no_order_takes_pads(placement, strict_sizes):
     placement.pads = [pad for pad in placement.pads if pad.net != "B"]
     assert fold.staggered(placement, counts_of(nor_n=2)) == set()
     with pytest.raises(PlacementError, match=r"no \[\[pad\]\]"):
-        generate.build("xor2_1", "strict", placement=placement,
+        generate.build("xor2_1", "strict", placements=placement,
                        sizes=dict(strict_sizes, nor_n=source.Size(width=0.36, fingers=2)))
 
 
