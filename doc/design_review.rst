@@ -340,3 +340,34 @@ on the HiGHS release.
      - serious
      - Exact versions of every Python package in ``constraints.txt``, used by every install. Each option carries a fixed tie-break, below one nm of length over the whole program, taken from its item and label, and the solve runs with a MIP gap of zero. The fold table prints the scipy and HiGHS versions. The tie-break moved the straps of A, n, X and r of the committed xor2_1, whose views were written again.
      - ``tests/test_assign.py``: two wirings of equal length give the same winner in either order of the options, and a 1 nm longer option loses whatever its tie-break. signoff rebuilt on the committed views.
+
+Placements tried in order
+-------------------------
+
+The same review tried other placements of xor2_1 and measured folds of it
+against hd xor2_1 on a separate bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P11
+     - With the committed placement aoi_p never folds, and nor_p with aoi_n at two fingers has no wiring, so 8 of the 16 combinations of counts 1 and 2 built. No 7-site placement that folds aoi_p was found.
+     - serious
+     - ``placement.toml`` may hold more than one placement, tried in order. xor2_1 keeps its 7-site ``narrow`` placement first and adds an 8-site ``wide`` one with both input pins on column 1, every region from column 3 and n climbing on column 2.
+     - ``make folds``: all 24 fold cases build in both variants and pass signoff drc and lvs and ``python -m odrel check``. ``tests/test_fold.py``: counts 1 take ``narrow`` and aoi_p at two takes ``wide``, and every region builds alone at two, three and four fingers. ``tests/test_pin_access.py`` runs OpenROAD on every fold case in four orientations.
+   * - P12
+     - aoi_n sets most of xor2_1's delay sigma and widens only by folding, which staggers the upper gap and holds aoi_p to 0.54 um unless aoi_p folds too. f2121 was 1.8 to 2.0 times slower than hd.
+     - serious
+     - Every region of xor2_1 now folds at counts 1 to 4 in the fold cases, so the tuning loop can widen aoi_n and aoi_p together. Sigma against hd is left to the tuning loop and the study.
+     - The fold table in *Odrel fabric* (cases f1122, f2222, f1113 and f1114 build). No sigma was measured here.
+   * - T9
+     - With one error for "undecided" and "no wiring exists", a first placement that ran out of budget would fall through to the second, and the cell would widen from 7 to 8 sites with its pins moved.
+     - serious
+     - Only a proven refusal (``assign.NoWiring``, or a width past the limits of that placement) moves on. An undecided placement ends the case as ``generate.Undecided``, and the binding groups of every placement are searched only after the last one is refused, within the same node budget.
+     - ``tests/test_fold.py``: with a budget of one node the narrow placement is undecided at nor_p and aoi_n at two and the wide one is never built, while three nodes build the wide one. A cell whose placements both fail is refused with both reasons.

@@ -352,52 +352,45 @@ build, and the folds command fails when those differ from the list in
 
 Each case is decided within one budget of 5000 branch-and-bound nodes
 (``assign.NODES``). Every solve counts at least one node, and the budget
-covers the re-solves after the full checks, every chain order and the
-deletion filter that finds the binding groups. A case that spends it is
-refused as undecided (``generate.Undecided``), which the table would show as
-such. The node counts depend on the HiGHS release, so the table names the
-scipy and HiGHS versions that ``constraints.txt`` pins.
+covers the re-solves after the full checks, every chain order, every
+placement and the deletion filter that finds the binding groups. A case that
+spends it is refused as undecided (``generate.Undecided``), which the table
+would show as such. The node counts depend on the HiGHS release, so the table
+names the scipy and HiGHS versions that ``constraints.txt`` pins.
+
+The generator tries the placements of ``placement.toml`` in order and keeps
+the first that wires. A placement moves on to the next only when it is proven
+to have no wiring (or its half limits refuse the widths), and the deletion
+filter runs only when the last placement is refused too, so a case that
+falls through to ``wide`` spends one node per chain order on ``narrow``.
 
 The table below was written by ``python -m odrel folds --table doc/folds.rst``
 on the 8-core development machine, with each worker pinned to one core. The
 time is the generator's wall-clock time per case (strict / relaxed),
 including the GDS, CDL and LEF, and the first case of each worker also
 carries the worker's start (about 1 s). The node count is that of the whole
-decision.
+decision, and the placement column names the placement that built.
 
 .. include:: folds.rst
 
-Eleven of the twenty-four cases build in each variant, including aoi_n at two
-and four fingers (review T2) and nor_n and nor_p at three and four, with every
-fold mirrored. A case that builds takes one node, because its first solve is
-decided in HiGHS's presolve or at the root and passes the full checks. A
-refusal takes 34 to 106 nodes, almost all in the deletion filter. In the run
-of ``make folds`` named under Run times, all twenty-two passed signoff's drc
-and lvs. Three kinds of case are refused:
+Every case builds in both variants. ``narrow`` builds 11 of the 24 in each
+variant, at 7 to 16 sites: the NOR2 folds at every count, aoi_n alone at two
+and four, and nor_n with aoi_n at two. ``wide`` builds the other 13, at 11 to
+17 sites: every case with aoi_p above one finger, nor_p with aoi_n at two, and
+aoi_n at three. No fold takes longer than 2.3 s or more than three nodes. In the run
+of ``make folds`` named under Run times, all 48 passed signoff's drc (48 of
+48) and lvs (96 of 96) and the licon.9 check.
 
-* aoi_p at two, three or four fingers (ten cases). B's pin sits on a B pad in
-  the upper gap, on line 2 or line 7. Over line 2 pass the strap of n (from
-  column 1 to its pads), the strap of r (joining its copies) and B's own
-  join. Over line 7 pass both straps of X, the strap of r and B's join. The
-  landing on a track needs 0.37 um from every strap centre, and the straps
-  0.37 um from each other, so three straps leave at most two of the five
-  tracks of a half (0.85 to 2.21 um), and only with the straps at 0.73,
-  1.10 and 1.47 um. The strap of r must stay in the pfet row, at least
-  0.17 um above the li1 of the high pads (1.775 um), and with r there the
-  other two straps leave one track. Four straps leave at most one. So B
-  keeps one access point on either line.
-* nor_p and aoi_n both at two fingers (two cases per variant). The program
-  has no solution with aoi_n mirrored or repeated. With nor_p folded the
-  lower gap holds the pads of B, A, A and B, and the binding groups include
-  m1.2 and li.3 between A, B, n and X, which the table lists.
-* aoi_n at three fingers. The upper gap then holds one run of nine pads,
-  B A n n A B B A n on lines 2 to 10, and the binding groups are m1.2
-  between A, B and n and the pin access of B, which the table lists. At two
-  and four fingers the run holds six and twelve pads and ends on B, and
-  both cases build.
-
-``tests/test_fold.py`` keeps the aoi_p cases as listed misses, and
-``signoff/pending`` holds the row fabric:fold-aoi21.
+Before ``wide`` was added, ``narrow`` alone refused aoi_p at two, three and
+four fingers, nor_p with aoi_n at two, and aoi_n at three, each with its
+binding groups. Those refusals took 4 to 29 s and 34 to 106 nodes, most of it
+in the deletion filter (``python -m odrel folds --table`` at commit d2c9ab6,
+where relaxed f2112 was the slowest at 29.0 s and 106 nodes). For aoi_p, B's
+pin sits on a B pad in the upper gap, on line 2 or line 7, where three or
+four straps pass. The landing on a track needs 0.37 um from every strap
+centre, and with the strap of r held at least 0.17 um above the li1 of the
+high pads, B keeps one access point on either line. ``tests/test_fold.py``
+keeps these refusals of ``narrow`` as cases.
 
 nor_n at two fingers, strict, lower half (the A pin on column 8, n on
 column 1):
@@ -453,7 +446,7 @@ carries B's pad in both gaps.
 
 Width and area of xor2_1 by the finger count of one region, from
 ``make folds`` (signoff's ``area_um2`` figures in
-build/signoff/folds/report.json):
+build/signoff/folds/report.json), with the placement that built:
 
 .. list-table::
    :header-rows: 1
@@ -464,29 +457,28 @@ build/signoff/folds/report.json):
      - count 3
      - count 4
    * - nor_n
-     - 7 sites, 3.22 um, 17.52 um2
-     - 9 sites, 4.14 um, 22.52 um2
-     - 11 sites, 5.06 um, 27.53 um2
-     - 13 sites, 5.98 um, 32.53 um2
+     - narrow, 7 sites, 17.52 um2
+     - narrow, 9 sites, 22.52 um2
+     - narrow, 11 sites, 27.53 um2
+     - narrow, 13 sites, 32.53 um2
    * - nor_p
-     - 7 sites, 3.22 um, 17.52 um2
-     - 9 sites, 4.14 um, 22.52 um2
-     - 11 sites, 5.06 um, 27.53 um2
-     - 13 sites, 5.98 um, 32.53 um2
+     - narrow, 7 sites, 17.52 um2
+     - narrow, 9 sites, 22.52 um2
+     - narrow, 11 sites, 27.53 um2
+     - narrow, 13 sites, 32.53 um2
    * - aoi_n (three gates)
-     - 7 sites, 3.22 um, 17.52 um2
-     - 10 sites, 4.60 um, 25.02 um2
-     - refused
-     - 16 sites, 7.36 um, 40.04 um2
+     - narrow, 7 sites, 17.52 um2
+     - narrow, 10 sites, 25.02 um2
+     - wide, 14 sites, 35.03 um2
+     - narrow, 16 sites, 40.04 um2
    * - aoi_p (three gates)
-     - 7 sites, 3.22 um, 17.52 um2
-     - refused
-     - refused
-     - refused
+     - narrow, 7 sites, 17.52 um2
+     - wide, 11 sites, 27.53 um2
+     - wide, 14 sites, 35.03 um2
+     - wide, 17 sites, 42.54 um2
 
 Each area is the site count times 0.46 um times 5.44 um, and a test checks
-this on the GDS and the LEF of the NOR2 folds and of aoi_n at two. aoi_p is
-refused at every count above one.
+this on the GDS and the LEF of the NOR2 folds and of aoi_n at two.
 
 Where the kit differs from the architecture
 -------------------------------------------
@@ -561,10 +553,38 @@ that the B pin keeps the tracks at 4.25 and 4.59 um. An
 earlier xor2_1 ran this strap over the B pad on the pad track, and OpenROAD
 found no access point for B (DRT-0073). In the upper half, column 6 joins the
 nfet and pfet drains of X and carries the X pin. In the lower half, a strap
-at 1.115 um, inside the li1 of A's pad, joins it to column 6, which carries
-the A pin with the tracks at 1.53 and 1.87 um. An earlier xor2_1 had the A pin on its pad line;
+at 1.16 um, inside the li1 of A's pad, joins it to column 6, which carries
+the A pin with the tracks at 1.87 and 2.21 um. An earlier xor2_1 had the A pin on its pad line;
 the pads and joins that a fold of the NOR2 adds in the lower gap take every
 track of a pin there (see Folding).
+
+This is the ``narrow`` placement, the first in ``placement.toml``. It cannot
+fold aoi_p at all, nor nor_p and aoi_n together, so the file carries a second
+placement, ``wide``, one site wider at one finger. Its regions all start on
+column 3, with the chains reordered so that A takes line 3 and B line 4 in
+every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - chain
+   * - nor_n
+     - VGND, A, n, B, VGND
+   * - nor_p
+     - VPWR, A, m, B, n
+   * - aoi_n
+     - X, A, q, B, VGND, n, X
+   * - aoi_p
+     - r, A, VPWR, B, r, n, X
+
+Both input pins sit on column 1, left of every region, so no fold moves them
+and no strap of a folded region passes over them. A's pad is in the upper gap
+and B's in the lower, each joined to column 1 by a strap in its own half. n's
+drains join on column 2, which climbs in li1 to n's pad in the upper gap, and
+X's pin is on column 7, right of the AOI21. The generator takes ``wide`` only
+where ``narrow`` is proven to have no wiring, so the committed one-finger
+cells keep 7 sites.
 
 .. list-table::
    :header-rows: 1
@@ -601,8 +621,8 @@ Measured on the 8-core development machine, wall clock:
      - 3.1 s
    * - ``signoff run signoff/odrel.toml`` (both variants and the routed block, whole run with the planted fault)
      - 114 s
-   * - ``make folds`` (36 fold cases tried, 16 drawn and judged by drc and lvs)
-     - 45 s
+   * - ``make folds`` (48 fold cases, every one drawn and judged by drc, lvs and licon.9)
+     - 22 s
    * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases drawn on every core)
      - 72 s
    * - ``.ci/run`` on a clean clone, with pip install, build, routed block, tests, fold cases and sign-off
