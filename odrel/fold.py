@@ -267,6 +267,19 @@ def half_limits(placement, variant, counts):
     return {half: rules.limits(variant, stagger=half in stagger) for half in pads.HALVES}
 
 
+def region_limits(placements, variant, counts):
+    """Region -> (least, greatest) finger width at these counts that every placement takes"""
+    limits = [half_limits(placement, variant, counts) for placement in placements]
+    result = {}
+    for region in placements[0].regions:
+        low = [each[region.half].nfet_min if region.row == "n" else each[region.half].pfet_min
+               for each in limits]
+        high = [each[region.half].nfet_max if region.row == "n" else each[region.half].pfet_max
+                for each in limits]
+        result[region.name] = (max(low), min(high))
+    return result
+
+
 def check_sizes(placement, variant, sizes):
     """Refuse sizes that miss a region, or put a finger off the grid or outside the limits of
     its half at the asked counts. Returns the staggered halves."""

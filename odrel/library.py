@@ -119,13 +119,10 @@ def fold_sizes(cell, variant, counts):
     regions = placements[0].regions
     if len(counts) != len(regions):
         raise ValueError(f"{cell} has {len(regions)} regions, and {len(counts)} counts were given")
-    by_name = {entry.name: count for entry, count in zip(regions, counts)}
-    limits = [fold.half_limits(placement, variant, by_name) for placement in placements]
+    limits = fold.region_limits(placements, variant,
+                                {entry.name: count for entry, count in zip(regions, counts)})
     for entry, count in zip(regions, counts):
-        lim = limits[0][entry.half]
-        low = lim.nfet_min if entry.row == "n" else lim.pfet_min
-        high = min(each[entry.half].nfet_max if entry.row == "n" else each[entry.half].pfet_max
-                   for each in limits)
+        low, high = limits[entry.name]
         size = sizes[entry.name]
         share = math.ceil(round(size.width / count * 100, 6)) / 100
         sizes[entry.name] = replace(size, width=min(round(max(low, share), 2), high), fingers=count)
