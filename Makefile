@@ -5,7 +5,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all venv cells views liberty folds block commit-views test signoff check clean
+.PHONY: all venv cells views liberty folds block commit-views tune tune-ci test signoff check clean
 
 all: cells views liberty
 
@@ -51,6 +51,15 @@ block: $(INSTALLED)
 	    WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
 	$(PYTHON) -m odrel block-report --out build/block/block.rst
 
+# The tuning loop on every cell and variant: cells/CELL/pareto_VARIANT.csv and the chosen sizes
+# in sizes.toml (then make commit-views). About 20 minutes per variant of xor2_1 on eight cores.
+tune: $(INSTALLED)
+	$(PYTHON) -m odrel tune
+
+# Four candidates of strict xor2_1 and its minimum-width version, end to end, under build/
+tune-ci: $(INSTALLED)
+	$(PYTHON) -m odrel tune xor2_1 --variant strict --grid ci --out build/tune-ci
+
 commit-views: liberty
 	$(PYTHON) -m odrel views --out .
 	mkdir -p lib
@@ -66,6 +75,7 @@ signoff:
 # Run test and signoff in turn, even under -j, so that the verdict is the last line printed.
 check: all
 	$(MAKE) --no-print-directory block
+	$(MAKE) --no-print-directory tune-ci
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory folds
 	$(MAKE) --no-print-directory signoff

@@ -371,3 +371,31 @@ against hd xor2_1 on a separate bench.
      - serious
      - Only a proven refusal (``assign.NoWiring``, or a width past the limits of that placement) moves on. An undecided placement ends the case as ``generate.Undecided``, and the binding groups of every placement are searched only after the last one is refused, within the same node budget.
      - ``tests/test_fold.py``: with a budget of one node the narrow placement is undecided at nor_p and aoi_n at two and the wide one is never built, while three nodes build the wide one. A cell whose placements both fail is refused with both reasons.
+
+The tuning loop
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P13
+     - Two ngspice 45 sessions of one tt_mm deck drew different mismatch values with ``set rndseed`` alone.
+     - serious
+     - Every mismatch circuit of the loop sets ``.option seed`` (4407 at tt and 4408 at ss), and the seeds are written in the first line of each table.
+     - ``tests/test_tune_sim.py``: one deck run twice gives the same draws, another seed gives other draws, and the two copies of one run differ.
+   * - T5
+     - Two candidates of one cell extracted at once both wrote ``build/extracted/CELL.spice``, and a second run with one configuration name was refused by signoff's lock on its log folder, so one candidate's ngspice could read the other's netlist.
+     - serious
+     - Each candidate runs ``signoff extract signoff/odrel.toml CELL -D layouts=RUN/gds -D schematics=RUN/cdl --to RUN --out RUN/signoff -j 1`` in its own run folder under ``build/tune``. The configuration takes its layout and schematic folders from ``[vars]``.
+     - ``tests/test_tune_sim.py``: two candidates with different widths extracted at the same time, each netlist's W checked against its own sizes.
+   * - T6
+     - Differential evolution's bounds are fixed, while a fold lowers a half's pfet limit from 0.88 to 0.54 um (strict), so most candidates of a width index over 0 to 46 would be refused or clipped.
+     - serious
+     - The width variable is a step from 0 to 46 mapped onto the 0.01 um grid between the least width and the limit of its half at the candidate's counts (``tune.candidate_of``), so no width past a limit is offered. Candidates that map onto the same sizes are scored once.
+     - ``tests/test_tune.py``: the last step lands on the limit and never 0.01 um past it, and a count change that moves the limit from 0.88 to 0.54 um maps the same step onto the new grid. CI's grid of four candidates simulates each of them (``make tune-ci``).

@@ -88,6 +88,8 @@ def tune_cells(args):
         folder = Path(args.out) / name
         loop = tune.Loop(cell, variant, jobs=args.jobs, folder=folder, limit=args.candidates)
         grid = tune.ci_grid(cell, variant, loop.placements) if args.grid else None
+        if grid:
+            loop.limit = len(grid)
         results, twin, chosen, met = loop.run(folder / "candidates.csv", grid)
         scored = sum(result.scored for result in results)
         print(f"{name}: {len(results)} candidates, {scored} scored; twin {twin.candidate.key}")

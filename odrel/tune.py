@@ -83,7 +83,10 @@ def candidate_of(placements, variant, vector):
     regions = [region.name for region in placements[0].regions]
     if len(vector) != 2 * len(regions):
         raise TuneError(f"{len(vector)} variables for {len(regions)} regions")
-    counts = tuple(COUNTS[int(round(value))] for value in vector[0::2])
+    indices = [int(round(value)) for value in vector[0::2]]
+    if any(not 0 <= index < len(COUNTS) for index in indices):
+        raise TuneError(f"count index outside 0 to {len(COUNTS) - 1} in {list(vector)}")
+    counts = tuple(COUNTS[index] for index in indices)
     limits = fold.region_limits(placements, variant, dict(zip(regions, counts)))
     widths = tuple(width_of(int(round(step)), *limits[name])
                    for name, step in zip(regions, vector[1::2]))
@@ -199,6 +202,8 @@ class Score:
 def score(bench_, values, corner_name, copies=COPIES):
     """Worst arc, its sigma and the switching energy of one corner from the measured values.
     A missing value, or an output that has not settled at the end of its window, is an error."""
+    if copies < 2:
+        raise TuneError(f"a sigma needs two copies or more, not {copies}")
     corner = characterize.CORNERS[corner_name]
     start = (START_NS + characterize.ramp_ns(SLEW_NS) / 2) * 1e-9
     arcs, energies = [], []
@@ -251,12 +256,15 @@ class Result:
 def extract(config, name, run):
     """signoff extract of run/gds/NAME.gds against run/cdl/NAME.cdl into the run folder, from the
     project's root, on one core"""
-    folder = run.relative_to(source.ROOT)
+    folder = Path(os.path.relpath(run, source.ROOT))
     command = ["signoff", "extract", str(config), name, "-D", f"layouts={folder / 'gds'}",
                "-D", f"schematics={folder / 'cdl'}",
                "--to", str(run), "--out", str(run / "signoff"), "-j", "1"]
-    done = subprocess.run(command, cwd=source.ROOT, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    try:
+        done = subprocess.run(command, cwd=source.ROOT, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise TuneError(f"signoff extract could not start: {error}") from None
     (run / "extract.log").write_text(done.stdout + done.stderr)
     netlist = run / f"{name}.spice"
     if done.returncode or not netlist.is_file():
@@ -348,6 +356,8 @@ def fitness(result, twin):
     the twin's where it is above one"""
     if not result.scored:
         return INFEASIBLE
+    if not all(twin.scores[corner].sigma_ps > 0 for corner in CORNERS):
+        raise TuneError("the minimum-width version has no spread to compare with")
     ratio = max(result.scores[corner].sigma_ps / twin.scores[corner].sigma_ps for corner in CORNERS)
     return result.figure("delay_ps") * result.figure("energy_fj") * max(1.0, ratio)
 
@@ -442,8 +452,10 @@ class Loop:
         if self.twin is not None and self.twin.scored:
             best = min(scored, key=lambda each: fitness(each, self.twin), default=None)
         done = len(self.order) - 1
+        # a refusal names every placement and chain order, so the line gives its start only
+        reason = result.reason if len(result.reason) <= 100 else result.reason[:100] + " ..."
         figures = (f"delay {result.figure('delay_ps'):.1f} ps, sigma {result.figure('sigma_ps'):.2f} ps, "
-                   f"energy {result.figure('energy_fj'):.2f} fJ" if result.scored else result.reason)
+                   f"energy {result.figure('energy_fj'):.2f} fJ" if result.scored else reason)
         text = f"best {best.candidate.key}" if best else "no best yet"
         self.progress(f"[{done}/{self.limit}] {result.candidate.key} "
                       f"({result.seconds:.0f} s): {figures}; {text}; "
@@ -459,12 +471,13 @@ class Loop:
         context = multiprocessing.get_context("spawn")
         try:
             with ProcessPoolExecutor(max_workers=self.jobs, mp_context=context) as pool:
-                self.twin = self.evaluate_all([twin_of(self.placements, self.variant)], pool, table)[0]
+                twin = twin_of(self.placements, self.variant)
+                # a grid needs no fitness, so its candidates run beside the twin
+                first = [twin] + (list(grid) if grid is not None else [])
+                self.twin = self.evaluate_all(first, pool, table)[0]
                 if not self.twin.scored:
                     raise TuneError(f"the minimum-width version was not scored: {self.twin.reason}")
-                if grid is not None:
-                    self.evaluate_all(grid, pool, table)
-                else:
+                if grid is None:
                     self.search(pool, table)
         finally:
             table.close()
