@@ -52,12 +52,12 @@ COPY_TOLERANCE_PS = 1.0
 FIRST = {"nor_n": 0.42, "nor_p": 0.84, "aoi_n": 0.54, "aoi_p": 0.88}
 
 
-def committed():
+def first_sizes():
     return {region: source.Size(width=width, fingers=1) for region, width in FIRST.items()}
 
 
 def resized(**widths):
-    sizes = committed()
+    sizes = first_sizes()
     for region, width in widths.items():
         sizes[region] = source.Size(width=width, fingers=sizes[region].fingers)
     return sizes
@@ -77,7 +77,7 @@ def drawn(folder, sizes):
 
 @pytest.fixture(scope="module")
 def netlist():
-    return tune.extract(CONFIG, NAME, drawn("committed", committed()))
+    return tune.extract(CONFIG, NAME, drawn("committed", first_sizes()))
 
 
 # netlists
@@ -169,7 +169,7 @@ def test_seed_fixes_the_mismatch_draws(netlist):
 def test_parallel_extraction_keeps_each_candidate_apart():
     if (RUNS / "parallel").exists():
         shutil.rmtree(RUNS / "parallel")
-    sizes = {"committed": committed(), "aoi_p_060": resized(aoi_p=0.60)}
+    sizes = {"committed": first_sizes(), "aoi_p_060": resized(aoi_p=0.60)}
     runs = {key: drawn(f"parallel/{key}", each) for key, each in sizes.items()}
 
     # both threads are released together so that the two extractions overlap
