@@ -93,6 +93,26 @@ def candidate_of(placements, variant, vector):
     return Candidate(tuple(regions), counts, widths)
 
 
+def vector_of(candidate, placements, variant):
+    """The search point nearest a candidate: its count indices, and for each region the step
+    whose width lies nearest its width"""
+    regions = [region.name for region in placements[0].regions]
+    limits = fold.region_limits(placements, variant, dict(zip(regions, candidate.counts)))
+    vector = []
+    for name, count, width in zip(regions, candidate.counts, candidate.widths):
+        steps = [abs(width_of(step, *limits[name]) - width) for step in range(STEPS)]
+        vector += [COUNTS.index(count), steps.index(min(steps))]
+    return vector
+
+
+def committed_of(cell, variant, placements):
+    """The sizes in sizes.toml as a candidate"""
+    sizes = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placements)
+    regions = tuple(region.name for region in placements[0].regions)
+    return Candidate(regions, tuple(sizes[name].fingers for name in regions),
+                     tuple(sizes[name].width for name in regions))
+
+
 def twin_of(placements, variant):
     """The minimum-width version: every region at one finger of its least width"""
     regions = [region.name for region in placements[0].regions]
@@ -472,8 +492,11 @@ class Loop:
         try:
             with ProcessPoolExecutor(max_workers=self.jobs, mp_context=context) as pool:
                 twin = twin_of(self.placements, self.variant)
-                # a grid needs no fitness, so its candidates run beside the twin
-                first = [twin] + (list(grid) if grid is not None else [])
+                # The committed sizes are scored beside the twin and start the search, so that
+                # the loop never settles on sizes worse by its own measure than the ones it had.
+                # A grid needs no fitness, so its candidates run beside the twin too.
+                self.committed = committed_of(self.cell, self.variant, self.placements)
+                first = [twin] + (list(grid) if grid is not None else [self.committed])
                 self.twin = self.evaluate_all(first, pool, table)[0]
                 if not self.twin.scored:
                     raise TuneError(f"the minimum-width version was not scored: {self.twin.reason}")
@@ -496,9 +519,11 @@ class Loop:
             return [fitness(result, self.twin) if result else INFEASIBLE for result in results]
 
         generations = max(0, self.limit // population - 1)
+        start = vector_of(self.committed, self.placements, self.variant)
         differential_evolution(lambda vector: INFEASIBLE, bounds, integrality=[True] * len(bounds),
                                seed=SEED, popsize=PER_VARIABLE, maxiter=generations, polish=False,
-                               init="latinhypercube", updating="deferred", workers=workers, tol=0)
+                               init="latinhypercube", updating="deferred", workers=workers, tol=0,
+                               x0=start)
 
 
 def write_front(path, results, twin, chosen, header):
@@ -532,10 +557,8 @@ def write_sizes(cell, variant, candidate, path=None):
 def ci_grid(cell, variant, placements):
     """Four candidates for CI: the committed sizes, every region at two fingers of its widest,
     aoi_n alone at two fingers, and the narrowest at two fingers everywhere"""
-    committed = source.read_sizes(source.cell_dir(cell) / "sizes.toml", variant, placements)
     regions = tuple(region.name for region in placements[0].regions)
-    grid = [Candidate(regions, tuple(committed[name].fingers for name in regions),
-                      tuple(committed[name].width for name in regions))]
+    grid = [committed_of(cell, variant, placements)]
     for counts, step in (((1, 1, 1, 1), STEPS - 1), ((2, 2, 2, 2), STEPS - 1), ((2, 2, 2, 2), 0)):
         if counts == (1, 1, 1, 1):
             counts = tuple(2 if name == "aoi_n" else 1 for name in regions)

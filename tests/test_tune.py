@@ -140,6 +140,9 @@ def test_search_keeps_to_its_budget(synthetic, tmp_path):
     assert options["polish"] is False and options["tol"] == 0
     assert batches == [40, 40, 40]
     assert tasks[0] == twin.candidate == tune.twin_of(loop.placements, "strict")
+    committed = tune.committed_of("xor2_1", "strict", loop.placements)
+    assert tasks[1] == committed
+    assert tune.candidate_of(loop.placements, "strict", options["x0"]) == committed
     assert len(tasks) == len(set(tasks)) == len(results) + 1
     assert len(results) <= 120
     assert len(lines) == len(tasks)
@@ -653,3 +656,10 @@ def test_garbled_search_point_is_refused(vector):
     placements = source.read_placements(source.CELLS / "xor2_1" / "placement.toml")
     with pytest.raises(tune.TuneError):
         tune.candidate_of(placements, "strict", vector)
+
+
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_committed_sizes_are_a_search_point(placements, variant):
+    committed = tune.committed_of("xor2_1", variant, placements)
+    assert tune.candidate_of(placements, variant, tune.vector_of(committed, placements, variant)) \
+        == committed
