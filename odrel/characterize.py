@@ -164,6 +164,21 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def edge_sources(function, edge, vdd, begin, ramp):
+    """alter lines that set every input source for one edge: a ramp from begin on the edge's
+    input, and the edge's side state on the others"""
+    levels = dict(edge.side)
+    lines = []
+    for driven in function.inputs:
+        if driven == edge.pin:
+            first, last = vdd * (not edge.rise), vdd * edge.rise
+            points = f"0 {first:g} {_number(begin)} {first:g} {_number(begin + ramp)} {last:g}"
+        else:
+            points = f"0 {vdd * levels[driven]:g}"
+        lines.append(f"alter @v{driven.lower()}[pwl] = [ {points} ]")
+    return lines
+
+
 def deck(name, netlist, function, output, corner, slews=SLEWS, loads=LOADS):
     for slew in slews:
         for load in loads:
@@ -216,14 +231,7 @@ def deck(name, netlist, function, output, corner, slews=SLEWS, loads=LOADS):
             for number, edge in enumerate(edges(function)):
                 if not edge.switches and load_index:
                     continue
-                levels = dict(edge.side)
-                for driven in function.inputs:
-                    if driven == edge.pin:
-                        first, last = vdd * (not edge.rise), vdd * edge.rise
-                        points = f"0 {first:g} {_number(begin)} {first:g} {_number(begin + ramp)} {last:g}"
-                    else:
-                        points = f"0 {vdd * levels[driven]:g}"
-                    lines.append(f"alter @v{driven.lower()}[pwl] = [ {points} ]")
+                lines += edge_sources(function, edge, vdd, begin, ramp)
                 step = min(ramp_ns(slew) / 20, 0.005) * 1e-9
                 # A transient that fails must leave no earlier plot for its measures to read.
                 lines.append("destroy all")

@@ -184,14 +184,7 @@ def bench(name, netlist, function, output, load_pf, copies=COPIES, seeds=SEEDS):
                                         seeds[corner_name])
         lines.append(f"source {file}")
         for number, edge in enumerate(edges):
-            levels = dict(edge.side)
-            for pin in function.inputs:
-                if pin == edge.pin:
-                    first, last = vdd * (not edge.rise), vdd * edge.rise
-                    points = f"0 {first:g} {begin:.6g} {first:g} {begin + ramp:.6g} {last:g}"
-                else:
-                    points = f"0 {vdd * levels[pin]:g}"
-                lines.append(f"alter @v{pin.lower()}[pwl] = [ {points} ]")
+            lines += characterize.edge_sources(function, edge, vdd, begin, ramp)
             # A transient that fails must leave no earlier plot for its measures to read.
             lines.append("destroy all")
             lines.append(f"tran 2p {end:.6g} 0 20p")
