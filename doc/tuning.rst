@@ -9,7 +9,13 @@ candidate's counts, in every placement of the cell. A fold that staggers a
 gap lowers its pfet limit from 0.88 to 0.54 um (strict), so step 46 lands on
 0.88 um at one finger and on 0.54 um once the gap staggers, and no width past
 a limit is ever offered. Candidates that map onto the same sizes are scored
-once.
+once. Where a range holds more than 47 widths, some are skipped: the relaxed
+pfet range of 0.42 to 0.97 um holds 56, and 0.45, 0.51, 0.57, 0.63, 0.69,
+0.76, 0.82, 0.88 and 0.94 um are never offered at one finger.
+
+The committed sizes are scored beside the minimum-width version before the
+search starts, and they are the search's starting point, so the loop never
+settles on sizes that are worse by its own measure than the ones it had.
 
 The search is scipy's differential evolution with integrality on every
 variable, seed 4407, a Latin hypercube start, five candidates per variable in
@@ -79,3 +85,107 @@ each corner compared on its own. Where no point meets that, it takes the
 front point with the least sigma, and the miss is listed in
 ``signoff/pending``. The whole table, the minimum-width version first, goes
 to ``cells/CELL/pareto_VARIANT.csv`` and the chosen sizes to ``sizes.toml``.
+
+Results for xor2_1
+------------------
+
+Both variants were tuned by ``python -m odrel tune xor2_1 --variant strict
+--jobs 4`` and ``python -m odrel tune xor2_1 --variant relaxed --jobs 4``,
+run at the same time on the 8-core development machine. Their tables are
+``cells/xor2_1/pareto_strict.csv`` and ``pareto_relaxed.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - candidates
+     - scored
+     - refused by the generator
+     - not settled in the window
+     - on the front
+     - wall time
+   * - strict
+     - 120
+     - 88
+     - 30
+     - 2
+     - 14
+     - 56 min
+   * - relaxed
+     - 120
+     - 88
+     - 29
+     - 3
+     - 10
+     - 56 min
+
+A scored candidate took 133 s (median) of one core under that load, and one
+refused by the generator 16 s. On an idle machine one candidate of one-finger
+sizes takes about 65 s, most of it in ngspice. Every refusal named both
+placements. Each refused candidate has a region at three or four fingers
+together with another folded region, which the fold cases do not cover. No
+candidate was undecided.
+
+In both variants the loop chose the committed sizes again. They were scored
+beside the minimum-width version, and no other candidate that keeps sigma
+below the minimum-width version's at both corners has a smaller
+delay-energy product. The figures below are from the two tables, with delay
+and sigma of the worst arc (A rising with B at 0 in every row), energy per
+output edge, and the delay-energy product at the worse corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - sizes (fingers x width in nm)
+     - area (um2)
+     - tt delay / sigma (ps)
+     - ss delay / sigma (ps)
+     - tt / ss energy (fJ)
+     - delay x energy (ps fJ)
+   * - both, minimum width
+     - 1x360, 1x420, 1x360, 1x420
+     - 17.52
+     - 411.4 / 8.51
+     - 594.6 / 19.98
+     - 22.15 / 17.62
+     - 13168
+   * - strict, chosen (committed)
+     - 1x420, 1x840, 1x540, 1x880
+     - 17.52
+     - 259.8 / 6.95
+     - 347.2 / 15.40
+     - 25.22 / 20.34
+     - 8757
+   * - relaxed, chosen (committed)
+     - 1x420, 1x840, 1x640, 1x970
+     - 17.52
+     - 254.3 / 6.56
+     - 338.7 / 12.89
+     - 26.00 / 21.00
+     - 8806
+
+The sizes are in the order nor_n, nor_p, aoi_n, aoi_p. The front also holds
+folded sizes with half the sigma or less, at more area and energy. For
+example, relaxed 2x440, 2x520, 1x650, 1x910 (22.52 um2, 9 sites) has 3.66 and
+6.92 ps of sigma at tt and ss and 326.7 ps at ss, for a delay-energy product
+1.6 % above the committed sizes', and strict 3x400, 2x510, 2x520, 2x540
+(27.53 um2, the wide placement) has 5.14 ps of sigma at ss. The rule takes
+the least delay-energy product, so it does not pick them.
+
+A first strict run without the committed sizes in it (``python -m odrel tune
+xor2_1 --jobs 7`` at commit 6754f44, stopped after strict, its table not
+kept) chose 2x450, 3x530, 1x410, 1x710 (27.53 um2), with a delay-energy
+product of 9540, 9 % above the committed sizes'. The committed sizes have since started every search.
+
+Limits of the bench
+-------------------
+
+Five candidates, each with two or three regions at three or four fingers,
+failed because a copy had not settled within 1 % of its rail at the end of
+its window (2 ns at tt). They are slow and would not have been chosen, but
+the table records them as errors rather than as scored. The tuning bench
+runs the worst arc's 16 copies again by hand in ``tests/test_tune_sim.py``
+(``tests/cases/tune/xor2_1_worst_arc_tt.sp``): on the first strict sizes the
+loop gave 259.78 ps and 6.953 ps of sigma at tt, and the hand deck 259.73 ps
+and 6.897 ps.
