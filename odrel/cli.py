@@ -102,7 +102,7 @@ def tune_cells(args):
                   f"tt {tune.SEEDS['tt']}, ss {tune.SEEDS['ss']}; search seed {tune.SEED}; "
                   f"{library.solver_versions()}; the first row is the minimum-width version")
         front = source.cell_dir(cell) / f"pareto_{variant}.csv"
-        tune.write_front(front, results, twin, chosen, header)
+        tune.write_front(front, results, twin, header)
         print(front)
         print(tune.write_sizes(cell, variant, chosen.candidate))
 

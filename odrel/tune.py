@@ -519,7 +519,7 @@ class Loop:
                                x0=start)
 
 
-def write_front(path, results, twin, chosen, header):
+def write_front(path, results, twin, header):
     """Every candidate, the twin first, with the Pareto front marked"""
     front = {id(result) for result in pareto(results)}
     table = Table(path, header)

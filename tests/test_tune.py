@@ -663,3 +663,17 @@ def test_committed_sizes_are_a_search_point(placements, variant):
     committed = tune.committed_of("xor2_1", variant, placements)
     assert tune.candidate_of(placements, variant, tune.vector_of(committed, placements, variant)) \
         == committed
+
+
+def test_front_table_puts_the_twin_first_and_marks_the_front(tmp_path):
+    twin = result(0, delay=(300.0, 400.0), sigma=(8.0, 9.0))
+    better = result(1, delay=(100.0, 110.0), sigma=(1.0, 1.0))
+    worse = result(2, delay=(200.0, 210.0), sigma=(2.0, 2.0))
+    refused = result(3, status="infeasible", reason="refused: no wiring")
+    for order in ([better, worse, refused], [refused, worse, better]):
+        path = tmp_path / "front.csv"
+        tune.write_front(path, order, twin, "Generated for a test")
+        rows = tune.read_table(path)
+        assert rows[0]["key"] == twin.candidate.key and rows[0]["front"] == ""
+        marked = {row["key"] for row in rows[1:] if row["front"] == "yes"}
+        assert marked == {better.candidate.key}

@@ -95,7 +95,7 @@ The LEF gives ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each output, 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | source of each cell (placement, sizes and schematic) |
+| `cells/` | source of each cell (placements, sizes and schematic) and the tuning loop's Pareto tables |
 | `odrel/` | the Python package |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, rebuilt and compared in CI |
 | `block/` | the routed block's Verilog, constraints and flow configuration |
