@@ -184,8 +184,11 @@ Limits of the bench
 Five candidates, each with two or three regions at three or four fingers,
 failed because a copy had not settled within 1 % of its rail at the end of
 its window (2 ns at tt). They are slow and would not have been chosen, but
-the table records them as errors rather than as scored. The tuning bench
-runs the worst arc's 16 copies again by hand in ``tests/test_tune_sim.py``
-(``tests/cases/tune/xor2_1_worst_arc_tt.sp``): on the first strict sizes the
-loop gave 259.78 ps and 6.953 ps of sigma at tt, and the hand deck 259.73 ps
-and 6.897 ps.
+the table records them as errors rather than as scored.
+
+``tests/test_tune_sim.py`` runs the worst arc's 16 copies again with a deck
+of its own (``tests/cases/tune/xor2_1_worst_arc_tt.sp``), which shares no
+code with the loop. On the first strict sizes the loop gave 259.78 ps and
+6.953 ps of sigma at tt, and that deck 259.73 ps and 6.897 ps. The test
+allows 1 % on the delay and 5 % on sigma, and checks that the opposite
+output edge and twice the sigma fall outside those bounds.
