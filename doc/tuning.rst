@@ -188,7 +188,8 @@ the table records them as errors rather than as scored.
 
 ``tests/test_tune_sim.py`` runs the worst arc's 16 copies again with a deck
 of its own (``tests/cases/tune/xor2_1_worst_arc_tt.sp``), which shares no
-code with the loop. On the first strict sizes the loop gave 259.78 ps and
-6.953 ps of sigma at tt, and that deck 259.73 ps and 6.897 ps. The test
+code with the loop. On the first strict sizes (the committed ones) the
+loop's table gives 259.78 ps and 6.953 ps of sigma at tt, and the deck, run
+with the test's fixtures, gave 259.73 ps and 6.897 ps. The test
 allows 1 % on the delay and 5 % on sigma, and checks that the opposite
 output edge and twice the sigma fall outside those bounds.
