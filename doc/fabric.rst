@@ -619,11 +619,11 @@ Measured on the 8-core development machine, wall clock:
      - time
    * - ``signoff extract signoff/odrel.toml`` (both xor2_1 variants)
      - 3.1 s
-   * - ``signoff run signoff/odrel.toml`` (both variants and the routed block, whole run with the planted fault)
-     - 114 s
+   * - ``signoff run signoff/odrel.toml`` (both variants and the routed block, whole run with the two planted faults)
+     - 122 s
    * - ``make folds`` (48 fold cases, every one drawn and judged by drc, lvs and licon.9)
      - 22 s
    * - ``python3 -m pytest -q tests/test_pin_access.py`` (three OpenROAD runs, fold cases drawn on every core)
      - 72 s
-   * - ``.ci/run`` on a clean clone, with pip install, build, routed block, tests, fold cases and sign-off
-     - 9 min 14 s
+   * - ``.ci/run`` on a clean clone, with the new ``build/venv``, build, routed block, the CI grid of the tuning loop, tests, fold cases and sign-off
+     - 15 min 8 s

@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 9 minutes on eight cores. Of that, the tests took 4 minutes, the fold cases (`make folds`) about 45 s and signoff's run of the planted fault in the block (`pdn_rails`, which places and routes a copy of the block) 97 s. `make block` alone takes about 75 s and characterisation about 35 s.
+`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 15 minutes on eight cores. Of that, making `build/venv` took 38 s, the tests 7 minutes, `make tune-ci` about 2.5 minutes (five candidates at once, 67 to 137 s each), and signoff's runs of the two planted faults (`pdn_rails`, which places and routes a copy of the block, and `worst_corner`, which runs `tests/test_tune.py` on a patched copy) 107 s. `make folds` alone takes about 22 s, `make block` about 75 s and characterisation about 35 s.
 
 Nothing is installed outside the work tree. The EDA tools and the PDK are taken from the machine (see Tools), and a package that the code imports but `pyproject.toml` does not list fails `tests/test_imports.py`. The makefiles use `build/venv/bin/python` unless `PYTHON` is given, and `make clean` removes the environment with the rest of `build/`.
 
