@@ -338,7 +338,7 @@ on the HiGHS release.
    * - T8
      - With numpy and scipy unpinned and a new environment in every CI run, a new HiGHS may return the other of two wirings of equal cost, which changes the GDS and the LEF and fails signoff rebuilt. It also counts nodes differently.
      - serious
-     - Exact versions of every Python package in ``constraints.txt``, used by every install. Each option carries a fixed tie-break, below one nm of length over the whole program, taken from its item and label, and the solve runs with a MIP gap of zero. The fold table prints the scipy and HiGHS versions. The tie-break moved the straps of A, n, X and r of the committed xor2_1, whose views were written again.
+     - Exact versions of every Python package in ``constraints.txt``, used by every install. Each option carries a fixed tie-break, below one nm of length over the whole program, taken from a CRC of its item and label, and the solve runs with a MIP gap of zero. Two wirings with equal sums of tie-breaks as well remain possible, so uniqueness is likely rather than proven. The fold table prints the scipy and HiGHS versions. The tie-break moved the straps of A, n, X and r of the committed xor2_1, whose views were written again.
      - ``tests/test_assign.py``: two wirings of equal length give the same winner in either order of the options, and a 1 nm longer option loses whatever its tie-break. signoff rebuilt on the committed views.
 
 Placements tried in order

@@ -59,7 +59,7 @@ The command line takes one verb at a time. It runs in the environment that `make
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
-A cell's `placement.toml` may hold more than one placement: the top-level tables are the first, and each `[[placement]]` table after them (with `[[placement.region]]`, `[[placement.strap]]` and so on) is tried in turn. The generator builds the first placement that wires at the asked finger counts, so xor2_1 keeps its 7-site `narrow` placement at one finger and takes the 8-site `wide` one for the folds that the narrow one cannot wire. Every placement has the same regions in the same rows and the same series nodes, because one schematic serves them all. A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts, over every placement, has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Only a proven refusal moves on to the next placement, and the binding groups are searched after the last one is refused. Each option of the program carries a fixed tie-break below one nm of length, so wirings of equal length come out the same under any HiGHS release. Width limits depend on the half: a half whose gap staggers its pads at the asked counts has the narrower pfet limit, and `sizes.toml` is checked against it when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
+A cell's `placement.toml` may hold more than one placement: the top-level tables are the first, and each `[[placement]]` table after them (with `[[placement.region]]`, `[[placement.strap]]` and so on) is tried in turn. The generator builds the first placement that wires at the asked finger counts, so xor2_1 keeps its 7-site `narrow` placement at one finger and takes the 8-site `wide` one for the folds that the narrow one cannot wire. Every placement has the same regions in the same rows and the same series nodes, because one schematic serves them all. A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts, over every placement, has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Only a proven refusal moves on to the next placement, and the binding groups are searched after the last one is refused. Each option of the program carries a fixed tie-break below one nm of length, taken from a CRC of its item and label, so wirings of equal length are ordered by the program and not by the HiGHS release. Two wirings whose tie-breaks also add up to the same sum are still possible, though unlikely. Width limits depend on the half: a half whose gap staggers its pads at the asked counts has the narrower pfet limit, and `sizes.toml` is checked against it when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
 
