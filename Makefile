@@ -5,7 +5,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all venv cells views liberty folds block commit-views tune tune-ci test signoff check clean
+.PHONY: all venv cells views liberty folds twins block commit-views tune tune-ci test signoff check clean
 
 all: cells views liberty
 
@@ -36,6 +36,12 @@ folds: $(INSTALLED)
 	$(PYTHON) -m odrel folds
 	$(PYTHON) -m odrel check build/folds/gds/*.gds
 	signoff run signoff/folds.toml --only drc,lvs
+
+# minimum-width twins of every cell and variant, with nfets at 0.36 um (mw) and at 0.42 um (mw42),
+# which signoff/twins.toml judges
+twins: $(INSTALLED)
+	$(PYTHON) -m odrel twins
+	$(PYTHON) -m odrel check build/twins/gds/*.gds
 
 # The routed block: OpenROAD-flow-scripts on sky130hd with the views that `make` built.
 # Every run starts from an empty build/block, because the flow does not track our views.

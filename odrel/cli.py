@@ -80,6 +80,24 @@ def folds(args):
     return 1 if unlisted or missing or undecided else 0
 
 
+def twins(args):
+    """The minimum-width twins of every cell and variant. The twins that build must be those that
+    signoff/twins.toml lists."""
+    written, refused, site = library.build_twins(args.out)
+    for paths in written.values():
+        for path in paths:
+            print(path)
+    print(site)
+    for name, reason in refused.items():
+        print(f"odrel: {name} is refused: {reason}", file=sys.stderr)
+    unlisted, missing = library.twin_list_differences(written, library.listed_twins())
+    for name in unlisted:
+        print(f"odrel: {name} builds, and signoff/twins.toml does not list it", file=sys.stderr)
+    for name in missing:
+        print(f"odrel: signoff/twins.toml lists {name}, which does not build", file=sys.stderr)
+    return 1 if unlisted or missing else 0
+
+
 def tune_cells(args):
     """The loop on each cell and variant. A full run writes cells/CELL/pareto_VARIANT.csv and the
     chosen sizes; a grid run writes only under --out."""
@@ -165,6 +183,11 @@ def parser():
     verb.add_argument("--jobs", type=int, metavar="N", help="cases drawn at once (default: one per core)")
     verb.add_argument("--table", metavar="FILE", help="also write the outcome table to FILE")
     verb.set_defaults(run=folds)
+
+    verb = verbs.add_parser("twins", help="draw the minimum-width twins of signoff/twins.toml with their views")
+    verb.add_argument("--out", default=library.TWINS_BUILD, metavar="DIR",
+                      help="folder that receives gds/, cdl/ and lef/ (default build/twins/)")
+    verb.set_defaults(run=twins)
 
     verb = verbs.add_parser("tune", help="search finger counts and widths on extracted netlists")
     verb.add_argument("cells", nargs="*", metavar="CELL")

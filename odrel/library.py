@@ -1,5 +1,5 @@
-"""The cells and variants of the library as built so far, the build of their views, and the
-fold cases that signoff/folds.toml judges."""
+"""The cells and variants of the library as built so far, the build of their views, the
+fold cases that signoff/folds.toml judges, and the minimum-width twins of signoff/twins.toml."""
 
 import itertools
 import math
@@ -19,6 +19,7 @@ from odrel.views import cdl, lef, liberty, verilog
 
 BUILD = source.ROOT / "build"
 FOLDS_BUILD = BUILD / "folds"
+TWINS_BUILD = BUILD / "twins"
 EXTRACTED = BUILD / "extracted"
 LIB = BUILD / "lib"
 RUNS = BUILD / "characterize"
@@ -258,3 +259,86 @@ def fold_table(outcomes, command, versions):
         lines.append("   * - " + "\n     - ".join(cells))
     return "\n".join(lines) + "\n"
 
+
+# minimum-width twins: every region at one finger of its least width (mw), or with the nfets at
+# the least width that is an nfet_01v8 rather than a special_nfet_01v8 (mw42)
+TWIN_KINDS = ("mw", "mw42")
+
+
+def _check_twin(cell, variant, kind):
+    if cell not in CELLS:
+        raise source.SourceError(f"no cell {cell} in the library, so it has no twin")
+    if variant not in CELLS[cell]:
+        raise source.SourceError(f"{cell} has no variant {variant} in the library")
+    if kind not in TWIN_KINDS:
+        raise source.SourceError(f"twin kind '{kind}' is not one of {', '.join(TWIN_KINDS)}")
+
+
+def twin_name(variant, cell, kind):
+    _check_twin(cell, variant, kind)
+    return f"{source.full_name(variant, cell)}_{kind}"
+
+
+def twin_names():
+    return [twin_name(variant, cell, kind)
+            for cell, variants in CELLS.items() for variant in variants for kind in TWIN_KINDS]
+
+
+def twin_sizes(cell, variant, kind):
+    """Sizes of a twin: every region at one finger of the least width of its row that every
+    placement of the cell takes, with the nfets raised to the least nfet_01v8 width in mw42"""
+    _check_twin(cell, variant, kind)
+    placements = source.read_placements(source.cell_dir(cell) / "placement.toml")
+    regions = placements[0].regions
+    limits = fold.region_limits(placements, variant, {region.name: 1 for region in regions})
+    sizes = {}
+    for region in regions:
+        low, high = limits[region.name]
+        width = low
+        if kind == "mw42" and region.row == "n":
+            width = max(low, rules.v("special_nfet_below"))
+        if width > high + 1e-9:
+            raise source.SourceError(f"{region.name}: the {kind} twin's {width} um is above the "
+                                     f"{high} um limit of its half in {variant}")
+        sizes[region.name] = source.Size(width=round(width, 2), fingers=1)
+    return sizes
+
+
+def build_twin(cell, variant, kind, out=TWINS_BUILD):
+    """GDS, CDL and LEF of one twin under out/gds, out/cdl and out/lef"""
+    out = Path(out)
+    name = twin_name(variant, cell, kind)
+    sizes = twin_sizes(cell, variant, kind)
+    geometry = generate.build(cell, variant, sizes=sizes)
+    geometry.name = name
+    gds = generate.write_gds(geometry, out / "gds" / f"{name}.gds")
+    netlist = out / "cdl" / f"{name}.cdl"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(cdl.render(cell, variant, sizes=sizes, name=name))
+    placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
+    macro = lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
+    return [gds, netlist, macro]
+
+
+def build_twins(out=TWINS_BUILD):
+    """Every twin of every cell and variant, and the site LEF. Returns the written paths of each
+    twin that builds, the refusal of each that does not, and the site LEF."""
+    written, refused = {}, {}
+    for cell, variants in CELLS.items():
+        for variant in variants:
+            for kind in TWIN_KINDS:
+                name = twin_name(variant, cell, kind)
+                try:
+                    written[name] = build_twin(cell, variant, kind, out)
+                except generate.PlacementError as error:
+                    refused[name] = str(error)
+    return written, refused, build_site(out)
+
+
+def listed_twins(path=source.ROOT / "signoff" / "twins.toml"):
+    return tomllib.loads(Path(path).read_text())["library"]["cells"]
+
+
+def twin_list_differences(built, listed):
+    """Twins that build and are not listed, and listed twins that do not build"""
+    return sorted(set(built) - set(listed)), sorted(set(listed) - set(built))
