@@ -5,7 +5,8 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all venv cells views liberty folds twins block commit-views tune tune-ci test signoff check clean
+.PHONY: all venv cells views liberty folds twins study mismatch datasheets commit-study block commit-views \
+        tune tune-ci test signoff check clean
 
 all: cells views liberty
 
@@ -43,6 +44,26 @@ twins: $(INSTALLED)
 	$(PYTHON) -m odrel twins
 	$(PYTHON) -m odrel check build/twins/gds/*.gds
 
+# The re-measure bench: each cell at its committed sizes, its twins and the hd neighbours at tt and
+# ss, with 64 mismatch copies on the worst arc. Each miss of the sigma target, and each figure
+# that strays from the loop's table, must stand on its own row in signoff/pending.
+study: $(INSTALLED)
+	$(PYTHON) -m odrel study --pending signoff/pending
+
+# The same with 500 copies, outside CI
+mismatch: $(INSTALLED)
+	$(PYTHON) -m odrel study --copies 500 --out build/mismatch
+
+# Datasheets from the committed Liberty, LEF and study tables; CI compares them with datasheets/
+datasheets: $(INSTALLED)
+	$(PYTHON) -m odrel datasheets
+
+commit-study:
+	@[ -f build/study/compare.md ] || { echo "make commit-study: run make study first" >&2; exit 1; }
+	mkdir -p reports
+	cp build/study/study.csv build/study/sigma.csv build/study/remeasure.csv build/study/compare.md reports/
+	$(PYTHON) -m odrel datasheets --out datasheets
+
 # The routed block: OpenROAD-flow-scripts on sky130hd with the views that `make` built.
 # Every run starts from an empty build/block, because the flow does not track our views.
 FLOW_HOME ?= /opt/orfs/flow
@@ -76,12 +97,16 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/twins.toml
 	signoff run signoff/odrel.toml
 
 # Run test and signoff in turn, even under -j, so that the verdict is the last line printed.
 check: all
 	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory tune-ci
+	$(MAKE) --no-print-directory twins
+	$(MAKE) --no-print-directory study
+	$(MAKE) --no-print-directory datasheets
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory folds
 	$(MAKE) --no-print-directory signoff

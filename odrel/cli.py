@@ -8,12 +8,13 @@ from odrel import block, characterize, kit, library, licon9, logic, source, tune
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
+from odrel.study.errors import StudyError
 from odrel.views.lef import LefError
 from odrel.views.liberty import LibertyError
 
 ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error,
           characterize.CharacterizeError, LibertyError, logic.FunctionError, block.BlockError,
-          tune.TuneError)
+          tune.TuneError, StudyError)
 
 
 def targets(cells, variant):
@@ -145,6 +146,30 @@ def check(args):
     return 1 if failed else 0
 
 
+def study(args):
+    """The re-measure bench on every subject, its tables and the comparison report; with
+    --pending, every miss must stand in that file on its own row, and every study row there
+    must still be missed"""
+    from odrel.study import compare, pending, remeasure
+
+    command = f"python -m odrel study --copies {args.copies}"
+    result = remeasure.run(args.copies, args.out, args.jobs)
+    written, misses = remeasure.write(result, command)
+    written.append(compare.write(result.folder, result.folder / "compare.md"))
+    for path in written:
+        print(path)
+    for key, text in sorted(misses.items()):
+        print(f"miss {key}  {text}")
+    if not args.pending:
+        return 0
+    unlisted, stale = pending.reconcile(misses, pending.read_rows(args.pending))
+    for key in unlisted:
+        print(f"odrel: {key} is missed and has no row in {args.pending}", file=sys.stderr)
+    for key in stale:
+        print(f"odrel: {args.pending} lists {key}, which this run does not miss", file=sys.stderr)
+    return 1 if unlisted or stale else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="odrel", description="Odrel double-height SKY130 cells.")
     verbs = top.add_subparsers(dest="verb", required=True, metavar="VERB")
@@ -214,6 +239,16 @@ def parser():
     verb.add_argument("gds", nargs="*", metavar="GDS",
                       help="GDS files to check (default: every cell's GDS in build/gds)")
     verb.set_defaults(run=check)
+
+    verb = verbs.add_parser("study", help="re-measure each cell, its twins and the hd neighbours")
+    verb.add_argument("--copies", type=int, default=64, metavar="N",
+                      help="mismatch copies per corner (default 64)")
+    verb.add_argument("--out", default=library.BUILD / "study", metavar="DIR",
+                      help="folder of the run (default build/study/)")
+    verb.add_argument("--jobs", type=int, metavar="N", help="ngspice sessions at once (default: one per core)")
+    verb.add_argument("--pending", metavar="FILE",
+                      help="fail unless the misses are exactly the study rows of FILE")
+    verb.set_defaults(run=study)
     return top
 
 
