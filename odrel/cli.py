@@ -8,12 +8,15 @@ from odrel import block, characterize, kit, library, licon9, logic, source, tune
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
+from odrel.study import compare
+from odrel.study.errors import StudyError
+from odrel.views import datasheet
 from odrel.views.lef import LefError
 from odrel.views.liberty import LibertyError
 
 ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error,
           characterize.CharacterizeError, LibertyError, logic.FunctionError, block.BlockError,
-          tune.TuneError)
+          tune.TuneError, StudyError, datasheet.DatasheetError)
 
 
 def targets(cells, variant):
@@ -112,6 +115,15 @@ def block_report(args):
     print(out)
 
 
+def compare_report(args):
+    print(compare.write(args.study, args.out))
+
+
+def datasheets(args):
+    for name in library.names():
+        print(datasheet.write(name, args.out, args.lib, args.lef, args.study, args.sigma))
+
+
 def show(args):
     for name in library.names():
         print(name)
@@ -183,6 +195,24 @@ def parser():
                            "(default build/block/results/sky130hd/odrel_check/base/)")
     verb.add_argument("--out", default=block.PAGE, metavar="FILE", help="page to write (default doc/block.rst)")
     verb.set_defaults(run=block_report)
+
+    verb = verbs.add_parser("compare", help="write the comparison with hd from the study bench's files")
+    verb.add_argument("--study", default=compare.FOLDER, metavar="DIR",
+                      help="folder of study.csv, sigma.csv and remeasure.csv (default build/study/)")
+    verb.add_argument("--out", default=compare.REPORT, metavar="FILE",
+                      help="report to write (default reports/compare.md)")
+    verb.set_defaults(run=compare_report)
+
+    verb = verbs.add_parser("datasheets", help="write one Markdown datasheet per cell")
+    verb.add_argument("--out", default=datasheet.OUT, metavar="DIR",
+                      help="folder of the pages (default build/datasheets/; datasheets/ is the committed copy)")
+    verb.add_argument("--lib", default=datasheet.LIB, metavar="DIR", help="folder of the Liberty files (default lib/)")
+    verb.add_argument("--lef", default=datasheet.LEF, metavar="DIR", help="folder of the cell LEFs (default lef/)")
+    verb.add_argument("--study", default=datasheet.STUDY, metavar="FILE",
+                      help="the study bench's figures (default reports/study.csv)")
+    verb.add_argument("--sigma", default=datasheet.SIGMA, metavar="FILE",
+                      help="the sigma target table (default reports/sigma.csv)")
+    verb.set_defaults(run=datasheets)
 
     verb = verbs.add_parser("list", help="print the full name of every cell built so far")
     verb.set_defaults(run=show)

@@ -58,11 +58,17 @@ def build_verilog(cell, variant, lib_folder=LIB, out=BUILD):
     return verilog.write_from_liberty(cell, variant, lib_folder, Path(out) / "verilog" / f"{name}.v")
 
 
-def lef_area(path):
+def lef_size(path):
+    """Width and height in um from the SIZE line of a macro LEF."""
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), flags=re.M)
     if not match:
         raise characterize.CharacterizeError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(path):
+    width, height = lef_size(path)
+    return round(width * height, 4)
 
 
 def _session(task):

@@ -1,5 +1,5 @@
 """Liberty of one variant at one corner from characterisation results, and a reader for the
-few attributes that the Verilog writer takes back out of it."""
+few attributes that the Verilog writer and the datasheet take back out of it."""
 
 import re
 from pathlib import Path
@@ -239,8 +239,8 @@ def _groups(text):
     return root
 
 
-def read_cell(path, cell):
-    """The group tree of one cell: (kind, name, attributes, children)."""
+def read_library(path):
+    """The library group of a Liberty file: (kind, name, attributes, children)."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: file not found")
@@ -248,10 +248,19 @@ def read_cell(path, cell):
     libraries = [node for node in root[3] if node[0] == "library"]
     if len(libraries) != 1:
         raise LibertyError(f"{path}: expected one library group")
-    cells = [node for node in libraries[0][3] if node[0] == "cell" and node[1] == cell]
+    return libraries[0]
+
+
+def cell_of(library, cell, path):
+    cells = [node for node in library[3] if node[0] == "cell" and node[1] == cell]
     if not cells:
         raise LibertyError(f"{path}: no cell {cell}")
     return cells[0]
+
+
+def read_cell(path, cell):
+    """The group tree of one cell: (kind, name, attributes, children)."""
+    return cell_of(read_library(path), cell, path)
 
 
 def tables(group, path=""):
@@ -268,18 +277,36 @@ def tables(group, path=""):
     return found
 
 
-def read_arcs(path, cell):
-    """Timing groups of a cell: (pin, related pin, sense, when, {table: (index_1, index_2, rows)})."""
-    arcs = []
-    for pin in read_cell(path, cell)[3]:
-        if pin[0] != "pin":
+def _groups_under_pins(cell, kind, where, direction=None):
+    """(pin, related pin, attributes, tables) of every group of one kind under the pins of a cell,
+    or under the pins of one direction only."""
+    found = []
+    for pin in cell[3]:
+        if pin[0] != "pin" or direction and pin[2].get("direction") != direction:
             continue
-        for timing in pin[3]:
-            if timing[0] != "timing":
-                continue
-            attributes = timing[2]
-            arcs.append((pin[1], attributes.get("related_pin"), attributes.get("timing_sense"),
-                         attributes.get("when"), tables(timing, f"{path}: {cell}")))
+        for group in pin[3]:
+            if group[0] == kind:
+                found.append((pin[1], group[2].get("related_pin"), group[2], tables(group, where)))
+    return found
+
+
+def arcs_of(cell, where):
+    """Timing groups of a cell: (pin, related pin, sense, when, {table: (index_1, index_2, rows)})."""
+    arcs = [(pin, related, attributes.get("timing_sense"), attributes.get("when"), found)
+            for pin, related, attributes, found in _groups_under_pins(cell, "timing", where)]
     if not arcs:
-        raise LibertyError(f"{path}: {cell} has no timing group")
+        raise LibertyError(f"{where} has no timing group")
     return arcs
+
+
+def read_arcs(path, cell):
+    return arcs_of(read_cell(path, cell), f"{path}: {cell}")
+
+
+def power_of(cell, where):
+    """Internal power groups of the arcs of a cell: (pin, related pin, when, {table: ...})."""
+    groups = [(pin, related, attributes.get("when"), found)
+              for pin, related, attributes, found in _groups_under_pins(cell, "internal_power", where, "output")]
+    if not groups:
+        raise LibertyError(f"{where} has no internal_power group on an output")
+    return groups

@@ -56,6 +56,8 @@ The command line takes one verb at a time. It runs in the environment that `make
 | `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and each region alone at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`), each drawn in a worker pinned to one core; a built case is printed with its placement and a refused one with its reason, each with its node count, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` or when a case is left undecided |
 | `python3 -m odrel tune [CELL ...] [--variant V] [--jobs N] [--candidates N] [--grid ci] [--out DIR]` | the tuning loop (see `doc/tuning.rst`): every candidate in its own folder under `DIR` (default `build/tune/`) and in `DIR/NAME/candidates.csv` as it finishes; a full run then writes `cells/CELL/pareto_VARIANT.csv` and the chosen sizes into `sizes.toml`, and `--grid ci` scores four fixed candidates and writes nothing under `cells/` |
 | `python3 -m odrel block-report [--results DIR] [--out FILE]` | the report of the routed block from the flow's results (default `build/block/results/sky130hd/odrel_check/base`) as reStructuredText (default `doc/block.rst`) |
+| `python3 -m odrel compare [--study DIR] [--out FILE]` | the comparison with the hd cells, written from `study.csv`, `sigma.csv` and `remeasure.csv` in `DIR` (default `build/study/`, where the study bench writes them) to `FILE` (default `reports/compare.md`); a missing file, column, corner, twin or hd neighbour, or a figure that is empty or not a number, ends the run with the file and the subject |
+| `python3 -m odrel datasheets [--out DIR] [--lib DIR] [--lef DIR] [--study FILE] [--sigma FILE]` | one Markdown page per cell, `DIR/NAME.md` (default `build/datasheets/`, and `--out datasheets` writes the committed copy), from the committed `lib/` and `lef/` and from `reports/study.csv` and `reports/sigma.csv` |
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
