@@ -58,17 +58,17 @@ First reading
      - An nfet finger under 0.42 um in areaid.standardc extracts as special_nfet_01v8, the only model with a bin there. A schematic that writes nfet_01v8 fails LVS and simulation.
      - serious
      - The CDL writer changes the model name at 0.42 um.
-     - ``tests/test_rules.py`` and ``tests/test_views.py`` at 0.41 and 0.42 um. The LVS of the twins and the tuning-loop cases come later.
+     - ``tests/test_rules.py`` and ``tests/test_views.py`` at 0.41 and 0.42 um, ``tests/test_tune_sim.py`` on each side of 0.42 um, ``tests/test_twins.py``, signoff lvs of every twin in ``signoff/twins.toml``, and the 0.42 um twin in ``reports/compare.md``.
    * - R8
      - With corners merged before the sigma comparison, a candidate at 3.9 and 3.0 % beats a twin at 3.5 and 4.0 % on the worse corner but misses at tt. Relative sigma also reports false misses when the tuned cell is faster.
      - serious
      - Absolute sigma is compared corner by corner, and the worst corner for delay and energy is a max. The rule stands in *Odrel architecture* (Tuning loop).
-     - Not built yet (tuning loop).
+     - ``tests/test_tune.py`` (``test_sigma_below_is_absolute_at_each_corner`` with these numbers in both orders, ``test_worst_corner_is_the_greatest``) and the planted fault worst_corner.
    * - R9
      - A sigma from 16 draws has a standard error of about 18 %. In a resampling probe, a cell with no real gain passed at both corners one time in four.
      - serious
      - A one-sided F-test at 5 % decides the target, on 64 copies per corner in CI and 500 from ``make mismatch``.
-     - Not built yet (study bench).
+     - ``tests/test_sigma.py`` (variance ratios just inside and just past the critical value, in both orders, at 64 and 500 copies) and the run of ``make study`` (*The study bench*, The sigma target).
    * - R10
      - The finger-width fault on a region tuned to one finger has no second finger to differ from. Regularity passes and only LVS fails.
      - serious
@@ -78,7 +78,7 @@ First reading
      - Every hd pfet is pfet_01v8_hvt. Changing only that model in hd xor2_1 moved an ss rise delay from 289 to 212 ps and tt leakage from 8.4 to 144 pA, so the comparison would measure the device rather than the fabric.
      - serious
      - A second hd reference uses pfet_01v8 at the same sizes, and our overheads are given against both.
-     - Not built yet (comparison report).
+     - ``reports/compare.md`` from the run of ``make study``, and ``tests/test_remeasure.py`` for the changed netlist.
    * - R12
      - Liberty on a 7 x 7 grid with every side state needs about 13,300 transients and an 8 s model load per session. That is about 46 min on two cores where the budget allowed 15.
      - serious
@@ -88,7 +88,7 @@ First reading
      - Every tuning candidate loads tt_mm and ss_mm (16 s) before its first transient. 80 candidates took 31 to 51 min per cell on two cores, and the 8 candidates of CI did not finish a first generation.
      - serious
      - 16 mismatch copies share one netlist, popsize is set and 120 candidates run from ``make tune`` only. CI runs a reduced-grid loop, and the optimizer is tested on a synthetic objective.
-     - Not built yet (tuning loop).
+     - ``tests/test_tune.py`` (``test_search_keeps_to_its_budget``, ``test_search_finds_a_known_optimum`` on a synthetic objective) and ``make tune-ci`` in CI, which scores five candidates end to end.
    * - R14
      - The loop extracts RC, while signoff extraction writes C only by default and comes out 9 to 14 % faster. The loop and Liberty would disagree.
      - minor
@@ -134,8 +134,8 @@ the fix column gives the reason.
    * - S4
      - The study bench needs about 62 min of CI instead of the 8 min in the budget.
      - serious
-     - The bench will find the worst arc on one nominal copy and run the 64 copies on the edges of that arc only. Its budget will be taken from measured times.
-     - Not built yet. Listed in ``signoff/pending`` with the study.
+     - The bench finds the worst arc on one nominal copy and runs the 64 copies on the two edges of that arc only.
+     - The run of ``make study``: 28 sessions at two corners took 597 s on eight cores (*The study bench*, The bench).
    * - S5
      - Fixed line positions conflict with a finger count that the tuning loop varies.
      - serious

@@ -138,9 +138,15 @@ def fold_sizes(cell, variant, counts):
 
 def build_fold(cell, variant, counts, out=FOLDS_BUILD):
     """GDS, CDL and LEF of one fold case under out/gds, out/cdl and out/lef, and its geometry"""
-    out = Path(out)
     name = fold_name(variant, cell, counts)
-    sizes = fold_sizes(cell, variant, counts)
+    gds, netlist, _, geometry = build_sized(cell, variant, fold_sizes(cell, variant, counts), name, out)
+    return gds, netlist, geometry
+
+
+def build_sized(cell, variant, sizes, name, out):
+    """GDS, CDL and LEF of a cell at given sizes under its own name, in out/gds, out/cdl and
+    out/lef, and its geometry"""
+    out = Path(out)
     geometry = generate.build(cell, variant, sizes=sizes)
     geometry.name = name
     gds = generate.write_gds(geometry, out / "gds" / f"{name}.gds")
@@ -148,8 +154,8 @@ def build_fold(cell, variant, counts, out=FOLDS_BUILD):
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(cdl.render(cell, variant, sizes=sizes, name=name))
     placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
-    lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
-    return gds, netlist, geometry
+    macro = lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
+    return gds, netlist, macro, geometry
 
 
 @dataclass
@@ -312,18 +318,8 @@ def twin_sizes(cell, variant, kind):
 
 def build_twin(cell, variant, kind, out=TWINS_BUILD):
     """GDS, CDL and LEF of one twin under out/gds, out/cdl and out/lef"""
-    out = Path(out)
     name = twin_name(variant, cell, kind)
-    sizes = twin_sizes(cell, variant, kind)
-    geometry = generate.build(cell, variant, sizes=sizes)
-    geometry.name = name
-    gds = generate.write_gds(geometry, out / "gds" / f"{name}.gds")
-    netlist = out / "cdl" / f"{name}.cdl"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(cdl.render(cell, variant, sizes=sizes, name=name))
-    placement = source.read_placement(source.cell_dir(cell) / "placement.toml")
-    macro = lef.write_macro(gds, placement.ports, out / "lef" / f"{name}.lef")
-    return [gds, netlist, macro]
+    return list(build_sized(cell, variant, twin_sizes(cell, variant, kind), name, out)[:3])
 
 
 def build_twins(out=TWINS_BUILD):

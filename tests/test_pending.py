@@ -25,7 +25,8 @@ def test_rows():
 
 
 def test_signoff_pending_reads():
-    assert "study:sigma:*" in pending.read_rows(ROOT / "signoff" / "pending")
+    rows = pending.read_rows(ROOT / "signoff" / "pending")
+    assert rows and all(rows.values())
 
 
 def test_garbled_line():

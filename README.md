@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), then runs the tests, the fold cases (`make folds`) and `signoff run signoff/odrel.toml`. On a clean clone, `.ci/run` took 15 minutes on eight cores. Of that, making `build/venv` took 38 s, the tests 7 minutes, `make tune-ci` about 2.5 minutes (five candidates at once, 67 to 137 s each), and signoff's runs of the two planted faults (`pdn_rails`, which places and routes a copy of the block, and `worst_corner`, which runs `tests/test_tune.py` on a patched copy) 107 s. `make folds` alone takes about 22 s, `make block` about 75 s and characterisation about 35 s.
+`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), scores a few tuning candidates (`make tune-ci`), draws the minimum-width twins (`make twins`), runs the study bench (`make study`) and writes the datasheets (`make datasheets`), then runs the tests, the fold cases (`make folds`), `signoff run signoff/twins.toml` and `signoff run signoff/odrel.toml`, in that order. On a clean clone, `.ci/run` took 15 minutes on eight cores. Of that, making `build/venv` took 38 s, the tests 7 minutes, `make tune-ci` about 2.5 minutes (five candidates at once, 67 to 137 s each), and signoff's runs of the two planted faults (`pdn_rails`, which places and routes a copy of the block, and `worst_corner`, which runs `tests/test_tune.py` on a patched copy) 107 s. `make folds` alone takes about 22 s, `make block` about 75 s and characterisation about 35 s.
 
 Nothing is installed outside the work tree. The EDA tools and the PDK are taken from the machine (see Tools), and a package that the code imports but `pyproject.toml` does not list fails `tests/test_imports.py`. The makefiles use `build/venv/bin/python` unless `PYTHON` is given, and `make clean` removes the environment with the rest of `build/`.
 
@@ -55,6 +55,8 @@ The command line takes one verb at a time. It runs in the environment that `make
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
 | `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and each region alone at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`), each drawn in a worker pinned to one core; a built case is printed with its placement and a refused one with its reason, each with its node count, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` or when a case is left undecided |
 | `python3 -m odrel tune [CELL ...] [--variant V] [--jobs N] [--candidates N] [--grid ci] [--out DIR]` | the tuning loop (see `doc/tuning.rst`): every candidate in its own folder under `DIR` (default `build/tune/`) and in `DIR/NAME/candidates.csv` as it finishes; a full run then writes `cells/CELL/pareto_VARIANT.csv` and the chosen sizes into `sizes.toml`, and `--grid ci` scores four fixed candidates and writes nothing under `cells/` |
+| `python3 -m odrel twins [--out DIR]` | the minimum-width twins of every cell and variant (`_mw` with 0.36 um nfets, `_mw42` with 0.42 um nfets) as GDS, CDL and LEF under `DIR` (default `build/twins/`); the command fails when they differ from the list in `signoff/twins.toml` |
+| `python3 -m odrel study [--copies N] [--out DIR] [--jobs N] [--pending FILE]` | the study bench (see `doc/study.rst`) on every cell, its twins and the hd neighbours at tt and ss with `N` mismatch copies (default 64), writing `study.csv`, `sigma.csv`, `remeasure.csv` and `compare.md` in `DIR` (default `build/study/`); each miss is printed, and with `--pending` the command fails unless every miss has its own row in `FILE` and every study row there is still missed |
 | `python3 -m odrel block-report [--results DIR] [--out FILE]` | the report of the routed block from the flow's results (default `build/block/results/sky130hd/odrel_check/base`) as reStructuredText (default `doc/block.rst`) |
 | `python3 -m odrel compare [--study DIR] [--out FILE]` | the comparison with the hd cells, written from `study.csv`, `sigma.csv` and `remeasure.csv` in `DIR` (default `build/study/`, where the study bench writes them) to `FILE` (default `reports/compare.md`); a missing file, column, corner, twin or hd neighbour, or a figure that is empty or not a number, ends the run with the file and the subject |
 | `python3 -m odrel datasheets [--out DIR] [--lib DIR] [--lef DIR] [--study FILE] [--sigma FILE]` | one Markdown page per cell, `DIR/NAME.md` (default `build/datasheets/`, and `--out datasheets` writes the committed copy), from the committed `lib/` and `lef/` and from `reports/study.csv` and `reports/sigma.csv` |
@@ -63,11 +65,15 @@ Without a cell name these verbs take every cell in the library, and without `--v
 
 A cell's `placement.toml` may hold more than one placement: the top-level tables are the first, and each `[[placement]]` table after them (with `[[placement.region]]`, `[[placement.strap]]` and so on) is tried in turn. The generator builds the first placement that wires at the asked finger counts, so xor2_1 keeps its 7-site `narrow` placement at one finger and takes the 8-site `wide` one for the folds that the narrow one cannot wire. Every placement has the same regions in the same rows and the same series nodes, because one schematic serves them all. A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts, over every placement, has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Only a proven refusal moves on to the next placement, and the binding groups are searched after the last one is refused. Each option of the program carries a fixed tie-break below one nm of length, taken from a CRC of its item and label, so wirings of equal length are ordered by the program and not by the HiGHS release. Two wirings whose tie-breaks also add up to the same sum are still possible, though unlikely. Width limits depend on the half: a half whose gap staggers its pads at the asked counts has the narrower pfet limit, and `sizes.toml` is checked against it when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
-The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views` and commit the result with the source. `make clean` removes `build/`.
+The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views`, then `make study` and `make commit-study`, and commit the result with the source. The datasheets in `datasheets/` are compared the same way, exactly. `make clean` removes `build/`.
 
 ## Tuning
 
 `make tune` runs the tuning loop on every cell and variant. It searches the finger count (1 to 4) and width of every region with scipy's differential evolution, 120 candidates per cell and variant, and scores each on its own extracted netlist at tt and ss with mismatch (16 copies per corner). The Pareto table goes to `cells/CELL/pareto_VARIANT.csv` and the chosen sizes to `sizes.toml`, after which `make commit-views` writes the views again. `make check` runs `make tune-ci`, which scores the minimum-width version and four fixed candidates of strict xor2_1 end to end. `doc/tuning.rst` describes the bench, the choice and the results.
+
+## Study
+
+`make study` re-measures every cell at its committed sizes beside its two minimum-width twins and the hd cells xor2_1, xnor2_1, xor3_1 and xnor3_1, at tt and ss with 64 mismatch copies, and decides the sigma target with a one-sided F-test at 5 %. A miss, or a figure that strays from the tuning loop's Pareto table, must stand as a row in `signoff/pending`. `make mismatch` runs the same bench with 500 copies into `build/mismatch`, outside CI. `make commit-study` copies the tables and `compare.md` of the last `make study` into `reports/` and writes `datasheets/` from them and from the committed Liberty and LEF. The twins are signed off on their own by `signoff/twins.toml`. `doc/study.rst` describes the bench and its results, and `reports/compare.md` sets each cell beside hd.
 
 ## Using the cells in a block
 
@@ -100,6 +106,8 @@ The LEF gives ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each output, 
 | `cells/` | source of each cell (placements, sizes and schematic) and the tuning loop's Pareto tables |
 | `odrel/` | the Python package |
 | `lef/`, `cdl/`, `lib/`, `verilog/` | committed views, rebuilt and compared in CI |
+| `datasheets/` | one page per cell, rebuilt in CI from the committed views and study tables and compared |
+| `reports/` | the study's tables and the comparison with hd, from `make study` and `make commit-study` |
 | `block/` | the routed block's Verilog, constraints and flow configuration |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest suite |
