@@ -50,10 +50,9 @@ twins: $(INSTALLED)
 study: $(INSTALLED)
 	$(PYTHON) -m odrel study --pending signoff/pending
 
-# The same with 500 copies, outside CI. A 500-copy session of hd xor3_1 holds about 3.8 GB, so
-# four run at once.
+# The same with 500 copies, outside CI
 mismatch: $(INSTALLED)
-	$(PYTHON) -m odrel study --copies 500 --out build/mismatch --jobs 4
+	$(PYTHON) -m odrel study --copies 500 --out build/mismatch
 
 # Datasheets from the committed Liberty, LEF and study tables; CI compares them with datasheets/
 datasheets: $(INSTALLED)

@@ -399,3 +399,21 @@ The tuning loop
      - serious
      - The width variable is a step from 0 to 46 mapped onto the 0.01 um grid between the least width and the limit of its half at the candidate's counts (``tune.candidate_of``), so no width past a limit is offered. Candidates that map onto the same sizes are scored once.
      - ``tests/test_tune.py``: the last step lands on the limit and never 0.01 um past it, and a count change that moves the limit from 0.88 to 0.54 um maps the same step onto the new grid. CI's grid of four candidates simulates each of them (``make tune-ci``).
+
+The study bench
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T10
+     - The plan gave the study 8 min on two cores for 32 cells and 6 hd references. ``make study`` took 597 s on eight cores for 14 subjects. In one 76 s session of strict xor2_1 at tt, loading ``tt_mm`` with 64 copies took 28 s and the two transients on them 39 s, against 8 s for the nominal models and 0.5 s for every nominal edge and state. Sessions of hd xor3_1 took 250 to 311 s. At these rates the 16 cells, their 32 twins and 8 hd subjects come to about 112 sessions and 43 min on eight cores (56 two-input sessions at 90 s and 56 larger ones at 280 s), which does not fit in CI beside the rest.
+     - serious
+     - None yet. The load and the transients grow with the copies, and 64 copies are what the F-test needs to show a sigma ratio of 0.81, so the bench keeps them. The open budget is the row ``study:ci-budget`` in ``signoff/pending``, to be settled before xor3_1 and gt2_1 join the study.
+     - The run of ``make study`` (*The study bench*, The bench), timed by its progress lines.

@@ -68,7 +68,11 @@ worst edge and the opposite edge of the same input and side state on all of
 them. The kit draws mismatch per instance, so the copies are 64 draws.
 ``.option seed`` is 5000 plus the CRC-32 of the subject and corner modulo
 4000. A cell and its twin therefore never share a random stream, which the
-F-test below needs. Running only the worst pair on the copies keeps the
+F-test below needs. A larger sample is loaded 64 copies at a time in the same
+session, each group with the session's seed plus 4000 times its number,
+because ngspice's time to read a netlist grows faster than its instance
+count. One group of 64 copies of xor2_1 took 28 s to read, and 500 copies in
+one netlist were still being read after 500 s. Running only the worst pair on the copies keeps the
 bench inside CI. The run of ``make study`` at 64 copies took 597 s on eight
 cores for 28 sessions: 73 to 110 s for each two-input subject and 250 to 311 s
 for each hd xor3_1 or xnor3_1, whose 24 edges and larger netlist cost the most.

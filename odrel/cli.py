@@ -163,10 +163,14 @@ def study(args):
     must still be missed"""
     from odrel.study import pending, remeasure
 
+    kinds = tuple(args.kinds.split(",")) if args.kinds else remeasure.KINDS
     command = f"python -m odrel study --copies {args.copies}"
-    result = remeasure.run(args.copies, args.out, args.jobs)
+    command += f" --kinds {args.kinds}" if args.kinds else ""
+    result = remeasure.run(args.copies, args.out, args.jobs, kinds=kinds)
     written, misses = remeasure.write(result, command)
-    written.append(compare.write(result.folder, result.folder / "compare.md"))
+    # the report sets each cell beside hd, so a run without them writes the tables only
+    if set(kinds) == set(remeasure.KINDS):
+        written.append(compare.write(result.folder, result.folder / "compare.md"))
     for path in written:
         print(path)
     for key, text in sorted(misses.items()):
@@ -275,6 +279,9 @@ def parser():
     verb.add_argument("--out", default=library.BUILD / "study", metavar="DIR",
                       help="folder of the run (default build/study/)")
     verb.add_argument("--jobs", type=int, metavar="N", help="ngspice sessions at once (default: one per core)")
+    verb.add_argument("--kinds", metavar="KIND,...",
+                      help="measure only these kinds of subject (tuned, twin, twin42, hd, hd_pfet; "
+                           "default all); the comparison report needs all")
     verb.add_argument("--pending", metavar="FILE",
                       help="fail unless the misses are exactly the study rows of FILE")
     verb.set_defaults(run=study)

@@ -239,3 +239,22 @@ def test_remeasure_misses_join_one_subject_and_corner():
     misses = remeasure.remeasure_misses(rows)
     assert list(misses) == ["study:remeasure:a/tt"]
     assert "delay_ps" in misses["study:remeasure:a/tt"] and "sigma_ps" in misses["study:remeasure:a/tt"]
+
+
+def test_copies_are_loaded_in_groups():
+    assert remeasure.groups(64) == [64]
+    assert remeasure.groups(65) == [64, 1]
+    assert remeasure.groups(500) == [64] * 7 + [52]
+    plan = plan_of(copies=130)
+    assert plan.text.count("remcirc") == 3
+    assert "source mismatch2.cir" in plan.text and "source mismatch3.cir" not in plan.text
+    # global copy numbers, local nodes
+    assert "spread0_129 trig v(ina) val=0.9 rise=1 targ v(out1) val=0.9 rise=1" in plan.text
+    assert "spread0_130" not in plan.text
+
+
+@pytest.mark.parametrize("kinds, says", [(("tuned", "nokit"), "nokit"), ((), "none"),
+                                         (("tuned", "hd_pfet"), "hd must be measured")])
+def test_unknown_or_partial_kinds_fail(kinds, says, tmp_path):
+    with pytest.raises(StudyError, match=says):
+        remeasure.run(4, tmp_path, 1, kinds=kinds)

@@ -9,6 +9,7 @@ import re
 import statistics
 import subprocess
 import time
+import tomllib
 import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -17,12 +18,14 @@ from pathlib import Path
 
 from odrel import generate, kit, library, source
 from odrel.fabric import rules
+from odrel.study import sigma
 from odrel.study.errors import StudyError
 from odrel.views import cdl, lef
 
 STUDY = library.BUILD / "study"
 CONFIG = Path("signoff") / "study.toml"
 COPIES = 64
+GROUP = 64
 
 
 @dataclass(frozen=True)
@@ -72,6 +75,9 @@ HVT = "sky130_fd_pr__pfet_01v8_hvt"
 SVT = "sky130_fd_pr__pfet_01v8"
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+KINDS = ("tuned", "twin", "twin42", "hd", "hd_pfet")
 
 
 @dataclass(frozen=True)
@@ -213,8 +219,6 @@ def delay_measure(label, edge, vdd, out):
 @dataclass
 class Session:
     text: str
-    nominal: str
-    mismatch: str
     edges: list
     states: list
     copies: int
@@ -261,17 +265,28 @@ def session(subject, netlist, corner, load, copies, seed):
                   "end"]
     lines.append("echo pick = $pair")
 
-    # the worst pair on the mismatch copies
-    lines.append("source mismatch.cir")
-    for pair in range(len(found) // 2):
-        lines.append(f"if $pair = {pair}")
-        for index in (2 * pair, 2 * pair + 1):
-            lines += sources(subject.base, found[index], vdd, ramp) + transient(corner)
-            lines += [delay_measure(f"spread{index}_{copy}", found[index], vdd, f"out{copy}")
-                      for copy in range(copies)]
-        lines.append("end")
+    # the worst pair on the mismatch copies, one group of copies at a time
+    first = 0
+    for group, size in enumerate(groups(copies)):
+        lines += ["remcirc", f"source mismatch{group}.cir"]
+        for pair in range(len(found) // 2):
+            lines.append(f"if $pair = {pair}")
+            for index in (2 * pair, 2 * pair + 1):
+                lines += sources(subject.base, found[index], vdd, ramp) + transient(corner)
+                lines += [delay_measure(f"spread{index}_{first + copy}", found[index], vdd,
+                                        f"out{copy}") for copy in range(size)]
+            lines.append("end")
+        first += size
     lines += ["quit", ".endc", ".end"]
-    return Session("\n".join(lines) + "\n", "", "", found, every, copies, seed)
+    return Session("\n".join(lines) + "\n", found, every, copies, seed)
+
+
+def groups(copies):
+    """Sizes of the groups of mismatch copies that a session loads one after another. ngspice's
+    time to read a netlist grows faster than its instance count (28 s for 64 copies of xor2_1,
+    over 500 s for 500), so a large sample is drawn 64 copies at a time. Group n takes the
+    session's seed plus n times SEED_SPAN, so no two sessions share a seed."""
+    return [min(GROUP, copies - start) for start in range(0, copies, GROUP)]
 
 
 # running and reading
@@ -390,7 +405,9 @@ def measure(task):
     seed = seed_of(subject, corner_name)
     plan = session(subject, netlist, corner, load, copies, seed)
     (folder / "nominal.cir").write_text(circuit(subject, netlist, corner, load))
-    (folder / "mismatch.cir").write_text(circuit(subject, netlist, corner, load, copies, seed))
+    for group, size in enumerate(groups(copies)):
+        (folder / f"mismatch{group}.cir").write_text(
+            circuit(subject, netlist, corner, load, size, seed + SEED_SPAN * group))
     text, status = run_ngspice(folder, plan.text)
     if status:
         first = next((line for line in text.splitlines() if line.lower().startswith("error")),
@@ -417,13 +434,6 @@ def hd_load_ff():
 
 
 # building and extraction
-
-def lef_area(path):
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), flags=re.M)
-    if not match:
-        raise StudyError(f"{path}: no SIZE line")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
-
 
 def hd_lef():
     return kit.root() / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
@@ -455,14 +465,12 @@ def build(chosen, folder):
         else:
             areas[subject.name] = hd_area(subject.cell)
             continue
-        areas[subject.name] = lef_area(path)
+        areas[subject.name] = library.lef_area(path)
     return areas
 
 
 def configured(config=CONFIG):
     """The subjects that the study's signoff configuration extracts"""
-    import tomllib
-
     data = tomllib.loads((source.ROOT / config).read_text())
     return (list(data.get("library", {}).get("cells", []))
             + [entry["name"] for entry in data.get("cell", [])])
@@ -510,19 +518,25 @@ class Study:
     copies: int = COPIES
 
 
-def run(copies=COPIES, folder=STUDY, jobs=None, progress=print, cells=None):
+def run(copies=COPIES, folder=STUDY, jobs=None, progress=print, cells=None, kinds=KINDS):
     folder = Path(folder).resolve()
     jobs = jobs or len(os.sched_getaffinity(0))
-    chosen = subjects(cells)
+    unknown = sorted(set(kinds) - set(KINDS))
+    if unknown or not kinds:
+        raise StudyError(f"subject kinds {', '.join(unknown) or 'none'}: the kinds are {', '.join(KINDS)}")
+    if "hd_pfet" in kinds and "hd" not in kinds:
+        raise StudyError("the hd_pfet subjects are made from the hd netlists, so hd must be measured too")
+    chosen = [subject for subject in subjects(cells) if subject.kind in kinds]
     listed = configured()
-    ours = [subject.name for subject in chosen if subject.kind not in ("hd_pfet",)]
-    missing = sorted(set(ours) - set(listed))
+    extracted_names = [subject.name for subject in chosen if subject.kind != "hd_pfet"]
+    missing = sorted(set(extracted_names) - set(listed))
     if missing:
         raise StudyError(f"{CONFIG} does not extract {', '.join(missing)}")
     areas = build(chosen, folder)
-    extracted = extract(ours, folder, jobs)
-    for cell in HD:
-        pfet_netlist(extracted, cell, extracted)
+    extracted = extract(extracted_names, folder, jobs)
+    if "hd_pfet" in kinds:
+        for cell in HD:
+            pfet_netlist(extracted, cell, extracted)
     load = hd_load_ff()
     tasks = [(subject, extracted / f"{subject.name}.spice", corner, load, copies,
               areas[subject.name], folder / "runs" / subject.name / corner)
@@ -703,15 +717,14 @@ def remeasure_misses(rows):
 
 def write(study, command):
     """study.csv, sigma.csv and remeasure.csv in the study's folder, and the misses"""
-    from odrel.study import sigma
-
     header = (f"Generated by {command}; {study.copies} mismatch copies, seeds "
-              f"{SEED_BASE} + CRC-32 of subject/corner mod {SEED_SPAN}")
+              f"{SEED_BASE} + CRC-32 of subject/corner mod {SEED_SPAN}, plus {SEED_SPAN} for each "
+              f"further group of {GROUP} copies")
     folder = study.folder
     targets_rows, misses = targets(study.figures, sigma.f_test)
-    loop_rows_ = against_loop(study.figures, sigma.band)
-    misses.update(remeasure_misses(loop_rows_))
+    beside_loop = against_loop(study.figures, sigma.band)
+    misses.update(remeasure_misses(beside_loop))
     written = [write_csv(folder / "study.csv", header, STUDY_COLUMNS, study_rows(study)),
                write_csv(folder / "sigma.csv", header, SIGMA_COLUMNS, targets_rows),
-               write_csv(folder / "remeasure.csv", header, REMEASURE_COLUMNS, loop_rows_)]
+               write_csv(folder / "remeasure.csv", header, REMEASURE_COLUMNS, beside_loop)]
     return written, misses

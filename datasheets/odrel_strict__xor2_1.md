@@ -35,7 +35,7 @@ Figures at 40 ps input slew and 8 fF load, a grid point of the Liberty tables an
 | tt (25 C, 1.80 V) | 0.330 | 5.46 | 10.84 | met, F = 3.94 above 1.52 |
 | ss (100 C, 1.60 V) | 2.27 | 10.53 | 15.80 | met, F = 2.25 above 1.52 |
 
-Leakage is cell_leakage_power, the mean over the input states (make liberty, lib/odrel_strict__tt_025C_1v80.lib and lib/odrel_strict__ss_100C_1v60.lib). Sigma is the spread of the worst arc's delay over 64 mismatch copies, and the twin is odrel_strict__xor2_1_mw, with every region at one finger of the least width (python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, reports/study.csv). The target is met when a one-sided F-test at the 5 % level finds our variance below the twin's (python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, reports/sigma.csv).
+Leakage is cell_leakage_power, the mean over the input states (make liberty, lib/odrel_strict__tt_025C_1v80.lib and lib/odrel_strict__ss_100C_1v60.lib). Sigma is the spread of the worst arc's delay over 64 mismatch copies, and the twin is odrel_strict__xor2_1_mw, with every region at one finger of the least width (python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, plus 4000 for each further group of 64 copies, reports/study.csv). The target is met when a one-sided F-test at the 5 % level finds our variance below the twin's (python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, plus 4000 for each further group of 64 copies, reports/sigma.csv).
 
 ## Beside sky130_fd_sc_hd__xor2_1
 
@@ -48,4 +48,4 @@ Leakage is cell_leakage_power, the mean over the input states (make liberty, lib
 | sky130_fd_sc_hd__xor2_1 | ss | 8.76 | 391.8 | 21.1 | 0.0150 | 8.28 |
 | sky130_fd_sc_hd__xor2_1_pfet | ss | 8.76 | 292.8 | 21.4 | 2.62 | 5.02 |
 
-Worst-arc delay at 50 ps input slew and 9.208 fF load, supply energy per output transition and leakage of the nominal copy, each from the study bench. The `_pfet` row is the hd netlist with pfet_01v8 in place of pfet_01v8_hvt at the same sizes. Source: python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, reports/study.csv.
+Worst-arc delay at 50 ps input slew and 9.208 fF load, supply energy per output transition and leakage of the nominal copy, each from the study bench. The `_pfet` row is the hd netlist with pfet_01v8 in place of pfet_01v8_hvt at the same sizes. Source: python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 of subject/corner mod 4000, plus 4000 for each further group of 64 copies, reports/study.csv.
