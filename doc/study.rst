@@ -6,8 +6,8 @@ die to die than the same circuit drawn at the least widths, and how does it
 stand beside the kit's own cell? ``python -m odrel study`` (``make study``)
 measures every cell of the library in both variants at its committed sizes,
 its two minimum-width twins, and the hd cells xor2_1, xnor2_1, xor3_1 and
-xnor3_1, each at tt (25 C, 1.80 V) and ss (100 C, 1.60 V). The bench lives in
-``odrel/study/`` and imports nothing of the tuning loop or the
+xnor3_1, each at tt (25 C, 1.80 V) and ss (100 C, 1.60 V). The bench,
+``odrel/study/remeasure.py``, imports nothing of the tuning loop or the
 characteriser. It has its own decks, its own sources and measures and its
 own reader of ngspice's output, so a slip in the loop's bench cannot hide in
 both.
@@ -127,8 +127,56 @@ gates nothing.
 The relaxed cell meets the target at ss by a narrow margin (F = 1.53 against
 1.52). Its twin and the strict twin are the same layout, and their two
 samples gave 14.99 and 15.80 ps at ss, which shows how far 64 draws move a
-sigma. ``make mismatch`` runs the same study with 500 copies into
-``build/mismatch/``, where the critical ratio falls to about 1.16.
+sigma.
+
+``make mismatch`` runs the same study with 500 copies into
+``build/mismatch/``, where the critical ratio falls to 1.16. It has been run
+once, on our subjects only, as ``python -m odrel study --copies 500 --out
+build/mismatch --kinds tuned,twin,twin42``. Its 12 sessions took 1231 to
+1475 s each, eight at a time, and its tables are kept in
+``reports/mismatch/``. Every target is met there too. The hd subjects have
+not been run at 500 copies.
+
+.. list-table:: Worst-arc delay sigma (ps), 500 copies (``reports/mismatch/sigma.csv``)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tuned
+     - twin
+     - F (critical 1.16)
+     - 0.42 um twin
+   * - strict xor2_1
+     - tt
+     - 6.84
+     - 9.61
+     - 1.98, met
+     - 10.80
+   * - strict xor2_1
+     - ss
+     - 12.11
+     - 14.86
+     - 1.50, met
+     - 17.50
+   * - relaxed xor2_1
+     - tt
+     - 6.68
+     - 9.85
+     - 2.17, met
+     - 11.37
+   * - relaxed xor2_1
+     - ss
+     - 13.11
+     - 15.39
+     - 1.38, met
+     - 17.25
+
+At 500 copies the sigmas of the tuned cells lie within 2 % of the loop's
+16-copy figures at tt. The strict ss sigma of 12.11 ps is 0.79 of the loop's
+15.40 ps, inside the band of 0.67 to 1.81 for 500 and 16 copies. The 64-copy
+sample of strict xor2_1 at tt (5.46 ps) was low against the 500-copy figure
+(6.84 ps), a ratio of 0.80, which is inside the 1 % band of 0.77 to 1.25 for
+64 and 500 copies as well.
 
 Against the tuning loop
 -----------------------

@@ -73,7 +73,7 @@ The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off c
 
 ## Study
 
-`make study` re-measures every cell at its committed sizes beside its two minimum-width twins and the hd cells xor2_1, xnor2_1, xor3_1 and xnor3_1, at tt and ss with 64 mismatch copies, and decides the sigma target with a one-sided F-test at 5 %. A miss, or a figure that strays from the tuning loop's Pareto table, must stand as a row in `signoff/pending`. `make mismatch` runs the same bench with 500 copies into `build/mismatch`, outside CI. `make commit-study` copies the tables and `compare.md` of the last `make study` into `reports/` and writes `datasheets/` from them and from the committed Liberty and LEF. The twins are signed off on their own by `signoff/twins.toml`. `doc/study.rst` describes the bench and its results, and `reports/compare.md` sets each cell beside hd.
+`make study` re-measures every cell at its committed sizes beside its two minimum-width twins and the hd cells xor2_1, xnor2_1, xor3_1 and xnor3_1, at tt and ss with 64 mismatch copies, and decides the sigma target with a one-sided F-test at 5 %. A miss, or a figure that strays from the tuning loop's Pareto table, must stand as a row in `signoff/pending`. `make mismatch` runs the same bench with 500 copies into `build/mismatch`, outside CI. Its one run so far covered the tuned cells and their twins, and its tables are kept in `reports/mismatch/`. `make commit-study` copies the tables and `compare.md` of the last `make study` into `reports/` and writes `datasheets/` from them and from the committed Liberty and LEF. The twins are signed off on their own by `signoff/twins.toml`. `doc/study.rst` describes the bench and its results, and `reports/compare.md` sets each cell beside hd.
 
 ## Using the cells in a block
 
