@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from odrel import block, characterize, kit, library, licon9, logic, source, tune
+from odrel import block, characterize, endpads, kit, library, licon9, logic, pads, source, tune
 from odrel.fabric import rules
 from odrel.generate import PlacementError
 from odrel.source import SourceError
@@ -16,7 +16,7 @@ from odrel.views.liberty import LibertyError
 
 ERRORS = (SourceError, PlacementError, kit.KitError, LefError, licon9.Licon9Error,
           characterize.CharacterizeError, LibertyError, logic.FunctionError, block.BlockError,
-          tune.TuneError, StudyError, datasheet.DatasheetError)
+          tune.TuneError, StudyError, datasheet.DatasheetError, pads.PadError)
 
 
 def targets(cells, variant):
@@ -126,6 +126,14 @@ def tune_cells(args):
         tune.write_front(front, results, twin, header)
         print(front)
         print(tune.write_sizes(cell, variant, chosen.candidate))
+
+
+def end_pads(args):
+    for line in endpads.report(args.cell):
+        print(line)
+    if args.search:
+        for line in endpads.search(args.cell):
+            print(line)
 
 
 def block_report(args):
@@ -239,6 +247,12 @@ def parser():
     verb.add_argument("--out", default=tune.TUNE, metavar="DIR",
                       help="folder of the run folders and tables (default build/tune/)")
     verb.set_defaults(run=tune_cells)
+
+    verb = verbs.add_parser("endpads", help="fit the strict variant's end pads to a cell's placements")
+    verb.add_argument("cell")
+    verb.add_argument("--search", action="store_true",
+                      help="also move each region's first column and chain direction")
+    verb.set_defaults(run=end_pads)
 
     verb = verbs.add_parser("block-report", help="write doc/block.rst from the routed block of make block")
     verb.add_argument("--results", default=block.RESULTS, metavar="DIR",

@@ -656,6 +656,49 @@ class Builder:
         for step in steps:
             step()
 
+    def end_floors(self):
+        """Least pad licon bottom on each line beside an nfet column with a contact (li.3 to the
+        contact's lowest licon) or with a drain strap that the placement lists (li.3 to the
+        strap's mcon at the lowest strap height)"""
+        uses = defaultdict(int)
+        for net, _ in self.columns.values():
+            uses[net] += 1
+        for net, _ in self.gates.values():
+            uses[net] += 1
+        for strap in self.placement.straps:
+            uses[strap.net] += 1
+        for port in self.placement.pins:
+            uses[port] += 1
+        strapped = {(strap.half, strap.net, name) for strap in self.placement.straps
+                    for name in strap.at}
+        floors = {}
+        for (half, row, column), (net, region) in self.columns.items():
+            if row != "n" or (net not in source.RAILS and uses[net] < 2):
+                continue
+            floor = rules.FLOOR_CONTACT
+            if (half, net, region.name) in strapped:
+                floor = rules.FLOOR_STRAP
+            for line in (column - 1, column):
+                floors[(half, line)] = max(floors.get((half, line), 0), floor)
+        return floors
+
+    def find_end_pads(self):
+        """Levels and gaps of the strict variant's end pads at the drawn widths"""
+        n_top, p_bottom = {}, {}
+        for region in self.folded.regions:
+            bottom, top = self.diff_span(region)
+            if region.row == "n":
+                n_top[region.half] = max(n_top.get(region.half, 0), top)
+            else:
+                p_bottom[region.half] = min(p_bottom.get(region.half, H), bottom)
+
+        def status(half, row, line):
+            kind, _ = self.status(half, row, line)
+            return kind or ""
+
+        gates = {key: net for key, (net, _) in self.gates.items()}
+        return padding.end_pads(gates, self.sites, status, self.end_floors(), n_top, p_bottom)
+
     def find_pads(self):
         segments = padding.segments({key: net for key, (net, _) in self.gates.items()}, self.sites)
         self.pad_sites = padding.sites_of(segments, {pad.net: pad.half

@@ -257,3 +257,222 @@ PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 
 # allowed strap heights of a half in nm from its VGND edge -> rule
 HEIGHTS = _strap_heights()
+
+
+# strict variant: every contacted line ends at its own pad, on level N1 or N2 for nfet
+# segments and P for pfet segments, in lower-half nm from the VGND edge
+
+class GapError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class GapLine:
+    """One line position of a half's gap: what each row holds there (gate, dummy, empty or ''),
+    the level of its nfet segment's pad ('N1', 'N2' or ''), whether a pfet segment ends in a
+    pad here, the net on the line, and the least pad licon bottom that li.3 to the contacts
+    and straps beside it allows"""
+    n: str = ""
+    p: str = ""
+    level: str = ""
+    p_pad: bool = False
+    net: str = ""
+    floor: int = 0
+
+
+@dataclass(frozen=True)
+class Bound:
+    value: int
+    rule: str
+    line: int = None
+
+
+@dataclass(frozen=True)
+class GapHeights:
+    n1: Bound
+    n2: Bound
+    p: Bound
+    pdiff: Bound
+
+
+PAD_OVER = nm(v("poly_enclose_licon_dir"))
+PAD_SPAN = nm(PAD_H)
+LICON_NM = nm(LICON)
+STAGGER_NM = nm(PAD_STAGGER)
+SAME_LINE = PAD_SPAN + nm(v("poly_space"))
+LEVEL_GRID = 5
+PCON_NDIFF = nm(v("pcon_ndiff_space"))
+PAST_LICON = nm(v("pcon_psdm_space")) + nm(v("implant_enclose_diff"))
+GATE_BELOW_PAD = nm(v("poly_space")) + nm(v("poly_endcap"))
+NSDM_DIFF_TOP = nm(v("nsdm_top") - v("implant_enclose_diff"))
+NWELL_DIFF_TOP = nm(NWELL_Y - v("ndiff_nwell_space"))
+PDIFF_FLOOR = max((nm(NWELL_Y + v("nwell_enclose_pdiff")), "difftap.8"),
+                  (nm(v("psdm_bottom") + v("implant_enclose_diff")), "psd.5a at the hd psdm edge"))
+
+# lowest pad licon beside a contact column, whose lowest licon sits li.3 above the rail li1,
+# and beside a drain strap at the lowest strap height
+CONTACT_LI_TOP = nm(LI_FLOOR) + 2 * nm(LI_OVER) + LICON_NM
+STRAP_LI_TOP = nm(STRAP_N) + nm(MCON) // 2
+FLOOR_CONTACT = CONTACT_LI_TOP + nm(v("li_space")) + nm(LI_OVER)
+FLOOR_STRAP = STRAP_LI_TOP + nm(v("li_space")) + nm(LI_OVER)
+
+
+def _up(value):
+    return -(-value // LEVEL_GRID) * LEVEL_GRID
+
+
+def _most(bounds):
+    return max(bounds, key=lambda bound: bound.value)
+
+
+def check_gap_lines(lines):
+    """Refuse pads that no level can separate: two adjacent pads at one level, or a P pad on an
+    N2 line"""
+    for line, here in sorted(lines.items()):
+        if here.level not in ("", "N1", "N2"):
+            raise GapError(f"net {here.net}: '{here.level}' on line {line} is no nfet pad level "
+                           f"(N1 or N2)")
+        if here.p_pad and here.level == "N2":
+            raise GapError(f"net {here.net}: a P pad on line {line} above its N2 pad leaves less "
+                           f"than the two least finger widths")
+        after = lines.get(line + 1)
+        if after is None:
+            continue
+        if here.level and here.level == after.level:
+            raise GapError(f"nets {here.net} and {after.net}: pads on adjacent lines {line} and "
+                           f"{line + 1} at one level {here.level} break poly.2")
+        if here.p_pad and after.p_pad:
+            raise GapError(f"nets {here.net} and {after.net}: P pads on adjacent lines {line} and "
+                           f"{line + 1} break poly.2, so one of them takes the other gap")
+
+
+def _n1_least(t, lines):
+    bounds = [Bound(t + PCON_NDIFF, "licon.14")]
+    for line, here in lines.items():
+        if here.level == "N1" and here.floor:
+            bounds.append(Bound(here.floor, "li.3 beside a contact or strap", line))
+    return _most(bounds)
+
+
+def _n2_least(n1, lines):
+    bounds = [Bound(n1 + STAGGER_NM, "poly.2 corner to corner with N1")]
+    for line, here in lines.items():
+        if here.level == "N2" and here.floor:
+            bounds.append(Bound(here.floor, "li.3 beside a contact or strap", line))
+    return _most(bounds)
+
+
+def _p_least(t, lines, level):
+    bounds = [Bound(t + PCON_NDIFF, "licon.14")]
+    for line, here in lines.items():
+        if not here.p_pad:
+            continue
+        if here.level == "N1":
+            bounds.append(Bound(level["N1"] + SAME_LINE, "poly.2 along the line to N1", line))
+        for side in (line - 1, line + 1):
+            other = lines.get(side)
+            if other and other.level:
+                bounds.append(Bound(level[other.level] + STAGGER_NM,
+                                    f"poly.2 corner to corner with {other.level}", line))
+        if here.n == "dummy":
+            bounds.append(Bound(t + PAD_OVER + nm(v("poly_space")), "poly.2 to the nfet dummy", line))
+        elif here.n == "empty":
+            bounds.append(Bound(t + PAD_OVER + nm(v("poly_diff_space")), "poly.4", line))
+        if here.floor:
+            bounds.append(Bound(here.floor, "li.3 beside a contact or strap", line))
+    return _most(bounds)
+
+
+def _pdiff_least(lines, level):
+    bounds = [Bound(value, rule) for value, rule in (PDIFF_FLOOR,)]
+    for name in ("N1", "N2", "P"):
+        if name in level:
+            bounds.append(Bound(level[name] + LICON_NM + PAST_LICON, f"licon.9 and psd.5a above {name}"))
+    for line, here in lines.items():
+        if not here.level:
+            continue
+        top = level[here.level] + LICON_NM + PAD_OVER
+        if here.p == "gate" and not here.p_pad:
+            bounds.append(Bound(top + GATE_BELOW_PAD, f"poly.2 and poly.8 above {here.level}", line))
+        elif here.p == "dummy":
+            bounds.append(Bound(top + nm(v("poly_space")), f"poly.2 to the pfet dummy above {here.level}",
+                                line))
+        elif here.p == "empty":
+            bounds.append(Bound(top + nm(v("poly_diff_space")), f"poly.4 above {here.level}", line))
+    return _most(bounds)
+
+
+def _used(lines):
+    used = {here.level for here in lines.values() if here.level}
+    if any(here.p_pad for here in lines.values()):
+        used.add("P")
+    return used
+
+
+def gap_heights(t, lines):
+    """The least licon bottom of each level of a strict gap, on the 5 nm grid, and the least
+    p-diffusion bottom that the pads and cut lines leave, each with its rule, for an
+    n-diffusion top at t (nm)"""
+    check_gap_lines(lines)
+    used = _used(lines)
+    n1 = _n1_least(t, lines)
+    n1 = Bound(_up(n1.value), n1.rule, n1.line)
+    n2 = _n2_least(n1.value, lines)
+    n2 = Bound(_up(n2.value), n2.rule, n2.line)
+    level = {"N1": n1.value, "N2": n2.value}
+    p = _p_least(t, lines, level)
+    p = Bound(_up(p.value), p.rule, p.line)
+    level["P"] = p.value
+    pdiff = _pdiff_least(lines, {name: level[name] for name in used})
+    return GapHeights(n1=n1, n2=n2, p=p, pdiff=pdiff)
+
+
+def check_gap(t, lines, n1, n2, p, pdiff_bottom):
+    """Refuse drawn heights (licon bottoms and the p-diffusion bottom, nm) that come closer
+    than the strict gap allows"""
+    check_gap_lines(lines)
+    if t > min(NSDM_DIFF_TOP, NWELL_DIFF_TOP):
+        raise GapError(f"n-diffusion top {t / 1000} um is past nsdm.5a at the hd nsdm edge")
+    used = _used(lines)
+    drawn = {"N1": n1, "N2": n2, "P": p}
+    missing = [name for name in sorted(used) if drawn[name] is None]
+    if missing:
+        raise GapError(f"no height given for level {', '.join(missing)}")
+    level = {name: drawn[name] for name in used}
+    for name, least in (("N1", lambda: _n1_least(t, lines)), ("N2", lambda: _n2_least(n1, lines)),
+                        ("P", lambda: _p_least(t, lines, level))):
+        if name in used and drawn[name] < least().value:
+            bound = least()
+            raise GapError(f"{name} licon at {drawn[name] / 1000} um is below the "
+                           f"{bound.value / 1000} um that {bound.rule} allows")
+    least = _pdiff_least(lines, level)
+    if pdiff_bottom < least.value:
+        raise GapError(f"p-diffusion from {pdiff_bottom / 1000} um is below the "
+                       f"{least.value / 1000} um that {least.rule} allows")
+
+
+def strict_limits(lines_of_half):
+    """Widest nfet finger with pfets at their least width, and widest pfet finger with nfets
+    at theirs, for a strict half whose gap holds these lines"""
+    least_n, least_p = nm(v("nfet_width_min")), nm(v("pfet_width_min"))
+    bottom, top = nm(DIFF_N_BOTTOM), nm(DIFF_P_TOP)
+
+    def fits(n_width, p_width):
+        t = bottom + n_width
+        if t > min(NSDM_DIFF_TOP, NWELL_DIFF_TOP):
+            return False
+        return gap_heights(t, lines_of_half).pdiff.value <= top - p_width
+
+    if not fits(least_n, least_p):
+        least = gap_heights(bottom + least_n, lines_of_half).pdiff
+        raise GapError(f"even the least fingers do not fit: p-diffusion from {least.value / 1000} "
+                       f"um ({least.rule}) leaves {(top - least.value) / 1000} um for a pfet")
+    n_width = least_n
+    while fits(n_width + 10, least_p):
+        n_width += 10
+    p_width = least_p
+    while fits(least_n, p_width + 10):
+        p_width += 10
+    return Limits(variant="strict", ndiff_top=round((bottom + n_width) / 1000, 4),
+                  pdiff_bottom=round((top - p_width) / 1000, 4), nfet_max=n_width / 1000,
+                  pfet_max=p_width / 1000, nfet_min=v("nfet_width_min"), pfet_min=v("pfet_width_min"))
