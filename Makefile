@@ -83,9 +83,11 @@ block: $(INSTALLED)
 tune: $(INSTALLED)
 	$(PYTHON) -m odrel tune
 
-# Four candidates of strict xor2_1 and its minimum-width version, end to end, under build/
+# The CI grid of both variants of xor2_1 and their minimum-width versions, end to end, under
+# build/. In strict the folded candidates of the grid map onto one finger, the only count that
+# builds there, so they collapse into one.
 tune-ci: $(INSTALLED)
-	$(PYTHON) -m odrel tune xor2_1 --variant strict --grid ci --out build/tune-ci
+	$(PYTHON) -m odrel tune xor2_1 --grid ci --out build/tune-ci
 
 commit-views: liberty
 	$(PYTHON) -m odrel views --out .

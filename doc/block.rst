@@ -39,7 +39,7 @@ are those of clock tree synthesis.
      - ``sky130_fd_sc_hd__dfxtp_1``
      - 19
    * - port and clock buffers
-     - ``sky130_fd_sc_hd__clkbuf_1`` (1), ``sky130_fd_sc_hd__clkbuf_4`` (3), ``sky130_fd_sc_hd__clkdlybuf4s50_1`` (19)
+     - ``sky130_fd_sc_hd__clkbuf_4`` (3), ``sky130_fd_sc_hd__clkdlybuf4s50_1`` (19), ``sky130_fd_sc_hd__clkinv_2`` (1)
      - 23
    * - other logic
      - ``sky130_fd_sc_hd__inv_1`` (2), ``sky130_fd_sc_hd__nor2_1`` (1), ``sky130_fd_sc_hd__o32ai_2`` (1)
@@ -48,14 +48,14 @@ are those of clock tree synthesis.
      - ``sky130_fd_sc_hd__tapvpwrvgnd_1``
      - 27
    * - fill and decap
-     - ``sky130_fd_sc_hd__fill_1`` (38), ``sky130_fd_sc_hd__fill_2`` (31), ``sky130_fd_sc_hd__fill_4`` (37), ``sky130_fd_sc_hd__fill_8`` (98)
-     - 204
+     - ``sky130_fd_sc_hd__fill_1`` (37), ``sky130_fd_sc_hd__fill_2`` (27), ``sky130_fd_sc_hd__fill_4`` (22), ``sky130_fd_sc_hd__fill_8`` (96)
+     - 182
 
 Area
 ----
 
 The cell area counts every instance apart from fill, decap and tap cells, and it takes
-up 38.1 % of the core.
+up 43.1 % of the core.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +71,10 @@ up 38.1 % of the core.
      - 2142.05
    * - cells
      -
-     - 817.03
+     - 923.39
    * - Odrel cells
      -
-     - 192.68
+     - 297.79
 
 Rows and abutment
 -----------------
@@ -83,14 +83,14 @@ The floorplan holds 8 odrel_dh rows (MX and R0) and 16 unithd rows (MX and R0). 
 11 of our 11 cells sit on the origin of an odrel_dh row.
 
 An edge of one of our cells touches another cell when that cell's opposite edge lies on
-the same x and the two overlap in y. Of the 22 left and right edges, 22
-touch an hd cell (10 of them a logic cell or flip-flop rather than fill or a
-tap), 0 touch another of our cells and 0 touch no cell.
+the same x and the two overlap in y. Of the 22 left and right edges, 18
+touch an hd cell (8 of them a logic cell or flip-flop rather than fill or a
+tap), 4 touch another of our cells and 0 touch no cell.
 
 Timing at tt
 ------------
 
-The clock (clk) has a period of 4 ns. The worst setup slack is 2.154 ns (at ``gt``)
-and the worst hold slack is 0.445 ns (at ``p3$_DFF_P_/D``). The worst setup path
+The clock (clk) has a period of 4 ns. The worst setup slack is 2.129 ns (at ``gt``)
+and the worst hold slack is 0.490 ns (at ``p3$_DFF_P_/D``). The worst setup path
 through our cells runs from ``d_q[0]$_DFF_P_/Q`` to ``p8$_DFF_P_/D`` through
-3 of them, with a slack of 2.975 ns.
+3 of them, with a slack of 2.761 ns.

@@ -48,7 +48,7 @@ First reading
      - The height budget was counted from the rail edge. The strict band as first written never bound, because licon.14 already kept diffusion off the nearest track, and both variants gave the same limits.
      - serious
      - Heights are counted from the cell edge. The strict band is the pad's met1 track together with the track on each side of it.
-     - ``tests/test_rules.py`` checks the maxima (strict nfet 0.54 um and pfet 0.88 um, relaxed 0.65 and 0.97 um) and refuses a width 0.01 um past each. The regularity check of the band comes with the regularity checker, which is not built yet.
+     - The band itself was later dropped (R16). ``tests/test_rules.py`` checks the maxima (relaxed nfet 0.65 um and pfet 0.97 um, and the strict frame before its end pads, 0.65 and 1.00 um) and refuses a width 0.01 um past each. ``tests/test_endpads.py`` checks the limits that the end pads give a strict half.
    * - R6
      - Source and drain li1 on site edges and pad li1 on lines are only 0.06 um apart (li.3 needs 0.17 um). A drain net from nfet to pfet then cannot pass a padded line in li1.
      - serious
@@ -88,7 +88,7 @@ First reading
      - Every tuning candidate loads tt_mm and ss_mm (16 s) before its first transient. 80 candidates took 31 to 51 min per cell on two cores, and the 8 candidates of CI did not finish a first generation.
      - serious
      - 16 mismatch copies share one netlist, popsize is set and 120 candidates run from ``make tune`` only. CI runs a reduced-grid loop, and the optimizer is tested on a synthetic objective.
-     - ``tests/test_tune.py`` (``test_search_keeps_to_its_budget``, ``test_search_finds_a_known_optimum`` on a synthetic objective) and ``make tune-ci`` in CI, which scores five candidates end to end.
+     - ``tests/test_tune.py`` (``test_search_keeps_to_its_budget``, ``test_search_finds_a_known_optimum`` on a synthetic objective) and ``make tune-ci`` in CI, which scores the CI grid of both variants end to end (five candidates in relaxed, three in strict).
    * - R14
      - The loop extracts RC, while signoff extraction writes C only by default and comes out 9 to 14 % faster. The loop and Liberty would disagree.
      - minor
@@ -124,8 +124,8 @@ the fix column gives the reason.
    * - S2
      - Input pads sit in the middle of their lines, while the requirement asks for them at the line ends.
      - serious
-     - Open. Cutting every line in the gap and joining its nfet and pfet pads in li1 takes two stacked pads per line (about 0.87 um). Pads on adjacent lines would then have to be staggered, and a 2.72 um half has no room left for the diffusion of a complementary gate. The first cells keep one pad on a line through both rows, placed between the rows and not over a channel.
-     - Listed in ``signoff/pending`` as ``fabric:pad-at-line-end`` until the frame is redrawn.
+     - The strict variant now cuts every gate line in its gap and ends each segment in its own pad, on levels N1 and N2 for nfets and P for pfets (doc/fabric.rst, End pads of the strict variant). The relaxed variant keeps pads between the rows, as the MIN AREA template allows. Strict xor2_1 takes its own placement, ``ends``, at 13 sites.
+     - ``tests/test_endpads.py`` (the gap heights against the plan's arithmetic, adjacent pads at one level refused, N1 and N2 built, a P pad on an N2 line refused, the search and its refusals). signoff drc, lvs, pex, lef, original, abutment and logic of odrel_strict__xor2_1 in ``signoff/odrel.toml``.
    * - S3
      - Because of the empty position at each region edge, an end gate has its nearest neighbour at 0.92 um while a middle gate has one at 0.46 um.
      - moderate
@@ -179,9 +179,8 @@ flow's power grid rather than in the cells.
 Review of the fabric revision
 -----------------------------
 
-Rows of the review of the fabric revision that the folding of regions
-answers. The rows on the strict end pads (R16, R18 and R19) are open with
-the row ``fabric:pad-at-line-end``.
+Rows of the review of the fabric revision that the folding of regions and the
+strict end pads answer.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +191,21 @@ the row ``fabric:pad-at-line-end``.
      - severity
      - fix or reason for none
      - covered by
+   * - R16
+     - With pads at line ends, the three-track band of R5 leaves less than 0.78 um (nfet 0.36 plus pfet 0.42) for a strict half.
+     - serious
+     - The band is gone from both variants. The requirement as written, no diffusion under the met1 track nearest a poly contact, holds by itself, because that track's far edge is 0.24 um from the licon centre and licon.14, or licon.9 with psd.5a, keeps diffusion 0.275 um or more away. ``odrel/fabric/rules.py`` asserts this when it is loaded. The strict limits of each half come from its end pads.
+     - ``tests/test_endpads.py``: ``test_strict_and_relaxed_limits_differ``, ``test_strict_limits_of_a_half_sum_to_the_height_table``, ``test_strict_limits_beside_a_strap``. ``tests/test_rules.py``: ``test_strict_limits_are_the_frame_before_end_pads``. The regularity checker, when built, tests the track on every pad (``check:regularity``).
+   * - R18
+     - A 0.27 x 0.30 um pad breaks licon.8a, and the plan's heights were 0.035 um low for a P pad beside N2.
+     - serious
+     - Pads are 0.27 x 0.33 um. The heights are N1 from t + 0.19, N2 0.42 um above it, a P pad 0.42 um above the level beside it or 0.54 um above N1 on its own line, and the p-diffusion 0.405 um above the highest licon.
+     - ``tests/test_endpads.py``: ``test_heights_follow_the_hand_arithmetic`` (t + 1.20 and t + 1.435), ``test_each_level_just_past_its_limit_is_refused``, ``test_p_pad_on_an_n1_line_just_past_poly2_is_refused``. signoff drc of odrel_strict__xor2_1 and its twins.
+   * - R19
+     - An N1 pad beside a strapped nfet drain column must keep li.3 to the drain's li1, which reaches 0.815 um at the lowest strap.
+     - serious
+     - ``rules.FLOOR_STRAP`` puts such an N1 licon at 1.065 um or higher (0.815 + 0.17 + 0.08 um, with the 0.08 um of li.5 around the licon, where the plan had 1.055 um). The generator takes the floor of every pad line from the contacts and listed drain straps beside it, computes each half's limits from it, and refuses with the net named where a finger would fall under its minimum.
+     - ``tests/test_endpads.py``: ``test_floors_follow_the_hand_arithmetic``, ``test_n1_beside_a_strapped_drain_below_its_floor_is_refused`` (1.05 and 1.06 um), ``test_four_adjacent_nfet_gates_alone_build``, ``test_four_adjacent_nfet_gates_under_series_pfets_are_refused_with_the_nets``, ``test_xor2_1_mid_line_placements_are_refused_with_a_net_and_ends_fits``. signoff drc of odrel_strict__xor2_1.
    * - R20
      - Folding nor_p to two fingers gives n, B, m, A, VPWR, A, m, B, n, with the two m nodes on separate diffusion islands. Netgen merges parallel devices only, so LVS finds one net more than the schematic.
      - serious
@@ -202,6 +216,29 @@ the row ``fabric:pad-at-line-end``.
      - serious
      - One npc band covers each group of staggered pads in a gap, and a pad alone keeps its own square. The generator refuses a band that comes within 0.09 um of a diffusion licon (licon.4).
      - signoff drc of the fold cases in ``signoff/folds.toml``. ``tests/test_fold.py``: ``test_staggered_pads_share_one_npc_band``, ``test_npc_band_keeps_licon4_from_diffusion_licons``.
+
+Found while drawing the strict end pads
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - With one P level, no gap takes pfet pads on adjacent lines. The pfet pairs of xor2_1 (B and A of the NOR2 stack, B, A and n of the AOI21 pull-up) can only take their pads on lines that run through VPWR, one gap each, so A, B and n each need a column that crosses the halves. Strict xor2_1 takes 13 sites (32.53 um2, 3.7 times hd xor2_1) and folds no region. ``fold.end_counts`` keeps only nor_n at two fingers besides one finger everywhere, and the wiring refuses that case on m1.2.
+     - serious
+     - Open. A second pfet level, or pfet lines through VPWR in pairs, would need a change of the plan. The tuning grid offers only counts whose end pads fit (``tune.nearest_counts``), and the strict cell is tuned at one finger.
+     - Listed in ``signoff/pending`` as ``fabric:strict-folds``. ``tests/test_tune.py``: ``test_strict_offers_only_counts_whose_end_pads_fit``. The strict rows of ``doc/folds.rst`` give each refusal.
+   * - E2
+     - The plan's N1 pad from t + 0.11 um leaves out li.3 to the diffusion contacts beside the pad line. The lowest contact licon sits at 0.335 um (li.3 above the hd li1 rail), so its li1 reaches 0.585 um.
+     - moderate
+     - ``rules.FLOOR_CONTACT`` puts an N1 licon beside a contacted column at 0.835 um or higher, which binds for nfets under 0.41 um.
+     - ``tests/test_endpads.py``: ``test_floors_follow_the_hand_arithmetic``. In each gap of strict xor2_1 an N1 line also has a strapped drain beside it, so the 1.065 um floor of R19 sets the gap's N1 level instead.
 
 Found while characterising
 --------------------------
@@ -398,7 +435,7 @@ The tuning loop
      - Differential evolution's bounds are fixed, while a fold lowers a half's pfet limit from 0.88 to 0.54 um (strict), so most candidates of a width index over 0 to 46 would be refused or clipped.
      - serious
      - The width variable is a step from 0 to 46 mapped onto the 0.01 um grid between the least width and the limit of its half at the candidate's counts (``tune.candidate_of``), so no width past a limit is offered. Candidates that map onto the same sizes are scored once.
-     - ``tests/test_tune.py``: the last step lands on the limit and never 0.01 um past it, and a count change that moves the limit from 0.88 to 0.54 um maps the same step onto the new grid. CI's grid of four candidates simulates each of them (``make tune-ci``).
+     - ``tests/test_tune.py``: the last step lands on the limit and never 0.01 um past it, a count change that moves the relaxed limit from 0.97 to 0.55 um maps the same step onto the new grid, and in strict the pfet step maps onto what the end pads leave beside the chosen nfet width (0.59 or 0.58 um) and counts map onto those whose end pads fit. CI's grid of four candidates simulates each of them (``make tune-ci``).
 
 The study bench
 ---------------

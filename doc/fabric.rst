@@ -59,18 +59,21 @@ the mirror image about y = 2.72 um.
    * - nsdm top
      - 1.015
      - hd edge, 0.38 um from the tap cell's nsdm
-   * - pad row (poly contacts)
+   * - relaxed pad row (poly contacts)
      - centred on 1.19
      - hd met1 track 3
-   * - second pad level, for pads on adjacent lines
+   * - relaxed second pad level, for pads on adjacent lines
      - centred on 1.61
      - 0.42 um above the first (poly.2 corner to corner, see Folding)
+   * - strict pad levels N1, N2 and P
+     - set per gap
+     - see End pads of the strict variant
    * - n-well edge
      - 1.305
      - hd edge
    * - psdm bottom
-     - 1.385, or 1.805 in a half with pads at 1.61
-     - 0.11 um past the highest pad licon top, 1.275 or 1.695 um (licon.9), and never below 1.355 um, which keeps 0.38 um to the tap cell's psdm (psdm.1)
+     - 1.385, or 1.805 in a relaxed half with pads at 1.61, 1.765 in both halves of strict xor2_1
+     - 0.11 um past the highest pad licon top (licon.9), and never below 1.355 um, which keeps 0.38 um to the tap cell's psdm (psdm.1)
    * - met1 strap in the pfet row
      - 2.11 to 2.34
      - 0.14 um below the VPWR rail
@@ -144,15 +147,15 @@ LEF writer with an error that names the pin.
      - odrel_relaxed__xor2_1 (um²)
      - sky130_fd_sc_hd__xor2_1 (um²)
    * - A, ANTENNAGATEAREA
-     - 0.402
+     - 0.318
      - 0.4305
      - 0.495
    * - B, ANTENNAGATEAREA
-     - 0.402
+     - 0.318
      - 0.4305
      - 0.495
    * - X, ANTENNADIFFAREA
-     - 0.4138
+     - 0.2864
      - 0.470
      - 0.8005
 
@@ -163,18 +166,22 @@ hd xor2_1 figures computed from the kit's GDS against its LEF.
 Finger limits
 -------------
 
-The strict variant keeps diffusion away from the pad's met1 track and from
-the track on each side of it. The relaxed variant keeps only licon.14 and the
-implant edges. A gap staggers its pads when folding puts pads on two adjacent
-lines of it (see Folding). The second pad level at 1.61 um then moves psdm and
-the strict band up, and the pfets of that half take the staggered rows below.
-In xor2_1 a half staggers as soon as one of its regions folds, and the other
-half keeps the one-finger limits. Sizes are checked against the limits of
-their half when they are read. We fold the cell at the given counts and find
-its pad sites for this, without wiring it, so nor_p at 0.84 um beside nor_n
-at two fingers is refused at once, with nor_p, the lower half and its 0.54 um
-limit named. Sizes handed to the generator directly are checked the same way,
-and the fold cases are sized to these limits.
+In the relaxed variant the pads sit on lines between the rows, so the pad
+row sets the limits. A gap staggers its pads when folding puts pads on two
+adjacent lines of it (see Folding). The second pad level at 1.61 um then moves
+psdm up, and the pfets of that half take the staggered row below. In xor2_1 a
+half staggers as soon as one of its regions folds, and the other half keeps
+the one-finger limits. In the strict variant the end pads of each half set
+its limits (next section). Before any pads, a strict half is bounded only by
+the frame, at 0.65 um for nfets (nsdm.5a at the hd nsdm edge) and 1.00 um for
+pfets (difftap.8 inside the n-well), and ``rules.limits("strict")`` gives these.
+
+Sizes are checked against the limits of their half when they are read. We
+fold the cell at the given counts and find its pads for this, without wiring
+it, so relaxed nor_p at 0.97 um beside nor_n at two fingers is refused at
+once, with nor_p, the lower half and its 0.55 um limit named. Sizes handed to
+the generator directly are checked the same way, and the fold cases and the
+tuning grid are sized to these limits.
 
 .. list-table::
    :header-rows: 1
@@ -183,22 +190,26 @@ and the fold cases are sized to these limits.
      - nfet finger (um)
      - pfet finger (um)
      - binding rule
-   * - strict
-     - 0.36 to 0.54
-     - 0.42 to 0.88
-     - no diffusion under met1 tracks 2, 3 and 4 (0.78 to 1.60 um)
    * - relaxed
      - 0.36 to 0.65
      - 0.42 to 0.97
      - nsdm top at 1.015 um (nfet), psdm at 1.385 um with psd.5a (pfet)
-   * - strict, staggered pads
-     - 0.36 to 0.54
-     - 0.42 to 0.54
-     - no diffusion under met1 tracks 2 to 5 (0.78 to 1.94 um)
    * - relaxed, staggered pads
      - 0.36 to 0.65
      - 0.42 to 0.55
      - psdm at 1.805 um with psd.5a (pfet)
+   * - strict, frame only
+     - 0.36 to 0.65
+     - 0.42 to 1.00
+     - nsdm top at 1.015 um (nfet), n-well edge at 1.305 um with difftap.8 (pfet)
+   * - strict, each half of xor2_1 at one finger
+     - 0.36 to 0.65
+     - 0.42 to 0.59
+     - N2 at 1.485 um with licon.9 and psd.5a (pfet), below a 0.65 um nfet
+
+The strict pfet limit falls to 0.58 um when the nfet of the same half is at
+0.65 um, because licon.14 then lifts N1 from 1.065 to 1.075 um. The tuning
+grid gives each strict pfet the limit that its half's nfet width leaves.
 
 An nfet finger under 0.42 um is written as special_nfet_01v8, because Magic
 extracts that device under areaid.standardc. pfets are pfet_01v8, where hd
@@ -480,6 +491,120 @@ build/signoff/folds/report.json), with the placement that built:
 Each area is the site count times 0.46 um times 5.44 um, and a test checks
 this on the GDS and the LEF of the NOR2 folds and of aoi_n at two.
 
+End pads of the strict variant
+------------------------------
+
+The strict variant follows the MAX LITHO template of the reference paper on
+regular cell fabrics (section 3.1). Every line that carries a gate is cut in
+the gap of its half, and each gate segment ends in its own pad, 0.27 um across
+the line and 0.33 um along it. nfet segments take their pads on level N1 or
+N2, and pads on adjacent lines are staggered between the two. pfet segments
+take theirs on level P. A pfet line whose two halves carry one net runs
+through VPWR as one segment and takes one pad, in whichever gap fits. Each
+gap has its own N1, N2 and P height. ``rules.gap_heights`` derives them from
+the rule table, the n-diffusion top t of the half, what each row holds on
+the pad lines, and the contacts and straps beside them. ``pads.end_pads``
+tries every staggering of each run of adjacent nfet pads and both gaps of
+each pfet line through VPWR, keeps the assignment that leaves the most room
+in its tighter half, and refuses with the net named where none fits.
+
+All heights below are licon bottoms in the lower half (the upper half is its
+mirror), and a pad's poly reaches 0.08 um below and above its licon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level or edge
+     - least height
+     - rule
+   * - N1
+     - t + 0.19
+     - licon.14 to the n-diffusion
+   * - N1 beside a contacted column
+     - 0.835
+     - li.3: the lowest diffusion contact has its li1 up to 0.585 um
+   * - N1 beside a drain strap
+     - 1.065
+     - li.3: the strap's mcon, at the lowest strap height, has its li1 up to 0.815 um
+   * - N2
+     - N1 + 0.42
+     - poly.2 corner to corner (0.33 + 0.09 um, see Folding)
+   * - P on a line with an N1 pad
+     - N1 + 0.54
+     - poly.2 along the line (0.33 + 0.21 um)
+   * - P beside an N1 or N2 pad
+     - that level + 0.42
+     - poly.2 corner to corner
+   * - P above a dummy or empty nfet position
+     - t + 0.29, or t + 0.155
+     - poly.2 to the dummy, or poly.4 to the diffusion
+   * - p-diffusion
+     - top licon + 0.405
+     - licon.9 and psd.5a, over every pad of the gap
+   * - p-diffusion over an N1 or N2 line whose pfet gate has its pad elsewhere
+     - that level + 0.59
+     - poly.2 and poly.8
+   * - p-diffusion
+     - 1.485
+     - difftap.8 inside the n-well
+
+A P pad on an N2 line would leave less than the two least widths, and two P
+pads on adjacent lines have no second level to stagger onto, so both are
+refused. With N1 bound by licon.14 alone, a half whose gap holds N1 and N2 and
+a pfet gate over N2 leaves 2.25 - 1.20 = 1.05 um between the hd diffusion
+edges (0.235 and 2.485 um) for its nfet and pfet together. A P pad beside N2
+moves the p-diffusion to t + 1.435 um and leaves 0.815 um. The tests in
+``tests/test_endpads.py`` check each of these heights against this
+arithmetic and refuse each level 0.005 um below its least height.
+
+The floors bind in practice. A NOR2 or NAND2 nfet region has its output drain
+on a column beside each of its gate lines, and that drain is strapped, so
+N1 sits at 1.065 um and N2 at 1.485 um whatever the nfet width. *Odrel
+architecture* puts this floor at 1.055 um, which leaves out 0.01 um of the
+0.08 um that li.5 asks of li1 around the pad's licon. A P pad beside N2 would
+then need p-diffusion from 2.31 um, so xor2_1's pfets must stand clear of
+its nfet pads. ``python -m odrel endpads xor2_1`` fits the end pads to each
+placement, and with ``--search`` it also tries every first column from 2 to 6
+and both directions of every region's chain. The narrow and wide placements
+are refused (A or B beside an N2 pad at 2.31 um), and the narrowest moved
+placements that take the end pads are 11 sites wide, with the nfet and pfet
+regions of each half on separate lines.
+
+The wiring adds two sites. Adjacent pfet lines of one net pair (B and A of
+the NOR2 stack, and B, A and n of the AOI21 pull-up) cannot all take pads in
+one gap, so B's pfet line takes its pad in the upper gap and A's in the lower.
+The nfet pads of A and B in the other gap then reach them only through a
+column that crosses between the halves, and so does n. The strict placement
+of xor2_1, ``ends``, gives A, B and n a column each (c2, c3 and c12) and lands
+X on column 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - half
+     - nfet gates (pads)
+     - pfet gates (pads)
+   * - upper
+     - B, A, n on lines 4 to 6 (N1, N2, N1)
+     - B, A, n on lines 8 to 10 (B and n at P)
+   * - lower
+     - B, A on lines 4 and 5 (N1, N2)
+     - B, A on lines 8 and 9 (A at P)
+
+The pfet lines 8 and 9 run through VPWR. At the committed sizes both gaps have
+N1 at 1.065 um, N2 at 1.485 um and p-diffusion from 1.89 um (licon.9 and
+psd.5a above N2). The P pads sit lower, where only licon.14 binds in the
+lower gap (0.985 um) and poly.2 to the nfet dummy below in the upper gap
+(0.925 um).
+
+With one P level the strict xor2_1 folds no region. A folded pfet region
+puts pfet pads on adjacent lines that the other half's pfet row does not
+share, and a folded AOI21 nfet region runs its nfet pads under the pfet
+lines. ``fold.end_counts`` finds only one finger everywhere and nor_n at two
+fingers, and the wiring refuses the second on m1.2. The fold table
+(``doc/folds.rst``) gives each refusal, and ``signoff/pending`` keeps
+``fabric:strict-folds`` open.
+
 Where the kit differs from the architecture
 -------------------------------------------
 
@@ -514,8 +639,10 @@ xor2_1
 ------
 
 xor2_1 is NOR2 into AOI21, as in hd. The NOR2 sits in the lower half and the
-AOI21 in the upper half, and A and B run the full height so that their pads
-can go to different halves. Line positions 0 to 6 hold:
+AOI21 in the upper half. The strict cell uses the ``ends`` placement of the
+previous section. The relaxed cell uses the ``narrow`` placement below, where A
+and B run the full height so that their pads can go to different halves. Line
+positions 0 to 6 hold:
 
 .. list-table::
    :header-rows: 1
@@ -584,28 +711,39 @@ and B's in the lower, each joined to column 1 by a strap in its own half. n's
 drains join on column 2, which climbs in li1 to n's pad in the upper gap, and
 X's pin is on column 7, right of the AOI21. The generator takes ``wide`` only
 where ``narrow`` is proven to have no wiring, so the committed one-finger
-cells keep 7 sites.
+relaxed cell keeps 7 sites. Both carry ``variants = ["relaxed"]``, and ``ends``
+carries ``variants = ["strict"]``.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - sites
      - width (um)
      - area (um2)
      - against hd xor2_1 (8.76 um2)
+     - fingers (nor_n, nor_p, aoi_n, aoi_p, um)
    * - odrel_strict__xor2_1
-     - 3.22
-     - 17.52
-     - 2.0 x
+     - 13
+     - 5.98
+     - 32.53
+     - 3.7 x
+     - 0.56, 0.58, 0.40, 0.58
    * - odrel_relaxed__xor2_1
+     - 7
      - 3.22
      - 17.52
      - 2.0 x
+     - 0.42, 0.84, 0.64, 0.97
 
-The areas are the ``area_um2`` figures of ``signoff run signoff/odrel.toml``
-(build/signoff/odrel/report.json). The relaxed cell has the same footprint,
-because xor2_1 needs only one pad row per half, and it spends the extra room
-on wider fingers (aoi_n 0.64 um, aoi_p 0.97 um).
+The areas are the ``area_um2`` figures of ``signoff run signoff/odrel.toml
+--only drc,lvs`` (build/signoff/odrel/report.json), and the widths are the
+committed sizes of ``python -m odrel tune`` (cells/xor2_1/sizes.toml). Each
+cell has one finger per region. The strict cell pays for its end pads with six
+sites, and its pfets stay at or below 0.59 um because N2 at 1.485 um sets
+psdm. The
+relaxed cell needs only one pad row per half and spends its room on wider
+fingers.
 
 Run times
 ---------

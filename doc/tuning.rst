@@ -5,10 +5,14 @@ The tuning loop
 finger count of every region (1 to 4) and a width step from 0 to 46. For each
 candidate the step is mapped onto the 0.01 um grid between the least width
 (0.36 um nfet, 0.42 um pfet) and the limit of the region's half at the
-candidate's counts, in every placement of the cell. A fold that staggers a
-gap lowers its pfet limit from 0.88 to 0.54 um (strict), so step 46 lands on
-0.88 um at one finger and on 0.54 um once the gap staggers, and no width past
-a limit is ever offered. Candidates that map onto the same sizes are scored
+candidate's counts, in every placement of the cell's variant. In relaxed, a
+fold that staggers a gap lowers its pfet limit from 0.97 to 0.55 um, so step
+46 lands on 0.97 um at one finger and on 0.55 um once the gap staggers, and no
+width past a limit is ever offered. In strict, the counts are first moved to
+the nearest counts that the strict placement builds at the least widths
+(for xor2_1 only one finger everywhere, see ``doc/fabric.rst``, End pads of
+the strict variant), and each pfet's limit is lowered to what the end pads of
+its half leave beside the nfet width already chosen. Candidates that map onto the same sizes are scored
 once. Where a range holds more than 47 widths, some are skipped: the relaxed
 pfet range of 0.42 to 0.97 um holds 56, and 0.45, 0.51, 0.57, 0.63, 0.69,
 0.76, 0.82, 0.88 and 0.94 um are never offered at one finger.
@@ -89,10 +93,12 @@ to ``cells/CELL/pareto_VARIANT.csv`` and the chosen sizes to ``sizes.toml``.
 Results for xor2_1
 ------------------
 
-Both variants were tuned by ``python -m odrel tune xor2_1 --variant strict
---jobs 4`` and ``python -m odrel tune xor2_1 --variant relaxed --jobs 4``,
-run at the same time on the 8-core development machine. Their tables are
-``cells/xor2_1/pareto_strict.csv`` and ``pareto_relaxed.csv``.
+The relaxed variant was tuned by ``python -m odrel tune xor2_1 --variant
+relaxed --jobs 4``, run beside the strict loop of the earlier strict cell on
+the 8-core development machine. The strict variant was tuned again after it
+took the end pads, by ``python -m odrel tune xor2_1 --variant strict --jobs 7``
+alone on that machine. Their tables are ``cells/xor2_1/pareto_strict.csv``
+and ``pareto_relaxed.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +112,11 @@ run at the same time on the 8-core development machine. Their tables are
      - wall time
    * - strict
      - 120
-     - 88
-     - 30
-     - 2
-     - 14
-     - 56 min
+     - 120
+     - 0
+     - 0
+     - 27
+     - 19 min
    * - relaxed
      - 120
      - 88
@@ -119,19 +125,24 @@ run at the same time on the 8-core development machine. Their tables are
      - 10
      - 56 min
 
-A scored candidate took 133 s (median) of one core under that load, and one
-refused by the generator 16 s. On an idle machine one candidate of one-finger
-sizes takes about 65 s, most of it in ngspice. Every refusal named both
+In the relaxed run a scored candidate took 133 s (median) of one core under
+that load, and one refused by the generator 16 s. Every refusal named both
 placements. Each refused candidate has a region at three or four fingers
 together with another folded region, which the fold cases do not cover. No
-candidate was undecided.
+candidate was undecided. In the strict run every candidate is at one finger,
+so all 120 were scored, at 65 s (median) each, in about 19 minutes from the
+first candidate to the table.
 
-In both variants the loop chose the committed sizes again. They were scored
-beside the minimum-width version, and no other candidate that keeps sigma
-below the minimum-width version's at both corners has a smaller
-delay-energy product. The figures below are from the two tables, with delay
-and sigma of the worst arc (A rising with B at 0 in every row), energy per
-output edge, and the delay-energy product at the worse corner.
+The relaxed loop chose the committed sizes again. They were scored beside the
+minimum-width version, and no other candidate that keeps sigma below the
+minimum-width version's at both corners has a smaller delay-energy product.
+The strict loop started from the sizes that a first end-pad run had chosen
+(1x450, 1x590, 1x440, 1x560) and chose 1x560, 1x580, 1x400, 1x580. That first
+run was made while the grid still held the earlier strict nfet limit of
+0.54 um and offered folds that the strict placement does not build, and its
+table was replaced. The figures below are from the two tables, with
+delay and sigma of the worst arc (A rising with B at 0 in every row shown),
+energy per output edge, and the delay-energy product at the worse corner.
 
 .. list-table::
    :header-rows: 1
@@ -143,20 +154,27 @@ output edge, and the delay-energy product at the worse corner.
      - ss delay / sigma (ps)
      - tt / ss energy (fJ)
      - delay x energy (ps fJ)
-   * - both, minimum width
+   * - relaxed, minimum width
      - 1x360, 1x420, 1x360, 1x420
      - 17.52
      - 411.4 / 8.51
      - 594.6 / 19.98
      - 22.15 / 17.62
      - 13168
+   * - strict, minimum width
+     - 1x360, 1x420, 1x360, 1x420
+     - 32.53
+     - 482.2 / 10.28
+     - 689.4 / 19.71
+     - 26.94 / 21.47
+     - 14803
    * - strict, chosen (committed)
-     - 1x420, 1x840, 1x540, 1x880
-     - 17.52
-     - 259.8 / 6.95
-     - 347.2 / 15.40
-     - 25.22 / 20.34
-     - 8757
+     - 1x560, 1x580, 1x400, 1x580
+     - 32.53
+     - 373.2 / 8.73
+     - 503.0 / 11.75
+     - 28.33 / 22.59
+     - 11364
    * - relaxed, chosen (committed)
      - 1x420, 1x840, 1x640, 1x970
      - 17.52
@@ -165,18 +183,18 @@ output edge, and the delay-energy product at the worse corner.
      - 26.00 / 21.00
      - 8806
 
-The sizes are in the order nor_n, nor_p, aoi_n, aoi_p. The front also holds
-folded sizes with half the sigma or less, at more area and energy. For
-example, relaxed 2x440, 2x520, 1x650, 1x910 (22.52 um2, 9 sites) has 3.66 and
-6.92 ps of sigma at tt and ss and 326.7 ps at ss, for a delay-energy product
-1.6 % above the committed sizes', and strict 3x400, 2x510, 2x520, 2x540
-(27.53 um2, the wide placement) has 5.14 ps of sigma at ss. The rule takes
-the least delay-energy product, so it does not pick them.
+The sizes are in the order nor_n, nor_p, aoi_n, aoi_p. The relaxed front
+also holds folded sizes with half the sigma or less, at more area and energy.
+For example, relaxed 2x440, 2x520, 1x650, 1x910 (22.52 um2, 9 sites) has 3.66
+and 6.92 ps of sigma at tt and ss and 326.7 ps at ss, for a delay-energy
+product 1.6 % above the committed sizes'. The rule takes the least
+delay-energy product, so it does not pick them. The strict cell cannot fold,
+so its front is one finger only, and its pfets stop at 0.58 to 0.59 um. It is
+47 % slower than relaxed at tt, at nearly twice the area.
 
-A first strict run without the committed sizes in it (``python -m odrel tune
-xor2_1 --jobs 7`` at commit 6754f44, stopped after strict, its table not
-kept) chose 2x450, 3x530, 1x410, 1x710 (27.53 um2), with a delay-energy
-product of 9540, 9 % above the committed sizes'. The committed sizes have since started every search.
+The earlier strict cell, with pads between the rows like relaxed, was tuned to
+1x420, 1x840, 1x540, 1x880 (259.8 ps at tt, 17.52 um2). Its table was
+replaced by the end-pad run.
 
 Limits of the bench
 -------------------
@@ -188,8 +206,9 @@ the table records them as errors rather than as scored.
 
 ``tests/test_tune_sim.py`` runs the worst arc's 16 copies again with a deck
 of its own (``tests/cases/tune/xor2_1_worst_arc_tt.sp``), which shares no
-code with the loop. On the first strict sizes (the committed ones) the
-loop's table gives 259.78 ps and 6.953 ps of sigma at tt, and the deck, run
-with the test's fixtures, gave 259.73 ps and 6.897 ps. The test
-allows 1 % on the delay and 5 % on sigma, and checks that the opposite
-output edge and twice the sigma fall outside those bounds.
+code with the loop. It runs on the first sizes of the strict end-pad cell
+(1x420, 1x590, 1x540, 1x590), where the loop's first table gave 395.59 ps and
+9.413 ps of sigma at tt. The test allows 1 % on the delay and 5 % on sigma,
+and checks that the opposite output edge and twice the sigma fall outside
+those bounds. It passed on the end-pad cell. On the earlier strict cell the
+loop gave 259.78 ps and 6.953 ps and the deck 259.73 ps and 6.897 ps.

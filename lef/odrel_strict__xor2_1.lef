@@ -6,25 +6,25 @@ MACRO odrel_strict__xor2_1
   CLASS CORE ;
   FOREIGN odrel_strict__xor2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 5.980 BY 5.440 ;
   SYMMETRY X Y ;
   SITE odrel_dh ;
   PIN A
-    ANTENNAGATEAREA  0.402000 ;
+    ANTENNAGATEAREA  0.318000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.675 1.075 2.845 2.295 ;
+        RECT 2.445 1.045 2.615 2.295 ;
     END
   END A
   PIN B
-    ANTENNAGATEAREA  0.402000 ;
+    ANTENNAGATEAREA  0.318000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 4.085 1.235 4.675 ;
+        RECT 1.985 3.145 2.155 4.455 ;
     END
   END B
   PIN VGND
@@ -33,10 +33,10 @@ MACRO odrel_strict__xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
-        RECT 0.315 0.240 2.905 0.475 ;
-        RECT 0.315 4.965 2.905 5.200 ;
-        RECT 0.000 5.200 3.220 5.680 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
+        RECT 0.315 0.240 5.665 0.475 ;
+        RECT 0.315 4.965 5.665 5.200 ;
+        RECT 0.000 5.200 5.980 5.680 ;
     END
   END VGND
   PIN VNB
@@ -44,8 +44,8 @@ MACRO odrel_strict__xor2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.220 1.305 ;
-        RECT 0.000 4.135 3.220 5.440 ;
+        RECT 0.000 0.000 5.980 1.305 ;
+        RECT 0.000 4.135 5.980 5.440 ;
     END
   END VNB
   PIN VPB
@@ -53,7 +53,7 @@ MACRO odrel_strict__xor2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.410 4.135 ;
+        RECT -0.190 1.305 6.170 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -62,43 +62,52 @@ MACRO odrel_strict__xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.000 2.480 5.980 2.960 ;
     END
   END VPWR
   PIN X
-    ANTENNADIFFAREA  0.413800 ;
+    ANTENNADIFFAREA  0.286400 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.675 3.145 2.845 4.795 ;
+        RECT 0.375 1.415 0.545 4.795 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.815 ;
-        RECT 1.295 0.255 1.465 0.585 ;
         RECT 1.755 0.255 1.925 0.815 ;
-        RECT 0.375 0.645 0.545 3.965 ;
-        RECT 1.525 1.025 1.695 1.355 ;
-        RECT 0.835 1.625 1.005 2.295 ;
-        RECT 1.755 1.625 1.925 2.805 ;
-        RECT 1.295 2.635 1.465 3.855 ;
-        RECT 2.215 2.955 2.385 3.625 ;
-        RECT 0.835 3.145 1.005 3.855 ;
-        RECT 1.755 3.145 1.925 3.625 ;
-        RECT 1.985 3.795 2.155 4.415 ;
-        RECT 1.755 4.625 1.925 5.185 ;
-        RECT 0.835 4.855 1.005 5.185 ;
-        RECT 2.215 4.855 2.385 5.185 ;
+        RECT 2.215 0.255 2.385 0.585 ;
+        RECT 2.675 0.255 2.845 0.815 ;
+        RECT 5.435 0.645 5.605 4.055 ;
+        RECT 4.285 0.905 4.455 1.235 ;
+        RECT 1.985 0.985 2.155 1.955 ;
+        RECT 0.835 1.045 1.005 4.025 ;
+        RECT 4.975 1.415 5.145 3.555 ;
+        RECT 1.295 1.785 1.465 4.425 ;
+        RECT 3.595 1.885 3.765 2.295 ;
+        RECT 4.515 1.885 4.685 2.805 ;
+        RECT 4.055 2.635 4.225 3.555 ;
+        RECT 3.595 3.145 3.765 3.555 ;
+        RECT 4.515 3.145 4.685 3.555 ;
+        RECT 2.445 3.705 2.615 4.035 ;
+        RECT 2.905 3.885 3.075 4.455 ;
+        RECT 4.745 3.885 4.915 4.595 ;
+        RECT 3.825 4.255 3.995 4.595 ;
+        RECT 2.675 4.625 2.845 5.185 ;
+        RECT 1.755 4.855 1.925 5.185 ;
+        RECT 3.135 4.855 3.305 5.185 ;
       LAYER met1 ;
-        RECT 0.315 0.615 1.985 0.845 ;
-        RECT 1.465 1.045 2.905 1.275 ;
-        RECT 0.315 1.875 1.065 2.105 ;
-        RECT 0.775 3.115 1.985 3.345 ;
-        RECT 2.155 3.115 2.905 3.345 ;
-        RECT 0.315 3.765 2.215 3.995 ;
-        RECT 1.695 4.595 2.905 4.825 ;
+        RECT 1.695 0.615 5.665 0.845 ;
+        RECT 0.775 1.015 4.515 1.245 ;
+        RECT 0.315 1.385 5.205 1.615 ;
+        RECT 1.235 1.755 2.215 1.985 ;
+        RECT 3.535 2.095 5.665 2.325 ;
+        RECT 3.535 3.115 4.745 3.345 ;
+        RECT 0.775 3.825 2.675 4.055 ;
+        RECT 2.845 3.855 5.665 4.085 ;
+        RECT 1.235 4.225 4.055 4.455 ;
+        RECT 0.315 4.595 2.905 4.825 ;
   END
 END odrel_strict__xor2_1
 END LIBRARY

@@ -53,24 +53,24 @@ library (odrel_strict__ss_100C_1v60) {
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
   }
   cell (odrel_strict__xor2_1) {
-    area : 17.5168;
+    area : 32.5312;
     cell_footprint : "odrel_strict__xor2";
-    cell_leakage_power : 2.26738;
+    cell_leakage_power : 1.16612;
     leakage_power () {
       when : "!A&!B";
-      value : 2.36048;
+      value : 1.11144;
     }
     leakage_power () {
       when : "!A&B";
-      value : 2.23306;
+      value : 1.10053;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1.42856;
+      value : 0.784414;
     }
     leakage_power () {
       when : "A&B";
-      value : 3.04742;
+      value : 1.66808;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -94,18 +94,18 @@ library (odrel_strict__ss_100C_1v60) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0039558;
-      rise_capacitance : 0.00394071;
-      fall_capacitance : 0.00397089;
+      capacitance : 0.00535959;
+      rise_capacitance : 0.00534805;
+      fall_capacitance : 0.00537112;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00355232;
-      rise_capacitance : 0.00356442;
-      fall_capacitance : 0.00354021;
+      capacitance : 0.00461633;
+      rise_capacitance : 0.00462342;
+      fall_capacitance : 0.00460923;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__ss_100C_1v60) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0496506;
+      max_capacitance : 0.0299379;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.171426, 0.201168, 0.314994, 0.730882, 2.06366", \
-            "0.183482, 0.213115, 0.326937, 0.743123, 2.07554", \
-            "0.227842, 0.257622, 0.372969, 0.79018, 2.12275", \
-            "0.345125, 0.375572, 0.492468, 0.913722, 2.24683", \
-            "0.551574, 0.584814, 0.702773, 1.12617, 2.46118" \
+            "0.231586, 0.273471, 0.44435, 1.09458, 3.19553", \
+            "0.246225, 0.288757, 0.459819, 1.10911, 3.20856", \
+            "0.285807, 0.330695, 0.507613, 1.15853, 3.25573", \
+            "0.380646, 0.425642, 0.60798, 1.26713, 3.36455", \
+            "0.543014, 0.588945, 0.769533, 1.42822, 3.53014" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0941107, 0.135295, 0.29982, 0.901285, 2.81268", \
-            "0.0941146, 0.135295, 0.299862, 0.90134, 2.81272", \
-            "0.0943215, 0.135396, 0.299871, 0.901281, 2.81272", \
-            "0.0926367, 0.133801, 0.29826, 0.901491, 2.8125", \
-            "0.101741, 0.138241, 0.293753, 0.896307, 2.81276" \
+            "0.194844, 0.259809, 0.519092, 1.46814, 4.48582", \
+            "0.194816, 0.259802, 0.519108, 1.46816, 4.48583", \
+            "0.194875, 0.259827, 0.51912, 1.46816, 4.48583", \
+            "0.186196, 0.252241, 0.516542, 1.46814, 4.48575", \
+            "0.187934, 0.248404, 0.500423, 1.45597, 4.48588" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.195099, 0.213768, 0.268628, 0.423389, 0.88191", \
-            "0.205434, 0.224107, 0.278416, 0.433363, 0.891721", \
-            "0.238964, 0.257644, 0.312856, 0.467562, 0.925779", \
-            "0.324283, 0.344774, 0.404089, 0.562828, 1.02131", \
-            "0.440492, 0.465962, 0.536586, 0.709498, 1.17474" \
+            "0.375264, 0.39973, 0.476539, 0.70071, 1.36088", \
+            "0.381202, 0.405771, 0.48237, 0.706568, 1.36707", \
+            "0.410531, 0.435159, 0.512696, 0.736707, 1.39733", \
+            "0.510487, 0.535575, 0.614942, 0.84127, 1.50355", \
+            "0.716923, 0.7461, 0.835832, 1.07541, 1.74236" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0447574, 0.0596573, 0.112069, 0.295446, 0.906654", \
-            "0.044763, 0.0596072, 0.112002, 0.295257, 0.906875", \
-            "0.0449087, 0.0597633, 0.112357, 0.295218, 0.906445", \
-            "0.051153, 0.0661708, 0.117823, 0.298045, 0.907434", \
-            "0.0693918, 0.0858241, 0.138443, 0.314835, 0.912774" \
+            "0.412655, 0.117636, 0.192429, 0.451426, 1.31664", \
+            "0.0971157, 0.11764, 0.192489, 0.451465, 1.31671", \
+            "0.0972753, 0.117771, 0.192449, 0.451531, 1.31667", \
+            "0.100931, 0.120589, 0.193327, 0.451656, 1.31686", \
+            "0.119721, 0.139992, 0.212392, 0.466744, 1.32161" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.092581, 0.120745, 0.229808, 0.625795, 1.88429", \
-            "0.102832, 0.131525, 0.241273, 0.637955, 1.89662", \
-            "0.138456, 0.167325, 0.278049, 0.675218, 1.93484", \
-            "0.198428, 0.242892, 0.378998, 0.781297, 2.04238", \
-            "0.248325, 0.32866, 0.553506, 1.0711, 2.34442" \
+            "0.196813, 0.241668, 0.415827, 1.0476, 3.05448", \
+            "0.204885, 0.250972, 0.426865, 1.06004, 3.06742", \
+            "0.237228, 0.283676, 0.462577, 1.0982, 3.10712", \
+            "0.327357, 0.381456, 0.563574, 1.20305, 3.21512", \
+            "0.452644, 0.538408, 0.803009, 1.49925, 3.51576" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0717644, 0.110624, 0.265424, 0.830924, 2.62873", \
-            "0.0718757, 0.110668, 0.265452, 0.830969, 2.62872", \
-            "0.0764505, 0.112698, 0.265466, 0.830959, 2.6286", \
-            "0.126646, 0.162734, 0.293837, 0.831235, 2.62854", \
-            "0.254994, 0.301627, 0.456624, 0.929211, 2.62994" \
+            "0.168275, 0.229954, 0.476203, 1.37822, 4.24793", \
+            "0.168279, 0.229952, 0.476209, 1.37827, 4.24793", \
+            "0.168326, 0.229947, 0.476224, 1.37823, 4.24789", \
+            "0.21028, 0.260315, 0.48406, 1.37832, 4.24794", \
+            "0.357406, 0.417064, 0.633481, 1.41872, 4.24808" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.069483, 0.0892578, 0.163291, 0.424368, 1.24692", \
-            "0.0793417, 0.0991767, 0.173234, 0.43445, 1.25708", \
-            "0.121866, 0.14129, 0.215621, 0.476475, 1.29925", \
-            "0.216063, 0.249474, 0.350361, 0.616152, 1.43581", \
-            "0.362132, 0.418534, 0.591786, 0.994949, 1.83825" \
+            "0.132818, 0.160872, 0.269122, 0.657034, 1.88368", \
+            "0.143213, 0.171497, 0.279899, 0.668141, 1.89488", \
+            "0.185899, 0.214973, 0.32505, 0.713292, 1.94018", \
+            "0.320873, 0.35744, 0.473181, 0.863689, 2.08866", \
+            "0.56305, 0.627317, 0.827816, 1.29736, 2.52324" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0646217, 0.0882138, 0.182797, 0.530856, 1.63948", \
-            "0.0643683, 0.088095, 0.182885, 0.531028, 1.63938", \
-            "0.0701034, 0.0909874, 0.182491, 0.53104, 1.63951", \
-            "0.12457, 0.150116, 0.228673, 0.53456, 1.63924", \
-            "0.235333, 0.278308, 0.401965, 0.69531, 1.65236" \
+            "0.116913, 0.151432, 0.290295, 0.801708, 2.42927", \
+            "0.116903, 0.151408, 0.290343, 0.801756, 2.42931", \
+            "0.115819, 0.151072, 0.290413, 0.801763, 2.42918", \
+            "0.167676, 0.19343, 0.305408, 0.801893, 2.42941", \
+            "0.313868, 0.356465, 0.489325, 0.878042, 2.42945" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.131818, 0.161022, 0.272187, 0.669596, 1.92822", \
-            "0.144226, 0.173265, 0.284267, 0.681623, 1.94038", \
-            "0.189652, 0.218396, 0.329049, 0.726411, 1.98572", \
-            "0.299297, 0.328489, 0.438781, 0.836495, 2.09624", \
-            "0.482863, 0.517689, 0.63026, 1.02749, 2.28683" \
+            "0.201467, 0.244763, 0.415046, 1.04218, 3.04672", \
+            "0.214804, 0.258427, 0.428933, 1.05591, 3.05988", \
+            "0.255788, 0.3002, 0.473576, 1.1017, 3.10521", \
+            "0.349181, 0.392681, 0.567309, 1.19954, 3.20362", \
+            "0.49907, 0.543339, 0.716132, 1.34587, 3.35223" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0728975, 0.111135, 0.265486, 0.830929, 2.62851", \
-            "0.0728756, 0.111144, 0.265464, 0.830881, 2.6286", \
-            "0.0730863, 0.111217, 0.265493, 0.830964, 2.62871", \
-            "0.07976, 0.115187, 0.266207, 0.83103, 2.62876", \
-            "0.103288, 0.134972, 0.272298, 0.83196, 2.62908" \
+            "0.168368, 0.229962, 0.476186, 1.37827, 4.2479", \
+            "0.168369, 0.229966, 0.47621, 1.37827, 4.24788", \
+            "0.16842, 0.22997, 0.476224, 1.37824, 4.24795", \
+            "0.166788, 0.228238, 0.475354, 1.37831, 4.24796", \
+            "0.180205, 0.235687, 0.473215, 1.37511, 4.24811" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.175372, 0.194095, 0.249318, 0.404982, 0.863932", \
-            "0.183236, 0.201889, 0.257151, 0.412729, 0.871771", \
-            "0.219282, 0.237974, 0.293446, 0.449133, 0.908424", \
-            "0.318366, 0.338609, 0.397964, 0.557559, 1.01581", \
-            "0.440347, 0.466201, 0.53579, 0.706164, 1.17199" \
+            "0.348524, 0.373302, 0.451717, 0.678312, 1.34", \
+            "0.353493, 0.378282, 0.456493, 0.683203, 1.34539", \
+            "0.387115, 0.411982, 0.490713, 0.716948, 1.37942", \
+            "0.513145, 0.538333, 0.618331, 0.846006, 1.50788", \
+            "0.760684, 0.789653, 0.878761, 1.11853, 1.78654" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0447625, 0.0596, 0.111845, 0.295251, 0.907016", \
-            "0.0447971, 0.0597127, 0.111788, 0.295131, 0.906969", \
-            "0.044924, 0.0598896, 0.1121, 0.294909, 0.906439", \
-            "0.0517928, 0.0666918, 0.118624, 0.298562, 0.907276", \
-            "0.0746169, 0.0897032, 0.138457, 0.313722, 0.914645" \
+            "0.0969828, 0.117268, 0.191223, 0.450369, 1.31617", \
+            "0.0970046, 0.1173, 0.191229, 0.450483, 1.31632", \
+            "0.0971045, 0.117343, 0.191235, 0.45058, 1.31669", \
+            "0.0992472, 0.119012, 0.191798, 0.450522, 1.3168", \
+            "0.121871, 0.141128, 0.211844, 0.466537, 1.32121" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116194, 0.146027, 0.26229, 0.683371, 2.01921", \
-            "0.127373, 0.157372, 0.273586, 0.695087, 2.03101", \
-            "0.16292, 0.193228, 0.310484, 0.731929, 2.06801", \
-            "0.233905, 0.274801, 0.409463, 0.833923, 2.1721", \
-            "0.31335, 0.383169, 0.592824, 1.11477, 2.46068" \
+            "0.212321, 0.258507, 0.440914, 1.10462, 3.21241", \
+            "0.22264, 0.269276, 0.452039, 1.11634, 3.22441", \
+            "0.25777, 0.305011, 0.489676, 1.1548, 3.26382", \
+            "0.35161, 0.404107, 0.590612, 1.25845, 3.369", \
+            "0.496133, 0.575862, 0.833658, 1.54698, 3.66067" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0934061, 0.134941, 0.299765, 0.901349, 2.81246", \
-            "0.093496, 0.134993, 0.299768, 0.90135, 2.8127", \
-            "0.0956901, 0.135988, 0.300028, 0.90134, 2.81259", \
-            "0.139182, 0.177887, 0.322388, 0.901752, 2.8126", \
-            "0.262053, 0.311173, 0.474354, 0.987429, 2.81333" \
+            "0.194684, 0.259717, 0.519049, 1.46809, 4.48568", \
+            "0.1947, 0.25972, 0.51906, 1.46811, 4.48573", \
+            "0.194833, 0.259813, 0.519104, 1.46817, 4.48583", \
+            "0.226424, 0.283298, 0.525127, 1.46825, 4.48569", \
+            "0.367243, 0.430119, 0.65912, 1.50238, 4.48596" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0751974, 0.0949592, 0.168954, 0.430038, 1.25257", \
-            "0.0863003, 0.106039, 0.179611, 0.440754, 1.26341", \
-            "0.123093, 0.14304, 0.21764, 0.478526, 1.30052", \
-            "0.209854, 0.238508, 0.330311, 0.598351, 1.42194", \
-            "0.354068, 0.403906, 0.554435, 0.914631, 1.7639" \
+            "0.129228, 0.157181, 0.265315, 0.653155, 1.87977", \
+            "0.141572, 0.169558, 0.277131, 0.665272, 1.89174", \
+            "0.182297, 0.21087, 0.320124, 0.708028, 1.9349", \
+            "0.301233, 0.335401, 0.451827, 0.842434, 2.07025", \
+            "0.540355, 0.595328, 0.768888, 1.22269, 2.45423" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0646228, 0.0882781, 0.182797, 0.53103, 1.63935", \
-            "0.0644466, 0.0881732, 0.182908, 0.530878, 1.63941", \
-            "0.0674313, 0.0899123, 0.182696, 0.531083, 1.6395", \
-            "0.104559, 0.127701, 0.211229, 0.534347, 1.6396", \
-            "0.200175, 0.232935, 0.336476, 0.639089, 1.65176" \
+            "0.116908, 0.151432, 0.290342, 0.801727, 2.4293", \
+            "0.116871, 0.151422, 0.290378, 0.801771, 2.42928", \
+            "0.116026, 0.15106, 0.290403, 0.801663, 2.42909", \
+            "0.149409, 0.179733, 0.302433, 0.801882, 2.42943", \
+            "0.25907, 0.295683, 0.424109, 0.857238, 2.4297" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00720886, 0.00721808, 0.00710003, 0.00677524, 0.00665231", \
-            "0.00706222, 0.00705439, 0.00694291, 0.00666204, 0.00647391", \
-            "0.00664928, 0.00666627, 0.00664769, 0.00648088, 0.0062755", \
-            "0.00622614, 0.00625181, 0.00633007, 0.00641156, 0.00629361", \
-            "0.00696713, 0.00696566, 0.00699937, 0.00715719, 0.00716257" \
+            "0.00950521, 0.00932283, 0.00879815, 0.00790736, 0.00620822", \
+            "0.00947692, 0.00931563, 0.0088008, 0.00788151, 0.00610356", \
+            "0.00895818, 0.00891871, 0.00867221, 0.0078597, 0.00599635", \
+            "0.00835372, 0.0083725, 0.00837506, 0.00796357, 0.00620028", \
+            "0.00876936, 0.00879103, 0.0088572, 0.00885961, 0.0075521" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0172729, 0.0173912, 0.017444, 0.0173176, 0.0171679", \
-            "0.0171172, 0.0172195, 0.0172843, 0.0171319, 0.0170252", \
-            "0.0169035, 0.0169998, 0.0171096, 0.0169793, 0.0168731", \
-            "0.0166896, 0.0167745, 0.016979, 0.0170827, 0.0170563", \
-            "0.0172405, 0.0172591, 0.0174087, 0.0176401, 0.0176768" \
+            "0.0218347, 0.0218261, 0.0215253, 0.0209143, 0.0204776", \
+            "0.021507, 0.0215052, 0.0212155, 0.0206033, 0.0201909", \
+            "0.0211174, 0.0211158, 0.020876, 0.0202706, 0.0198461", \
+            "0.0206789, 0.0206924, 0.02062, 0.0202316, 0.0198662", \
+            "0.0208699, 0.0209064, 0.0209945, 0.020919, 0.0205988" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0112532, 0.0113004, 0.011367, 0.0114007, 0.0113526", \
-            "0.0110849, 0.0111821, 0.0113246, 0.0114036, 0.0114009", \
-            "0.0108871, 0.0109562, 0.0111225, 0.0112548, 0.0113245", \
-            "0.0108197, 0.0108457, 0.0109326, 0.011132, 0.0113347", \
-            "0.0115403, 0.0114289, 0.0112542, 0.0111516, 0.0112302" \
+            "0.0146466, 0.0147079, 0.0147448, 0.0145421, 0.0134681", \
+            "0.0144104, 0.01454, 0.0146869, 0.0145491, 0.0135249", \
+            "0.0140069, 0.0141473, 0.014421, 0.0144149, 0.0134869", \
+            "0.013718, 0.0137983, 0.0140312, 0.0142456, 0.0135485", \
+            "0.0137527, 0.013768, 0.0138424, 0.0140165, 0.0135512" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.000104269, 0.000138802, 0.000232117, 0.000384011, 0.000595465", \
-            "-0.000282503, -0.000230066, -0.000114399, 6.22628e-05, 0.000258965", \
-            "-0.000633547, -0.000564262, -0.000399699, -0.000190317, 1.09127e-05", \
-            "-0.000637791, -0.000623642, -0.000531015, -0.000311825, -7.87715e-05", \
-            "0.000530673, 0.000404277, 0.000137464, -5.56498e-05, -1.83879e-05" \
+            "-1.70498e-05, 1.10514e-05, 7.89299e-05, 0.000193781, 0.000361358", \
+            "-0.000308337, -0.000258107, -0.000150307, -7.91063e-06, 0.00014009", \
+            "-0.000752674, -0.000643876, -0.000430815, -0.000202353, -2.9039e-05", \
+            "-0.00114022, -0.00104935, -0.000785217, -0.000409713, -0.000143627", \
+            "-0.000938689, -0.000944554, -0.0008899, -0.000613268, -0.000268" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0043339, 0.00446177, 0.00467319, 0.00476714, 0.00480422", \
-            "0.00425268, 0.00435259, 0.00455216, 0.00466458, 0.00467848", \
-            "0.0039206, 0.00400536, 0.00417061, 0.00433105, 0.00436274", \
-            "0.003821, 0.0038594, 0.00398639, 0.00417007, 0.004295", \
-            "0.00493094, 0.00491722, 0.00493924, 0.0051123, 0.00523408" \
+            "0.00803897, 0.00802648, 0.00788532, 0.00745595, 0.00633371", \
+            "0.00801032, 0.00800268, 0.00787708, 0.00744356, 0.00628157", \
+            "0.00759747, 0.00764177, 0.00764284, 0.00731226, 0.00612781", \
+            "0.00723293, 0.00728209, 0.00738898, 0.00728912, 0.00623134", \
+            "0.00790155, 0.00793142, 0.00802246, 0.00812654, 0.00740088" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149545, 0.0150692, 0.0152136, 0.0152443, 0.0152088", \
-            "0.014808, 0.0149183, 0.0150819, 0.0150845, 0.0150682", \
-            "0.0146295, 0.0147348, 0.0149074, 0.0149602, 0.014959", \
-            "0.0147882, 0.014859, 0.0150689, 0.0152836, 0.0153607", \
-            "0.0161645, 0.0161573, 0.0162703, 0.0165325, 0.0166835" \
+            "0.0190783, 0.0191093, 0.0190341, 0.0188239, 0.0186379", \
+            "0.0188187, 0.0188515, 0.0187806, 0.0185723, 0.0183965", \
+            "0.0185361, 0.0185737, 0.0185312, 0.0183175, 0.0181379", \
+            "0.018484, 0.0185306, 0.0185976, 0.0185077, 0.0183233", \
+            "0.0193408, 0.01938, 0.0195055, 0.0196112, 0.0195274" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0120803, 0.0121154, 0.0121701, 0.0122542, 0.0122738", \
-            "0.011956, 0.0120022, 0.0120862, 0.0121894, 0.0122367", \
-            "0.0118278, 0.0118727, 0.0119772, 0.0121075, 0.0121774", \
-            "0.0117795, 0.0118086, 0.011893, 0.0120585, 0.0123064", \
-            "0.0123898, 0.0123298, 0.0122257, 0.0121695, 0.0122279" \
+            "0.0144285, 0.0144468, 0.0144542, 0.0141647, 0.0127071", \
+            "0.0143013, 0.0143428, 0.0143843, 0.0141248, 0.0127041", \
+            "0.0140829, 0.014145, 0.014257, 0.0140493, 0.0126877", \
+            "0.0139078, 0.0139551, 0.01408, 0.0140457, 0.0128578", \
+            "0.013951, 0.0139652, 0.01402, 0.014058, 0.0131026" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00133508, 0.00135157, 0.00140413, 0.00149763, 0.00163786", \
-            "0.00118048, 0.00121466, 0.00129307, 0.00141005, 0.00153431", \
-            "0.000979837, 0.00103519, 0.00116718, 0.00131767, 0.00145408", \
-            "0.000896965, 0.000932476, 0.0010494, 0.00125028, 0.0014418", \
-            "0.00162256, 0.00155732, 0.00144047, 0.00140655, 0.00149454" \
+            "0.000937313, 0.000953678, 0.000995848, 0.00106832, 0.00118479", \
+            "0.000819789, 0.00085033, 0.000908172, 0.00100447, 0.00110434", \
+            "0.000592488, 0.000657088, 0.000790502, 0.000932499, 0.00104911", \
+            "0.000337542, 0.000404358, 0.000584331, 0.000830731, 0.00101051", \
+            "0.000423845, 0.000435026, 0.000509283, 0.000720953, 0.000952694" \
           );
         }
       }

@@ -53,24 +53,24 @@ library (odrel_strict__tt_025C_1v80) {
     index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
   }
   cell (odrel_strict__xor2_1) {
-    area : 17.5168;
+    area : 32.5312;
     cell_footprint : "odrel_strict__xor2";
-    cell_leakage_power : 0.330046;
+    cell_leakage_power : 0.12516;
     leakage_power () {
       when : "!A&!B";
-      value : 0.413137;
+      value : 0.135721;
     }
     leakage_power () {
       when : "!A&B";
-      value : 0.380364;
+      value : 0.135595;
     }
     leakage_power () {
       when : "A&!B";
-      value : 0.173957;
+      value : 0.0766935;
     }
     leakage_power () {
       when : "A&B";
-      value : 0.352724;
+      value : 0.152631;
     }
     pg_pin (VGND) {
       voltage_name : VGND;
@@ -94,18 +94,18 @@ library (odrel_strict__tt_025C_1v80) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00400325;
-      rise_capacitance : 0.00398487;
-      fall_capacitance : 0.00402163;
+      capacitance : 0.00541832;
+      rise_capacitance : 0.005404;
+      fall_capacitance : 0.00543264;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00362497;
-      rise_capacitance : 0.00363526;
-      fall_capacitance : 0.00361468;
+      capacitance : 0.00470326;
+      rise_capacitance : 0.00471024;
+      fall_capacitance : 0.00469627;
       max_transition : 1.5;
     }
     pin (X) {
@@ -113,7 +113,7 @@ library (odrel_strict__tt_025C_1v80) {
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       function : "A^B";
-      max_capacitance : 0.0644777;
+      max_capacitance : 0.040099;
       max_transition : 1.5;
       timing () {
         related_pin : "A";
@@ -125,44 +125,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.116449, 0.139417, 0.227286, 0.549756, 1.58303", \
-            "0.12676, 0.149581, 0.237697, 0.560374, 1.59362", \
-            "0.160419, 0.183486, 0.273216, 0.597901, 1.63124", \
-            "0.222485, 0.245962, 0.336773, 0.663165, 1.69786", \
-            "0.300484, 0.326749, 0.417548, 0.744809, 1.78022" \
+            "0.171209, 0.203957, 0.33247, 0.817445, 2.38962", \
+            "0.18179, 0.214919, 0.345344, 0.830842, 2.40164", \
+            "0.208425, 0.242835, 0.378032, 0.86902, 2.43988", \
+            "0.263561, 0.297306, 0.429938, 0.927319, 2.50152", \
+            "0.324435, 0.358644, 0.493578, 0.987517, 2.56149" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0715072, 0.103848, 0.232858, 0.70359, 2.2001", \
-            "0.0715094, 0.103876, 0.232808, 0.703614, 2.20005", \
-            "0.0719031, 0.104061, 0.232853, 0.703711, 2.2003", \
-            "0.0670745, 0.0984047, 0.227993, 0.702289, 2.20033", \
-            "0.0780942, 0.106004, 0.225684, 0.696235, 2.19688" \
+            "0.149154, 0.198572, 0.395844, 1.11819, 3.41556", \
+            "0.149152, 0.198585, 0.39584, 1.11823, 3.4156", \
+            "0.149216, 0.198574, 0.395896, 1.11827, 3.41548", \
+            "0.135908, 0.183503, 0.385997, 1.11835, 3.41563", \
+            "0.143761, 0.188716, 0.379638, 1.10149, 3.41286" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.135558, 0.148743, 0.18673, 0.291905, 0.596305", \
-            "0.144777, 0.157842, 0.195423, 0.30069, 0.60528", \
-            "0.177204, 0.190363, 0.229, 0.334176, 0.639133", \
-            "0.25106, 0.266163, 0.309018, 0.419513, 0.724925", \
-            "0.371443, 0.390487, 0.442767, 0.564939, 0.874182" \
+            "0.232072, 0.247043, 0.293493, 0.423839, 0.787742", \
+            "0.237223, 0.252261, 0.298659, 0.429231, 0.793677", \
+            "0.267211, 0.282217, 0.329343, 0.460291, 0.825045", \
+            "0.358749, 0.37493, 0.425175, 0.55927, 0.924151", \
+            "0.539335, 0.558326, 0.616102, 0.761339, 1.1315" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0308894, 0.0412982, 0.077225, 0.198346, 0.603163", \
-            "0.0308779, 0.0413474, 0.0772131, 0.1986, 0.603155", \
-            "0.0312406, 0.0416164, 0.077034, 0.198529, 0.603277", \
-            "0.0379294, 0.0488105, 0.0845835, 0.203713, 0.603943", \
-            "0.0529307, 0.0652367, 0.10241, 0.21989, 0.610588" \
+            "0.251776, 0.0724811, 0.115327, 0.254725, 0.715279", \
+            "0.0603363, 0.0725084, 0.115345, 0.254788, 0.71508", \
+            "0.0606142, 0.0727462, 0.115329, 0.25489, 0.715391", \
+            "0.0664591, 0.0782655, 0.120135, 0.257879, 0.716271", \
+            "0.0829012, 0.0952677, 0.137362, 0.274248, 0.724917" \
           );
         }
       }
@@ -176,44 +176,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0697271, 0.0915892, 0.175322, 0.478166, 1.43985", \
-            "0.07922, 0.101236, 0.185704, 0.489369, 1.45144", \
-            "0.111171, 0.135079, 0.2199, 0.524413, 1.48727", \
-            "0.160731, 0.199825, 0.314487, 0.629513, 1.59487", \
-            "0.23283, 0.295766, 0.479024, 0.90638, 1.89878" \
+            "0.142816, 0.177049, 0.307163, 0.774814, 2.2581", \
+            "0.148581, 0.183443, 0.315851, 0.785745, 2.27003", \
+            "0.18013, 0.213961, 0.346392, 0.819322, 2.30576", \
+            "0.258094, 0.30166, 0.44707, 0.919472, 2.40984", \
+            "0.391812, 0.45793, 0.667093, 1.21757, 2.70782" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0529348, 0.0829275, 0.202379, 0.638519, 2.02509", \
-            "0.0531129, 0.0829745, 0.202395, 0.638425, 2.02506", \
-            "0.0619369, 0.0884045, 0.202751, 0.638478, 2.02509", \
-            "0.110915, 0.139735, 0.242208, 0.64284, 2.02481", \
-            "0.216702, 0.254383, 0.384899, 0.763124, 2.03735" \
+            "0.124581, 0.170815, 0.355581, 1.03262, 3.18666", \
+            "0.124583, 0.170791, 0.355561, 1.03272, 3.18688", \
+            "0.125031, 0.170907, 0.355598, 1.03271, 3.18685", \
+            "0.17705, 0.218099, 0.375681, 1.03269, 3.18689", \
+            "0.291899, 0.342066, 0.518748, 1.10193, 3.18707" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0425887, 0.0550166, 0.100914, 0.261756, 0.767866", \
-            "0.0518815, 0.0642851, 0.110229, 0.271191, 0.777283", \
-            "0.0855848, 0.10109, 0.148677, 0.3091, 0.815313", \
-            "0.13313, 0.160344, 0.242899, 0.434757, 0.937897", \
-            "0.180349, 0.224524, 0.361338, 0.687173, 1.29921" \
+            "0.0610573, 0.0745036, 0.125501, 0.306205, 0.876167", \
+            "0.0700648, 0.0836141, 0.134697, 0.315616, 0.885667", \
+            "0.10517, 0.120502, 0.171676, 0.352244, 0.922431", \
+            "0.158056, 0.185129, 0.269882, 0.473887, 1.04083", \
+            "0.204127, 0.248575, 0.390648, 0.73458, 1.39187" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0397318, 0.054326, 0.112906, 0.329088, 1.01907", \
-            "0.0386386, 0.0536424, 0.112828, 0.328979, 1.01922", \
-            "0.0549687, 0.0677119, 0.117305, 0.328921, 1.01925", \
-            "0.10254, 0.123243, 0.185098, 0.358281, 1.01888", \
-            "0.19728, 0.232487, 0.333069, 0.565833, 1.11094" \
+            "0.0556092, 0.0715243, 0.136246, 0.375428, 1.1393", \
+            "0.055184, 0.0713532, 0.136254, 0.375523, 1.13935", \
+            "0.0686412, 0.0808852, 0.138214, 0.37571, 1.13948", \
+            "0.127621, 0.146164, 0.206506, 0.398251, 1.13967", \
+            "0.243749, 0.274641, 0.370804, 0.609062, 1.21362" \
           );
         }
       }
@@ -227,44 +227,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0886449, 0.110951, 0.196079, 0.499757, 1.46179", \
-            "0.099371, 0.121447, 0.206556, 0.51044, 1.47248", \
-            "0.133918, 0.155636, 0.240171, 0.544432, 1.50699", \
-            "0.18949, 0.211703, 0.295532, 0.599697, 1.56219", \
-            "0.250647, 0.278442, 0.365031, 0.668629, 1.63073" \
+            "0.14218, 0.175232, 0.302473, 0.766131, 2.24722", \
+            "0.153119, 0.186122, 0.314244, 0.778419, 2.2591", \
+            "0.183768, 0.216847, 0.346375, 0.813365, 2.2946", \
+            "0.236719, 0.268829, 0.396052, 0.864445, 2.34768", \
+            "0.288278, 0.320941, 0.448042, 0.913684, 2.39578" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0529926, 0.0828559, 0.202368, 0.638365, 2.02509", \
-            "0.0530121, 0.0828236, 0.20238, 0.638518, 2.02504", \
-            "0.0539355, 0.0832119, 0.202423, 0.638423, 2.02488", \
-            "0.0607716, 0.0873395, 0.202868, 0.638749, 2.0252", \
-            "0.0803979, 0.105673, 0.210021, 0.639845, 2.02554" \
+            "0.12455, 0.170792, 0.355566, 1.03267, 3.18674", \
+            "0.124541, 0.17077, 0.355583, 1.0327, 3.18682", \
+            "0.124679, 0.170794, 0.355614, 1.03262, 3.1868", \
+            "0.123901, 0.168032, 0.352996, 1.0328, 3.1868", \
+            "0.139175, 0.179137, 0.355024, 1.02847, 3.18603" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.120794, 0.133962, 0.1723, 0.277879, 0.582655", \
-            "0.128471, 0.141549, 0.179852, 0.285447, 0.590315", \
-            "0.165635, 0.178778, 0.217309, 0.322787, 0.627744", \
-            "0.250781, 0.266014, 0.308639, 0.419545, 0.724413", \
-            "0.371883, 0.391816, 0.445182, 0.565864, 0.874451" \
+            "0.213074, 0.228239, 0.275736, 0.40727, 0.772017", \
+            "0.218215, 0.23336, 0.280731, 0.41233, 0.777632", \
+            "0.254468, 0.269646, 0.317309, 0.448988, 0.814443", \
+            "0.372471, 0.388663, 0.43913, 0.572729, 0.937468", \
+            "0.574375, 0.594382, 0.653829, 0.799524, 1.17108" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.030914, 0.0413311, 0.0770298, 0.198329, 0.603061", \
-            "0.0309364, 0.041359, 0.0770923, 0.19847, 0.603176", \
-            "0.0312385, 0.0415778, 0.0773264, 0.198524, 0.603263", \
-            "0.0404696, 0.0505499, 0.0851814, 0.204987, 0.604268", \
-            "0.0588856, 0.0707501, 0.105313, 0.218896, 0.611128" \
+            "0.0601496, 0.0721534, 0.114286, 0.253773, 0.715283", \
+            "0.0601729, 0.0721631, 0.11437, 0.254138, 0.715211", \
+            "0.0603436, 0.0722635, 0.114433, 0.25385, 0.715395", \
+            "0.066998, 0.0785257, 0.119361, 0.25681, 0.715642", \
+            "0.0918897, 0.10359, 0.142805, 0.275687, 0.725651" \
           );
         }
       }
@@ -278,44 +278,44 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0881792, 0.111243, 0.201222, 0.52741, 1.56293", \
-            "0.0984791, 0.121719, 0.212026, 0.538698, 1.57429", \
-            "0.131422, 0.155075, 0.245854, 0.572776, 1.60878", \
-            "0.191854, 0.226788, 0.339217, 0.673192, 1.7113", \
-            "0.285783, 0.340919, 0.512291, 0.94231, 1.9998" \
+            "0.158831, 0.193685, 0.33048, 0.82777, 2.40682", \
+            "0.16732, 0.202668, 0.340677, 0.83895, 2.41852", \
+            "0.199634, 0.234829, 0.373388, 0.873234, 2.45407", \
+            "0.28241, 0.32463, 0.471416, 0.971831, 2.55557", \
+            "0.430977, 0.492615, 0.69579, 1.25929, 2.84196" \
           );
         }
         rise_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0713994, 0.103821, 0.232785, 0.70365, 2.20027", \
-            "0.0714982, 0.103884, 0.232819, 0.70372, 2.20028", \
-            "0.0767759, 0.107246, 0.233169, 0.703672, 2.20038", \
-            "0.121452, 0.15227, 0.264778, 0.706868, 2.20041", \
-            "0.221755, 0.263176, 0.400937, 0.811734, 2.20912" \
+            "0.14913, 0.198533, 0.395837, 1.11825, 3.4156", \
+            "0.149138, 0.198568, 0.395822, 1.11823, 3.41554", \
+            "0.14959, 0.198723, 0.395867, 1.11818, 3.41559", \
+            "0.192088, 0.234788, 0.411395, 1.11835, 3.41553", \
+            "0.304497, 0.356743, 0.542886, 1.17702, 3.41571" \
           );
         }
         cell_fall ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0455276, 0.0579147, 0.103783, 0.264615, 0.770649", \
-            "0.0546319, 0.067068, 0.112756, 0.273704, 0.779847", \
-            "0.0830871, 0.0974203, 0.145451, 0.306264, 0.812641", \
-            "0.129949, 0.153831, 0.226049, 0.41024, 0.919028", \
-            "0.17526, 0.216228, 0.340496, 0.628542, 1.21493" \
+            "0.059962, 0.073346, 0.124247, 0.304894, 0.874864", \
+            "0.0688931, 0.082335, 0.133046, 0.313842, 0.883829", \
+            "0.0983905, 0.113345, 0.165492, 0.346298, 0.91674", \
+            "0.150353, 0.174317, 0.249608, 0.449559, 1.0221", \
+            "0.198375, 0.239573, 0.368878, 0.676474, 1.31624" \
           );
         }
         fall_transition ("delay_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0396523, 0.0543038, 0.112874, 0.329001, 1.01919", \
-            "0.0389926, 0.0538742, 0.112904, 0.329027, 1.01881", \
-            "0.048772, 0.0618316, 0.115753, 0.329046, 1.01886", \
-            "0.0879739, 0.1046, 0.16041, 0.347778, 1.01948", \
-            "0.174601, 0.200879, 0.280916, 0.490345, 1.07798" \
+            "0.0555259, 0.0715412, 0.136199, 0.375662, 1.13901", \
+            "0.0551143, 0.071326, 0.136259, 0.375668, 1.13917", \
+            "0.0638235, 0.0775559, 0.138048, 0.375651, 1.1393", \
+            "0.10913, 0.125274, 0.182996, 0.39072, 1.13898", \
+            "0.210187, 0.234831, 0.314893, 0.535918, 1.18711" \
           );
         }
       }
@@ -326,22 +326,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00861219, 0.00862073, 0.00841619, 0.00805851, 0.00789995", \
-            "0.00837779, 0.00835798, 0.00820596, 0.00786814, 0.00767246", \
-            "0.00759486, 0.00763212, 0.00766012, 0.00757976, 0.00738942", \
-            "0.00747778, 0.0074983, 0.00759064, 0.00772157, 0.00771084", \
-            "0.0101193, 0.0100892, 0.0100713, 0.0101909, 0.0102966" \
+            "0.0122078, 0.0120854, 0.0115014, 0.0105685, 0.00980958", \
+            "0.0119789, 0.011869, 0.0114436, 0.0105606, 0.00967195", \
+            "0.0108781, 0.010895, 0.0108362, 0.0104183, 0.0095254", \
+            "0.0102979, 0.0103292, 0.010418, 0.0104285, 0.00983702", \
+            "0.0121077, 0.0121114, 0.0121587, 0.0123613, 0.012129" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0215449, 0.0216848, 0.0217056, 0.0214964, 0.0213345", \
-            "0.0212639, 0.0213726, 0.0213848, 0.0211714, 0.021058", \
-            "0.0209421, 0.0210429, 0.0211781, 0.0210219, 0.0209465", \
-            "0.0210049, 0.021079, 0.0213167, 0.0214377, 0.0213837", \
-            "0.023555, 0.0235031, 0.0236213, 0.0238725, 0.0238823" \
+            "0.0274114, 0.0273466, 0.0268734, 0.0260768, 0.0255326", \
+            "0.0268463, 0.0267878, 0.0263383, 0.0255682, 0.0250328", \
+            "0.0263785, 0.0263154, 0.0259519, 0.0252066, 0.0247107", \
+            "0.0259805, 0.0259759, 0.025898, 0.0254753, 0.0250108", \
+            "0.0276387, 0.0276254, 0.0276581, 0.0275559, 0.0270213" \
           );
         }
       }
@@ -352,22 +352,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.013981, 0.014111, 0.014224, 0.0142929, 0.014257", \
-            "0.0137006, 0.0138374, 0.0140811, 0.0142418, 0.0142871", \
-            "0.013503, 0.0135659, 0.0137731, 0.0140455, 0.0142126", \
-            "0.0136013, 0.0135929, 0.0136259, 0.0138308, 0.0141755", \
-            "0.0162063, 0.0158336, 0.0151505, 0.0144984, 0.0142615" \
+            "0.0183297, 0.0184963, 0.0186826, 0.0187496, 0.0185483", \
+            "0.0177841, 0.0180075, 0.01841, 0.01866, 0.0185659", \
+            "0.0172743, 0.01741, 0.0177985, 0.0183124, 0.0184131", \
+            "0.0171408, 0.0171837, 0.0173474, 0.0177635, 0.0181798", \
+            "0.0185872, 0.0184299, 0.0181195, 0.0178673, 0.0179266" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "-0.000345818, -0.000311792, -0.000217844, -6.27335e-05, 0.000154958", \
-            "-0.00088778, -0.00083687, -0.000704924, -0.000518242, -0.000319289", \
-            "-0.00125544, -0.00118389, -0.00102343, -0.000796355, -0.000578412", \
-            "-0.000919795, -0.000969883, -0.000994051, -0.000864087, -0.000678292", \
-            "0.00201225, 0.00166767, 0.000855396, 7.22226e-06, -0.000341835" \
+            "-0.000350702, -0.000317908, -0.000243222, -0.00013172, 3.49035e-05", \
+            "-0.000772071, -0.000708263, -0.000577684, -0.000419507, -0.000263652", \
+            "-0.00127938, -0.00116277, -0.000907751, -0.000639886, -0.000453996", \
+            "-0.00137658, -0.00133889, -0.00115956, -0.000825352, -0.000562892", \
+            "0.00048278, 0.00028113, -0.000151713, -0.00045769, -0.000439787" \
           );
         }
       }
@@ -378,22 +378,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00509198, 0.00526205, 0.00554187, 0.00569565, 0.00576474", \
-            "0.00494445, 0.00508189, 0.0053702, 0.00554868, 0.00559656", \
-            "0.00454963, 0.00464865, 0.00487182, 0.00514656, 0.00523465", \
-            "0.00492939, 0.0049527, 0.00508557, 0.00535266, 0.00551928", \
-            "0.00851108, 0.00846026, 0.00841975, 0.00857572, 0.00874875" \
+            "0.00992662, 0.00999805, 0.00994625, 0.0096828, 0.00938542", \
+            "0.00979299, 0.00985356, 0.0098823, 0.00966492, 0.00930521", \
+            "0.00916079, 0.00924153, 0.00940232, 0.00943819, 0.00910943", \
+            "0.00903917, 0.00908678, 0.00923639, 0.00942952, 0.00931801", \
+            "0.0113242, 0.0113251, 0.0113761, 0.0116034, 0.0116567" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0186529, 0.0187784, 0.0189515, 0.0189412, 0.0189101", \
-            "0.0183977, 0.0185203, 0.0186945, 0.0186917, 0.0186884", \
-            "0.0182798, 0.0183927, 0.0186112, 0.0186948, 0.0187173", \
-            "0.0192848, 0.0193319, 0.0195652, 0.0198102, 0.0199042", \
-            "0.0233804, 0.0232643, 0.0233096, 0.0235942, 0.0237405" \
+            "0.0239436, 0.0239369, 0.0237869, 0.0234934, 0.0232385", \
+            "0.0235085, 0.0235052, 0.0233636, 0.0230744, 0.0228478", \
+            "0.0232436, 0.0232498, 0.0231565, 0.0228686, 0.0226445", \
+            "0.0236204, 0.0236432, 0.0237008, 0.0235965, 0.023439", \
+            "0.0262611, 0.0262223, 0.0262509, 0.0263274, 0.0261608" \
           );
         }
       }
@@ -404,22 +404,22 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.0149819, 0.0150274, 0.0150877, 0.0151742, 0.0152153", \
-            "0.0147607, 0.0148159, 0.0149422, 0.0150705, 0.0151583", \
-            "0.014621, 0.0146656, 0.0148093, 0.0149904, 0.0151236", \
-            "0.0146828, 0.0146925, 0.014742, 0.0149052, 0.0151952", \
-            "0.0170328, 0.0167843, 0.016242, 0.0156575, 0.0153872" \
+            "0.0182488, 0.0182981, 0.0183628, 0.0183684, 0.018059", \
+            "0.017937, 0.018029, 0.0181984, 0.0182887, 0.0180405", \
+            "0.0176229, 0.0176923, 0.0178885, 0.0181098, 0.0179826", \
+            "0.0175268, 0.0175572, 0.0176607, 0.0178872, 0.0179626", \
+            "0.0188673, 0.01874, 0.0184638, 0.0181782, 0.0179741" \
           );
         }
         fall_power ("energy_5x5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.00120508, 0.00121745, 0.0012599, 0.00134409, 0.00148469", \
-            "0.00100479, 0.0010349, 0.00111479, 0.00123531, 0.00135151", \
-            "0.000746741, 0.000810588, 0.000957572, 0.00113193, 0.00126763", \
-            "0.000839676, 0.000840709, 0.000903024, 0.00108083, 0.00125622", \
-            "0.00306712, 0.00280371, 0.00221916, 0.00167777, 0.00150352" \
+            "0.000909523, 0.00092445, 0.000962518, 0.00102241, 0.00113294", \
+            "0.000730459, 0.000763824, 0.000842161, 0.000935831, 0.00103173", \
+            "0.000432187, 0.000509861, 0.000679591, 0.000845651, 0.000971494", \
+            "0.000336016, 0.00037537, 0.000518537, 0.000751453, 0.00094099", \
+            "0.00176799, 0.00161709, 0.00130496, 0.00108237, 0.00107104" \
           );
         }
       }

@@ -401,7 +401,8 @@ class Wiring:
         self.named = {(x, strap.net) for strap in self.straps for x in strap.crossings}
         self.named |= {(pin.x, port) for port, choices in self.pin_choices.items()
                        for pin in choices if pin.kind == "c"}
-        self.runs = [run for half in padding.HALVES
+        self.runs = [] if builder.end is not None else [
+                     run for half in padding.HALVES
                      for run in padding.runs([line for gap, line in pad_sites if gap == half])
                      if len(run) > 1 for run in [[(half, line) for line in run]]]
         self.uses = defaultdict(int)
@@ -464,7 +465,7 @@ class Wiring:
         in_runs = {key for run in self.runs for key in run}
         for key, net in builder.pad_sites.items():
             if key not in in_runs:
-                y = flip(nm(rules.PAD_Y), key[0])
+                y = flip(builder.pad_y(key, "low"), key[0])
                 self.fixed_term(line_x(key[1]), net, y - PAD_LI, y + PAD_LI)
         for (x, net, _), core in self.cores.items():
             if core[0] < core[1]:
@@ -674,7 +675,7 @@ def assign(builder, check, budget=None, search=True):
     problem = Wiring(builder)
     problem.build()
     failures = []
-    for levels in padding.level_plans(builder.pad_sites):
+    for levels in builder.level_plans():
         try:
             check(wiring.Plan(levels=levels, straps=[], pins={}), early=True)
         except ValueError as error:

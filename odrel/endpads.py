@@ -15,7 +15,8 @@ def least_sizes(placement):
 
 def plan_of(cell, placement, sizes):
     """The end-pad levels of one placement at these sizes, or the PadError that refuses them"""
-    builder = generate.Builder(cell, "strict", placement, sizes)
+    # the report shows the end pads of every placement, so the size check is left to them
+    builder = generate.Builder(cell, "strict", placement, sizes, checked=False)
     builder.expand()
     builder.check_rows()
     return builder, builder.find_end_pads()

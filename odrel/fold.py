@@ -261,14 +261,101 @@ def staggered(placement, counts):
     return result or set()
 
 
+def end_plans(placement, counts, widths=None):
+    """The strict end pads of each chain order that takes them, at the least widths or at the
+    widths given (region -> um) for the regions named"""
+    # generate imports this module, so it is imported here
+    from odrel import generate
+    check_counts(placement, counts)
+    widths = widths or {}
+    sizes = {region.name: source.Size(
+        width=widths.get(region.name, rules.v("nfet_width_min") if region.row == "n"
+                         else rules.v("pfet_width_min")), fingers=counts[region.name])
+        for region in placement.regions}
+    plans, refusals = [], []
+    for orders in chain_orders(placement, counts):
+        builder = generate.Builder("", "strict", placement, sizes, checked=False)
+        builder.orders = orders
+        try:
+            builder.expand()
+            plans.append(builder.find_end_pads())
+        except (generate.PlacementError, pads.PadError) as error:
+            refusals.append((orders, error))
+    return plans, refusals
+
+
+def refusal_text(refusals):
+    """One line for the refusals of every chain order, as the generator gives them"""
+    text = str(refusals[0][1])
+    for orders, error in refusals[1:]:
+        text += f"; with {' and '.join(sorted(orders))} repeated: {error}"
+    return text
+
+
+_END_COUNTS = {}
+
+
+def end_counts(placements, choices=(1, 2, 3, 4)):
+    """Every tuple of finger counts, in region order, whose end pads some strict placement takes
+    at the least widths"""
+    key = tuple((str(placement.path), placement.name) for placement in placements)
+    if key not in _END_COUNTS:
+        names = [region.name for region in placements[0].regions]
+        _END_COUNTS[key] = [counts for counts in itertools.product(choices, repeat=len(names))
+                            if any(end_plans(placement, dict(zip(names, counts)))[0]
+                                   for placement in placements)]
+    return _END_COUNTS[key]
+
+
+def end_limits(placement, counts):
+    """Half -> strict finger limits at these counts in every chain order that takes the end
+    pads at the least widths, or None where no order takes them"""
+    plans, _ = end_plans(placement, counts)
+    if not plans:
+        return None
+    result = {}
+    for half in pads.HALVES:
+        each = [rules.strict_limits(plan.lines[half]) for plan in plans]
+        result[half] = min(each, key=lambda limits: (limits.nfet_max, limits.pfet_max))
+    return result
+
+
+def least_limits(variant):
+    """Limits that leave only the least widths, for counts that no placement takes"""
+    least = rules.limits("relaxed")
+    return rules.Limits(variant=variant, ndiff_top=least.ndiff_top, pdiff_bottom=least.pdiff_bottom,
+                        nfet_max=least.nfet_min, pfet_max=least.pfet_min, nfet_min=least.nfet_min,
+                        pfet_min=least.pfet_min)
+
+
+def pfet_caps(placements, counts, widths):
+    """Region -> widest pfet finger that the strict end pads leave beside these nfet widths
+    (region -> um), in every placement and chain order that takes them"""
+    caps = {}
+    for placement in placements:
+        plans, _ = end_plans(placement, counts,
+                             {region.name: widths[region.name] for region in placement.regions
+                              if region.row == "n"})
+        for plan in plans:
+            for region in placement.regions:
+                if region.row != "p":
+                    continue
+                room = (rules.nm(rules.DIFF_P_TOP) - plan.heights[region.half].pdiff.value) / 1000
+                caps[region.name] = min(caps.get(region.name, room), math.floor(room * 100 + 1e-6) / 100)
+    return caps
+
+
 def half_limits(placement, variant, counts):
     """Half -> finger limits of that half at these counts"""
+    if variant == "strict":
+        return end_limits(placement, counts) or {half: least_limits(variant) for half in pads.HALVES}
     stagger = staggered(placement, counts)
     return {half: rules.limits(variant, stagger=half in stagger) for half in pads.HALVES}
 
 
 def region_limits(placements, variant, counts):
     """Region -> (least, greatest) finger width at these counts that every placement takes"""
+    placements = source.for_variant(placements, variant)
     limits = [half_limits(placement, variant, counts) for placement in placements]
     result = {}
     for region in placements[0].regions:
@@ -293,6 +380,8 @@ def check_sizes(placement, variant, sizes):
         except ValueError as error:
             raise SizeError(f"{region.name} in the {region.half} half: {error}", region.name) from None
 
+    if variant == "strict":
+        return check_end_sizes(placement, sizes)
     stagger = staggered(placement, {name: size.fingers for name, size in sizes.items()})
     limits = rules.limits(variant, stagger=True)
     for region in placement.regions:
@@ -311,3 +400,43 @@ def check_sizes(placement, variant, sizes):
                 message += f" ({cause})"
             raise SizeError(message, region.name)
     return stagger
+
+
+def check_end_sizes(placement, sizes):
+    """Refuse strict counts that no chain order takes the end pads at, widths past the limits of
+    their half, or an nfet and pfet pair that the end pads of their half leave no room for"""
+    counts = {name: size.fingers for name, size in sizes.items()}
+    least, refusals = end_plans(placement, counts)
+    if not least:
+        # blame the region of the binding gap with the most fingers
+        half = getattr(refusals[0][1], "half", None)
+        regions = [region for region in placement.regions if half in (None, region.half)]
+        folded = max(regions, key=lambda region: counts[region.name])
+        raise SizeError(f"{folded.name}: no chain order takes the strict end pads at these "
+                        f"counts: {refusal_text(refusals)}", folded.name)
+    limits = end_limits(placement, counts)
+    frame = rules.limits("strict")
+    for region in placement.regions:
+        width = round(sizes[region.name].width, 3)
+        half = limits[region.half]
+        top = half.nfet_max if region.row == "n" else half.pfet_max
+        if width > top + 1e-9:
+            if region.row == "n" and top >= frame.nfet_max:
+                rule = "nsdm.5a at the hd nsdm edge"
+            else:
+                rule = min((plan.heights[region.half].pdiff for plan in least),
+                           key=lambda bound: -bound.value).rule
+            raise SizeError(f"{region.name}: a {region.row}fet finger of {width} um is wider than "
+                            f"the {top} um limit of the {region.half} half in strict, whose end "
+                            f"pads take the rest of the gap ({rule})", region.name)
+    widths = {name: size.width for name, size in sizes.items()}
+    plans, refusals = end_plans(placement, counts, widths)
+    if not plans:
+        # blame the widest pfet of the gap that binds
+        half = getattr(refusals[0][1], "half", None)
+        pfets = [region for region in placement.regions
+                 if region.row == "p" and half in (None, region.half)]
+        widest = max(pfets, key=lambda region: sizes[region.name].width)
+        raise SizeError(f"{widest.name}: these widths leave the end pads no room: "
+                        f"{refusal_text(refusals)}", widest.name)
+    return set()

@@ -119,17 +119,22 @@ class Builder:
     """One placement of a cell at given sizes. Every chain order it tries draws on one node
     budget, which build() shares between the placements of a case."""
 
-    def __init__(self, cell, variant, placement=None, sizes=None, nodes=assign.NODES, budget=None):
+    def __init__(self, cell, variant, placement=None, sizes=None, nodes=assign.NODES, budget=None,
+                 checked=True):
         self.cell = cell
+        self.end = None
+        self.end_levels = {}
         self.budget = budget or budget_of(nodes)
         self.variant = variant
         folder = source.CELLS / cell
-        self.placement = placement or source.read_placement(folder / "placement.toml")
+        self.placement = placement or source.for_variant(
+            source.read_placements(folder / "placement.toml"), variant)[0]
         if sizes is None:
             self.sizes = source.read_sizes(folder / "sizes.toml", variant, self.placement)
         else:
             try:
-                fold.check_sizes(self.placement, variant, sizes)
+                if checked:
+                    fold.check_sizes(self.placement, variant, sizes)
             except fold.SizeError as error:
                 raise PlacementError(str(error)) from None
             self.sizes = sizes
@@ -208,6 +213,8 @@ class Builder:
 
     def check_widths(self, levels):
         """Each half's fingers inside the limits that its pad levels leave"""
+        if self.end is not None:
+            return
         for half in padding.HALVES:
             stagger = any(level == "high" for (gap, _), level in levels.items() if gap == half)
             if not stagger:
@@ -221,6 +228,20 @@ class Builder:
                         f"than the {top} um that staggered pads leave in the {half} gap (licon.9 with "
                         f"psd.5a for pfets)")
 
+    def pad_y(self, key, level):
+        """Licon centre of a pad in lower-half nm: the strict variant's level of that gap, or the
+        relaxed variant's low or high level"""
+        if self.end is None:
+            return nm(padding.level_y(level))
+        heights = self.end.heights[key[0]]
+        bottom = {"N1": heights.n1, "N2": heights.n2, "P": heights.p}[self.end_levels[key]].value
+        return bottom + nm(rules.LICON) // 2
+
+    def level_plans(self):
+        if self.end is not None:
+            return [dict(self.end_levels)]
+        return padding.level_plans(self.pad_sites)
+
     def poly(self, levels):
         """Poly lines and pads: gate pieces cut in a gap, dummies, joins through the middle."""
         pad_half_h = nm(rules.PAD_H) // 2
@@ -229,11 +250,13 @@ class Builder:
         space = nm(rules.v("poly_space"))
         diff_space = nm(rules.v("poly_diff_space"))
         top_of_half = HALF - poly_edge
-        self.pads = {key: (net, nm(padding.level_y(levels[key])))
+        self.pads = {key: (net, self.pad_y(key, levels.get(key)))
                      for key, net in self.pad_sites.items()}
 
         pieces = defaultdict(list)   # (half, line) -> [low, high, net]
-        for half in padding.HALVES:
+        if self.end is not None:
+            self.end_pieces(pieces)
+        for half in padding.HALVES if self.end is None else ():
             for line in range(self.sites):
                 (n_kind, n_region), (p_kind, p_region) = (self.status(half, row, line)
                                                           for row in ("n", "p"))
@@ -308,6 +331,61 @@ class Builder:
         banded = {key for group in groups if len(group) > 1 for key in group}
         for key, (net, y) in self.pads.items():
             self.place("Pad", line_x(key[1]), flip(y, key[0]), npc=key not in banded)
+
+    def end_pieces(self, pieces):
+        """Strict lines: each gate piece ends in its own pad, or runs through VPWR to the pfet
+        gate of its net in the other half, and the other row's dummy or empty position is kept
+        clear of it"""
+        pad_half_h = nm(rules.PAD_H) // 2
+        endcap = nm(rules.v("poly_endcap"))
+        space = nm(rules.v("poly_space"))
+        diff_space = nm(rules.v("poly_diff_space"))
+        poly_edge = nm(rules.v("poly_from_rail"))
+        for half in padding.HALVES:
+            for line in range(self.sites):
+                (n_kind, n_region), (p_kind, p_region) = (self.status(half, row, line)
+                                                          for row in ("n", "p"))
+                pad = self.pads.get((half, line))
+                level = self.end_levels.get((half, line))
+                n_piece = p_piece = None
+                if n_kind == "gate":
+                    net = self.gates[(half, "n", line)][0]
+                    if level not in ("N1", "N2"):
+                        raise PlacementError(f"the nfet gate of {net} on line {line} in the {half} "
+                                             f"half has no pad in its gap")
+                    low = self.diff_span(n_region)[0] - endcap
+                    high = max(self.diff_span(n_region)[1] + endcap, pad[1] + pad_half_h)
+                    n_piece = [low, high, net]
+                    pieces[(half, line)].append(n_piece)
+                if p_kind == "gate":
+                    net = self.gates[(half, "p", line)][0]
+                    bottom, top = self.diff_span(p_region)
+                    low = bottom - endcap
+                    if level == "P":
+                        low = min(low, pad[1] - pad_half_h)
+                    p_piece = [low, top + endcap, net]
+                    pieces[(half, line)].append(p_piece)
+                if n_piece and p_piece and p_piece[0] - n_piece[1] < space:
+                    raise PlacementError(f"the {n_piece[2]} and {p_piece[2]} pieces on line {line} "
+                                         f"in the {half} half are closer than poly.2")
+                if n_piece and not p_piece:
+                    self.beside(half, line, n_piece[2], "p", p_kind, p_region, n_piece[1] + space,
+                                n_piece[1] + diff_space, pieces)
+                if p_piece and not n_piece:
+                    self.beside(half, line, p_piece[2], "n", n_kind, n_region, p_piece[0] - space,
+                                p_piece[0] - diff_space, pieces)
+                if not n_piece and not p_piece and "dummy" in (n_kind, p_kind):
+                    low, high = poly_edge, HALF - poly_edge
+                    if n_kind == "empty":
+                        low = self.diff_span(n_region)[1] + diff_space
+                    if p_kind == "empty":
+                        high = self.diff_span(p_region)[0] - diff_space
+                    pieces[(half, line)].append([low, high, None])
+                if pad and not any(net == pad[0] and low <= pad[1] - pad_half_h
+                                   and pad[1] + pad_half_h <= high
+                                   for low, high, net in pieces[(half, line)]):
+                    raise PlacementError(f"pad of {pad[0]} on line {line} in the {half} gap lies "
+                                         f"on no poly of {pad[0]}")
 
     def beside(self, half, line, net, row, kind, region, dummy_edge, diff_edge, pieces):
         """The other row of a cut line: a dummy shortened to poly.2 from the gate piece, or an
@@ -700,6 +778,19 @@ class Builder:
         return padding.end_pads(gates, self.sites, status, self.end_floors(), n_top, p_bottom)
 
     def find_pads(self):
+        if self.variant == "strict":
+            self.end = self.find_end_pads()
+            self.end_levels = dict(self.end.levels)
+            self.pad_sites = {key: self.gates[(key[0], "n", key[1])][0] for key in self.end.levels}
+            for key, net in self.end.p_pads.items():
+                if key in self.pad_sites:
+                    raise padding.PadError(
+                        f"line {key[1]} in the {key[0]} gap takes the nfet pad of "
+                        f"{self.pad_sites[key]} and the pfet pad of {net}; the generator draws one "
+                        f"pad per line in a gap")
+                self.pad_sites[key] = net
+                self.end_levels[key] = "P"
+            return
         segments = padding.segments({key: net for key, (net, _) in self.gates.items()}, self.sites)
         self.pad_sites = padding.sites_of(segments, {pad.net: pad.half
                                                      for pad in self.placement.pads})
@@ -772,9 +863,11 @@ def build(cell, variant, placements=None, sizes=None, nodes=assign.NODES):
     refusal gives every placement's reason."""
     folder = source.CELLS / cell
     if placements is None:
-        placements = source.read_placements(folder / "placement.toml")
+        placements = source.for_variant(source.read_placements(folder / "placement.toml"), variant)
     elif isinstance(placements, source.Placement):
         placements = [placements]
+    else:
+        placements = source.for_variant(placements, variant)
     if sizes is None:
         sizes = source.read_sizes(folder / "sizes.toml", variant, placements)
     budget = budget_of(nodes)

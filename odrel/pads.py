@@ -10,7 +10,9 @@ HALVES = ("lower", "upper")
 
 
 class PadError(ValueError):
-    pass
+    def __init__(self, message, half=None):
+        super().__init__(message)
+        self.half = half   # the gap that binds, where one does
 
 
 @dataclass
@@ -209,7 +211,7 @@ def end_pads(gates, sites, status, floors, n_top, p_bottom):
     if best is None:
         raise PadError(f"no staggering of the pads fits: {refusals[0][1]}")
     if min(best.slack.values()) < 0:
-        raise PadError(end_refusal(best))
+        raise PadError(end_refusal(best), half=min(HALVES, key=lambda each: best.slack[each]))
     return best
 
 
@@ -230,7 +232,8 @@ def end_refusal(plan):
                 break
     net = lines[line].net if line in lines else "of the half"
     where = f" on line {line}" if line is not None else ""
-    return (f"net {net}{where} in the {half} gap: the strict pads need p-diffusion from "
+    kind = "nets" if " and " in net else "net"
+    return (f"{kind} {net}{where} in the {half} gap: the strict pads need p-diffusion from "
             f"{bound.value / 1000} um ({bound.rule}), {-plan.slack[half] / 1000} um above the "
             f"widest pfet's bottom; N1 at {heights.n1.value / 1000} um ({heights.n1.rule}), "
             f"N2 at {heights.n2.value / 1000} um, P at {heights.p.value / 1000} um ({heights.p.rule})")

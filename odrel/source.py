@@ -59,6 +59,7 @@ class Placement:
     function: str = ""
     ports: list = field(default_factory=list)
     name: str = "1"
+    variants: tuple = ("strict", "relaxed")
 
 
 @dataclass
@@ -279,7 +280,21 @@ def _parse(data, path, text, part, name):
             raise SourceError(f"{where}pin place '{place}' is not 'pad', cN or lN")
         if place == "pad" and not any(pad.net == port for pad in pads):
             raise SourceError(f"{where}pin {port} sits on a pad, but {port} has no [[pad]]")
-    return Placement(path=path, regions=regions, pads=pads, straps=straps, pins=pins, name=name)
+    variants = data.get("variants", ["strict", "relaxed"])
+    if not isinstance(variants, list) or not variants \
+            or any(variant not in ("strict", "relaxed") for variant in variants):
+        raise SourceError(f"{path}:{part.line(text, 'variants')}: {tag}variants must list strict, "
+                          f"relaxed or both")
+    return Placement(path=path, regions=regions, pads=pads, straps=straps, pins=pins, name=name,
+                     variants=tuple(variants))
+
+
+def for_variant(placements, variant):
+    """The placements that the generator tries in one variant, in order"""
+    chosen = [placement for placement in placements if variant in placement.variants]
+    if not chosen:
+        raise SourceError(f"{placements[0].path}: no placement serves the {variant} variant")
+    return chosen
 
 
 def read_sizes(path, variant, placements):
@@ -316,8 +331,12 @@ def read_sizes(path, variant, placements):
 
     # fold imports this module, so it is imported here
     from odrel import fold
+    # a caller that reads only the first placement still has the sizes checked in its variant
+    chosen = [each for each in placements if variant in each.variants]
+    if not chosen:
+        chosen = for_variant(read_placements(placement.path), variant)
     refusals = []
-    for each in placements:
+    for each in chosen:
         try:
             fold.check_sizes(each, variant, sizes)
             break

@@ -87,10 +87,63 @@ def candidate_of(placements, variant, vector):
     if any(not 0 <= index < len(COUNTS) for index in indices):
         raise TuneError(f"count index outside 0 to {len(COUNTS) - 1} in {list(vector)}")
     counts = tuple(COUNTS[index] for index in indices)
+    if variant == "strict":
+        counts = nearest_counts(placements, counts)
     limits = fold.region_limits(placements, variant, dict(zip(regions, counts)))
-    widths = tuple(width_of(int(round(step)), *limits[name])
-                   for name, step in zip(regions, vector[1::2]))
+    steps = {name: int(round(step)) for name, step in zip(regions, vector[1::2])}
+    first = {name: width_of(steps[name], *limits[name]) for name in regions}
+    limits = pfet_limits(placements, variant, counts, limits, first)
+    widths = tuple(width_of(steps[name], *limits[name]) for name in regions)
     return Candidate(tuple(regions), counts, widths)
+
+
+_STRICT_COUNTS = {}
+
+
+def strict_counts(placements):
+    """Counts whose end pads fit (fold.end_counts) and whose least widths the generator builds in
+    a strict placement. The least widths leave each gap its most height, so we offer no count
+    that they do not build, although a wider finger is not proven to wire where they do not."""
+    strict = source.for_variant(placements, "strict")
+    key = tuple((str(placement.path), placement.name) for placement in strict)
+    if key not in _STRICT_COUNTS:
+        cell = strict[0].path.parent.name
+        built = []
+        for counts in fold.end_counts(strict, COUNTS):
+            sizes = {region.name: source.Size(
+                width=rules.v("nfet_width_min") if region.row == "n" else rules.v("pfet_width_min"),
+                fingers=count) for region, count in zip(strict[0].regions, counts)}
+            try:
+                generate.build(cell, "strict", placements=strict, sizes=sizes)
+            except generate.PlacementError:
+                continue
+            built.append(counts)
+        _STRICT_COUNTS[key] = built
+    return _STRICT_COUNTS[key]
+
+
+def nearest_counts(placements, counts):
+    """The strict counts that build nearest to the asked ones (fewest fingers moved, then the
+    fewer fingers), so that no count the strict placements cannot take is offered"""
+    choices = strict_counts(placements)
+    if not choices:
+        raise TuneError("no finger counts of the strict placements build")
+    return min(choices, key=lambda each: (sum(abs(a - b) for a, b in zip(each, counts)), each))
+
+
+def pfet_limits(placements, variant, counts, limits, widths):
+    """The limits with each strict pfet's greatest width lowered to what the end pads leave
+    beside the nfet widths chosen, so that no pair past the gap is offered"""
+    if variant != "strict":
+        return limits
+    regions = [region.name for region in placements[0].regions]
+    caps = fold.pfet_caps(source.for_variant(placements, variant), dict(zip(regions, counts)),
+                          widths)
+    result = dict(limits)
+    for name, cap in caps.items():
+        low, high = limits[name]
+        result[name] = (low, max(low, min(high, cap)))
+    return result
 
 
 def vector_of(candidate, placements, variant):
@@ -98,6 +151,8 @@ def vector_of(candidate, placements, variant):
     whose width lies nearest its width"""
     regions = [region.name for region in placements[0].regions]
     limits = fold.region_limits(placements, variant, dict(zip(regions, candidate.counts)))
+    limits = pfet_limits(placements, variant, candidate.counts, limits,
+                         dict(zip(regions, candidate.widths)))
     vector = []
     for name, count, width in zip(regions, candidate.counts, candidate.widths):
         steps = [abs(width_of(step, *limits[name]) - width) for step in range(STEPS)]

@@ -43,11 +43,12 @@ def devices(path):
     return found
 
 
-# hand calculation on strict xor2_1
+# hand calculation on strict xor2_1: A gates 0.15 x (0.56 + 0.58 + 0.40 + 0.58) um, X drains
+# 0.40 x 0.31 (shared nfet drain) + 0.58 x 0.28 (pfet drain at the end of aoi_p)
 
 def test_antenna_lines_sit_where_hd_puts_them(strict_lef):
-    assert "  PIN A\n    ANTENNAGATEAREA  0.402000 ;\n    DIRECTION INPUT ;\n" in strict_lef
-    assert "  PIN X\n    ANTENNADIFFAREA  0.413800 ;\n    DIRECTION OUTPUT ;\n" in strict_lef
+    assert "  PIN A\n    ANTENNAGATEAREA  0.318000 ;\n    DIRECTION INPUT ;\n" in strict_lef
+    assert "  PIN X\n    ANTENNADIFFAREA  0.286400 ;\n    DIRECTION OUTPUT ;\n" in strict_lef
     for port in ("VGND", "VNB", "VPB", "VPWR"):
         assert antenna(strict_lef, port) == {}
 
@@ -63,7 +64,8 @@ def test_gate_area_is_the_sum_of_w_times_l_in_the_cdl(strict_lef, port):
 def test_diff_area_of_x_matches_magic(strict_lef):
     # Magic names the nodes of a pin's resistor network X__label..., and splits a drain
     # shared by two devices between their ad and as, so the sum over the terminals on X is
-    # the drawn area once (0.2464 pfet drain, 0.0837 twice for the shared nfet drain).
+    # the drawn area once. The extraction of make all on the end-pad cell gives 0.1624 for the
+    # pfet drain and 0.062 twice for the shared nfet drain.
     def on_x(node):
         return node == "X" or node.startswith("X__")
 
@@ -175,17 +177,21 @@ def cut(gds, path, layer, points):
     return path
 
 
-# A and B each have one poly pad, at (1.61, 1.19) and (1.15, 4.25) um
-@pytest.mark.parametrize("port, pad", [("A", (1610, 1190)), ("B", (1150, 4250))])
-def test_input_with_its_poly_contact_cut_fails(strict_gds, xor2_placement, tmp_path, port, pad):
-    gds = cut(strict_gds, tmp_path / f"cut_{port}.gds", layers.LICON, [pad])
+# A and B each end in three poly pads (two nfet pads and one pfet pad), joined by straps, so
+# every one of them is cut
+@pytest.mark.parametrize("port, pads", [
+    ("A", [(2530, 1570), (2530, 3870), (4370, 1070)]),
+    ("B", [(2070, 1150), (2070, 4290), (3910, 4430)]),
+])
+def test_input_with_its_poly_contact_cut_fails(strict_gds, xor2_placement, tmp_path, port, pads):
+    gds = cut(strict_gds, tmp_path / f"cut_{port}.gds", layers.LICON, pads)
     with pytest.raises(LefError, match=rf"input {port} reaches no transistor gate"):
         lef.macro_lef(gds, xor2_placement.ports)
 
 
 def test_output_cut_from_its_diffusion_fails(strict_gds, xor2_placement, tmp_path):
     # X reaches the pfet drain and the shared nfet drain through the mcons of its pin column
-    gds = cut(strict_gds, tmp_path / "cut_X.gds", layers.MCON, [(2760, 3215), (2760, 4710)])
+    gds = cut(strict_gds, tmp_path / "cut_X.gds", layers.MCON, [(460, 1500), (460, 4710)])
     with pytest.raises(LefError, match=r"output X reaches no source/drain diffusion"):
         lef.macro_lef(gds, xor2_placement.ports)
 

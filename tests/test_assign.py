@@ -9,6 +9,7 @@ from odrel import assign, generate, source
 from odrel.assign import Item, Option, Program, Shape, WiringError
 
 CASES = Path(__file__).parent / "cases" / "wiring"
+XOR2 = source.CELLS / "xor2_1"
 
 
 def load(name):
@@ -123,10 +124,11 @@ def test_shorter_of_two_wirings_is_chosen(order):
 # the wiring of xor2_1
 
 def test_committed_xor2_plan_names_every_strap_and_pin():
-    builder = generate.Builder("xor2_1", "strict")
+    ends = source.for_variant(source.read_placements(XOR2 / "placement.toml"), "strict")[0]
+    builder = generate.Builder("xor2_1", "strict", ends)
     builder.build()
     notes = builder.plan.notes
-    assert sum(note.startswith("placement strap") for note in notes) == 7
+    assert sum(note.startswith("placement strap") for note in notes) == len(ends.straps) == 10
     assert {note.split(":")[0] for note in notes if note.startswith("pin ")} == {
         "pin A", "pin B", "pin X"}
     for strap in builder.plan.straps:
@@ -200,26 +202,38 @@ def test_refusal_past_its_budget_is_undecided():
     assert caught.value.binding == []
 
 
-# aoi_p at two fingers in the narrow placement of xor2_1 alone is refused after about 35 nodes
-AOI_P = {"nor_n": (0.42, 1), "nor_p": (0.84, 1), "aoi_n": (0.54, 1), "aoi_p": (0.54, 2)}
+# xor2_1 cases that the wiring refuses, each in one placement. aoi_p at two fingers in the
+# narrow placement (relaxed) is refused after 34 nodes. nor_n at two fingers is the only fold
+# whose end pads the ends placement (strict) takes, and m1.2 refuses it after 67 nodes, which is
+# the listed miss fabric:strict-folds. Once that is fixed, this case needs a new refusal.
+REFUSED = {
+    "relaxed": ("narrow", {"nor_n": (0.42, 1), "nor_p": (0.84, 1), "aoi_n": (0.54, 1),
+                           "aoi_p": (0.54, 2)}),
+    "strict": ("ends", {"nor_n": (0.45, 2), "nor_p": (0.59, 1), "aoi_n": (0.44, 1),
+                        "aoi_p": (0.56, 1)}),
+}
 
 
-def aoi_p_case(nodes):
-    narrow = source.read_placement(source.CELLS / "xor2_1" / "placement.toml")
-    sizes = {name: source.Size(width, fingers) for name, (width, fingers) in AOI_P.items()}
-    return generate.build("xor2_1", "strict", placements=[narrow], sizes=sizes, nodes=nodes)
+def refused_case(variant, nodes):
+    name, widths = REFUSED[variant]
+    placement, = [placement for placement in source.read_placements(XOR2 / "placement.toml")
+                  if placement.name == name]
+    sizes = {region: source.Size(width, fingers) for region, (width, fingers) in widths.items()}
+    return generate.build("xor2_1", variant, placements=[placement], sizes=sizes, nodes=nodes)
 
 
-def test_case_past_its_budget_is_undecided_and_not_built():
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_case_past_its_budget_is_undecided_and_not_built(variant):
     with pytest.raises(generate.Undecided) as caught:
-        aoi_p_case(10)
+        refused_case(variant, 10)
     assert caught.value.nodes == 10
     assert not str(caught.value).startswith(assign.NO_WIRING)
 
 
-def test_case_within_its_budget_is_decided():
+@pytest.mark.parametrize("variant", ["strict", "relaxed"])
+def test_case_within_its_budget_is_decided(variant):
     with pytest.raises(generate.PlacementError) as caught:
-        aoi_p_case(1000)
+        refused_case(variant, 1000)
     assert not isinstance(caught.value, generate.Undecided)
     assert str(caught.value).startswith(assign.NO_WIRING)
     assert 10 < caught.value.nodes <= 1000

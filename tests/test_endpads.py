@@ -181,7 +181,7 @@ def test_search_puts_a_spanning_pad_where_the_slack_is_greater(wide_half, pad_ha
     assert min(plan.slack.values()) == 455
 
 
-def four_nfets(with_pfets):
+def four_nfets(with_pfets, checked=False):
     placement = source.read_placement(CASES / "four_nfets.toml")
     if not with_pfets:
         placement.regions = [region for region in placement.regions if region.name == "nor_n"]
@@ -189,7 +189,7 @@ def four_nfets(with_pfets):
             strap.at = [place for place in strap.at if place != "nor_p"]
     sizes = {region.name: source.Size(width=0.36 if region.row == "n" else 0.42, fingers=1)
              for region in placement.regions}
-    builder = generate.Builder("four", "strict", placement, sizes)
+    builder = generate.Builder("four", "strict", placement, sizes, checked=checked)
     builder.expand()
     return builder
 
@@ -202,8 +202,16 @@ def test_four_adjacent_nfet_gates_alone_build():
 def test_four_adjacent_nfet_gates_under_series_pfets_are_refused_with_the_nets():
     with pytest.raises(pads.PadError, match=r"nets [ABCD] and [ABCD]"):
         four_nfets(True).find_end_pads()
+    # the size check refuses the same placement before the generator draws anything
+    with pytest.raises(generate.PlacementError, match=r"end pads.*nets [ABCD] and [ABCD]"):
+        four_nfets(True, checked=True)
 
 
-def test_xor2_1_placements_are_refused_with_a_net():
-    for line in endpads.report("xor2_1"):
-        assert "refused: net " in line
+def test_xor2_1_mid_line_placements_are_refused_with_a_net_and_ends_fits():
+    lines = endpads.report("xor2_1")
+    assert len(lines) == 6
+    for line in lines:
+        if "'ends'" in line:
+            assert ": fits: 13 sites" in line
+        else:
+            assert "refused: net " in line

@@ -35,10 +35,16 @@ def test_width_off_grid_is_refused(variant, kind):
         rules.check_width(variant, kind, 0.425)
 
 
-def test_strict_limits():
+def test_strict_limits_are_the_frame_before_end_pads():
+    # nsdm.5a at the hd nsdm edge (0.89 um) and difftap.8 inside the n-well (1.485 um)
     strict = rules.limits("strict")
-    assert (strict.nfet_max, strict.pfet_max) == (0.54, 0.88)
+    assert (strict.nfet_max, strict.pfet_max) == (0.65, 1.0)
     assert (strict.nfet_min, strict.pfet_min) == (0.36, 0.42)
+
+
+def test_strict_has_no_staggered_mid_line_pads():
+    with pytest.raises(ValueError, match="end pads"):
+        rules.limits("strict", stagger=True)
 
 
 def test_relaxed_limits():
@@ -47,8 +53,11 @@ def test_relaxed_limits():
     assert (relaxed.nfet_min, relaxed.pfet_min) == (0.36, 0.42)
 
 
-def test_relaxed_is_wider_than_strict():
-    strict, relaxed = rules.limits("strict"), rules.limits("relaxed")
+def test_relaxed_is_wider_than_a_strict_half_with_end_pads():
+    # nfet pads on adjacent lines at N2 and N1, with a P pad beside the N2 pad
+    lines = {2: rules.GapLine(n="gate", p="gate", level="N2", net="B"),
+             3: rules.GapLine(n="gate", p="gate", level="N1", p_pad=True, net="A")}
+    strict, relaxed = rules.strict_limits(lines), rules.limits("relaxed")
     assert relaxed.nfet_max > strict.nfet_max
     assert relaxed.pfet_max > strict.pfet_max
 
@@ -83,10 +92,21 @@ def test_psdm_edge_follows_highest_licon(tops):
     assert rules.psdm_edge(tops) == 1.41
 
 
-def test_pfet_limits_keep_psd5a_inside_psdm():
+def test_relaxed_pfet_limits_keep_psd5a_inside_psdm():
     edge = rules.psdm_edge([rules.PAD_Y + rules.LICON / 2])
-    for variant in rules.VARIANTS:
-        assert rules.limits(variant).pdiff_bottom >= edge + 0.125 - 1e-9
+    assert rules.limits("relaxed").pdiff_bottom >= edge + 0.125 - 1e-9
+    edge = rules.psdm_edge([rules.PAD_HIGH + rules.LICON / 2])
+    assert rules.limits("relaxed", stagger=True).pdiff_bottom >= edge + 0.125 - 1e-9
+
+
+@pytest.mark.parametrize("p_pad", [False, True])
+def test_strict_gap_keeps_psd5a_inside_psdm(p_pad):
+    lines = {2: rules.GapLine(n="gate", p="gate", level="N2", net="B"),
+             3: rules.GapLine(n="gate", p="gate", level="N1", p_pad=p_pad, net="A")}
+    least = rules.gap_heights(595, lines)
+    tops = [least.n1.value, least.n2.value] + ([least.p.value] if p_pad else [])
+    edge = rules.psdm_edge([(top + 170) / 1000 for top in tops])
+    assert least.pdiff.value / 1000 >= edge + 0.125 - 1e-9
 
 
 # strap heights
@@ -109,7 +129,7 @@ def test_a_strap_pitch_keeps_m1_2_and_the_enclosures():
 
 def test_strap_heights_leave_the_finger_limits_alone():
     # the limits come from the pad levels and the wells, which the heights do not move
-    strict = rules.limits("strict")
-    assert (strict.nfet_max, strict.pfet_max) == (0.54, 0.88)
+    relaxed = rules.limits("relaxed")
+    assert (relaxed.nfet_max, relaxed.pfet_max) == (0.65, 0.97)
     assert rules.HEIGHTS[rules.nm(rules.PAD_Y)] == "low pad licon"
     assert rules.PAD_LEVELS == {"low": rules.PAD_Y, "high": rules.PAD_HIGH}

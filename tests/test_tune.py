@@ -67,8 +67,9 @@ class QuietLoop(tune.Loop):
 
 
 # The optimum of the synthetic objective, as the search's vector: (count index, width step) per
-# region. nor_n at two fingers staggers the lower gap, so nor_p's step 30 lands on the 0.42 to
-# 0.54 um grid; aoi_n at three fingers.
+# region, in the relaxed variant, whose counts all take pads. nor_n at two fingers staggers the
+# lower gap, so nor_p's step 30 lands on the 0.42 to 0.55 um grid; aoi_n at three fingers
+# staggers the upper gap, so aoi_p's step 40 does too.
 OPTIMUM = [1, 23, 0, 30, 2, 9, 0, 40]
 
 
@@ -77,13 +78,13 @@ def synthetic(monkeypatch, placements):
     """Loop.run with tune.evaluate replaced by a separable quadratic in the candidate's count
     indices and widths (in 0.01 um), least at OPTIMUM. Every candidate's sigma is half the
     twin's, so the fitness is the objective itself. Returns the optimum and the tasks."""
-    best = tune.candidate_of(placements, "strict", OPTIMUM)
-    twin = tune.twin_of(placements, "strict")
+    best = tune.candidate_of(placements, "relaxed", OPTIMUM)
+    twin = tune.twin_of(placements, "relaxed")
     tasks = []
 
     def evaluate(task):
         cell, variant, each, folder, config = task
-        assert (cell, variant) == ("xor2_1", "strict")
+        assert (cell, variant) == ("xor2_1", "relaxed")
         tasks.append(each)
         delay = 100.0 + sum((10 * (tune.COUNTS.index(a) - tune.COUNTS.index(b))) ** 2
                             for a, b in zip(each.counts, best.counts))
@@ -115,7 +116,7 @@ def test_search_keeps_to_its_budget(synthetic, tmp_path):
     On this objective 120 is too few for the exact optimum (see the next test)."""
     best, tasks = synthetic
     lines = []
-    loop = tune.Loop("xor2_1", "strict", jobs=1, folder=tmp_path, progress=lines.append, limit=120)
+    loop = tune.Loop("xor2_1", "relaxed", jobs=1, folder=tmp_path, progress=lines.append, limit=120)
     calls = []
     search = tune.differential_evolution
 
@@ -139,10 +140,10 @@ def test_search_keeps_to_its_budget(synthetic, tmp_path):
     assert options["init"] == "latinhypercube" and options["updating"] == "deferred"
     assert options["polish"] is False and options["tol"] == 0
     assert batches == [40, 40, 40]
-    assert tasks[0] == twin.candidate == tune.twin_of(loop.placements, "strict")
-    committed = tune.committed_of("xor2_1", "strict", loop.placements)
+    assert tasks[0] == twin.candidate == tune.twin_of(loop.placements, "relaxed")
+    committed = tune.committed_of("xor2_1", "relaxed", loop.placements)
     assert tasks[1] == committed
-    assert tune.candidate_of(loop.placements, "strict", options["x0"]) == committed
+    assert tune.candidate_of(loop.placements, "relaxed", options["x0"]) == committed
     assert len(tasks) == len(set(tasks)) == len(results) + 1
     assert len(results) <= 120
     assert len(lines) == len(tasks)
@@ -150,21 +151,25 @@ def test_search_keeps_to_its_budget(synthetic, tmp_path):
     assert len(tune.read_table(tmp_path / "candidates.csv")) == len(tasks)
 
 
-def test_search_finds_a_known_optimum(synthetic, tmp_path):
+@pytest.mark.parametrize("limit", [
+    pytest.param(1000, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: at 1000 evaluations the search ends within 0.01 um of each width of the "
+        "relaxed optimum, which it first meets at the 1277th"))),
+    2000])
+def test_search_finds_a_known_optimum(synthetic, tmp_path, limit):
     """The search as Loop.search calls it (seed SEED, popsize PER_VARIABLE, latin hypercube,
     deferred updating, integrality everywhere, no polish, tol 0, a map over the population)
     finds the optimum of a separable quadratic in the eight variables.
 
-    With the default budget of 120 candidates (the initial 40 and two generations) it does not:
-    it gets the counts and comes within 0.03 um of each width. It first meets the optimum in the
-    19th generation after the initial population, the last that a budget of 800 buys, so the
-    budget here is 1000 for a margin: generations 1000 // 40 - 1 = 24, 25 x 40 evaluations."""
+    The default budget of 120 candidates (the initial 40 and two generations) is too small for
+    that. With this seed the search first meets the optimum at its 1277th evaluation, so 1000
+    falls short and 2000 (49 generations after the initial 40) holds it."""
     best, tasks = synthetic
-    loop = QuietLoop("xor2_1", "strict", jobs=1, folder=tmp_path, progress=None, limit=1000)
+    loop = QuietLoop("xor2_1", "relaxed", jobs=1, folder=tmp_path, progress=None, limit=limit)
     results, twin, chosen, met = loop.run(tmp_path / "candidates.csv")
-    assert best == tune.Candidate(REGIONS, (2, 1, 3, 1), (0.45, 0.50, 0.40, 0.52))
+    assert best == tune.Candidate(REGIONS, (2, 1, 3, 1), (0.50, 0.50, 0.42, 0.53))
     assert best in tasks
-    assert len(results) <= 1000
+    assert len(results) <= limit
     assert chosen.candidate == best and met
     assert chosen.figure("delay_ps") == 100.0
 
@@ -326,10 +331,11 @@ def test_twin_is_one_finger_of_the_least_width(placements, variant, least):
     assert twin == tune.candidate_of(placements, variant, [0] * 8)
 
 
-@pytest.mark.parametrize("variant", ["strict", "relaxed"])
-def test_widest_step_is_the_limit_at_every_count(placements, variant):
+def test_widest_step_is_the_limit_at_every_count(placements):
     """Step STEPS - 1 is the limit of the region's half at the candidate's counts, which every
-    placement takes; 0.01 um more is never offered, and the fold check refuses it."""
+    relaxed placement takes; 0.01 um more is never offered, and the fold check refuses it."""
+    variant = "relaxed"
+    placements = source.for_variant(placements, variant)
     row = {region.name: region.row for region in placements[0].regions}
     for counts in itertools.product(tune.COUNTS, repeat=len(REGIONS)):
         named = dict(zip(REGIONS, counts))
@@ -359,6 +365,37 @@ def test_widest_step_is_the_limit_at_every_count(placements, variant):
                     (counts, name)
 
 
+def test_strict_offers_only_counts_that_build(placements):
+    """Every count vector maps onto counts whose end pads fit and whose least widths build, the
+    nearest first. nor_n at two fingers takes the end pads, and the wiring refuses it on m1.2."""
+    strict = source.for_variant(placements, "strict")
+    assert fold.end_counts(strict) == [(1, 1, 1, 1), (2, 1, 1, 1)]
+    offered_counts = tune.strict_counts(placements)
+    assert offered_counts == [(1, 1, 1, 1)]
+    for counts in itertools.product(tune.COUNTS, repeat=len(REGIONS)):
+        indices = [tune.COUNTS.index(count) for count in counts]
+        offered = tune.candidate_of(placements, "strict",
+                                    [value for index in indices for value in (index, 0)]).counts
+        assert offered in offered_counts
+    assert tune.nearest_counts(placements, (3, 1, 1, 1)) == (1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("counts", [(1, 1, 1, 1)])
+def test_strict_widest_step_fits_the_end_pads_and_one_step_more_does_not(placements, counts):
+    """The widest nfets, and beside them the widest pfets that the end pads leave, pass the
+    strict size check; 0.01 um more on any region is refused"""
+    indices = [tune.COUNTS.index(count) for count in counts]
+    widest = tune.candidate_of(placements, "strict",
+                               [value for index in indices for value in (index, tune.STEPS - 1)])
+    assert widest.counts == counts
+    strict = source.for_variant(placements, "strict")[0]
+    fold.check_sizes(strict, "strict", widest.sizes())
+    for name, count in zip(REGIONS, counts):
+        sizes = dict(widest.sizes(), **{name: source.Size(
+            width=round(widest.sizes()[name].width + 0.01, 2), fingers=count)})
+        assert not takes(strict, "strict", sizes), name
+
+
 def takes(placement, variant, sizes):
     try:
         fold.check_sizes(placement, variant, sizes)
@@ -368,23 +405,32 @@ def takes(placement, variant, sizes):
 
 
 def test_count_change_maps_the_step_onto_the_new_limit(placements):
-    """nor_n at two fingers staggers the lower gap, which moves nor_p's limit from 0.88 to
-    0.54 um in strict; the same step of nor_p lands on the new grid."""
+    """nor_n at two fingers staggers the relaxed lower gap, which moves nor_p's limit from 0.97
+    to 0.55 um; the same step of nor_p lands on the new grid."""
     one = {"nor_n": 1, "nor_p": 1, "aoi_n": 1, "aoi_p": 1}
     two = dict(one, nor_n=2)
-    for placement in placements:
-        assert fold.half_limits(placement, "strict", one)["lower"].pfet_max == 0.88
-        assert fold.half_limits(placement, "strict", two)["lower"].pfet_max == 0.54
-        assert fold.half_limits(placement, "strict", two)["upper"].pfet_max == 0.88
-    expected = {0: (0.42, 0.42), 4: (0.46, 0.43), 23: (0.65, 0.48), 45: (0.87, 0.54),
-                tune.STEPS - 1: (0.88, 0.54)}
+    for placement in source.for_variant(placements, "relaxed"):
+        assert fold.half_limits(placement, "relaxed", one)["lower"].pfet_max == 0.97
+        assert fold.half_limits(placement, "relaxed", two)["lower"].pfet_max == 0.55
+        assert fold.half_limits(placement, "relaxed", two)["upper"].pfet_max == 0.97
+    expected = {0: (0.42, 0.42), 4: (0.47, 0.43), 23: (0.70, 0.48), 45: (0.96, 0.55),
+                tune.STEPS - 1: (0.97, 0.55)}
     for step, (unstaggered, staggered) in expected.items():
-        before = tune.candidate_of(placements, "strict", [0, 0, 0, step, 0, 0, 0, step])
-        after = tune.candidate_of(placements, "strict", [1, 0, 0, step, 0, 0, 0, step])
+        before = tune.candidate_of(placements, "relaxed", [0, 0, 0, step, 0, 0, 0, step])
+        after = tune.candidate_of(placements, "relaxed", [1, 0, 0, step, 0, 0, 0, step])
         assert before.widths[1] == unstaggered and after.widths[1] == staggered, step
         # aoi_p, in the upper half, keeps its grid
         assert before.widths[3] == after.widths[3] == unstaggered
         assert after.counts == (2, 1, 1, 1)
+
+
+def test_strict_nfet_width_maps_the_pfet_step_onto_what_the_end_pads_leave(placements):
+    """In the strict lower half the strap beside nor_n holds N1 at 1.065 um up to a 0.64 um
+    nfet; at 0.65 um licon.14 lifts it to 1.075 um and nor_p's limit falls from 0.59 to 0.58 um"""
+    narrow = tune.candidate_of(placements, "strict", [0, 45, 0, 46, 0, 0, 0, 0])
+    wide = tune.candidate_of(placements, "strict", [0, 46, 0, 46, 0, 0, 0, 0])
+    assert (narrow.widths[0], narrow.widths[1]) == (0.64, 0.59)
+    assert (wide.widths[0], wide.widths[1]) == (0.65, 0.58)
 
 
 def test_candidate_key_and_sizes():
@@ -599,8 +645,10 @@ def test_table_reads_back(tmp_path):
 def test_write_sizes_replaces_one_variant(tmp_path, placements):
     path = tmp_path / "sizes.toml"
     shutil.copy(XOR2 / "sizes.toml", path)
+    # nor_n at its 0.65 um limit leaves nor_p 0.58 um beside the strict end pads, and its two
+    # fingers map onto the one that builds
     chosen = tune.candidate_of(placements, "strict", [1, 46, 0, 46, 0, 20, 0, 3])
-    assert chosen.counts == (2, 1, 1, 1) and chosen.widths[1] == 0.54
+    assert chosen.counts == (1, 1, 1, 1) and chosen.widths[:2] == (0.65, 0.58)
     tune.write_sizes("xor2_1", "strict", chosen, path=path)
     assert path.read_text().startswith("# Sizes chosen by python -m odrel tune")
     assert source.read_sizes(path, "strict", placements) == chosen.sizes()

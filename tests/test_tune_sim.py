@@ -33,7 +33,7 @@ ARC = "A rise with B=0"
 OPPOSITE = "A rise with B=1"
 LOAD_FF = 9.208
 
-# The deck steps at 5 ps and the bench at 20 ps. On the same draws that moves a 260 ps median
+# The deck steps at 5 ps and the bench at 20 ps. On the same draws that moves a 400 ps median
 # by well under 1 ps, so 1 % leaves room and still catches any other arc.
 DELAY_TOLERANCE = 0.01
 
@@ -47,9 +47,10 @@ COPY_TOLERANCE_PS = 1.0
 
 # candidates
 
-# The strict one-finger sizes from before the loop, fixed here so that a new choice of the loop
-# moves neither the netlist nor its worst arc, for which the hand deck is written.
-FIRST = {"nor_n": 0.42, "nor_p": 0.84, "aoi_n": 0.54, "aoi_p": 0.88}
+# The strict one-finger sizes that the end-pad placement was first drawn at, fixed here so that a
+# new choice of the loop moves neither the netlist nor its worst arc, for which the hand deck is
+# written.
+FIRST = {"nor_n": 0.42, "nor_p": 0.59, "aoi_n": 0.54, "aoi_p": 0.59}
 
 
 def first_sizes():
@@ -169,7 +170,8 @@ def test_seed_fixes_the_mismatch_draws(netlist):
 def test_parallel_extraction_keeps_each_candidate_apart():
     if (RUNS / "parallel").exists():
         shutil.rmtree(RUNS / "parallel")
-    sizes = {"committed": first_sizes(), "aoi_p_060": resized(aoi_p=0.60)}
+    # aoi_p apart from nor_p's 0.59 um in both, so that its three pfets can be counted by width
+    sizes = {"aoi_p_057": resized(aoi_p=0.57), "aoi_p_050": resized(aoi_p=0.50)}
     runs = {key: drawn(f"parallel/{key}", each) for key, each in sizes.items()}
 
     # both threads are released together so that the two extractions overlap
@@ -186,8 +188,8 @@ def test_parallel_extraction_keeps_each_candidate_apart():
         assert kinds(path) == expected(sizes[key]), key
         aoi_p = sizes[key]["aoi_p"].width
         assert sum(1 for model, width in devices(path) if "pfet" in model and width == aoi_p) == 3
-    assert kinds(netlists["committed"]) != expected(sizes["aoi_p_060"])
-    assert kinds(netlists["aoi_p_060"]) != expected(sizes["committed"])
+    assert kinds(netlists["aoi_p_057"]) != expected(sizes["aoi_p_050"])
+    assert kinds(netlists["aoi_p_050"]) != expected(sizes["aoi_p_057"])
 
 
 @pytest.mark.parametrize("width, model", [(0.41, SPECIAL), (0.42, PLAIN)])

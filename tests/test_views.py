@@ -29,7 +29,7 @@ def rects(block, layer):
 
 def test_lef_frame(strict_lef):
     assert "MACRO odrel_strict__xor2_1\n" in strict_lef
-    assert "  SIZE 3.220 BY 5.440 ;\n" in strict_lef
+    assert "  SIZE 5.980 BY 5.440 ;\n" in strict_lef
     assert "  SITE odrel_dh ;\n" in strict_lef
 
 
@@ -46,7 +46,7 @@ def test_lef_signal_pins_on_li1(strict_lef, port):
 def test_lef_vgnd_rails(strict_lef):
     block = pin_block(strict_lef, "VGND")
     rails = [(bottom, top) for left, bottom, right, top in rects(block, "met1")
-             if (left, right) == (0.0, 3.22)]
+             if (left, right) == (0.0, 5.98)]
     assert rails == [(-0.24, 0.24), (5.2, 5.68)]
 
 

@@ -21,10 +21,10 @@ module odrel_strict__xor2_1 (A, B, X
 `endif
   assign X = A ^ B;
   specify
-    if (!B) (A +=> X) = (0.238, 0.195);
-    if (B) (A -=> X) = (0.186, 0.110);
-    if (!A) (B +=> X) = (0.207, 0.180);
-    if (A) (B -=> X) = (0.212, 0.113);
+    if (!B) (A +=> X) = (0.345, 0.299);
+    if (B) (A -=> X) = (0.316, 0.135);
+    if (!A) (B +=> X) = (0.314, 0.281);
+    if (A) (B -=> X) = (0.341, 0.133);
   endspecify
 endmodule
 `endcelldefine

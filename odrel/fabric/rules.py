@@ -190,6 +190,9 @@ def track_y(k):
     return v("track_offset") + k * v("track_pitch")
 
 
+VARIANTS = ("strict", "relaxed")
+
+
 @dataclass(frozen=True)
 class Limits:
     variant: str
@@ -202,25 +205,23 @@ class Limits:
 
 
 def limits(variant, stagger=False):
-    """Widest nfet and pfet finger of one half, from the pad levels and the wells.
+    """Widest nfet and pfet finger of one half, from the pads and the wells.
 
-    stagger: the half's gap holds pads at the high level as well, for pads on adjacent lines."""
-    top_pad = PAD_HIGH if stagger else PAD_Y
-    pad_low = PAD_Y - LICON / 2
-    pad_high = top_pad + LICON / 2
-    ndiff_top = min(NWELL_Y - v("ndiff_nwell_space"), pad_low - v("pcon_ndiff_space"),
-                    v("nsdm_top") - v("implant_enclose_diff"))
-    pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"),
-                       psdm_edge([pad_high]) + v("implant_enclose_diff"))
-    if variant == "strict":
-        # no diffusion under the pad's track or its two neighbours
-        top_track = round((top_pad - v("track_offset")) / v("track_pitch"))
-        band_low = track_y(PAD_TRACK - 1) - v("m1_width") / 2
-        band_high = track_y(top_track + 1) + v("m1_width") / 2
-        ndiff_top = min(ndiff_top, band_low)
-        pdiff_bottom = max(pdiff_bottom, band_high)
-    elif variant != "relaxed":
+    relaxed: one pad level on the hd track, or two where stagger says the gap holds pads on
+    adjacent lines. strict: the frame alone, before any end pads; each half's end pads lower these
+    (strict_limits)."""
+    if variant not in VARIANTS:
         raise ValueError(f"unknown variant '{variant}' (strict or relaxed)")
+    ndiff_top = min(NWELL_Y - v("ndiff_nwell_space"), v("nsdm_top") - v("implant_enclose_diff"))
+    pdiff_bottom = max(NWELL_Y + v("nwell_enclose_pdiff"), psdm_edge([]) + v("implant_enclose_diff"))
+    if variant == "relaxed":
+        top_pad = PAD_HIGH if stagger else PAD_Y
+        ndiff_top = min(ndiff_top, PAD_Y - LICON / 2 - v("pcon_ndiff_space"))
+        pdiff_bottom = max(pdiff_bottom,
+                           psdm_edge([top_pad + LICON / 2]) + v("implant_enclose_diff"))
+    elif stagger:
+        raise ValueError("the strict variant has no staggered mid-line pads; its end pads set "
+                         "the limits of each half")
     return Limits(
         variant=variant,
         ndiff_top=round(ndiff_top, 4),
@@ -230,9 +231,6 @@ def limits(variant, stagger=False):
         nfet_min=v("nfet_width_min"),
         pfet_min=v("pfet_width_min"),
     )
-
-
-VARIANTS = ("strict", "relaxed")
 
 
 def check_width(variant, kind, width):
@@ -476,3 +474,11 @@ def strict_limits(lines_of_half):
     return Limits(variant="strict", ndiff_top=round((bottom + n_width) / 1000, 4),
                   pdiff_bottom=round((top - p_width) / 1000, 4), nfet_max=n_width / 1000,
                   pfet_max=p_width / 1000, nfet_min=v("nfet_width_min"), pfet_min=v("pfet_width_min"))
+
+
+# The met1 track nearest a poly licon has its far edge within half a pitch and half a track of
+# the licon centre, which licon.14 (nfet side) and licon.9 with psd.5a (pfet side) already keep
+# clear of diffusion, so no pad needs a wider band.
+NEAREST_TRACK_REACH = v("track_pitch") / 2 + v("m1_width") / 2
+assert NEAREST_TRACK_REACH <= LICON / 2 + min(
+    v("pcon_ndiff_space"), v("pcon_psdm_space") + v("implant_enclose_diff")) + 1e-9

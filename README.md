@@ -54,6 +54,7 @@ The command line takes one verb at a time. It runs in the environment that `make
 | `python3 -m odrel verilog [CELL ...] [--variant V] [--lib DIR] [--out DIR]` | Verilog with specify delays from the tt Liberty in `DIR/verilog` |
 | `python3 -m odrel check [GDS ...]` | nearest poly licon to drawn psdm (licon.9, 0.11 um) on each GDS, default every built cell; exit 1 on a violation |
 | `python3 -m odrel folds [--out DIR] [--jobs N] [--table FILE]` | the fold cases of xor2_1 (every combination of one and two fingers of its four regions, and each region alone at three and four) as GDS, CDL and LEF under `DIR` (default `build/folds/`), each drawn in a worker pinned to one core; a built case is printed with its placement and a refused one with its reason, each with its node count, `--table` writes the outcome table, and the command fails when the cases that build differ from `signoff/folds.toml` or when a case is left undecided |
+| `python3 -m odrel endpads CELL [--search]` | whether each placement of the cell takes the strict variant's end pads, at the committed strict sizes and at the least widths, with the levels and heights of each gap or the refusal and the net it names; `--search` also moves each region to every first column from 2 to 6 and reverses its chain, and prints the narrowest placements that take them |
 | `python3 -m odrel tune [CELL ...] [--variant V] [--jobs N] [--candidates N] [--grid ci] [--out DIR]` | the tuning loop (see `doc/tuning.rst`): every candidate in its own folder under `DIR` (default `build/tune/`) and in `DIR/NAME/candidates.csv` as it finishes; a full run then writes `cells/CELL/pareto_VARIANT.csv` and the chosen sizes into `sizes.toml`, and `--grid ci` scores four fixed candidates and writes nothing under `cells/` |
 | `python3 -m odrel twins [--out DIR]` | the minimum-width twins of every cell and variant (`_mw` with 0.36 um nfets, `_mw42` with 0.42 um nfets) as GDS, CDL and LEF under `DIR` (default `build/twins/`); the command fails when they differ from the list in `signoff/twins.toml` |
 | `python3 -m odrel study [--copies N] [--out DIR] [--jobs N] [--pending FILE]` | the study bench (see `doc/study.rst`) on every cell, its twins and the hd neighbours at tt and ss with `N` mismatch copies (default 64), writing `study.csv`, `sigma.csv`, `remeasure.csv` and `compare.md` in `DIR` (default `build/study/`); each miss is printed, and with `--pending` the command fails unless every miss has its own row in `FILE` and every study row there is still missed |
@@ -63,13 +64,13 @@ The command line takes one verb at a time. It runs in the environment that `make
 
 Without a cell name these verbs take every cell in the library, and without `--variant` every variant built so far. A bad source file or a placement the generator cannot wire ends the run with `odrel:` and the reason, and exit status 2.
 
-A cell's `placement.toml` may hold more than one placement: the top-level tables are the first, and each `[[placement]]` table after them (with `[[placement.region]]`, `[[placement.strap]]` and so on) is tried in turn. The generator builds the first placement that wires at the asked finger counts, so xor2_1 keeps its 7-site `narrow` placement at one finger and takes the 8-site `wide` one for the folds that the narrow one cannot wire. Every placement has the same regions in the same rows and the same series nodes, because one schematic serves them all. A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts, over every placement, has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Only a proven refusal moves on to the next placement, and the binding groups are searched after the last one is refused. Each option of the program carries a fixed tie-break below one nm of length, taken from a CRC of its item and label, so wirings of equal length are ordered by the program and not by the HiGHS release. Two wirings whose tie-breaks also add up to the same sum are still possible, though unlikely. Width limits depend on the half: a half whose gap staggers its pads at the asked counts has the narrower pfet limit, and `sizes.toml` is checked against it when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
+A cell's `placement.toml` may hold more than one placement: the top-level tables are the first, and each `[[placement]]` table after them (with `[[placement.region]]`, `[[placement.strap]]` and so on) is tried in turn. A placement may name the variants it serves (`variants = ["relaxed"]`), and by default it serves both. The generator builds the first placement of the variant that wires at the asked finger counts, so relaxed xor2_1 keeps its 7-site `narrow` placement at one finger and takes the 8-site `wide` one for the folds that the narrow one cannot wire. Strict xor2_1 has one placement, the 13-site `ends`, because every contacted line of the strict variant ends at its own pad (see `doc/fabric.rst`, End pads of the strict variant). Every placement has the same regions in the same rows and the same series nodes, because one schematic serves them all. A region's finger count in `sizes.toml` may be 1 to 4; the generator folds the region and assigns the heights of its straps, the levels of its pads and the tracks of its pins again as one integer program, or refuses the count and names the rules and nets that bind (see `doc/fabric.rst`, Folding). The whole decision of one cell at its counts, over every placement, has a budget of 5000 branch-and-bound nodes (`assign.NODES`), and a case that spends it is refused as undecided, never as having no wiring. Only a proven refusal moves on to the next placement, and the binding groups are searched after the last one is refused. Each option of the program carries a fixed tie-break below one nm of length, taken from a CRC of its item and label, so wirings of equal length are ordered by the program and not by the HiGHS release. Two wirings whose tie-breaks also add up to the same sum are still possible, though unlikely. Width limits depend on the half: a relaxed half whose gap staggers its pads at the asked counts has the narrower pfet limit, a strict half has the limits that its end pads leave, and `sizes.toml` is checked against them when it is read (see `doc/fabric.rst`, Finger limits). `make folds` draws the fold cases and runs `signoff run signoff/folds.toml --only drc,lvs` on them, and `make check` runs it before the main sign-off.
 
 The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off compares them with a fresh build (Liberty figures within 1 %). After changing a cell we run `make commit-views`, then `make study` and `make commit-study`, and commit the result with the source. The datasheets in `datasheets/` are compared the same way, exactly. `make clean` removes `build/`.
 
 ## Tuning
 
-`make tune` runs the tuning loop on every cell and variant. It searches the finger count (1 to 4) and width of every region with scipy's differential evolution, 120 candidates per cell and variant, and scores each on its own extracted netlist at tt and ss with mismatch (16 copies per corner). The Pareto table goes to `cells/CELL/pareto_VARIANT.csv` and the chosen sizes to `sizes.toml`, after which `make commit-views` writes the views again. `make check` runs `make tune-ci`, which scores the minimum-width version and four fixed candidates of strict xor2_1 end to end. `doc/tuning.rst` describes the bench, the choice and the results.
+`make tune` runs the tuning loop on every cell and variant. It searches the finger count (1 to 4) and width of every region with scipy's differential evolution, 120 candidates per cell and variant, and scores each on its own extracted netlist at tt and ss with mismatch (16 copies per corner). The Pareto table goes to `cells/CELL/pareto_VARIANT.csv` and the chosen sizes to `sizes.toml`, after which `make commit-views` writes the views again. `make check` runs `make tune-ci`, which scores the minimum-width version and the four fixed candidates of the CI grid of each xor2_1 variant end to end. In strict the three folded candidates of the grid map onto one finger, the only count that the strict placement builds, so the strict grid holds the committed sizes, the widest one-finger sizes and the minimum-width version, each scored once. `doc/tuning.rst` describes the bench, the choice and the results.
 
 ## Study
 
