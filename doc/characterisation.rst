@@ -120,7 +120,7 @@ end of the input slew axis, as in hd. ``max_capacitance`` is the load at
 which the slowest output slew of any timing group, output edge and input
 slew reaches 1.5 ns, interpolated linearly between load points as a timer
 reads the table. For strict xor2_1 at ss the rise slew gets there at
-49.7 fF, while the fall slew would allow 88.9 fF, so the limit always comes
+29.9 fF, while the fall slew would allow 58.1 fF, so the limit always comes
 from the slower edge. A cell whose slew stays under 1.5 ns up to the last
 load point is refused, because its limit would lie past the table. A
 drive-2 cell will need a longer load axis for that reason.

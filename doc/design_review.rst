@@ -283,7 +283,7 @@ limits. signoff passed the cells with every one of these faults.
    * - P4
      - max_capacitance of X was 0.1 pF, the end of the load axis, where the slowest output slew is about 2 ns against max_transition 1.5 ns. OpenSTA reported no capacitance violation between about 0.066 and 0.1 pF.
      - serious
-     - max_capacitance is the load at which the slowest output slew of any arc, edge and input slew reaches 1.5 ns, interpolated linearly between load grid points. X also carries max_transition 1.5 ns. Strict xor2_1 gets 64.5 fF at tt and 49.6 fF at ss.
+     - max_capacitance is the load at which the slowest output slew of any arc, edge and input slew reaches 1.5 ns, interpolated linearly between load grid points. X also carries max_transition 1.5 ns. Strict xor2_1 gets 40.1 fF at tt and 29.9 fF at ss (64.5 and 49.6 fF before it took its end pads).
      - ``tests/test_characterize.py``: crossings between grid points, the slower edge and the slower arc in both orders, the ends of the axis and garbled tables. The tt value against a second simulation is covered under T3.
    * - P5
      - OpenROAD's report_equiv_cells found strict and relaxed xor2_1 equivalent with matching footprint, so repair_timing could swap a strict cell for a relaxed one.
@@ -301,10 +301,10 @@ limits. signoff passed the cells with every one of these faults.
      - The characteriser sets gmin to 1e-15 S. A&!B is now 0.174 nW.
      - ``tests/test_crosscheck_limits.py`` runs the A&!B state in a hand-written deck at 1e-15 S and at a tenth of it (0.17396 and 0.17394 nW) and compares it with the library within 1 %. At the old 1e-12 S the deck gives 0.1934 nW, which the test must see as more than 2 % above the library.
    * - T3
-     - signoff does not simulate max_capacitance. For strict xor2_1 at ss the rise slew reaches 1.5 ns at 49.6 fF, while the fall slew would give 88.9 fF, so a limit taken from the wrong edge would pass every check.
+     - signoff does not simulate max_capacitance. For strict xor2_1 at ss (before the end pads) the rise slew reached 1.5 ns at 49.6 fF, while the fall slew would have given 88.9 fF, so a limit taken from the wrong edge would pass every check.
      - serious
      - The limit is taken from the slowest edge (P4), and one tt value is compared with a second simulation at that load.
-     - ``tests/test_characterize.py::test_max_capacitance_of_strict_xor2_at_ss`` gives 49.6 fF from the committed tables, and 88.9 fF from the fall tables alone. ``tests/test_crosscheck_limits.py`` simulates the tt limit of 64.47 fF in a hand-written deck. The slowest slew there is 1477 ps, within 5 % of 1.5 ns, while the slowest fall (828 ps) and the slowest slew at half the load (852 ps) are not.
+     - ``tests/test_characterize.py::test_max_capacitance_of_strict_xor2_at_ss`` gives 29.9 fF from the committed tables of the end-pad cell, and 58.1 fF from the fall tables alone. ``tests/test_crosscheck_limits.py`` simulates the committed tt limit in a hand-written deck and requires the slowest slew there within 5 % of 1.5 ns, while the slowest fall and the slowest slew at half the load are not. On the earlier cell that limit was 64.47 fF, with 1477 ps, 828 ps and 852 ps.
    * - T4
      - hd xor2_2's max_capacitance is 1.69 times that of xor2_1, so our xor2_2 would land near 110 fF, past the 0.1 pF end of the load axis.
      - minor

@@ -242,8 +242,10 @@ largest growth of the rows of its half to its left. A place inside a region
 is refused, with the region named. The nfet and pfet rows of a half fold
 independently.
 
-``odrel/pads.py`` then finds the gate segments of each line. A line whose
-two rows in a half carry one net runs through the gap. A line whose rows
+In the relaxed variant ``odrel/pads.py`` then finds the gate segments of
+each line. The strict variant cuts every gate line instead (see End pads of
+the strict variant). A line whose two rows in a half carry one net runs
+through the gap. A line whose rows
 differ is cut in the gap, and each gate segment gets its own pad. A line
 carrying one net in both pfet rows runs through the middle, as at one
 finger. A segment confined to one half takes its pad in that gap. A segment
@@ -283,8 +285,9 @@ program picks exactly one option per item.
 
    * - item
      - options
-   * - run of pads on adjacent lines of a gap
-     - low level first, or high level first
+   * - run of pads on adjacent lines of a gap (relaxed)
+     - low level first, or high level first; the strict levels are fixed
+       before the program by the end-pad search
    * - strap (listed, copy or join)
      - each height of ``rules.HEIGHTS`` in either half from which li1 reaches
        every place that the strap joins
@@ -748,7 +751,9 @@ fingers.
 Run times
 ---------
 
-Measured on the 8-core development machine, wall clock:
+Measured on the 8-core development machine, wall clock, before the strict
+variant took its end pads (the times of the current CI run are in
+``README.md``):
 
 .. list-table::
    :header-rows: 1

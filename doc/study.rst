@@ -34,10 +34,9 @@ Subjects
      - the same netlist with every pfet_01v8_hvt changed to pfet_01v8 at the
        same size
 
-The relaxed variant has the same three subjects of its own. At one finger
-both variants of xor2_1 take the 7-site ``narrow`` placement, so their twins
-are the same layout under two names. They are still measured apart, each
-with its own mismatch seed.
+The relaxed variant has the same three subjects of its own. Each twin takes
+the placement of its variant, so the strict twins are 13-site cells with end
+pads and the relaxed twins 7-site cells with pads between the rows.
 
 The bench builds our subjects under ``build/study/`` and extracts all of
 them, hd cells included, in one ``signoff extract signoff/study.toml`` run
@@ -101,16 +100,16 @@ gates nothing.
      - 0.42 um twin
    * - strict xor2_1
      - tt
-     - 5.46
-     - 10.84
-     - 3.94, met
-     - 9.90
+     - 7.48
+     - 11.39
+     - 2.32, met
+     - 14.28
    * - strict xor2_1
      - ss
-     - 10.53
-     - 15.80
-     - 2.25, met
-     - 14.90
+     - 12.45
+     - 16.63
+     - 1.78, met
+     - 21.23
    * - relaxed xor2_1
      - tt
      - 6.04
@@ -125,17 +124,18 @@ gates nothing.
      - 15.90
 
 The relaxed cell meets the target at ss by a narrow margin (F = 1.53 against
-1.52). Its twin and the strict twin are the same layout, and their two
-samples gave 14.99 and 15.80 ps at ss, which shows how far 64 draws move a
-sigma.
+1.52). Before the strict variant took its end pads, the two twins were the
+same layout, and their two samples gave 14.99 and 15.80 ps at ss, which shows
+how far 64 draws move a sigma.
 
 ``make mismatch`` runs the same study with 500 copies into
 ``build/mismatch/``, where the critical ratio falls to 1.16. It has been run
-once, on our subjects only, as ``python -m odrel study --copies 500 --out
-build/mismatch --kinds tuned,twin,twin42``. Its 12 sessions took 1231 to
-1475 s each, eight at a time, and its tables are kept in
-``reports/mismatch/``. Every target is met there too. The hd subjects have
-not been run at 500 copies.
+on our subjects only, as ``python -m odrel study --copies 500 --out
+build/mismatch --kinds tuned,twin,twin42``, last after the strict variant
+took its end pads. Its 12 sessions took 1122 to 1374 s each, eight at a time,
+and its tables are kept in ``reports/mismatch/``. The relaxed rows repeat the
+figures of the first run exactly, and only their session times differ. Every
+target is met. The hd subjects have not been run at 500 copies.
 
 .. list-table:: Worst-arc delay sigma (ps), 500 copies (``reports/mismatch/sigma.csv``)
    :header-rows: 1
@@ -148,16 +148,16 @@ not been run at 500 copies.
      - 0.42 um twin
    * - strict xor2_1
      - tt
-     - 6.84
-     - 9.61
-     - 1.98, met
-     - 10.80
+     - 7.60
+     - 11.08
+     - 2.13, met
+     - 14.41
    * - strict xor2_1
      - ss
-     - 12.11
-     - 14.86
-     - 1.50, met
-     - 17.50
+     - 12.33
+     - 17.81
+     - 2.09, met
+     - 23.05
    * - relaxed xor2_1
      - tt
      - 6.68
@@ -171,12 +171,10 @@ not been run at 500 copies.
      - 1.38, met
      - 17.25
 
-At 500 copies the sigmas of the tuned cells lie within 2 % of the loop's
-16-copy figures at tt. The strict ss sigma of 12.11 ps is 0.79 of the loop's
-15.40 ps, inside the band of 0.67 to 1.81 for 500 and 16 copies. The 64-copy
-sample of strict xor2_1 at tt (5.46 ps) was low against the 500-copy figure
-(6.84 ps), a ratio of 0.80, which is inside the 1 % band of 0.77 to 1.25 for
-64 and 500 copies as well.
+At 500 copies the relaxed sigmas lie within 2 % of the loop's 16-copy
+figures. The strict ones are 0.87 (tt) and 1.05 (ss) of the loop's, inside
+the band of 0.67 to 1.81 for 500 and 16 copies. The 64-copy samples of the
+strict cell (7.48 and 12.45 ps) lie within 2 % of the 500-copy figures.
 
 Against the tuning loop
 -----------------------
@@ -188,20 +186,24 @@ nominal copy. A sigma is flagged when its ratio to the loop's lies outside
 the two-sided 1 % band of two samples of one population, 0.63 to 1.86 for 64
 and 16 copies. A flag is a row ``study:remeasure:NAME/CORNER`` in
 ``signoff/pending``. In the run of ``make study`` nothing was flagged. The
-largest differences were the ss delays, 1.9 % (strict) and 1.7 % (relaxed)
-above the loop's, and the strict ss sigma at 0.68 of the loop's
-(``reports/remeasure.csv``).
+largest differences were the relaxed ss delay, 1.7 % above the loop's, and
+the relaxed twin's ss sigma at 0.75 of the loop's (``reports/remeasure.csv``).
+The strict cell's delays and energies lie within 0.7 % of the loop's.
 
 Beside hd
 ---------
 
 ``reports/compare.md`` gives every figure side by side. In short, from the
-run of ``make study``: both variants of xor2_1 take 17.52 um2, twice hd
-xor2_1's 8.76 um2, because the cell is double height. At tt the strict cell
-is 6.9 % faster than hd xor2_1 and 16.4 % slower than the hd netlist with
-pfet_01v8, with 3.4 % less energy. Its sigma of 5.46 ps is 34 % above hd's
-4.08 ps and 55 % above the pfet_01v8 version's 3.53 ps. Leakage follows the
-pfet model: ours is about 140 times hd's and 19 % below hd's with pfet_01v8.
+run of ``make study``: the relaxed xor2_1 takes 17.52 um2, twice hd xor2_1's
+8.76 um2, because the cell is double height, and the strict one 32.53 um2,
+3.7 times, because of its end pads. At tt the relaxed cell is 9.1 % faster
+than hd xor2_1 and 13.7 % slower than the hd netlist with pfet_01v8, at about
+the same energy, and its sigma of 6.04 ps is 48 % above hd's 4.08 ps. The
+strict cell is 34.9 % slower than hd xor2_1, with 8.3 % more energy and a
+sigma of 7.48 ps, 83 % above hd's. Leakage follows the pfet model: the relaxed
+cell leaks about 150 times as much as hd and 12 % less than hd with
+pfet_01v8. The strict cell leaks about a third of the relaxed cell's (0.125
+against 0.357 nW), and we have not traced which devices make the difference.
 
 Cross-checks
 ------------
@@ -216,5 +218,5 @@ supply integral in numpy, and compares:
   seed, the sigma within the two-sided 1 % band for 64 and 64 copies (0.72 to
   1.39, so a factor of 2 fails) and the median within 1 %.
 
-The leakage of strict xor2_1 in its tt Liberty (0.330 nW, written by the
+The leakage of strict xor2_1 in its tt Liberty (0.125 nW, written by the
 characteriser) equals the study's figure.

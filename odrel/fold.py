@@ -1,6 +1,7 @@
 """Folding of a cell's regions, the shift of what lies to their right, and the finger limits
 of each half at given counts."""
 
+import dataclasses
 import itertools
 import math
 from dataclasses import dataclass
@@ -316,7 +317,10 @@ def end_limits(placement, counts):
     result = {}
     for half in pads.HALVES:
         each = [rules.strict_limits(plan.lines[half]) for plan in plans]
-        result[half] = min(each, key=lambda limits: (limits.nfet_max, limits.pfet_max))
+        result[half] = min(each, key=lambda limits: limits.nfet_max)
+        pfet = min(each, key=lambda limits: limits.pfet_max)
+        result[half] = dataclasses.replace(result[half], pfet_max=pfet.pfet_max,
+                                           pdiff_bottom=pfet.pdiff_bottom)
     return result
 
 
@@ -341,7 +345,8 @@ def pfet_caps(placements, counts, widths):
                 if region.row != "p":
                     continue
                 room = (rules.nm(rules.DIFF_P_TOP) - plan.heights[region.half].pdiff.value) / 1000
-                caps[region.name] = min(caps.get(region.name, room), math.floor(room * 100 + 1e-6) / 100)
+                room = math.floor(room * 100 + 1e-6) / 100
+                caps[region.name] = min(caps.get(region.name, room), room)
     return caps
 
 

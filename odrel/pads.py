@@ -147,7 +147,7 @@ def end_segments(gates, sites):
     return n_pads, p_fixed, p_either
 
 
-def _gap_lines(half, n_pads, p_pads, levels, status, floors, gates):
+def _gap_lines(half, n_pads, p_pads, levels, status, floors):
     lines = {}
     for line in sorted({line for gap, line in list(n_pads) + list(p_pads) if gap == half}):
         nets = [net for net in (n_pads.get((half, line)), p_pads.get((half, line))) if net]
@@ -190,7 +190,7 @@ def end_pads(gates, sites, status, floors, n_top, p_bottom):
                     p_pads[(value, key[1])] = p_either[key[1]]
                 else:
                     levels[key] = value
-        lines = {half: _gap_lines(half, n_pads, p_pads, levels, status, floors, gates)
+        lines = {half: _gap_lines(half, n_pads, p_pads, levels, status, floors)
                  for half in HALVES}
         try:
             heights = {half: rules.gap_heights(n_top.get(half) or nm(rules.DIFF_N_BOTTOM),

@@ -293,7 +293,7 @@ def test_max_capacitance_takes_the_slower_arc_in_either_order():
 
 
 def test_max_capacitance_of_strict_xor2_at_ss():
-    """The rise slew reaches 1.5 ns at about 49.6 fF, and the fall slew alone would give 88.9 fF."""
+    """The rise slew reaches 1.5 ns at about 29.9 fF, and the fall slew alone would give 58.1 fF."""
     name = "odrel_strict__xor2_1"
     path = characterize.source.ROOT / "lib" / "odrel_strict__ss_100C_1v60.lib"
     arcs = [characterize.Arc(pin, related, sense, when, {key: table[2] for key, table in tables.items()})
@@ -302,9 +302,9 @@ def test_max_capacitance_of_strict_xor2_at_ss():
     only = lambda key: [characterize.Arc(arc.pin, arc.related, arc.sense, arc.when,
                                          {**{other: quiet for other in ("rise_transition", "fall_transition")},
                                           key: arc.tables[key]}) for arc in arcs]
-    assert characterize.max_capacitance(name, arcs, LOADS) == pytest.approx(0.0496, abs=0.0005)
-    assert characterize.max_capacitance(name, only("rise_transition"), LOADS) == pytest.approx(0.0496, abs=0.0005)
-    assert characterize.max_capacitance(name, only("fall_transition"), LOADS) == pytest.approx(0.0889, abs=0.0005)
+    assert characterize.max_capacitance(name, arcs, LOADS) == pytest.approx(0.0299, abs=0.0005)
+    assert characterize.max_capacitance(name, only("rise_transition"), LOADS) == pytest.approx(0.0299, abs=0.0005)
+    assert characterize.max_capacitance(name, only("fall_transition"), LOADS) == pytest.approx(0.0581, abs=0.0005)
 
 
 @pytest.mark.parametrize("last, load", [(LIMIT, LOADS[-1]), (LIMIT - 1e-4, None)])

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -173,7 +174,10 @@ def test_other_units_fail(views):
 def test_views_of_different_builds_fail(views):
     lib, lef = views
     path = lef / f"{NAME}.lef"
-    path.write_text(path.read_text().replace("SIZE 3.220 BY 5.440", "SIZE 3.680 BY 5.440"))
+    text = path.read_text()
+    wider = re.sub(r"SIZE [\d.]+ BY 5\.440", "SIZE 9.660 BY 5.440", text)
+    assert wider != text
+    path.write_text(wider)
     with pytest.raises(datasheet.DatasheetError, match="the views come from different builds"):
         datasheet.render(NAME, lib, lef, STUDY, SIGMA)
 

@@ -17,11 +17,14 @@ Odrel crosscheck, odrel_strict__xor2_1 at tt, slew 40 ps, load 30 fF
 * Edge times
 * Each edge gets its own slot. Static current is averaged over the quiet
 * stretch before the edge, and every figure of the edge is taken between
-* lead before it and settle after it. Note that after X rises, node q
-* between the series NMOS keeps creeping up on subthreshold current for
-* tens of ns, so the energies move by about 1 % if the slot is doubled.
-* That stays inside the 2 % that the comparison with the characteriser allows.
-.param slot=5n quiet=1n lead=0.1n settle=3.5n
+* lead before it and settle after it. The strict cell with end pads takes
+* 0.83 ns for A rising at this load, and the 3.5 ns window of the earlier
+* cell left its energy 5 % low, so the window is 6 ns. Note that after X
+* rises, node q between the series NMOS keeps creeping up on subthreshold
+* current for tens of ns, so a 14 ns window moves that energy by another
+* 0.6 %. That stays inside the 2 % that the comparison with the
+* characteriser allows.
+.param slot=8n quiet=1n lead=0.1n settle=6n
 .param t1=2n t2={t1+slot} t3={t2+slot} t4={t3+slot}
 .param t5={t4+slot} t6={t5+slot} t7={t6+slot} t8={t7+slot}
 

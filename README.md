@@ -70,7 +70,7 @@ The views in `lef/`, `cdl/`, `lib/` and `verilog/` are committed, and sign-off c
 
 ## Tuning
 
-`make tune` runs the tuning loop on every cell and variant. It searches the finger count (1 to 4) and width of every region with scipy's differential evolution, 120 candidates per cell and variant, and scores each on its own extracted netlist at tt and ss with mismatch (16 copies per corner). The Pareto table goes to `cells/CELL/pareto_VARIANT.csv` and the chosen sizes to `sizes.toml`, after which `make commit-views` writes the views again. `make check` runs `make tune-ci`, which scores the minimum-width version and the four fixed candidates of the CI grid of each xor2_1 variant end to end. In strict the three folded candidates of the grid map onto one finger, the only count that the strict placement builds, so the strict grid holds the committed sizes, the widest one-finger sizes and the minimum-width version, each scored once. `doc/tuning.rst` describes the bench, the choice and the results.
+`make tune` runs the tuning loop on every cell and variant. It searches the finger count (1 to 4, and in strict only the counts that the strict placement builds) and width of every region with scipy's differential evolution, 120 candidates per cell and variant, and scores each on its own extracted netlist at tt and ss with mismatch (16 copies per corner). The Pareto table goes to `cells/CELL/pareto_VARIANT.csv` and the chosen sizes to `sizes.toml`, after which `make commit-views` writes the views again. `make check` runs `make tune-ci`, which scores the minimum-width version and the four fixed candidates of the CI grid of each xor2_1 variant end to end. In strict the three folded candidates of the grid map onto one finger, the only count that the strict placement builds, so the strict grid holds the committed sizes, the widest one-finger sizes and the minimum-width version, each scored once. `doc/tuning.rst` describes the bench, the choice and the results.
 
 ## Study
 

@@ -13,11 +13,11 @@ Each variant is set beside sky130_fd_sc_hd__xor2_1 and beside sky130_fd_sc_hd__x
 
 | subject | kind | area (um2) | delay (ps) | energy (fJ) | leakage (nW) | sigma (ps) | worst arc |
 |---|---|---|---|---|---|---|---|
-| odrel_strict__xor2_1 | tuned | 17.52 | 259.0 | 25.3 | 0.330 | 5.46 | A rise with B=0 |
-| against sky130_fd_sc_hd__xor2_1 | overhead | +100.0 % | -6.9 % | -3.4 % | +13650.0 % | +33.8 % | |
-| against sky130_fd_sc_hd__xor2_1_pfet | overhead | +100.0 % | +16.4 % | -4.1 % | -18.9 % | +54.9 % | |
-| odrel_strict__xor2_1_mw | twin, 0.36 um nfets | 17.52 | 410.1 | 22.2 | 0.0244 | 10.84 | A rise with B=0 |
-| odrel_strict__xor2_1_mw42 | twin, 0.42 um nfets | 17.52 | 418.7 | 22.5 | 0.0244 | 9.90 | A rise with B=0 |
+| odrel_strict__xor2_1 | tuned | 32.53 | 375.3 | 28.3 | 0.125 | 7.48 | A rise with B=0 |
+| against sky130_fd_sc_hd__xor2_1 | overhead | +271.4 % | +34.9 % | +8.3 % | +5116.7 % | +83.1 % | |
+| against sky130_fd_sc_hd__xor2_1_pfet | overhead | +271.4 % | +68.8 % | +7.5 % | -69.2 % | +112.0 % | |
+| odrel_strict__xor2_1_mw | twin, 0.36 um nfets | 32.53 | 479.4 | 27.0 | 0.0244 | 11.39 | A rise with B=0 |
+| odrel_strict__xor2_1_mw42 | twin, 0.42 um nfets | 32.53 | 487.1 | 27.3 | 0.0244 | 14.28 | A rise with B=0 |
 | odrel_relaxed__xor2_1 | tuned | 17.52 | 252.9 | 26.0 | 0.357 | 6.04 | A rise with B=0 |
 | against sky130_fd_sc_hd__xor2_1 | overhead | +100.0 % | -9.1 % | -0.5 % | +14791.7 % | +47.8 % | |
 | against sky130_fd_sc_hd__xor2_1_pfet | overhead | +100.0 % | +13.7 % | -1.2 % | -12.1 % | +71.2 % | |
@@ -32,11 +32,11 @@ Run: python -m odrel study --copies 64; 64 mismatch copies, seeds 5000 + CRC-32 
 
 | subject | kind | area (um2) | delay (ps) | energy (fJ) | leakage (nW) | sigma (ps) | worst arc |
 |---|---|---|---|---|---|---|---|
-| odrel_strict__xor2_1 | tuned | 17.52 | 353.9 | 20.4 | 2.27 | 10.53 | A rise with B=0 |
-| against sky130_fd_sc_hd__xor2_1 | overhead | +100.0 % | -9.7 % | -3.5 % | +15016.0 % | +27.2 % | |
-| against sky130_fd_sc_hd__xor2_1_pfet | overhead | +100.0 % | +20.9 % | -4.7 % | -13.5 % | +109.8 % | |
-| odrel_strict__xor2_1_mw | twin, 0.36 um nfets | 17.52 | 589.0 | 17.6 | 0.235 | 15.80 | A rise with B=0 |
-| odrel_strict__xor2_1_mw42 | twin, 0.42 um nfets | 17.52 | 591.4 | 18.0 | 0.235 | 14.90 | A rise with B=0 |
+| odrel_strict__xor2_1 | tuned | 32.53 | 499.6 | 22.6 | 1.17 | 12.45 | A rise with B=0 |
+| against sky130_fd_sc_hd__xor2_1 | overhead | +271.4 % | +27.5 % | +7.2 % | +7674.0 % | +50.4 % | |
+| against sky130_fd_sc_hd__xor2_1_pfet | overhead | +271.4 % | +70.6 % | +5.8 % | -55.5 % | +148.1 % | |
+| odrel_strict__xor2_1_mw | twin, 0.36 um nfets | 32.53 | 690.5 | 21.5 | 0.235 | 16.63 | A rise with B=0 |
+| odrel_strict__xor2_1_mw42 | twin, 0.42 um nfets | 32.53 | 688.3 | 21.9 | 0.235 | 21.23 | A rise with B=0 |
 | odrel_relaxed__xor2_1 | tuned | 17.52 | 344.6 | 21.0 | 2.40 | 12.13 | A rise with B=0 |
 | against sky130_fd_sc_hd__xor2_1 | overhead | +100.0 % | -12.0 % | -0.4 % | +15882.0 % | +46.6 % | |
 | against sky130_fd_sc_hd__xor2_1_pfet | overhead | +100.0 % | +17.7 % | -1.7 % | -8.5 % | +141.8 % | |
@@ -83,10 +83,10 @@ The target is that every tuned cell's delay sigma is below that of its twin with
 
 | cell | corner | reference | sigma (ps) | reference sigma (ps) | ratio | critical | p | copies | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| odrel_strict__xor2_1 | tt | twin, 0.36 um nfets | 5.46 | 10.84 | 3.935 | 1.518 | 8.75e-08 | 64 and 64 | met |
-| odrel_strict__xor2_1 | tt | twin, 0.42 um nfets | 5.46 | 9.90 | 3.283 | 1.518 | 2.42e-06 | 64 and 64 | met, reported only |
-| odrel_strict__xor2_1 | ss | twin, 0.36 um nfets | 10.53 | 15.80 | 2.253 | 1.518 | 0.000768 | 64 and 64 | met |
-| odrel_strict__xor2_1 | ss | twin, 0.42 um nfets | 10.53 | 14.90 | 2.003 | 1.518 | 0.00328 | 64 and 64 | met, reported only |
+| odrel_strict__xor2_1 | tt | twin, 0.36 um nfets | 7.48 | 11.39 | 2.323 | 1.518 | 0.000511 | 64 and 64 | met |
+| odrel_strict__xor2_1 | tt | twin, 0.42 um nfets | 7.48 | 14.28 | 3.648 | 1.518 | 3.66e-07 | 64 and 64 | met, reported only |
+| odrel_strict__xor2_1 | ss | twin, 0.36 um nfets | 12.45 | 16.63 | 1.784 | 1.518 | 0.0115 | 64 and 64 | met |
+| odrel_strict__xor2_1 | ss | twin, 0.42 um nfets | 12.45 | 21.23 | 2.910 | 1.518 | 1.83e-05 | 64 and 64 | met, reported only |
 | odrel_relaxed__xor2_1 | tt | twin, 0.36 um nfets | 6.04 | 9.69 | 2.576 | 1.518 | 0.000119 | 64 and 64 | met |
 | odrel_relaxed__xor2_1 | tt | twin, 0.42 um nfets | 6.04 | 11.47 | 3.608 | 1.518 | 4.48e-07 | 64 and 64 | met, reported only |
 | odrel_relaxed__xor2_1 | ss | twin, 0.36 um nfets | 12.13 | 14.99 | 1.526 | 1.518 | 0.0479 | 64 and 64 | met |
@@ -102,18 +102,18 @@ The study bench re-measures each chosen size and its twin and compares them with
 
 | subject | corner | figure | loop | study | difference | tolerance | flagged |
 |---|---|---|---|---|---|---|---|
-| odrel_strict__xor2_1 | tt | delay_ps | 259.8 | 259.0 | -0.3 % | 3% |  |
-| odrel_strict__xor2_1 | tt | energy_fj | 25.2 | 25.3 | +0.2 % | 3% |  |
-| odrel_strict__xor2_1 | tt | sigma_ps | 6.95 | 5.46 | ratio 0.786 | ratio 0.63 to 1.86 |  |
-| odrel_strict__xor2_1 | ss | delay_ps | 347.2 | 353.9 | +1.9 % | 3% |  |
-| odrel_strict__xor2_1 | ss | energy_fj | 20.3 | 20.4 | +0.1 % | 3% |  |
-| odrel_strict__xor2_1 | ss | sigma_ps | 15.40 | 10.53 | ratio 0.684 | ratio 0.63 to 1.86 |  |
-| odrel_strict__xor2_1_mw | tt | delay_ps | 411.4 | 410.1 | -0.3 % | 3% |  |
-| odrel_strict__xor2_1_mw | tt | energy_fj | 22.1 | 22.2 | +0.2 % | 3% |  |
-| odrel_strict__xor2_1_mw | tt | sigma_ps | 8.51 | 10.84 | ratio 1.275 | ratio 0.63 to 1.86 |  |
-| odrel_strict__xor2_1_mw | ss | delay_ps | 594.5 | 589.0 | -0.9 % | 3% |  |
-| odrel_strict__xor2_1_mw | ss | energy_fj | 17.6 | 17.6 | +0.1 % | 3% |  |
-| odrel_strict__xor2_1_mw | ss | sigma_ps | 19.98 | 15.80 | ratio 0.791 | ratio 0.63 to 1.86 |  |
+| odrel_strict__xor2_1 | tt | delay_ps | 373.2 | 375.3 | +0.6 % | 3% |  |
+| odrel_strict__xor2_1 | tt | energy_fj | 28.3 | 28.3 | +0.1 % | 3% |  |
+| odrel_strict__xor2_1 | tt | sigma_ps | 8.73 | 7.48 | ratio 0.856 | ratio 0.63 to 1.86 |  |
+| odrel_strict__xor2_1 | ss | delay_ps | 503.0 | 499.6 | -0.7 % | 3% |  |
+| odrel_strict__xor2_1 | ss | energy_fj | 22.6 | 22.6 | +0.0 % | 3% |  |
+| odrel_strict__xor2_1 | ss | sigma_ps | 11.75 | 12.45 | ratio 1.059 | ratio 0.63 to 1.86 |  |
+| odrel_strict__xor2_1_mw | tt | delay_ps | 482.2 | 479.4 | -0.6 % | 3% |  |
+| odrel_strict__xor2_1_mw | tt | energy_fj | 26.9 | 27.0 | +0.3 % | 3% |  |
+| odrel_strict__xor2_1_mw | tt | sigma_ps | 10.28 | 11.39 | ratio 1.108 | ratio 0.63 to 1.86 |  |
+| odrel_strict__xor2_1_mw | ss | delay_ps | 689.4 | 690.5 | +0.1 % | 3% |  |
+| odrel_strict__xor2_1_mw | ss | energy_fj | 21.5 | 21.5 | +0.1 % | 3% |  |
+| odrel_strict__xor2_1_mw | ss | sigma_ps | 19.71 | 16.63 | ratio 0.844 | ratio 0.63 to 1.86 |  |
 | odrel_relaxed__xor2_1 | tt | delay_ps | 254.3 | 252.9 | -0.5 % | 3% |  |
 | odrel_relaxed__xor2_1 | tt | energy_fj | 26.0 | 26.0 | +0.2 % | 3% |  |
 | odrel_relaxed__xor2_1 | tt | sigma_ps | 6.55 | 6.04 | ratio 0.921 | ratio 0.63 to 1.86 |  |
