@@ -283,17 +283,8 @@ class Builder:
                     self.beside(half, line, net, "n", n_kind, n_region, low - space,
                                 low - diff_space, pieces)
                 elif "dummy" in (n_kind, p_kind):
-                    low, high = poly_edge, top_of_half
-                    if n_kind == "empty":
-                        low = self.diff_span(n_region)[1] + diff_space
-                    if p_kind == "empty":
-                        high = self.diff_span(p_region)[0] - diff_space
-                    pieces[(half, line)].append([low, high, None])
-                if pad and not any(net == pad[0] and low <= pad[1] - pad_half_h
-                                   and pad[1] + pad_half_h <= high
-                                   for low, high, net in pieces[(half, line)]):
-                    raise PlacementError(f"pad of {pad[0]} on line {line} in the {half} gap lies "
-                                         f"on no poly of {pad[0]}")
+                    self.dummy_piece(half, line, n_kind, n_region, p_kind, p_region, pieces)
+                self.check_pad_poly(half, line, pad, pieces)
 
         # a line whose pieces reach the middle from both halves with one net runs through it
         for line in range(self.sites):
@@ -340,7 +331,6 @@ class Builder:
         endcap = nm(rules.v("poly_endcap"))
         space = nm(rules.v("poly_space"))
         diff_space = nm(rules.v("poly_diff_space"))
-        poly_edge = nm(rules.v("poly_from_rail"))
         for half in padding.HALVES:
             for line in range(self.sites):
                 (n_kind, n_region), (p_kind, p_region) = (self.status(half, row, line)
@@ -375,17 +365,27 @@ class Builder:
                     self.beside(half, line, p_piece[2], "n", n_kind, n_region, p_piece[0] - space,
                                 p_piece[0] - diff_space, pieces)
                 if not n_piece and not p_piece and "dummy" in (n_kind, p_kind):
-                    low, high = poly_edge, HALF - poly_edge
-                    if n_kind == "empty":
-                        low = self.diff_span(n_region)[1] + diff_space
-                    if p_kind == "empty":
-                        high = self.diff_span(p_region)[0] - diff_space
-                    pieces[(half, line)].append([low, high, None])
-                if pad and not any(net == pad[0] and low <= pad[1] - pad_half_h
-                                   and pad[1] + pad_half_h <= high
-                                   for low, high, net in pieces[(half, line)]):
-                    raise PlacementError(f"pad of {pad[0]} on line {line} in the {half} gap lies "
-                                         f"on no poly of {pad[0]}")
+                    self.dummy_piece(half, line, n_kind, n_region, p_kind, p_region, pieces)
+                self.check_pad_poly(half, line, pad, pieces)
+
+    def dummy_piece(self, half, line, n_kind, n_region, p_kind, p_region, pieces):
+        """A dummy over the half, stopped poly.4 short of an empty position's diffusion"""
+        poly_edge = nm(rules.v("poly_from_rail"))
+        diff_space = nm(rules.v("poly_diff_space"))
+        low, high = poly_edge, HALF - poly_edge
+        if n_kind == "empty":
+            low = self.diff_span(n_region)[1] + diff_space
+        if p_kind == "empty":
+            high = self.diff_span(p_region)[0] - diff_space
+        pieces[(half, line)].append([low, high, None])
+
+    def check_pad_poly(self, half, line, pad, pieces):
+        pad_half_h = nm(rules.PAD_H) // 2
+        if pad and not any(net == pad[0] and low <= pad[1] - pad_half_h
+                           and pad[1] + pad_half_h <= high
+                           for low, high, net in pieces[(half, line)]):
+            raise PlacementError(f"pad of {pad[0]} on line {line} in the {half} gap lies "
+                                 f"on no poly of {pad[0]}")
 
     def beside(self, half, line, net, row, kind, region, dummy_edge, diff_edge, pieces):
         """The other row of a cut line: a dummy shortened to poly.2 from the gate piece, or an

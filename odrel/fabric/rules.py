@@ -344,20 +344,19 @@ def check_gap_lines(lines):
                            f"{line + 1} break poly.2, so one of them takes the other gap")
 
 
-def _n1_least(t, lines):
-    bounds = [Bound(t + PCON_NDIFF, "licon.14")]
-    for line, here in lines.items():
-        if here.level == "N1" and here.floor:
-            bounds.append(Bound(here.floor, "li.3 beside a contact or strap", line))
+def _level_least(level, first, lines):
+    """The least licon bottom of an nfet level: its own bound, or the floor of a line at it"""
+    bounds = [first] + [Bound(here.floor, "li.3 beside a contact or strap", line)
+                        for line, here in lines.items() if here.level == level and here.floor]
     return _most(bounds)
+
+
+def _n1_least(t, lines):
+    return _level_least("N1", Bound(t + PCON_NDIFF, "licon.14"), lines)
 
 
 def _n2_least(n1, lines):
-    bounds = [Bound(n1 + STAGGER_NM, "poly.2 corner to corner with N1")]
-    for line, here in lines.items():
-        if here.level == "N2" and here.floor:
-            bounds.append(Bound(here.floor, "li.3 beside a contact or strap", line))
-    return _most(bounds)
+    return _level_least("N2", Bound(n1 + STAGGER_NM, "poly.2 corner to corner with N1"), lines)
 
 
 def _p_least(t, lines, level):

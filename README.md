@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), scores a few tuning candidates (`make tune-ci`), draws the minimum-width twins (`make twins`), runs the study bench (`make study`) and writes the datasheets (`make datasheets`), then runs the tests, the fold cases (`make folds`), `signoff run signoff/twins.toml` and `signoff run signoff/odrel.toml`, in that order. On a clean clone at 2472488, `.ci/run` took 25 minutes on eight cores. Of that, making `build/venv` took 36 s, `make block` about 90 s, `make tune-ci` 2 minutes, `make study` 8.5 minutes (28 ngspice sessions of 64 mismatch copies), the tests 9.3 minutes, and signoff's runs of the two planted faults (`pdn_rails`, which places and routes a copy of the block, and `worst_corner`, which runs `tests/test_tune.py` on a patched copy) 100 s. `make folds` and the two signoff runs took about 2.5 minutes together, faults included, and `make` itself (cells, views, extraction and characterisation) about 50 s.
+`make` builds the library on its defaults. It first makes a Python virtual environment in `build/venv` with `python3 -m venv`, without the machine's site packages, and installs the package there in editable mode with its test extra, at the exact versions of `constraints.txt`. Every target that runs the package depends on that step, and the environment is made again when `pyproject.toml` or `constraints.txt` changes. `make` then draws the GDS of every cell into `build/gds`, writes the LEF and CDL views under `build/`, extracts each cell with `signoff extract`, characterises it in ngspice at tt and ss into `build/lib` and writes the Verilog from that Liberty (`make liberty`, see `doc/characterisation.rst`). `make check` does the same, places and routes the block (`make block`), scores a few tuning candidates (`make tune-ci`), draws the minimum-width twins (`make twins`), runs the study bench (`make study`) and writes the datasheets (`make datasheets`), then runs the tests, the fold cases (`make folds`), `signoff run signoff/twins.toml` and `signoff run signoff/odrel.toml`, in that order. On a clean clone at 61f6596, `.ci/run` took 25 minutes on eight cores. Of that, making `build/venv` took 30 s, `make` itself (cells, views, extraction and characterisation) 54 s, `make block` 85 s, `make tune-ci` about 3 minutes (the CI grids of both variants), `make study` 7.7 minutes (28 ngspice sessions of 64 mismatch copies), the tests 8.6 minutes, and `make folds` with the two signoff runs about 3 minutes, of which signoff's runs of the two planted faults (`pdn_rails`, which places and routes a copy of the block, and `worst_corner`, which runs `tests/test_tune.py` on a patched copy) took 106 s. The stage times are read from the times of the files that each stage writes last.
 
 Nothing is installed outside the work tree. The EDA tools and the PDK are taken from the machine (see Tools), and a package that the code imports but `pyproject.toml` does not list fails `tests/test_imports.py`. The makefiles use `build/venv/bin/python` unless `PYTHON` is given, and `make clean` removes the environment with the rest of `build/`.
 
