@@ -70,8 +70,10 @@ The grid is 5 x 5.
 
 The input is a straight ramp whose 20 to 80 % time is the slew, so the full
 ramp lasts slew / 0.6. Delays are taken from 50 % of the input to 50 % of the
-output, and output slews from 20 to 80 % of the output edge. A point outside
-the grid is refused rather than extrapolated.
+output, and output slews from 20 to 80 % of the output edge. Both slew
+thresholds are taken on the output's final edge, so a dip that recovers before
+the edge is not counted. A point outside the grid is refused rather than
+extrapolated.
 
 Each edge starts 0.5 ns into its transient, and its window runs from the
 start for 0.5 ns plus the ramp plus 1 ns plus 120 ns per pF of load. The
@@ -310,6 +312,29 @@ can see the effect it guards against.
 ``python3 -m pytest -q -s tests/test_crosscheck_limits.py`` prints the deck
 figures above, and all 16 of its tests passed on the library that ``make``
 had just written.
+
+At the fastest input slew and the least load, gate coupling pulls X of the
+strict cell down to about 80 % of VPWR when A falls with B at 0, and X
+recovers before it falls. ``xor2_1_dip.sp`` runs that edge alone at tt and ss
+and reads the slew on the final edge. ``tests/test_crosscheck.py`` requires
+the committed ``fall_transition`` from A when !B at that point within 5 % or
+2 ps of it, at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - deck (ps)
+     - library (ps)
+   * - tt
+     - 60.20
+     - 60.29
+   * - ss
+     - 97.02
+     - 97.11
+
+``python3 -m pytest -q -s tests/test_crosscheck.py -k dip`` prints these
+figures, with the library read from ``lib/``.
 
 Run time
 --------

@@ -257,6 +257,11 @@ Found while characterising
      - serious
      - One transient per edge, side state and grid point, each from the operating point of its starting state, in the same ngspice session.
      - signoff arcs on both xor2_1 variants at tt and ss. ``tests/test_characterize.py`` (edges, side-state pick, failed and missing measures) and ``tests/test_crosscheck.py``.
+   * - C2
+     - Strict xor2_1's fall_transition from A when !B read 252 ps at tt (0.01 ns, 0.5 fF), where the edge takes 60 ps, because a coupling dip crossed 80 %.
+     - moderate
+     - Both slew thresholds take their last crossing.
+     - ``tests/test_characterize.py``, ``tests/test_crosscheck.py``.
 
 Views in a block flow
 ---------------------

@@ -158,7 +158,7 @@ library (odrel_strict__ss_100C_1v60) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.412655, 0.117636, 0.192429, 0.451426, 1.31664", \
+            "0.0971143, 0.117636, 0.192429, 0.451426, 1.31664", \
             "0.0971157, 0.11764, 0.192489, 0.451465, 1.31671", \
             "0.0972753, 0.117771, 0.192449, 0.451531, 1.31667", \
             "0.100931, 0.120589, 0.193327, 0.451656, 1.31686", \

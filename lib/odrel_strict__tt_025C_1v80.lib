@@ -158,7 +158,7 @@ library (odrel_strict__tt_025C_1v80) {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.03, 0.1");
           values ( \
-            "0.251776, 0.0724811, 0.115327, 0.254725, 0.715279", \
+            "0.0602938, 0.0724811, 0.115327, 0.254725, 0.715279", \
             "0.0603363, 0.0725084, 0.115345, 0.254788, 0.71508", \
             "0.0606142, 0.0727462, 0.115329, 0.25489, 0.715391", \
             "0.0664591, 0.0782655, 0.120135, 0.257879, 0.716271", \

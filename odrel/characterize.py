@@ -179,6 +179,15 @@ def edge_sources(function, edge, vdd, begin, ramp):
     return lines
 
 
+def slew_measure(node, rising, vdd):
+    # A fast input can couple the output past the near threshold in a dip that recovers before
+    # the edge, so both thresholds take their last crossing. The output must have settled by
+    # the window's end (collect checks it), which puts both crossings on the final edge.
+    edge = "rise" if rising else "fall"
+    first, second = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+    return f"trig v({node}) val={first * vdd:g} {edge}=last targ v({node}) val={second * vdd:g} {edge}=last"
+
+
 def deck(name, netlist, function, output, corner, slews=SLEWS, loads=LOADS):
     for slew in slews:
         for load in loads:
@@ -221,7 +230,7 @@ def deck(name, netlist, function, output, corner, slews=SLEWS, loads=LOADS):
     # one transient per edge, each from the operating point of its starting state; an edge
     # that leaves the output as it was runs at the least load only
     measures = []
-    half, low, high = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    half = DELAY_AT * vdd
     begin = START_NS * 1e-9
     for slew_index, slew in enumerate(slews):
         ramp = ramp_ns(slew) * 1e-9
@@ -246,11 +255,9 @@ def deck(name, netlist, function, output, corner, slews=SLEWS, loads=LOADS):
 
                 if edge.switches:
                     out_edge = "rise" if edge.after else "fall"
-                    first, second = (low, high) if edge.after else (high, low)
                     measure("d", f"trig v({edge.pin.lower()}) val={half:g} {into}=1 "
                                  f"targ v({out}) val={half:g} {out_edge}=1")
-                    measure("t", f"trig v({out}) val={first:g} {out_edge}=1 "
-                                 f"targ v({out}) val={second:g} {out_edge}=1")
+                    measure("t", slew_measure(out, edge.after, vdd))
                 measure("p", f"integ i(vvpwr) {window}")
                 measure("b", f"integ i(vvpb) {window}")
                 measure("q", f"integ i(v{edge.pin.lower()}) {window}")

@@ -260,6 +260,32 @@ def test_netlist_that_ngspice_cannot_load_fails(tmp_path, monkeypatch):
         characterize.characterize("xor2_1", "strict", TT, CASES / "unknown_model_xor2.spice", 17.5, tmp_path)
 
 
+# Hand-made outputs that dip 1 % of vdd past or short of the near threshold and recover
+# before their 0.3 ns edge, whose 20 to 80 % time is 0.18 ns
+@pytest.mark.parametrize("rising", [False, True])
+@pytest.mark.parametrize("past", [0.01, -0.01])
+def test_slew_is_read_on_the_final_edge(tmp_path, rising, past):
+    vdd = TT.vdd
+    near = characterize.SLEW_LOW if rising else characterize.SLEW_HIGH
+    overshoot = -0.03 if rising else 1.03
+    start, end = (0, vdd) if rising else (vdd, 0)
+    bottom = (near + past if rising else near - past) * vdd
+    points = [(0, start), (1.0, start), (1.05, bottom), (1.2, overshoot * vdd), (1.5, start), (2.0, start), (2.3, end)]
+    wave = " ".join(f"{time:g}n {level:g}" for time, level in points)
+    deck = f"""* hand-made output
+vout out 0 pwl({wave})
+.control
+tran 1p 3n
+meas tran t_out {characterize.slew_measure("out", rising, vdd)}
+.endc
+.end
+"""
+    text, status = characterize.run(deck, tmp_path)
+    values, failed = characterize.read_values(text, ["t_out"])
+    assert status == 0 and not failed
+    assert values["t_out"] == pytest.approx(0.18e-9, rel=1e-3)
+
+
 # max_capacitance
 
 LOADS = characterize.LOADS

@@ -1,13 +1,12 @@
-"""The characteriser's tables of odrel_strict__xor2_1 at tt against the hand-written deck in
-tests/cases/crosscheck, which drives one edge train through all eight arcs at slew 0.04 ns and
-load 0.03 pF and shares no code with odrel.characterize."""
+"""The characteriser's tables of odrel_strict__xor2_1 against hand-written decks in
+tests/cases/crosscheck, which share no code with odrel.characterize."""
 
 import pytest
 
-from odrel import characterize, library
+from odrel import characterize, library, source
 from odrel.views import liberty
 
-from crosscheck import measure
+from crosscheck import ROOT, measure
 
 NAME = "odrel_strict__xor2_1"
 LIB = library.LIB / "odrel_strict__tt_025C_1v80.lib"
@@ -75,3 +74,26 @@ def test_pin_capacitance(deck, cell):
         "input B": float(pins["B"]["rise_capacitance"]),
         "twice": 2 * table,
     })
+
+
+# fastest, lightest point of fall_transition from A, read on the final edge
+
+DIP_DECK = ROOT / "tests" / "cases" / "crosscheck" / "xor2_1_dip.sp"
+COMMITTED = source.ROOT / "lib"
+FASTEST, LIGHTEST = 0.01, 0.0005
+
+
+@pytest.mark.parametrize("corner, vdd, temp, lib", [
+    ("tt", 1.8, 25, "odrel_strict__tt_025C_1v80.lib"),
+    ("ss", 1.6, 100, "odrel_strict__ss_100C_1v60.lib"),
+])
+def test_fall_slew_past_a_coupling_dip(tmp_path, corner, vdd, temp, lib):
+    deck = measure(NETLIST, tmp_path, deck=DIP_DECK, values={"CORNER": corner, "VDD": vdd, "TEMP": temp})
+    assert abs(deck["level_x_end"]) < 0.01 * vdd
+    measured = deck["slew_x_fall"] * 1e9
+
+    cell = liberty.read_cell(COMMITTED / lib, NAME)
+    first, second, rows = _group(cell, "timing", "A", "!B")["fall_transition"]
+    table = rows[first.index(FASTEST)][second.index(LIGHTEST)]
+    print(f"{corner}: final edge {measured * 1e3:.2f} ps, library {table * 1e3:.2f} ps")
+    assert abs(table - measured) <= max(0.05 * measured, 0.002), f"table {table} ns, final edge {measured} ns"
